@@ -1,0 +1,118 @@
+driver pull-down and pull-up resistance against code, and the ZQ result
+* ---------------------------------------------------------------------------
+* driver.sp: driver resistance per code and after ZQ
+* ---------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+
+V1 vdd 0 {vdd}
+Vc0 code0 0 {vdd*b0}
+Vc1 code1 0 {vdd*b1}
+Vc2 code2 0 {vdd*b2}
+Vc3 code3 0 {vdd*b3}
+Vc4 code4 0 {vdd*b4}
+
+* ---------------------------------------------------------------- pull-down
+* din low, pad held at 0.9 V
+Xpd 0 vdd code4 code3 code2 code1 code0 d_pd5 d_pd4 d_pd3 d_pd2 d_pd1 d_pd0 d_pu5 d_pu4 d_pu3 d_pu2 d_pu1 d_pu0
++ vdd 0 predriver
+Xdd pad_d d_pd5 d_pd4 d_pd3 d_pd2 d_pd1 d_pd0 d_pu5 d_pu4 d_pu3 d_pu2 d_pu1 d_pu0 vdd 0 driver
+Vpad_d pad_d 0 0.9
+
+* ---------------------------------------------------------------- pull-up
+* din high, pad held at 0.9 V
+Xpu vdd vdd code4 code3 code2 code1 code0 u_pd5 u_pd4 u_pd3 u_pd2 u_pd1 u_pd0 u_pu5 u_pu4 u_pu3 u_pu2 u_pu1 u_pu0
++ vdd 0 predriver
+Xdu pad_u u_pd5 u_pd4 u_pd3 u_pd2 u_pd1 u_pd0 u_pu5 u_pu4 u_pu3 u_pu2 u_pu1 u_pu0 vdd 0 driver
+Vpad_u pad_u 0 0.9
+
+* ---------------------------------------------------------------- terminated
+* din low against the 40 ohm termination to vdd
+Xpt 0 vdd code4 code3 code2 code1 code0 t_pd5 t_pd4 t_pd3 t_pd2 t_pd1 t_pd0 t_pu5 t_pu4 t_pu3 t_pu2 t_pu1 t_pu0
++ vdd 0 predriver
+Xdt pad_t t_pd5 t_pd4 t_pd3 t_pd2 t_pd1 t_pd0 t_pu5 t_pu4 t_pu3 t_pu2 t_pu1 t_pu0 vdd 0 driver
+Rtt pad_t vdd 40
+
+* ---------------------------------------------------------------- ZQ leg
+* the bench's 240 ohm reference to vdd; the comparator decides at vdd/2
+Xzq zq code4 code3 code2 code1 code0 vdd 0 zq_leg
+Rzq zq vdd 240
+
+.control
+set num_threads=1
+let pull_down = vector(32)
+let pull_up = vector(32)
+let terminated = vector(32)
+let zq_leg = vector(32)
+let zq_code = -1
+let c = 0
+while c < 32
+  let bit0 = c - 2 * floor(c / 2)
+  let bit1 = floor(c / 2) - 2 * floor(c / 4)
+  let bit2 = floor(c / 4) - 2 * floor(c / 8)
+  let bit3 = floor(c / 8) - 2 * floor(c / 16)
+  let bit4 = floor(c / 16)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  reset
+  op
+  let supply = v(vdd)
+  let pull_down[c] = -0.9 / i(vpad_d)
+  let pull_up[c] = (supply - 0.9) / i(vpad_u)
+  let terminated[c] = 40 * v(pad_t) / (supply - v(pad_t))
+  let zq_leg[c] = 240 * v(zq) / (supply - v(zq))
+  if v(zq) < supply / 2
+    if zq_code < 0
+      let zq_code = c
+    end
+  end
+  let r = pull_down[c]
+  echo "r_pd_code$&c = $&r"
+  let c = c + 1
+end
+
+* ZQ code: the lowest code whose leg is below 240 ohm, where the comparator
+* first reads 1
+echo "zq_code = $&zq_code"
+if zq_code < 0
+  echo "Error: no code brings the ZQ leg below 240 ohm"
+else
+  let leg = zq_leg[zq_code]
+  let r_pd = pull_down[zq_code]
+  let r_term = terminated[zq_code]
+  let r_pu = pull_up[zq_code]
+  let error_pct = (r_pd / 40 - 1) * 100
+  echo "zq_leg_ohm = $&leg"
+  echo "r_pd_zq_ohm = $&r_pd"
+  echo "r_pd_zq_error_pct = $&error_pct"
+  echo "r_pd_zq_terminated_ohm = $&r_term"
+  echo "r_pu_zq_ohm = $&r_pu"
+end
+
+* trim step and monotonicity over the whole code range
+let step_max = 0
+let monotonic = 1
+let c = 1
+while c < 32
+  let step = (pull_down[c - 1] - pull_down[c]) / pull_down[c - 1]
+  if step <= 0
+    let monotonic = 0
+  end
+  if step > step_max
+    let step_max = step
+  end
+  let c = c + 1
+end
+let step_max_pct = step_max * 100
+let r_pd_code11 = pull_down[11]
+let r_pu_code11 = pull_up[11]
+echo "r_pd_step_max_pct = $&step_max_pct"
+echo "r_pd_monotonic = $&monotonic"
+echo "r_pu_code11_ohm = $&r_pu_code11"
+.endc
+.end

@@ -1,0 +1,591 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# lane.py: read lane on transistors at one corner
+# ---------------------------------------------------------------------------
+"""Command bench `lane` of signoff/dataslice.toml.
+
+Runs at the corner that signoff sets: ZQ code from the replica leg and its
+StrongARM, pad and crosstalk pulse responses for each termination, histogram
+training on the model built from them, the DQS code from a sweep on the model,
+then the whole transistor lane with PRBS7 on the victim.
+"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import histogram, measure, prbs  # noqa: E402
+
+# ---------------------------------------------------------------- constants
+
+CHANNEL = os.path.join(ROOT, "benches", "channel", "channel.spice")
+
+UI = 625e-12
+TCLK = 2 * UI
+EDGE = 50e-12                 # source edges, 10-90 % about 40 ps
+T_FIRST = 3e-9                # rising clock edge that launches bit 0
+SOURCE_OHM = 100              # data and clock source impedance
+ZQ_OHM = 240                  # bench resistor on the zq pin
+ZQ_STEP = 5e-9
+PREAMBLE = 16
+POSTAMBLE = 16
+PRBS_BITS = 127
+SAMPLES_NOISE_MV = 2.0        # monitor noise in the attenuated domain, stated
+SEED = 7
+
+CELLS = ["ser2", "predriver", "driver", "zq_leg", "strongarm", "odt", "pad",
+         "rx_atten", "vref_dac", "rx_amp", "dqs_rx", "dqs_delay", "ring_osc"]
+
+# odt en_b[2:0]; a low bit turns a 120 ohm leg on
+TERMINATIONS = {120: (1, 1, 0), 60: (1, 0, 0), 40: (0, 0, 0)}
+
+
+# ---------------------------------------------------------------- corner
+
+class Corner:
+    """What signoff set for this run, checked against the header it wrote."""
+
+    def __init__(self):
+        names = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                 "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"lane.py: not run by signoff, missing {' '.join(missing)}")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.process = os.environ["SIGNOFF_PROCESS"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = os.environ["SIGNOFF_DIR"]
+
+    def check_header(self):
+        with open(self.header) as handle:
+            text = handle.read()
+        wanted = [
+            rf"parameters_fet_{self.process}\.spice",
+            rf"corners/{self.process}\.spice",
+            rf"^\.temp\s+{self.temp:g}\s*$",
+            rf"^\.param\s+vdd\s*=\s*{self.vdd:g}\s*$",
+        ]
+        for pattern in wanted:
+            if not re.search(pattern, text, re.MULTILINE):
+                raise SystemExit(f"lane.py: header of {self.name} lacks /{pattern}/")
+
+
+def subcircuits(text):
+    """Map each .subckt name to its element lines."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1]
+            cells[name] = []
+        elif key.startswith(".ends"):
+            name = None
+        elif name and not key.startswith(("*", "+", ".")):
+            cells[name].append(line)
+    return cells
+
+
+def check_transistors(netlist_path, extra_paths):
+    """Every leaf block holds kit transistors and no behavioural element."""
+    with open(netlist_path) as handle:
+        cells = subcircuits(handle.read())
+    for name in CELLS:
+        if name not in cells:
+            raise SystemExit(f"lane.py: cell {name} is not in the netlist")
+        lines = cells[name]
+        fets = [line for line in lines if re.search(r"sky130_fd_pr__[np]fet", line)]
+        ideal = [line for line in lines if line[0].upper() in "BEGFHSWA"]
+        if not fets or ideal:
+            raise SystemExit(f"lane.py: cell {name} is not transistors: "
+                             f"{len(fets)} FETs, {len(ideal)} ideal elements")
+    for path in extra_paths:
+        with open(path) as handle:
+            for name, lines in subcircuits(handle.read()).items():
+                ideal = [line for line in lines if line[0].upper() in "BEGFHSWA"]
+                if ideal:
+                    raise SystemExit(f"lane.py: {name} in {path} holds {ideal[0]}")
+    return len(CELLS)
+
+
+# ---------------------------------------------------------------- sources
+
+def pwl(points):
+    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+    return f"PWL({text})"
+
+
+def level_points(values, first_change, period, vdd):
+    """Logic levels, value i held from first_change + i*period on."""
+    points = [(0.0, vdd * values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            t = first_change + index * period
+            points.append((t - EDGE / 2, vdd * values[index - 1]))
+            points.append((t + EDGE / 2, vdd * values[index]))
+    return points
+
+
+def serial_sources(name, bits, vdd):
+    """Half-rate inputs of a ser2: even bits captured at rising clock edges."""
+    even, odd = bits[0::2], bits[1::2]
+    lines = [
+        f"V{name}_e {name}_es 0 {pwl(level_points(even, T_FIRST - TCLK / 2, TCLK, vdd))}",
+        f"R{name}_e {name}_es {name}_even {SOURCE_OHM}",
+        f"V{name}_o {name}_os 0 {pwl(level_points(odd, T_FIRST, TCLK, vdd))}",
+        f"R{name}_o {name}_os {name}_odd {SOURCE_OHM}",
+    ]
+    return lines
+
+
+def clock_sources(vdd):
+    rise = T_FIRST - EDGE / 2
+    width = TCLK / 2 - EDGE
+    return [
+        f"Vclk clk_s 0 PULSE(0 {vdd} {rise:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        f"Rclk clk_s clk {SOURCE_OHM}",
+        f"Vclkb clkb_s 0 PULSE({vdd} 0 {rise:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        f"Rclkb clkb_s clk_b {SOURCE_OHM}",
+    ]
+
+
+def bits_of(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def tie(bits, high, low="0"):
+    return " ".join(high if bit else low for bit in bits)
+
+
+# ---------------------------------------------------------------- ngspice
+
+def run_deck(corner, name, body, tstop, tstep, probes):
+    """Write, run and read back one deck; fail loudly on any ngspice error."""
+    folder = os.path.join(corner.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    data = os.path.join(folder, "data.txt")
+    deck = "\n".join([
+        f"* {name} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/spice/dataslice.spice",
+        f".include {ROOT}/spice/dram_end.spice",
+        f".include {CHANNEL}",
+        *body,
+        ".options method=gear reltol=1e-3",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {tstep:.3e} {tstop:.4e}",
+        "linearize",
+        f"wrdata {data} {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = os.path.join(folder, "deck.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small",
+                                           text, re.MULTILINE):
+        raise SystemExit(f"lane.py: ngspice failed in {name}, see {folder}/run.log")
+    return read_columns(data, probes)
+
+
+def read_columns(path, probes):
+    if not os.path.isfile(path):
+        raise SystemExit(f"lane.py: ngspice wrote no {path}")
+    table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != len(probes) + 1 or not np.all(np.isfinite(table)):
+        raise SystemExit(f"lane.py: {path} is not {len(probes) + 1} finite columns")
+    columns = {"time": table[:, 0]}
+    for index, probe in enumerate(probes):
+        columns[probe] = table[:, index + 1]
+    return columns
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level in the given direction, interpolated."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    frac = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + frac * (t[index + 1] - t[index])
+
+
+# ---------------------------------------------------------------- ZQ code
+
+def zq_code(corner):
+    """Step the code up and keep the first code at which the leg beats 240 ohm."""
+    vdd = corner.vdd
+    body = [
+        f"Vdd vdd 0 {vdd}",
+        f"Rzq zq vdd {ZQ_OHM}",
+        "xzq zq g5 g4 g3 g2 g1 g0 clk low vdd 0 zq_cal",
+        f"Vg0 g0s 0 {vdd}",
+        "Rg0 g0s g0 1k",
+    ]
+    for bit in range(5):
+        values = [(code >> bit) & 1 for code in range(32)]
+        body.append(f"Vg{bit + 1} g{bit + 1}s 0 {pwl(level_points(values, 0, ZQ_STEP, vdd))}")
+        body.append(f"Rg{bit + 1} g{bit + 1}s g{bit + 1} 1k")
+    clock = [(0.0, 0.0)]
+    for code in range(32):
+        start = code * ZQ_STEP
+        clock += [(start + 3e-9, 0.0), (start + 3e-9 + EDGE, vdd),
+                  (start + 4e-9, vdd), (start + 4e-9 + EDGE, 0.0)]
+    body += [f"Vck cks 0 {pwl(clock)}", "Rck cks clk 100"]
+    columns = run_deck(corner, "zq", body, 32 * ZQ_STEP, 10e-12, ["v(low)", "v(zq)"])
+    t = columns["time"]
+    decisions, zq_volts = [], []
+    for code in range(32):
+        at = code * ZQ_STEP + 4.8e-9
+        decisions.append(int(np.interp(at, t, columns["v(low)"]) > vdd / 2))
+        zq_volts.append(float(np.interp(at - 2e-9, t, columns["v(zq)"])))
+    if decisions[-1] == 0 or decisions[0] == 1:
+        raise SystemExit(f"lane.py: ZQ comparator never changes over the code range: {decisions}")
+    code = decisions.index(1)
+    leg_ohm = ZQ_OHM * zq_volts[code] / (vdd - zq_volts[code])
+    return code, leg_ohm
+
+
+# ---------------------------------------------------------------- lane deck
+
+def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code):
+    vdd = corner.vdd
+    code = bits_of(zq, 5)
+    odt = TERMINATIONS[termination]
+    body = [
+        f"Vctrl vdd_c 0 {vdd}",
+        f"Vdramv vdd_v 0 {vdd}",
+        f"Vdrama vdd_a 0 {vdd}",
+        f"Vdrams vdd_s 0 {vdd}",
+        *clock_sources(vdd),
+        *serial_sources("v", victim, vdd),
+        *serial_sources("a1", aggressor1, vdd),
+        *serial_sources("a2", aggressor2, vdd),
+        "* DRAM end",
+        "xdram a1_d v_d a2_d dqst_d dqsc_d v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b",
+        f"+ {tie(code, 'vdd_v')} vdd_v vdd_a vdd_s 0 dram_end",
+        "* board and package",
+        "xch a1_d v_d a2_d a1_c dq a2_c dq_channel",
+        "xcht dqst_d dqs_t strobe_line",
+        "xchc dqsc_d dqs_c strobe_line",
+        "* aggressors end in their own slices' pads and termination",
+        "xa1pad a1_c vdd_a 0 pad",
+        f"xa1odt a1_c {tie(odt, 'vdd_a')} vdd_a odt",
+        "xa2pad a2_c vdd_a 0 pad",
+        f"xa2odt a2_c {tie(odt, 'vdd_a')} vdd_a odt",
+        "* controller end, write path released",
+        f"Rzq zq vdd_c {ZQ_OHM}",
+        f"Vring ring_s 0 PWL(0 0 1n 0 {1e-9 + EDGE:.3e} {vdd})",
+        "Rring ring_s ring_en 1k",
+        "xs dq dqs_t dqs_c zq 0 0 0 vdd_c 0",
+        f"+ {tie(code, 'vdd_c')} {tie(odt, 'vdd_c')} vdd_c",
+        f"+ {tie(bits_of(vref_code, 7), 'vdd_c')} {tie(bits_of(dqs_code, 8), 'vdd_c')}",
+        "+ ring_en 0 0 0 0 0 0 0 0 rx_even rx_odd mon zq_low vdd_c 0 dataslice",
+    ]
+    return body
+
+
+def pattern_bits():
+    """Preamble, 127 PRBS7 bits, postamble on the victim; PRBS9 and PRBS11 beside it."""
+    total = PREAMBLE + PRBS_BITS + POSTAMBLE
+    preamble = [1, 0] * (PREAMBLE // 2)
+    postamble = [1, 0] * (POSTAMBLE // 2)
+    payload = [int(bit) for bit in prbs.prbs(7, PRBS_BITS, seed=0x7F)]
+    victim = preamble + payload + postamble
+    aggressor1 = [int(bit) for bit in prbs.prbs(9, total, seed=0x1A5)]
+    aggressor2 = [int(bit) for bit in prbs.prbs(11, total, seed=0x5C3)]
+    return victim, aggressor1, aggressor2, payload
+
+
+# ---------------------------------------------------------------- pulse responses
+
+PULSE_SPACING = 16           # bits between the three single-bit pulses
+PULSE_LEAD = 8               # settled ones before the first pulse
+
+
+def pulse_run(corner, zq, termination):
+    """One low bit on the victim, then on each aggressor, all else high."""
+    total = PULSE_LEAD + 3 * PULSE_SPACING
+    lines = []
+    for which in range(3):
+        bits = [1] * total
+        bits[PULSE_LEAD + which * PULSE_SPACING] = 0
+        lines.append(bits)
+    vref_code = 64
+    body = lane_body(corner, lines[0], lines[1], lines[2], zq, termination, vref_code, 0)
+    probes = ["v(dq)", "v(xs.att)", "v(xs.vref)", "v(xs.ampp)", "v(xs.ampn)",
+              "v(dqs_t)", "v(dqs_c)"]
+    tstop = T_FIRST + total * UI
+    columns = run_deck(corner, f"pulse_{termination}", body, tstop, 2e-12, probes)
+    return columns
+
+
+def pulse_responses(columns):
+    """Victim and aggressor pulse responses at att, time from each bit's launch."""
+    t = columns["time"]
+    att = columns["v(xs.att)"]
+    pad = columns["v(dq)"]
+    grid = np.arange(0, PULSE_SPACING * UI, 5e-12)
+    settle = T_FIRST + (PULSE_LEAD - 1) * UI
+    high_att = float(np.interp(settle, t, att))
+    high_pad = float(np.interp(settle, t, pad))
+    responses = {}
+    for which, name in enumerate(["victim", "aggressor1", "aggressor2"]):
+        launch = T_FIRST + (PULSE_LEAD + which * PULSE_SPACING) * UI
+        responses[name] = np.interp(launch + grid, t, att) - high_att
+        if name == "victim":
+            responses["victim_pad"] = np.interp(launch + grid, t, pad) - high_pad
+    return grid, high_att, high_pad, responses
+
+
+def superpose(high, responses, victim, aggressor1, aggressor2, step):
+    """Waveform at att from pulse responses: a low bit adds its pulse."""
+    per_ui = int(round(UI / step))
+    length = len(victim) * per_ui + len(responses["victim"])
+    wave = np.full(length, high)
+    for bits, name in [(victim, "victim"), (aggressor1, "aggressor1"), (aggressor2, "aggressor2")]:
+        pulse = responses[name]
+        for index, bit in enumerate(bits):
+            if bit == 0:
+                start = index * per_ui
+                wave[start:start + len(pulse)] += pulse
+    return wave[:len(victim) * per_ui]
+
+
+def model_levels(high, responses, rng, step):
+    """Amplitude distribution at att, sampled at random times over random patterns."""
+    count = 2032
+    victim = list(np.tile(prbs.prbs(7, 127, seed=0x7F), 16))
+    aggressor1 = list(prbs.prbs(9, count, seed=0x1A5))
+    aggressor2 = list(prbs.prbs(11, count, seed=0x5C3))
+    wave = superpose(high, responses, victim, aggressor1, aggressor2, step)
+    skip = len(responses["victim"])
+    picks = rng.integers(skip, len(wave), size=16384)
+    return wave[picks], (wave, victim)
+
+
+# ---------------------------------------------------------------- strobe delay table
+
+DQS_DWELL = 2 * TCLK
+
+
+def dqs_table(corner, zq):
+    """Delay from the DQS pad crossing to the slicer clock edge, per code.
+
+    All 32 coarse taps at fine step 0, then the eight fine steps of tap 0.
+    """
+    vdd = corner.vdd
+    codes = [coarse << 3 for coarse in range(32)] + list(range(8))
+    body = [
+        f"Vdd vdd 0 {vdd}",
+        f"Vdrams vdd_s 0 {vdd}",
+        *clock_sources(vdd),
+        f"xdqst vdd_s 0 clk clk_b dqst_d {tie(bits_of(zq, 5), 'vdd_s')} vdd_s 0 write_lane",
+        f"xdqsc 0 vdd_s clk clk_b dqsc_d {tie(bits_of(zq, 5), 'vdd_s')} vdd_s 0 write_lane",
+        "xcht dqst_d dqs_t strobe_line",
+        "xchc dqsc_d dqs_c strobe_line",
+        "xstrobe dqs_t dqs_c vdd c7 c6 c5 c4 c3 c2 c1 c0 sclk sclk_b vdd 0 strobe_path",
+        "* slicer clock loads, inputs held at the amplifier's common mode",
+        f"Vbias bias_s 0 {0.7 * vdd}",
+        "Rbias bias_s bias 1k",
+        "xle bias bias sclk le le_b vdd 0 strongarm",
+        "xlo bias bias sclk_b lo lo_b vdd 0 strongarm",
+    ]
+    for bit in range(8):
+        values = [(code >> bit) & 1 for code in codes]
+        body.append(f"Vc{bit} c{bit}s 0 {pwl(level_points(values, T_FIRST, DQS_DWELL, vdd))}")
+        body.append(f"Rc{bit} c{bit}s c{bit} 1k")
+    tstop = T_FIRST + len(codes) * DQS_DWELL
+    columns = run_deck(corner, "dqs_table", body, tstop, 2e-12,
+                       ["v(dqs_t)", "v(dqs_c)", "v(sclk)"])
+    t = columns["time"]
+    strobe = crossings(t, columns["v(dqs_t)"] - columns["v(dqs_c)"], 0.0, True)
+    clock = crossings(t, columns["v(sclk)"], vdd / 2, True)
+    delays = {}
+    for index, code in enumerate(codes):
+        start = T_FIRST + index * DQS_DWELL + TCLK
+        edge = clock[clock > start + 0.2 * TCLK]
+        before = strobe[strobe < edge[0]] if len(edge) else []
+        if len(edge) == 0 or len(before) == 0:
+            raise SystemExit(f"lane.py: no strobe and clock edge pair for DQS code {code}")
+        delays[code] = edge[0] - before[-1]
+
+    # Each delay is known modulo the strobe period only, so the coarse taps are
+    # unwrapped in code order and each fine step is taken as the nearest offset.
+    coarse = [delays[tap << 3] for tap in range(32)]
+    for tap in range(1, 32):
+        while coarse[tap] < coarse[tap - 1] - TCLK / 2:
+            coarse[tap] += TCLK
+    fine = [(delays[step] - delays[0] + TCLK / 2) % TCLK - TCLK / 2 for step in range(8)]
+    table = {code: coarse[code >> 3] + fine[code & 7] for code in range(256)}
+    return table, delays
+
+
+# ---------------------------------------------------------------- code choice
+
+def eye_centre(wave, victim, step, vth):
+    """Delay from launch to the best sampling point of the model's eye at att."""
+    t = np.arange(len(wave)) * step
+    usable = len(victim) - 8
+    height, width_ui, delay = measure.eye(t, wave, np.array(victim[:usable]), UI, 0.0, vth,
+                                          step, span=6 * UI)
+    if width_ui <= 0:
+        raise SystemExit("lane.py: the model's eye at att is closed at the trained Vref")
+    return delay, width_ui * UI
+
+
+def choose_dqs_code(table, target):
+    """Code whose delay, modulo one UI, lies nearest the target."""
+    def distance(code):
+        error = (table[code] - target) % UI
+        return min(error, UI - error)
+    return min(range(256), key=lambda code: (round(distance(code) * 1e15), table[code]))
+
+
+# ---------------------------------------------------------------- decisions
+
+def slicer_decisions(columns, vdd):
+    t = columns["time"]
+    sclk = columns["v(xs.sclk)"]
+    rising = crossings(t, sclk, vdd / 2, True)
+    falling = crossings(t, sclk, vdd / 2, False)
+    events = []
+    for edges, probe in [(rising, "v(rx_even)"), (falling, "v(rx_odd)")]:
+        read = edges + 0.75 * TCLK
+        read = read[read < t[-1]]
+        values = np.interp(read, t, columns[probe]) > vdd / 2
+        events += list(zip(read - 0.75 * TCLK, values.astype(int)))
+    events.sort()
+    return np.array([time for time, _ in events]), np.array([value for _, value in events])
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    corner = Corner()
+    corner.check_header()
+    count = check_transistors(corner.netlist, [os.path.join(ROOT, "spice", name)
+                                               for name in ("dataslice.spice", "dram_end.spice")])
+    print(f"transistor_cells = {count}")
+    vdd = corner.vdd
+    rng = np.random.default_rng(SEED)
+
+    zq, leg_ohm = zq_code(corner)
+    print(f"zq_code = {zq}")
+    print(f"zq_leg_ohm = {leg_ohm:.1f}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        pulses = {ohm: pool.submit(pulse_run, corner, zq, ohm) for ohm in TERMINATIONS}
+        strobe = pool.submit(dqs_table, corner, zq)
+        pulses = {ohm: job.result() for ohm, job in pulses.items()}
+        table, measured = strobe.result()
+
+    step = 5e-12
+    levels, models = {}, {}
+    for ohm, columns in pulses.items():
+        grid, high_att, high_pad, responses = pulse_responses(columns)
+        levels[ohm], models[ohm] = model_levels(high_att, responses, rng, step)
+
+    def sweep(termination, samples):
+        return histogram.monitor_counts(levels[termination], vdd, samples, rng,
+                                        noise_sigma=SAMPLES_NOISE_MV * 1e-3)
+
+    result = histogram.train(sweep, [120, 60, 40])
+    if result.timed_out:
+        raise SystemExit("lane.py: histogram training timed out at every termination")
+    termination, vref_code = result.termination, result.vref_code
+    vref = histogram.dac_vref(vref_code, vdd)
+    print(f"termination_ohm = {termination}")
+    print(f"vref_code = {vref_code}")
+    for ohm, fom in result.fom.items():
+        print(f"fom_{ohm} = {fom}")
+
+    wave, victim = models[termination]
+    centre, open_width = eye_centre(wave, victim, step, vref)
+    columns = pulses[termination]
+    data_delay = amplifier_delay(columns, vdd)
+    strobe_edge = strobe_offset(columns, vdd)
+    target = centre + data_delay - strobe_edge
+    dqs_code = choose_dqs_code(table, target)
+    print(f"dqs_code = {dqs_code}")
+    print(f"model_eye_width_ui = {open_width / UI:.3f}")
+
+    victim, aggressor1, aggressor2, payload = pattern_bits()
+    body = lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code)
+    probes = ["v(dq)", "v(xs.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
+              "i(vctrl)", "i(vdramv)", "i(vdrams)"]
+    tstop = T_FIRST + len(victim) * UI + 2e-9
+    lane = run_deck(corner, "lane", body, tstop, 2e-12, probes)
+
+    times, decisions = slicer_decisions(lane, vdd)
+    first = T_FIRST + PREAMBLE * UI
+    received = decisions[times > first]
+    errors, bits, lag = measure.compare_bits(np.array(payload), received, max_lag=24)
+    print(f"errors = {errors}")
+    print(f"bits = {bits}")
+    print(f"bit_lag = {lag}")
+
+    pad_vth = (vref - 0.3 * vdd) / 0.6
+    t = lane["time"]
+    height, width_ui, delay = measure.eye(t, lane["v(dq)"], np.array(payload), UI, first,
+                                          pad_vth, 2e-12, span=6 * UI)
+    print(f"eye_height_mv = {height * 1e3:.1f}")
+    print(f"eye_width_ui = {width_ui:.3f}")
+
+    start = first + delay
+    stop = start + PRBS_BITS * UI
+    supplies = [(np.full_like(t, vdd), lane[f"i({name})"]) for name in ("vctrl", "vdramv", "vdrams")]
+    energy = measure.energy_pj_per_bit(t, supplies, start, stop, PRBS_BITS)
+    print(f"energy_pj_per_bit = {energy:.2f}")
+    np.savez_compressed(os.path.join(corner.folder, "lane_eye.npz"), t=t, pad=lane["v(dq)"],
+                        payload=np.array(payload), first=first, delay=delay,
+                        vth=pad_vth, ui=UI)
+
+
+def amplifier_delay(columns, vdd):
+    """Delay from att crossing Vref to the amplifier output crossing zero."""
+    t = columns["time"]
+    att_edge = crossings(t, columns["v(xs.att)"] - columns["v(xs.vref)"], 0.0, False)
+    amp_edge = crossings(t, columns["v(xs.ampp)"] - columns["v(xs.ampn)"], 0.0, False)
+    launch = T_FIRST + PULSE_LEAD * UI
+    att_edge = att_edge[att_edge > launch]
+    amp_edge = amp_edge[amp_edge > launch]
+    if len(att_edge) == 0 or len(amp_edge) == 0:
+        raise SystemExit("lane.py: the victim pulse never crossed Vref at att or the amplifier")
+    return float(amp_edge[0] - att_edge[0])
+
+
+def strobe_offset(columns, vdd):
+    """Time of a rising DQS crossing at the pads, less the launch of an even bit."""
+    t = columns["time"]
+    edges = crossings(t, columns["v(dqs_t)"] - columns["v(dqs_c)"], 0.0, True)
+    edges = edges[edges > T_FIRST + 4 * TCLK]
+    if len(edges) == 0:
+        raise SystemExit("lane.py: no DQS crossing at the controller pads")
+    return float((edges[0] - T_FIRST) % TCLK)
+
+
+if __name__ == "__main__":
+    main()

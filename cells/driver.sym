@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+B 5 57.5 -2.5 62.5 2.5 {name=pad dir=inout}
+L 4 40 0 60 0 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=pd_g[5:0] dir=in}
+L 7 -60 -20 -40 -20 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=pu_g[5:0] dir=in}
+L 7 -60 20 -40 20 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 0 40 0 60 {}
+T {pad} 15 -5 0 0 0.15 0.15 {}
+T {pd_g[5:0]} -35 -25 0 0 0.15 0.15 {}
+T {pu_g[5:0]} -35 15 0 0 0.15 0.15 {}
+T {@symname} -30 -35 0 0 0.2 0.2 {}
+T {@name} -30 45 0 0 0.2 0.2 {}

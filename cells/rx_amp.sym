@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=in dir=in}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=ref dir=in}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=en dir=in}
+L 4 -80 30 -60 30 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=outp dir=out}
+L 4 60 -20 80 -20 {}
+B 5 77.5 17.5 82.5 22.5 {name=outn dir=out}
+L 4 60 20 80 20 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 0 60 0 80 {}
+T {in} -55 -37 0 0 0.15 0.15 {}
+T {ref} -55 -7 0 0 0.15 0.15 {}
+T {en} -55 23 0 0 0.15 0.15 {}
+T {outp} 25 -27 0 0 0.15 0.15 {}
+T {outn} 25 13 0 0 0.15 0.15 {}
+T {@symname} -40 -50 0 0 0.2 0.2 {}
+T {@name} -40 65 0 0 0.2 0.2 {}

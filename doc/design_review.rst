@@ -1,0 +1,139 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst: review findings of the plan and their cover
+   ---------------------------------------------------------------------------
+
+=========================
+maldataslice design review
+=========================
+
+1. Findings on the architecture
+===============================
+
+The plan was reviewed before design work by working concrete cases through it.
+Each finding below was fixed in the plan.  The last column names the test or run
+that covers it, or says "not built yet" where that part comes later.  Severity is
+high where the slice fails its function or a binding row, and medium where a
+budget or margin is wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The POD high level (VDDQ) lies above the top DAC tap, and the 60 and
+       120 ohm low levels lie below the bottom tap and the NMOS pair's input
+       range, so no termination had two peaks.
+     - high
+     - rx_atten maps 0.25 to 1.0 VDD onto 0.45 to 0.90 VDD ahead of rx_amp.
+     - ``tests/test_histogram.py`` places both peaks of each termination at
+       least eight codes inside the DAC at 1.71, 1.80 and 1.89 V.  The lane
+       bench trains on the attenuated levels measured at the corner.  The vref
+       bench over corners and samples is not built yet.
+   * - R2
+     - On a flat histogram the largest eight-code difference fell on an
+       interior code in most draws, so a random Vref locked.
+     - high
+     - A peak is valid only at 1.6 times its half's mean difference or more,
+       and away from the half's first and last four codes.
+     - ``tests/test_histogram.py`` (flat and garbled counts).  The cocotb
+       flat-histogram case is not built yet.
+   * - R3
+     - Single-code differences wander by about three codes on ISI-flattened
+       peaks and miss the 15 mV Vref row.
+     - high
+     - Eight-code difference, 4,096 and 16,384 samples a code, amplifier gain
+       of at least 4, slicer sigma of at most 6 mV.
+     - The nine Gaussian cases in ``tests/test_histogram.py``.  The rows
+       vref_training and vref_training_mismatch are not built yet.
+   * - R4
+     - The self-synchronizing checker passes an all-zero stream.
+     - medium
+     - The checker locks on 16 error-free bits, then runs free.
+     - Not built yet (logic).
+   * - R5
+     - The voltage budget's cursors did not sum to the DC gain.
+     - medium
+     - Cursors from the channel bench replace the estimate.
+     - The channel bench and ``benches/plot_channel.py`` print the measured
+       cursors; the lane trains on pulse responses measured at the corner.
+   * - R6
+     - The DQS code found on the model ignored the insertion delays of the
+       strobe and data paths.
+     - high
+     - Measure the strobe delay per code from the pads to the slicer clocks,
+       and the data delay to the amplifier output, and sample at their
+       difference.
+     - The lane bench measures both at the corner before it picks the code.
+       The StrongARM's own sampling instant is not measured yet.
+   * - R7
+     - The controller's own driver could not be released for a read.
+     - high
+     - predriver oe holds pd_g low and pu_g high.
+     - The lane carries the released controller write path on the DQ pad.
+   * - R8
+     - The CPU budget left out about half the load.
+     - medium
+     - A CPU budget per bench.
+     - The lane bench's CPU time is recorded in the README.  The other benches
+       are not built yet.
+   * - R9
+     - Strobe duty error was under-booked.
+     - medium
+     - dqs_rx duty error at most 2 % of the period, slicer clocks within 15 ps.
+     - Block bench ``benches/blocks/dqs_rx.sp``.  The dqs bench is not built yet.
+   * - R10
+     - The delay range at the fast corner could cut every window.
+     - medium
+     - 8-bit code, at least 1.0 ns at the fast corner.
+     - Block bench ``benches/blocks/dqs_delay.sp``.  The dqs rows are not built yet.
+   * - R11
+     - The energy lines were low.
+     - medium
+     - Rebuilt energy budget, break-before-make, gated delay stages.
+     - The lane measures energy per bit at the typical corner.
+
+
+2. Findings of the second review
+================================
+
+A second reading of the plan found three more cases.  Each one was worked
+through again against the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - DQS training can pick a different whole bit in each slice, and a
+       self-synchronizing checker hides the slip after a change to half speed.
+     - high
+     - dqs_train must find each slice's whole-bit offset with a known pattern,
+       align the words with it and correct it on a speed change, judged against
+       a reference that is not reseeded from received data.
+     - Not built yet (logic); the rule is kept in the pending list.
+   * - S2
+     - The eight-code difference saturates the peak count of narrow peaks, so
+       the FoM does not order cases by SNR.
+     - high
+     - The peak is located and validated by the eight-code difference, and
+       N_MAX is taken from a narrower difference at the peak.
+     - The nine Gaussian cases in ``tests/test_histogram.py``.
+   * - S3
+     - The idle row cannot fail for a slow analog wake-up, because the model
+       has no wake-up time.
+     - medium
+     - Simulate idle exit on the transistor receive and strobe paths at each
+       corner, feed the settling time to the model and count errors from the
+       first bit declared valid.
+     - Not built yet (model bench); the rule is kept in the pending list.

@@ -1,0 +1,67 @@
+* ---------------------------------------------------------------------------
+* dataslice.spice: controller end of one DQ bit and its strobe
+* ---------------------------------------------------------------------------
+* Hand-written level above the leaf cells of cells/.  Every device here is a
+* leaf cell or a kit resistor.
+
+.subckt strobe_path dqs_t dqs_c en code[7] code[6] code[5] code[4] code[3] code[2] code[1]
++ code[0] sclk sclk_b vdd vss
+* One 120 ohm leg on each strobe line, since a periodic strobe suffers no
+* data-dependent reflection.
+xdqst_pad dqs_t vdd vss pad
+xdqsc_pad dqs_c vdd vss pad
+xdqst_odt dqs_t vdd vdd vss vdd odt
+xdqsc_odt dqs_c vdd vdd vss vdd odt
+xdqs_rx dqs_t dqs_c en dqs_clk vdd vss dqs_rx
+xdly    dqs_clk code[7] code[6] code[5] code[4] code[3] code[2]
++       code[1] code[0] sclk sclk_b vdd vss dqs_delay
+.ends strobe_path
+
+.subckt zq_cal zq g[5] g[4] g[3] g[2] g[1] g[0] clk low vdd vss
+* Equal high-poly halves, so VDD/2 tracks supply and resistor corner.
+* 2 x about 12 kohm keeps the divider at 75 uA.
+xzq_pad zq vdd vss pad
+xzq_leg zq g[5] g[4] g[3] g[2] g[1] g[0] vss zq_leg
+xrtop   vdd vhalf vss sky130_fd_pr__res_high_po w=1 l=36 mult=1
+xrbot   vhalf vss vss sky130_fd_pr__res_high_po w=1 l=36 mult=1
+xzq_cmp vhalf zq clk low zq_low_b vdd vss strongarm
+.ends zq_cal
+
+.subckt dataslice dq dqs_t dqs_c zq
++ tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++ odt_en_b[2] odt_en_b[1] odt_en_b[0] rx_en
++ vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
++ dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3] dqs_code[2] dqs_code[1] dqs_code[0]
++ ring_en dither zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk
++ rx_even rx_odd mon zq_low vdd vss
+
+* ---------------------------------------------------------------- write path
+* Released (oe low) during a read, so its junctions load the pad.
+xser    tx_even tx_odd tx_clk tx_clk_b tx_din vdd vss ser2
+xpre    tx_din oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++       pd_g[5] pd_g[4] pd_g[3] pd_g[2] pd_g[1] pd_g[0]
++       pu_g[5] pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] vdd vss predriver
+xdrv    dq pd_g[5] pd_g[4] pd_g[3] pd_g[2] pd_g[1] pd_g[0]
++       pu_g[5] pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] vdd vss driver
+
+* ---------------------------------------------------------------- DQ pad and termination
+xdq_pad dq vdd vss pad
+xdq_odt dq odt_en_b[2] odt_en_b[1] odt_en_b[0] vdd odt
+
+* ---------------------------------------------------------------- receive path
+xatt    dq rx_en att vdd vss rx_atten
+xdac    vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
++       vref vdd vss vref_dac
+xamp    att vref rx_en ampp ampn vdd vss rx_amp
+xeven   ampp ampn sclk rx_even rx_even_b vdd vss strongarm
+xodd    ampp ampn sclk_b rx_odd rx_odd_b vdd vss strongarm
+xmon    ampp ampn ring_clk mon mon_b vdd vss strongarm
+xring   ring_en dither ring_clk vdd vss ring_osc
+
+* ---------------------------------------------------------------- strobe path
+xstrobe dqs_t dqs_c rx_en dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3]
++       dqs_code[2] dqs_code[1] dqs_code[0] sclk sclk_b vdd vss strobe_path
+
+* ---------------------------------------------------------------- ZQ
+xzq     zq zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk zq_low vdd vss zq_cal
+.ends dataslice
