@@ -547,7 +547,7 @@ def main():
     print(f"bits = {bits}")
     print(f"bit_lag = {lag}")
 
-    pad_vth = (vref - 0.3 * vdd) / 0.6
+    pad_vth = (vref - histogram.ATTEN_OFFSET * vdd) / 0.6
     t = lane["time"]
     height, width_ui, delay = measure.eye(t, lane["v(dq)"], np.array(payload), UI, first,
                                           pad_vth, 2e-12, span=6 * UI)

@@ -130,23 +130,23 @@ C {devices/lab_pin.sym} 1320 350 0 0 {name=l_mnge_b lab=vss}
 T {------------------------------------------------------------
 fine steps: 7 switched MIM units on each of two opposite-edge nodes
 ------------------------------------------------------------} 0 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 950 0 0 {name=MPfine1 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 950 0 0 {name=MPfine1 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 950 0 0 {name=l_mpfine1_g lab=clk_in}
 C {devices/lab_pin.sym} 120 920 0 0 {name=l_mpfine1_s lab=vdd}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l_mpfine1_d lab=fine_a}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l_mpfine1_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1050 0 0 {name=MNfine1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1050 0 0 {name=MNfine1 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 1050 0 0 {name=l_mnfine1_g lab=clk_in}
 C {devices/lab_pin.sym} 120 1020 0 0 {name=l_mnfine1_d lab=fine_a}
 C {devices/lab_pin.sym} 120 1080 0 0 {name=l_mnfine1_s lab=vss}
 C {devices/lab_pin.sym} 120 1050 0 0 {name=l_mnfine1_b lab=vss}
-T {fine step = drive x unit cap} 160 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MPfine2 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=6/2.5: fine unit near an eighth of a tap} 160 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MPfine2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l_mpfine2_g lab=fine_a}
 C {devices/lab_pin.sym} 120 1170 0 0 {name=l_mpfine2_s lab=vdd}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l_mpfine2_d lab=f[0]}
 C {devices/lab_pin.sym} 120 1200 0 0 {name=l_mpfine2_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MNfine2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MNfine2 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l_mnfine2_g lab=fine_a}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l_mnfine2_d lab=f[0]}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l_mnfine2_s lab=vss}
@@ -259,12 +259,12 @@ C {devices/lab_pin.sym} 80 2250 0 0 {name=l_mnsplit_t1_g lab=r[0]}
 C {devices/lab_pin.sym} 120 2220 0 0 {name=l_mnsplit_t1_d lab=true_a}
 C {devices/lab_pin.sym} 120 2280 0 0 {name=l_mnsplit_t1_s lab=vss}
 C {devices/lab_pin.sym} 120 2250 0 0 {name=l_mnsplit_t1_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2250 0 0 {name=MNsplit_pass W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2250 0 0 {name=MNsplit_pass W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2250 0 0 {name=l_mnsplit_pass_g lab=vdd}
 C {devices/lab_pin.sym} 320 2220 0 0 {name=l_mnsplit_pass_d lab=true_a}
 C {devices/lab_pin.sym} 320 2280 0 0 {name=l_mnsplit_pass_s lab=true_b}
 C {devices/lab_pin.sym} 320 2250 0 0 {name=l_mnsplit_pass_b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2150 0 0 {name=MPsplit_pass W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2150 0 0 {name=MPsplit_pass W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2150 0 0 {name=l_mpsplit_pass_g lab=vss}
 C {devices/lab_pin.sym} 320 2120 0 0 {name=l_mpsplit_pass_s lab=true_a}
 C {devices/lab_pin.sym} 320 2180 0 0 {name=l_mpsplit_pass_d lab=true_b}
@@ -280,12 +280,12 @@ C {devices/lab_pin.sym} 80 2550 0 0 {name=l_mnsplit_c1_g lab=r[0]}
 C {devices/lab_pin.sym} 120 2520 0 0 {name=l_mnsplit_c1_d lab=comp_a}
 C {devices/lab_pin.sym} 120 2580 0 0 {name=l_mnsplit_c1_s lab=vss}
 C {devices/lab_pin.sym} 120 2550 0 0 {name=l_mnsplit_c1_b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2450 0 0 {name=MPsplit_c2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2450 0 0 {name=MPsplit_c2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2450 0 0 {name=l_mpsplit_c2_g lab=comp_a}
 C {devices/lab_pin.sym} 320 2420 0 0 {name=l_mpsplit_c2_s lab=vdd}
 C {devices/lab_pin.sym} 320 2480 0 0 {name=l_mpsplit_c2_d lab=comp_b}
 C {devices/lab_pin.sym} 320 2450 0 0 {name=l_mpsplit_c2_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2550 0 0 {name=MNsplit_c2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2550 0 0 {name=MNsplit_c2 W=0.75 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2550 0 0 {name=l_mnsplit_c2_g lab=comp_a}
 C {devices/lab_pin.sym} 320 2520 0 0 {name=l_mnsplit_c2_d lab=comp_b}
 C {devices/lab_pin.sym} 320 2580 0 0 {name=l_mnsplit_c2_s lab=vss}

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -160 -120 0 0 {name=p1 lab=pad}
 C {devices/iopin.sym} -160 -80 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -160 -40 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/diode.sym} 0 0 0 0 {name=D1
-model=diode_pd2nw_05v5
+model=diode_pd2nw_05v5_esd
 area=50
 perim=30
 spiceprefix=X
@@ -20,9 +20,11 @@ C {devices/lab_pin.sym} 0 30 0 0 {name=l1 lab=pad}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 lab=vdd}
 T {pad to vdd, 10 x 5 um:
 clamps positive zaps, modest
-area keeps the pad load low} -40 50 0 0 0.2 0.2 {}
+area keeps the pad load low;
+ESD variant, because the plain
+model stalls transients at 0 V} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 200 0 0 0 {name=D2
-model=diode_pw2nd_05v5
+model=diode_pw2nd_05v5_esd
 area=50
 perim=30
 spiceprefix=X
@@ -33,7 +35,7 @@ T {vss to pad, 10 x 5 um:
 clamps negative zaps} 160 50 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 0 0 0 {name=Cw_pad
 m=1
-value=122f
+value=81f
 footprint=1206
 device="pad metal estimate"}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=pad}

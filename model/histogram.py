@@ -38,6 +38,7 @@ PEAK_RATIO     = (8, 5)     # 1.6, as numerator and denominator
 COARSE_SAMPLES = 4096
 FINE_SAMPLES   = 16384
 TERMINATIONS   = (120, 60, 40)
+ATTEN_OFFSET   = 0.305          # of vdd; 0.3 left the 120 ohm low level 7.3 codes in
 
 
 # ---------------------------------------------------------------- front end
@@ -47,7 +48,7 @@ def dac_vref(code, vdd: float):
 
 
 def attenuate(pad, vdd: float):
-    return 0.6 * np.asarray(pad) + 0.3 * vdd
+    return 0.6 * np.asarray(pad) + ATTEN_OFFSET * vdd
 
 
 def pod_levels(termination: float, vdd: float, driver: float = 40.0) -> tuple[float, float]:

@@ -7,17 +7,24 @@ dqs_delay code sweep
 .include cells.spice
 
 * ---------------------------------------------------------------- timing
-* Each code holds for one window; the last strobe period of the window is
-* measured, so a window must exceed the longest delay plus one period.
+* Each code holds for one window.  The code changes while the line is idle,
+* then the line drains for a gap, so that a runt from the code change (a tap
+* change or charge sharing on a fine unit) has left before the measured pulse
+* enters.  The gap and the tail after the pulse exceed the longest delay.
 .param period = 1.25n
-.param window = 7.5n
-.param codes  = 256
+.param gap    = 5n
+.param window = 11n
+
+* ---------------------------------------------------------------- options
+* Gear integration rides through the code edges, where trapezoidal steps
+* collapsed on the floating plates of the unselected fine units.
+.option method=gear
 
 * ---------------------------------------------------------------- supply
 V1 vdd 0 {vdd}
 
 * ---------------------------------------------------------------- strobe in
-Vstrobe strobe_src 0 pulse(0 {vdd} 0.2n 80p 80p {period/2-80p} {period})
+Vstrobe strobe_src 0 pulse(0 {vdd} {gap} 80p 80p {period/2-80p} {window})
 Rstrobe strobe_src clk_in 200
 
 * ---------------------------------------------------------------- code
@@ -44,53 +51,41 @@ Cw_clk_b clk_b 0 5f
 
 .control
 set num_threads=1
-let p = 1.25e-9
-let w = 7.5e-9
+
+* window and code count, as in the .param lines
+let w = 11e-9
 let n = 256
+
+* A 10 ps step ceiling keeps edge times within about 1 ps of a 2 ps run.
 let tstop = n*w
-tran 2p $&tstop
+tran 10p $&tstop
 
 let vh = 0.5*v(vdd)[0]
-meas tran tin_r when v(clk_in)=$&vh rise=1
-meas tran tin_f when v(clk_in)=$&vh fall=1
 
 * ---------------------------------------------------------------- edges per code
-let phase_r = vector(n)
-let phase_f = vector(n)
+let delay_r = vector(n)
+let delay_f = vector(n)
 let duty = vector(n)
 let missing = 0
 let k = 0
 while k < n
-  let tm = (k+1)*w - 1.5*p
+  let tk = k*w
+  let tin_r = -1
+  let tin_f = -1
   let tr = -1
   let tf = -1
-  let tb = -1
-  meas tran tr when v(clk)=$&vh rise=1 td=$&tm
-  meas tran tf when v(clk)=$&vh fall=1 td=$&tm
-  meas tran tb when v(clk_b)=$&vh rise=1 td=$&tr
-  if (tr < 0) | (tf < 0) | (tb < 0)
+  let tbr = -1
+  meas tran tin_r when v(clk_in)=$&vh rise=1 td=$&tk
+  meas tran tin_f when v(clk_in)=$&vh fall=1 td=$&tk
+  meas tran tr when v(clk)=$&vh rise=1 td=$&tin_r
+  meas tran tf when v(clk)=$&vh fall=1 td=$&tin_f
+  meas tran tbr when v(clk_b)=$&vh rise=1 td=$&tin_f
+  if (tin_r < 0) | (tin_f < 0) | (tr < tin_r) | (tf < tin_f) | (tbr < tin_f)
     let missing = missing + 1
   end
-  let dr = tr - tin_r
-  let df = tf - tin_f
-  let phase_r[k] = dr - p*floor(dr/p)
-  let phase_f[k] = df - p*floor(df/p)
-  let duty[k] = tb - tr - p/2
-  let k = k + 1
-end
-
-* ---------------------------------------------------------------- unwrap
-* Delay at code 0 is below one period, and a step is far below half of one.
-let delay_r = vector(n)
-let delay_f = vector(n)
-let delay_r[0] = phase_r[0]
-let delay_f[0] = phase_f[0]
-let k = 1
-while k < n
-  let jr = phase_r[k] - phase_r[k-1]
-  let jf = phase_f[k] - phase_f[k-1]
-  let delay_r[k] = delay_r[k-1] + jr - p*floor(jr/p + 0.5)
-  let delay_f[k] = delay_f[k-1] + jf - p*floor(jf/p + 0.5)
+  let delay_r[k] = tr - tin_r
+  let delay_f[k] = tf - tin_f
+  let duty[k] = (tbr - tr) - (tin_f - tin_r)
   let k = k + 1
 end
 
@@ -119,15 +114,6 @@ while k < n
   end
   let k = k + 1
 end
-let skew = 0
-let k = 0
-while k < n
-  let sk = abs(delay_f[k] - delay_r[k])
-  if sk > skew
-    let skew = sk
-  end
-  let k = k + 1
-end
 
 let max_step_ps = max_step*1e12
 let min_step_ps = min_step*1e12
@@ -135,7 +121,7 @@ let range_ps = (delay_r[n-1] - delay_r[0])*1e12
 let range_fall_ps = (delay_f[n-1] - delay_f[0])*1e12
 let delay0_ps = delay_r[0]*1e12
 let duty_error_ps = vecmax(abs(duty))*1e12
-let edge_skew_ps = skew*1e12
+let rise_fall_skew_ps = vecmax(abs(delay_f - delay_r))*1e12
 echo "missing_edges = $&missing"
 echo "monotonic = $&monotonic"
 echo "max_step_ps = $&max_step_ps"
@@ -144,15 +130,17 @@ echo "range_ps = $&range_ps"
 echo "range_fall_ps = $&range_fall_ps"
 echo "delay0_ps = $&delay0_ps"
 echo "duty_error_ps = $&duty_error_ps"
-echo "rise_fall_skew_ps = $&edge_skew_ps"
+echo "rise_fall_skew_ps = $&rise_fall_skew_ps"
 
 * ---------------------------------------------------------------- code table
 let k = 0
 while k < n
-  let dps = delay_r[k]*1e12
+  let rps = delay_r[k]*1e12
   let fps = delay_f[k]*1e12
-  echo "delay_rise_ps[$&k] = $&dps"
-  echo "delay_fall_ps[$&k] = $&fps"
+  let dps = duty[k]*1e12
+  echo "rise_ps_$&k = $&rps"
+  echo "fall_ps_$&k = $&fps"
+  echo "duty_ps_$&k = $&dps"
   let k = k + 1
 end
 .endc

@@ -28,8 +28,8 @@ set supply = $&supply
 * resistor alone against the sheet value
 let large = 1 / (-i(Vlarge))
 let small = 1 / (-i(Vsmall))
-echo "res_large = $&large"
-echo "res_small = $&small"
+echo "odt_res_leg_alone_ohm = $&large"
+echo "odt_res_square_alone_ohm = $&small"
 set large = $&large
 
 * one, two and three legs on
@@ -46,7 +46,7 @@ foreach legs 1 2 3
     op
     let current = (v(src) - v(pad)) / 50
     let ohms = (v(pad) - v(vdd)) / current
-    echo "odt_r{$legs}_{$millivolts}mv = $&ohms"
+    echo "odt_r{$legs}_{$millivolts}mv_ohm = $&ohms"
     if $legs = 1
       if $millivolts = 900
         let share = 1 - $large / ohms
@@ -70,7 +70,7 @@ let admittance = (v(src) - v(pad)) / 50 / v(pad)
 let capfF = imag(admittance) / (2*pi*frequency) * 1e15
 echo "odt_cap_off_ff = $&capfF"
 op
-let leaknA = (v(src) - v(pad)) / 50 * 1e9
+let leaknA = (v(pad) - v(src)) / 50 * 1e9
 echo "odt_leak_off_na = $&leaknA"
 .endc
 .end

@@ -23,7 +23,7 @@ foreach label 0v0 0v9 1v8
   ac lin 1 100meg 100meg
   let admittance = (v(src) - v(pad)) / 50 / v(pad)
   let capfF = imag(admittance) / (2*pi*frequency) * 1e15
-  echo "pad_cap_$label = $&capfF"
+  echo "pad_cap_{$label}_ff = $&capfF"
   let index = index + 1
 end
 

@@ -28,12 +28,8 @@ Reven even_source d_even 50
 Rodd odd_source d_odd 50
 X1 d_even d_odd clk clk_b dout vdd 0 ser2
 
-* next stages: predriver at code 16, driver, pad and 40 ohm termination
-Vhigh high 0 {vdd}
-Xpredriver dout high high 0 0 0 0 pd5 pd4 pd3 pd2 pd1 pd0 pu5 pu4 pu3 pu2 pu1 pu0 vdd 0 predriver
-Xdriver pad pd5 pd4 pd3 pd2 pd1 pd0 pu5 pu4 pu3 pu2 pu1 pu0 vdd 0 driver
-Xpad pad vdd 0 pad
-Xodt pad 0 0 0 vdd odt
+* predriver din estimate, 12 to 19 fF small-signal
+Cload dout 0 15f
 
 * setup and hold copy: one even 1 around the rising edge of cycle 4 (6.025 ns)
 Vclk2 clk2_source 0 pulse(0 {vdd} 1n 50p 50p 575p 1.25n)
@@ -43,8 +39,8 @@ Rclk2_b clk2_b_source clk2_b 50
 Veven2 even2_source 0 pulse(0 {vdd} {6.025n - tsetup - 25p} 50p 50p {tsetup + thold - 50p} 20n)
 Reven2 even2_source d_even2 50
 X2 d_even2 0 clk2 clk2_b dout2 vdd 0 ser2
-* predriver alone, its outputs unloaded, to keep the search short
-Xpredriver2 dout2 high high 0 0 0 0 pd5_2 pd4_2 pd3_2 pd2_2 pd1_2 pd0_2 pu5_2 pu4_2 pu3_2 pu2_2 pu1_2 pu0_2 vdd 0 predriver
+* predriver din estimate
+Cload2 dout2 0 15f
 
 * setup and hold copy: one odd 1 around the falling edge of cycle 4 (6.65 ns)
 Vclk3 clk3_source 0 pulse(0 {vdd} 1n 50p 50p 575p 1.25n)
@@ -54,8 +50,8 @@ Rclk3_b clk3_b_source clk3_b 50
 Vodd3 odd3_source 0 pulse(0 {vdd} {6.65n - tsetup_odd - 25p} 50p 50p {tsetup_odd + thold_odd - 50p} 20n)
 Rodd3 odd3_source d_odd3 50
 X3 0 d_odd3 clk3 clk3_b dout3 vdd 0 ser2
-* predriver alone, its outputs unloaded, to keep the search short
-Xpredriver3 dout3 high high 0 0 0 0 pd5_3 pd4_3 pd3_3 pd2_3 pd1_3 pd0_3 pu5_3 pu4_3 pu3_3 pu2_3 pu1_3 pu0_3 vdd 0 predriver
+* predriver din estimate
+Cload3 dout3 0 15f
 
 .control
 set num_threads=1

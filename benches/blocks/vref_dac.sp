@@ -90,7 +90,7 @@ echo "string_ua = $&string_ua"
 
 * ---------------------------------------------------------------- settling
 option reltol=1e-4 vntol=1e-7
-tran 10n 10.3u
+tran 10n 10.06u
 meas tran final_127 find v(vref) at=2.49u
 meas tran final_0 find v(vref) at=3.99u
 meas tran final_63 find v(vref) at=5.49u
@@ -127,10 +127,12 @@ let settle_full_ns = max(settle_full_up_ns, settle_full_down_ns)
 meas tran peak max v(vref) from=5.5u to=6.99u
 let glitch_mv = 1000 * (peak - final_64)
 
-meas tran kick_high max v(vref) from=10u to=10.3u
-meas tran kick_low min v(vref) from=10u to=10.3u
-let kick_mv = 1000 * (kick_high - kick_low)
-let kick_shift_mv = 1000 * ((kick_high + kick_low) / 2 - final_64b)
+* kick of the sixth rising and falling input edges, 1.5 ns after each
+meas tran before_rise find v(vref) at=10.0499u
+meas tran after_rise find v(vref) at=10.0515u
+meas tran before_fall find v(vref) at=10.0549u
+meas tran after_fall find v(vref) at=10.0565u
+let kick_mv = 1000 * max(after_rise - before_rise, before_fall - after_fall)
 
 echo "settle_full_up_ns = $&settle_full_up_ns"
 echo "settle_full_down_ns = $&settle_full_down_ns"
@@ -141,6 +143,5 @@ echo "settle_code_ns = $&settle_code_ns"
 echo "settle_full_ns = $&settle_full_ns"
 echo "glitch_mv = $&glitch_mv"
 echo "kick_mv = $&kick_mv"
-echo "kick_shift_mv = $&kick_shift_mv"
 .endc
 .end

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=dqs_t dir=in}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=dqs_c dir=in}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=en dir=in}
+L 4 -80 30 -60 30 {}
+B 5 77.5 -2.5 82.5 2.5 {name=clk dir=out}
+L 4 60 0 80 0 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 0 60 0 80 {}
+T {dqs_t} -55 -37 0 0 0.15 0.15 {}
+T {dqs_c} -55 -7 0 0 0.15 0.15 {}
+T {en} -55 23 0 0 0.15 0.15 {}
+T {clk} 35 -7 0 0 0.15 0.15 {}
+T {@symname} -40 -50 0 0 0.2 0.2 {}
+T {@name} -40 65 0 0 0.2 0.2 {}
