@@ -40,9 +40,18 @@ lane: netlist
 block: netlist
 	$(PYTHON) benches/run_block.py $(NAME) $(CORNER)
 
+# ---------------------------------------------------------------- plots
+
+# The eye comes from the last "make lane" run folder.
+plots:
+	$(PYTHON) benches/plot_channel.py
+	$(PYTHON) benches/plot_eye.py build/signoff/dataslice.sim.lane/spec/lane/typical doc/lane_eye.png
+
 # ---------------------------------------------------------------- tests
 
+# The committed netlists must be the ones the schematics give.
 test: netlist
+	git diff --exit-code --stat -- cells/ || { echo "cells/*.spice differ from their schematics"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

@@ -30,15 +30,17 @@ CHANNEL = os.path.join(ROOT, "benches", "channel", "channel.spice")
 UI = 625e-12
 TCLK = 2 * UI
 EDGE = 50e-12                 # source edges, 10-90 % about 40 ps
-T_FIRST = 3e-9                # rising clock edge that launches bit 0
+T_FIRST = 1.5e-9              # rising clock edge that launches bit 0
 SOURCE_OHM = 100              # data and clock source impedance
 ZQ_OHM = 240                  # bench resistor on the zq pin
 ZQ_STEP = 5e-9
-PREAMBLE = 16
-POSTAMBLE = 16
+PREAMBLE = 8
+POSTAMBLE = 12
+MAX_LAG = 10
 PRBS_BITS = 127
 SAMPLES_NOISE_MV = 2.0        # monitor noise in the attenuated domain, stated
 SEED = 7
+STEP = 10e-12                 # output grid and largest time step
 
 CELLS = ["ser2", "predriver", "driver", "zq_leg", "strongarm", "odt", "pad",
          "rx_atten", "vref_dac", "rx_amp", "dqs_rx", "dqs_delay", "ring_osc"]
@@ -98,25 +100,31 @@ def subcircuits(text):
     return cells
 
 
+def ideal_elements(lines):
+    """Element lines that are neither a kit device, a subcircuit nor a wire estimate."""
+    return [line for line in lines
+            if line[0].upper() != "X" and not line.upper().startswith("CW")]
+
+
 def check_transistors(netlist_path, extra_paths):
-    """Every leaf block holds kit transistors and no behavioural element."""
+    """Every leaf block is kit devices, with transistors wherever it switches."""
     with open(netlist_path) as handle:
         cells = subcircuits(handle.read())
     for name in CELLS:
         if name not in cells:
             raise SystemExit(f"lane.py: cell {name} is not in the netlist")
         lines = cells[name]
-        fets = [line for line in lines if re.search(r"sky130_fd_pr__[np]fet", line)]
-        ideal = [line for line in lines if line[0].upper() in "BEGFHSWA"]
-        if not fets or ideal:
-            raise SystemExit(f"lane.py: cell {name} is not transistors: "
-                             f"{len(fets)} FETs, {len(ideal)} ideal elements")
+        devices = [line for line in lines if "sky130_fd_pr__" in line]
+        fets = [line for line in devices if re.search(r"sky130_fd_pr__[np]fet", line)]
+        ideal = ideal_elements(lines)
+        if ideal or not devices or (name != "pad" and not fets):
+            raise SystemExit(f"lane.py: cell {name} is not kit devices: {len(fets)} FETs, "
+                             f"{len(devices)} kit devices, {len(ideal)} ideal elements")
     for path in extra_paths:
         with open(path) as handle:
             for name, lines in subcircuits(handle.read()).items():
-                ideal = [line for line in lines if line[0].upper() in "BEGFHSWA"]
-                if ideal:
-                    raise SystemExit(f"lane.py: {name} in {path} holds {ideal[0]}")
+                if ideal_elements(lines):
+                    raise SystemExit(f"lane.py: {name} in {path} holds {ideal_elements(lines)[0]}")
     return len(CELLS)
 
 
@@ -184,7 +192,7 @@ def run_deck(corner, name, body, tstop, tstep, probes):
         f".include {ROOT}/spice/dram_end.spice",
         f".include {CHANNEL}",
         *body,
-        ".options method=gear reltol=1e-3",
+        ".options method=gear reltol=1e-3 klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -197,6 +205,10 @@ def run_deck(corner, name, body, tstop, tstep, probes):
         ".end",
         "",
     ])
+    # HSPICE-compatible parsing keeps one copy of each binned kit model, which
+    # cut the set-up of a lane deck from minutes to seconds.
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hs\n")
     path = os.path.join(folder, "deck.sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -254,7 +266,7 @@ def zq_code(corner):
         clock += [(start + 3e-9, 0.0), (start + 3e-9 + EDGE, vdd),
                   (start + 4e-9, vdd), (start + 4e-9 + EDGE, 0.0)]
     body += [f"Vck cks 0 {pwl(clock)}", "Rck cks clk 100"]
-    columns = run_deck(corner, "zq", body, 32 * ZQ_STEP, 10e-12, ["v(low)", "v(zq)"])
+    columns = run_deck(corner, "zq", body, 32 * ZQ_STEP, STEP, ["v(low)", "v(zq)"])
     t = columns["time"]
     decisions, zq_volts = [], []
     for code in range(32):
@@ -321,8 +333,8 @@ def pattern_bits():
 
 # ---------------------------------------------------------------- pulse responses
 
-PULSE_SPACING = 16           # bits between the three single-bit pulses
-PULSE_LEAD = 8               # settled ones before the first pulse
+PULSE_SPACING = 12           # bits between the three single-bit pulses
+PULSE_LEAD = 6               # settled ones before the first pulse
 
 
 def pulse_run(corner, zq, termination):
@@ -338,7 +350,7 @@ def pulse_run(corner, zq, termination):
     probes = ["v(dq)", "v(xs.att)", "v(xs.vref)", "v(xs.ampp)", "v(xs.ampn)",
               "v(dqs_t)", "v(dqs_c)"]
     tstop = T_FIRST + total * UI
-    columns = run_deck(corner, f"pulse_{termination}", body, tstop, 2e-12, probes)
+    columns = run_deck(corner, f"pulse_{termination}", body, tstop, STEP, probes)
     return columns
 
 
@@ -418,7 +430,7 @@ def dqs_table(corner, zq):
         body.append(f"Vc{bit} c{bit}s 0 {pwl(level_points(values, T_FIRST, DQS_DWELL, vdd))}")
         body.append(f"Rc{bit} c{bit}s c{bit} 1k")
     tstop = T_FIRST + len(codes) * DQS_DWELL
-    columns = run_deck(corner, "dqs_table", body, tstop, 2e-12,
+    columns = run_deck(corner, "dqs_table", body, tstop, STEP,
                        ["v(dqs_t)", "v(dqs_c)", "v(sclk)"])
     t = columns["time"]
     strobe = crossings(t, columns["v(dqs_t)"] - columns["v(dqs_c)"], 0.0, True)
@@ -536,13 +548,13 @@ def main():
     body = lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code)
     probes = ["v(dq)", "v(xs.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
               "i(vctrl)", "i(vdramv)", "i(vdrams)"]
-    tstop = T_FIRST + len(victim) * UI + 2e-9
-    lane = run_deck(corner, "lane", body, tstop, 2e-12, probes)
+    tstop = T_FIRST + len(victim) * UI + 1e-9
+    lane = run_deck(corner, "lane", body, tstop, STEP, probes)
 
     times, decisions = slicer_decisions(lane, vdd)
     first = T_FIRST + PREAMBLE * UI
     received = decisions[times > first]
-    errors, bits, lag = measure.compare_bits(np.array(payload), received, max_lag=24)
+    errors, bits, lag = measure.compare_bits(np.array(payload), received, max_lag=MAX_LAG)
     print(f"errors = {errors}")
     print(f"bits = {bits}")
     print(f"bit_lag = {lag}")
@@ -550,7 +562,7 @@ def main():
     pad_vth = (vref - histogram.ATTEN_OFFSET * vdd) / 0.6
     t = lane["time"]
     height, width_ui, delay = measure.eye(t, lane["v(dq)"], np.array(payload), UI, first,
-                                          pad_vth, 2e-12, span=6 * UI)
+                                          pad_vth, 1e-12, span=6 * UI)
     print(f"eye_height_mv = {height * 1e3:.1f}")
     print(f"eye_width_ui = {width_ui:.3f}")
 

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 80 450 0 0 {name=l_mnup2_g lab=code_b[6],code[6],code_b[
 C {devices/lab_pin.sym} 120 420 0 0 {name=l_mnup2_d lab=upper[3:0]}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l_mnup2_s lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l_mnup2_b lab=vss}
-T {NOR2, static} 160 300 0 0 0.2 0.2 {}
+T {NOR2, static: minimum size} 160 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 0 {name=MPlo1[7:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l_mplo1_g lab=4*code_b[5],4*code[5]}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l_mplo1_s lab=vdd}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 380 650 0 0 {name=l_mnlo3_g lab=code_b[3],code[3],code_b
 C {devices/lab_pin.sym} 420 620 0 0 {name=l_mnlo3_d lab=lower[7:0]}
 C {devices/lab_pin.sym} 420 680 0 0 {name=l_mnlo3_s lab=vss}
 C {devices/lab_pin.sym} 420 650 0 0 {name=l_mnlo3_b lab=vss}
-T {NOR3, static} 460 300 0 0 0.2 0.2 {}
+T {NOR3, static: minimum size} 460 300 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 tap thermometer: pass[i] = (coarse code > i), ge[i] = not pass[i]
 pass[i] = not (ge[i-1] or (upper[i/8] and lower[i mod 8])), a static ripple
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1080 350 0 0 {name=l_mnth3_g lab=ge[30:0],vss}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l_mnth3_d lab=pass[31:0]}
 C {devices/lab_pin.sym} 1120 380 0 0 {name=l_mnth3_s lab=vss}
 C {devices/lab_pin.sym} 1120 350 0 0 {name=l_mnth3_b lab=vss}
-T {AOI21, static} 960 300 0 0 0.2 0.2 {}
+T {AOI21, static: minimum size} 960 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 250 0 0 {name=MPge[31:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l_mpge_g lab=pass[31:0]}
 C {devices/lab_pin.sym} 1320 220 0 0 {name=l_mpge_s lab=vdd}
@@ -127,21 +127,23 @@ C {devices/lab_pin.sym} 1280 350 0 0 {name=l_mnge_g lab=pass[31:0]}
 C {devices/lab_pin.sym} 1320 320 0 0 {name=l_mnge_d lab=ge[31:0]}
 C {devices/lab_pin.sym} 1320 380 0 0 {name=l_mnge_s lab=vss}
 C {devices/lab_pin.sym} 1320 350 0 0 {name=l_mnge_b lab=vss}
+T {inverter, static: minimum size} 1360 300 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 fine steps: 7 switched MIM units on each of two opposite-edge nodes
 ------------------------------------------------------------} 0 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 950 0 0 {name=MPfine1 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 950 0 0 {name=MPfine1 W=5.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 950 0 0 {name=l_mpfine1_g lab=clk_in}
 C {devices/lab_pin.sym} 120 920 0 0 {name=l_mpfine1_s lab=vdd}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l_mpfine1_d lab=fine_a}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l_mpfine1_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1050 0 0 {name=MNfine1 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1050 0 0 {name=MNfine1 W=2.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 1050 0 0 {name=l_mnfine1_g lab=clk_in}
 C {devices/lab_pin.sym} 120 1020 0 0 {name=l_mnfine1_d lab=fine_a}
 C {devices/lab_pin.sym} 120 1080 0 0 {name=l_mnfine1_s lab=vss}
 C {devices/lab_pin.sym} 120 1050 0 0 {name=l_mnfine1_b lab=vss}
-T {W=6/2.5: fine unit near an eighth of a tap} 160 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MPfine2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {seven units span 0.65 (fast) to 0.9 (slow) of a tap; the rising
+x falling driver pairs are skewed 4 % to even the two edges} 160 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MPfine2 W=5.35 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l_mpfine2_g lab=fine_a}
 C {devices/lab_pin.sym} 120 1170 0 0 {name=l_mpfine2_s lab=vdd}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l_mpfine2_d lab=f[0]}
@@ -164,7 +166,9 @@ C {devices/lab_pin.sym} 620 950 0 0 {name=l_mpunit_a_b lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 950 0 0 {name=Cunit_a[6:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 920 0 0 {name=l_cunit_a_t lab=unit_a[6:0]}
 C {devices/lab_pin.sym} 800 980 0 0 {name=l_cunit_a_b lab=vss}
-T {transmission gate passes both edges alike} 400 1010 0 0 0.2 0.2 {}
+T {transmission gate passes both edges alike;
+W=0.84 keeps it well below the driver's resistance} 400 1010 0 0 0.2 0.2 {}
+T {1 x 1 um: the smallest unit, about 3 fF} 840 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MNunit_b[6:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l_mnunit_b_g lab=4*code[2],2*code[1],code[0]}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l_mnunit_b_d lab=f[0]}
@@ -202,7 +206,8 @@ C {devices/lab_pin.sym} 80 1850 0 0 {name=l_mnfwd2_g lab=pass[31:0]}
 C {devices/lab_pin.sym} 120 1820 0 0 {name=l_mnfwd2_d lab=fwd_stack[31:0]}
 C {devices/lab_pin.sym} 120 1880 0 0 {name=l_mnfwd2_s lab=vss}
 C {devices/lab_pin.sym} 120 1850 0 0 {name=l_mnfwd2_b lab=vss}
-T {forward NAND} 160 1800 0 0 0.2 0.2 {}
+T {forward NAND; W=1: a tap is two NAND delays,
+85 to 140 ps over the corners} 160 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1650 0 0 {name=MPturn1[31:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1650 0 0 {name=l_mpturn1_g lab=f[31:0]}
 C {devices/lab_pin.sym} 520 1620 0 0 {name=l_mpturn1_s lab=vdd}
@@ -223,7 +228,7 @@ C {devices/lab_pin.sym} 480 1850 0 0 {name=l_mnturn2_g lab=ge[31:0]}
 C {devices/lab_pin.sym} 520 1820 0 0 {name=l_mnturn2_d lab=turn_stack[31:0]}
 C {devices/lab_pin.sym} 520 1880 0 0 {name=l_mnturn2_s lab=vss}
 C {devices/lab_pin.sym} 520 1850 0 0 {name=l_mnturn2_b lab=vss}
-T {turn NAND} 560 1800 0 0 0.2 0.2 {}
+T {turn NAND, same size so every tap turns alike} 560 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1650 0 0 {name=MPret1[31:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 1650 0 0 {name=l_mpret1_g lab=turn[31:0]}
 C {devices/lab_pin.sym} 920 1620 0 0 {name=l_mpret1_s lab=vdd}
@@ -259,6 +264,7 @@ C {devices/lab_pin.sym} 80 2250 0 0 {name=l_mnsplit_t1_g lab=r[0]}
 C {devices/lab_pin.sym} 120 2220 0 0 {name=l_mnsplit_t1_d lab=true_a}
 C {devices/lab_pin.sym} 120 2280 0 0 {name=l_mnsplit_t1_s lab=vss}
 C {devices/lab_pin.sym} 120 2250 0 0 {name=l_mnsplit_t1_b lab=vss}
+T {W=2/1: drives the gate and a keeper} 160 2300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2250 0 0 {name=MNsplit_pass W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2250 0 0 {name=l_mnsplit_pass_g lab=vdd}
 C {devices/lab_pin.sym} 320 2220 0 0 {name=l_mnsplit_pass_d lab=true_a}
@@ -269,23 +275,24 @@ C {devices/lab_pin.sym} 280 2150 0 0 {name=l_mpsplit_pass_g lab=vss}
 C {devices/lab_pin.sym} 320 2120 0 0 {name=l_mpsplit_pass_s lab=true_a}
 C {devices/lab_pin.sym} 320 2180 0 0 {name=l_mpsplit_pass_d lab=true_b}
 C {devices/lab_pin.sym} 320 2150 0 0 {name=l_mpsplit_pass_b lab=vdd}
-T {always-on gate stands in for the third inverter} 360 2200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2450 0 0 {name=MPsplit_c1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {always-on gate stands in for the third inverter;
+the complement path is drawn weaker to match it} 360 2200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2450 0 0 {name=MPsplit_c1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 2450 0 0 {name=l_mpsplit_c1_g lab=r[0]}
 C {devices/lab_pin.sym} 120 2420 0 0 {name=l_mpsplit_c1_s lab=vdd}
 C {devices/lab_pin.sym} 120 2480 0 0 {name=l_mpsplit_c1_d lab=comp_a}
 C {devices/lab_pin.sym} 120 2450 0 0 {name=l_mpsplit_c1_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2550 0 0 {name=MNsplit_c1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2550 0 0 {name=MNsplit_c1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 2550 0 0 {name=l_mnsplit_c1_g lab=r[0]}
 C {devices/lab_pin.sym} 120 2520 0 0 {name=l_mnsplit_c1_d lab=comp_a}
 C {devices/lab_pin.sym} 120 2580 0 0 {name=l_mnsplit_c1_s lab=vss}
 C {devices/lab_pin.sym} 120 2550 0 0 {name=l_mnsplit_c1_b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2450 0 0 {name=MPsplit_c2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2450 0 0 {name=MPsplit_c2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2450 0 0 {name=l_mpsplit_c2_g lab=comp_a}
 C {devices/lab_pin.sym} 320 2420 0 0 {name=l_mpsplit_c2_s lab=vdd}
 C {devices/lab_pin.sym} 320 2480 0 0 {name=l_mpsplit_c2_d lab=comp_b}
 C {devices/lab_pin.sym} 320 2450 0 0 {name=l_mpsplit_c2_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2550 0 0 {name=MNsplit_c2 W=0.75 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2550 0 0 {name=MNsplit_c2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2550 0 0 {name=l_mnsplit_c2_g lab=comp_a}
 C {devices/lab_pin.sym} 320 2520 0 0 {name=l_mnsplit_c2_d lab=comp_b}
 C {devices/lab_pin.sym} 320 2580 0 0 {name=l_mnsplit_c2_s lab=vss}

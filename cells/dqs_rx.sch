@@ -26,11 +26,13 @@ C {devices/lab_pin.sym} 80 -150 0 0 {name=l_mnen_g lab=en}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l_mnen_d lab=en_b}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l_mnen_s lab=vss}
 C {devices/lab_pin.sym} 120 -150 0 0 {name=l_mnen_b lab=vss}
+T {minimum size: static enable} 160 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MPbias_sw W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l_mpbias_sw_g lab=en_b}
 C {devices/lab_pin.sym} 420 -280 0 0 {name=l_mpbias_sw_s lab=vdd}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=l_mpbias_sw_d lab=bias_top}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l_mpbias_sw_b lab=vdd}
+T {W=2: drops under 1 % of the supply} 400 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -250 0 0 {name=Rbias L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -280 0 0 {name=l_rbias_p lab=bias_top}
 C {devices/lab_pin.sym} 600 -220 0 0 {name=l_rbias_m lab=bias}
@@ -41,6 +43,7 @@ C {devices/lab_pin.sym} 780 -150 0 0 {name=l_mnbias_g lab=bias}
 C {devices/lab_pin.sym} 820 -180 0 0 {name=l_mnbias_d lab=bias}
 C {devices/lab_pin.sym} 820 -120 0 0 {name=l_mnbias_s lab=vss}
 C {devices/lab_pin.sym} 820 -150 0 0 {name=l_mnbias_b lab=vss}
+T {L=0.5: mirror follows the tail closely} 760 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MNbias_off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l_mnbias_off_g lab=en_b}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l_mnbias_off_d lab=bias}
@@ -67,36 +70,40 @@ C {devices/lab_pin.sym} 320 220 0 0 {name=l_mnin_c_d lab=load_c}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l_mnin_c_s lab=tail}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l_mnin_c_b lab=vss}
 T {W=4: steers the tail fully at 0.3 V a side} 360 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPload_t W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPload_t W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l_mpload_t_g lab=load_t}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l_mpload_t_s lab=vdd}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l_mpload_t_d lab=load_t}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l_mpload_t_b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPload_c W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPload_c W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l_mpload_c_g lab=load_c}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l_mpload_c_s lab=vdd}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l_mpload_c_d lab=load_c}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l_mpload_c_b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MPmir_t W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=4 diode loads} 360 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MPmir_t W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l_mpmir_t_g lab=load_t}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l_mpmir_t_s lab=vdd}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l_mpmir_t_d lab=sense}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l_mpmir_t_b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPmir_c W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPmir_c W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l_mpmir_c_g lab=load_c}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l_mpmir_c_s lab=vdd}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l_mpmir_c_d lab=mirror}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l_mpmir_c_b lab=vdd}
-T {2x mirrors: 200 uA slews the sense node} 660 160 0 0 0.2 0.2 {}
+T {2x mirrors: 200 uA slews the sense node;
+wide loads keep the pair saturated at 1.4 V common mode} 660 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNmir_d W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l_mnmir_d_g lab=mirror}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l_mnmir_d_d lab=mirror}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l_mnmir_d_s lab=vss}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l_mnmir_d_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MNmir_o W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MNmir_o W=2.4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l_mnmir_o_g lab=mirror}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l_mnmir_o_d lab=sense}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l_mnmir_o_s lab=vss}
+T {1.2x pull-down: evens the slower
+mirror-of-mirror falling edge} 480 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l_mnmir_o_b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MNsense_off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l_mnsense_off_g lab=en_b}

@@ -13,7 +13,7 @@ C {devices/ipin.sym} -160 -300 0 0 {name=p3 lab=pu_g[5:0]}
 C {devices/iopin.sym} -160 -260 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -160 -220 0 0 {name=p5 lab=vss}
 T {Each leg shares its resistor between the pull-down and the pull-up.
-The pull-down of one leg is zq_leg.sch, device for device.} -200 -440 0 0 0.2 0.2 {}
+The pull-down of one leg is the zq_leg cell, device for device.} -200 -440 0 0 0.2 0.2 {}
 
 T {legs} -40 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -200 0 0 {name=R1[5:0]

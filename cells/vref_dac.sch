@@ -233,7 +233,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -500 0 0 {name=Cdec model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1900 -530 0 0 {name=l144 lab=vref}
 C {devices/lab_pin.sym} 1900 -470 0 0 {name=l145 lab=vss}
 T {W=L=22, MF=4, 3.9 pF: each rx_amp input edge kicks vref by
-5 to 6.5 mV through the pair's gate; 1.8 pF would double it} 1800 -740 0 0 0.2 0.2 {}
+4.5 to 6 mV through the pair's gate; 1.8 pF would double it} 1800 -740 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2050 -500 0 0 {name=Cw_vref value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 2050 -530 0 0 {name=l146 lab=vref}
 C {devices/lab_pin.sym} 2050 -470 0 0 {name=l147 lab=vss}

@@ -12,7 +12,7 @@ L 4 60 -60 60 60 {}
 L 4 60 60 -60 60 {}
 L 4 -60 60 -60 -60 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=code[6:0] dir=in}
-L 7 -80 0 -60 0 {}
+L 4 -80 0 -60 0 {}
 T {code[6:0]} -55 -7 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vref dir=out}
 L 4 60 0 80 0 {}

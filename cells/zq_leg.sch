@@ -10,7 +10,7 @@ zq_leg.sch: one driver pull-down leg for the ZQ pin
 C {devices/iopin.sym} -160 -220 0 0 {name=p1 lab=zq}
 C {devices/ipin.sym} -160 -180 0 0 {name=p2 lab=pd_g[5:0]}
 C {devices/iopin.sym} -160 -140 0 0 {name=p3 lab=vss}
-T {Devices, sizes and names match one leg of driver.sch exactly.} -200 -260 0 0 0.2 0.2 {}
+T {Devices and sizes match one pull-down leg of the driver cell exactly.} -200 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -120 0 0 {name=R1
 W=2
 L=5

@@ -19,11 +19,13 @@ xdly    dqs_clk code[7] code[6] code[5] code[4] code[3] code[2]
 
 .subckt zq_cal zq g[5] g[4] g[3] g[2] g[1] g[0] clk low vdd vss
 * Equal high-poly halves, so VDD/2 tracks supply and resistor corner.
-* 2 x about 12 kohm keeps the divider at 75 uA.
+* 2 x about 6 kohm keeps the divider at 150 uA.  The MIM holds VDD/2 against
+* the comparator's kickback, which pulled the bare divider down by 120 mV.
 xzq_pad zq vdd vss pad
 xzq_leg zq g[5] g[4] g[3] g[2] g[1] g[0] vss zq_leg
-xrtop   vdd vhalf vss sky130_fd_pr__res_high_po w=1 l=36 mult=1
-xrbot   vhalf vss vss sky130_fd_pr__res_high_po w=1 l=36 mult=1
+xrtop   vdd vhalf vss sky130_fd_pr__res_high_po w=1 l=18 mult=1
+xrbot   vhalf vss vss sky130_fd_pr__res_high_po w=1 l=18 mult=1
+xcdec   vhalf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 xzq_cmp vhalf zq clk low zq_low_b vdd vss strongarm
 .ends zq_cal
 

@@ -54,21 +54,29 @@ Cload_idle clk_idle 0 15f
 
 .control
 set num_threads=1
-tran 10p 8n
+tran 10p 6n
 let vh = 0.5*v(vdd)[0]
+let missing = 0
 
 * ---------------------------------------------------------------- per case
 * Duty distortion is the clock high time less the strobe high time, both at
-* their crossings, over the fourth strobe period.
-meas tran tin_r when v(low_t)=v(low_c) rise=4
-meas tran tin_f when v(low_t)=v(low_c) fall=4
+* their crossings, over the third strobe period.
+let tin_r = -1
+let tin_f = -1
+let tout_r = -1
+let tout_f = -1
+meas tran tin_r when v(low_t)=v(low_c) rise=3
+meas tran tin_f when v(low_t)=v(low_c) fall=3
 meas tran tout_r when v(clk_low)=$&vh rise=1 td=$&tin_r
 meas tran tout_f when v(clk_low)=$&vh fall=1 td=$&tin_f
+if (tin_r < 0) | (tin_f < 0) | (tout_r < tin_r) | (tout_f < tin_f)
+  let missing = missing + 1
+end
 let duty_ps = ((tout_f - tout_r) - (tin_f - tin_r))*1e12
 let duty_pct = duty_ps/12.5
 let delay_rise_ps = (tout_r - tin_r)*1e12
 let delay_fall_ps = (tout_f - tin_f)*1e12
-meas tran iavg avg i(vlow) from=3n to=8n
+meas tran iavg avg i(vlow) from=2n to=6n
 let current_ua = -iavg*1e6
 echo "low_duty_ps = $&duty_ps"
 echo "low_duty_pct = $&duty_pct"
@@ -76,15 +84,22 @@ echo "low_delay_rise_ps = $&delay_rise_ps"
 echo "low_delay_fall_ps = $&delay_fall_ps"
 echo "low_current_ua = $&current_ua"
 
-meas tran tin_r when v(high_t)=v(high_c) rise=4
-meas tran tin_f when v(high_t)=v(high_c) fall=4
+let tin_r = -1
+let tin_f = -1
+let tout_r = -1
+let tout_f = -1
+meas tran tin_r when v(high_t)=v(high_c) rise=3
+meas tran tin_f when v(high_t)=v(high_c) fall=3
 meas tran tout_r when v(clk_high)=$&vh rise=1 td=$&tin_r
 meas tran tout_f when v(clk_high)=$&vh fall=1 td=$&tin_f
+if (tin_r < 0) | (tin_f < 0) | (tout_r < tin_r) | (tout_f < tin_f)
+  let missing = missing + 1
+end
 let duty_ps = ((tout_f - tout_r) - (tin_f - tin_r))*1e12
 let duty_pct = duty_ps/12.5
 let delay_rise_ps = (tout_r - tin_r)*1e12
 let delay_fall_ps = (tout_f - tin_f)*1e12
-meas tran iavg avg i(vhigh) from=3n to=8n
+meas tran iavg avg i(vhigh) from=2n to=6n
 let current_ua = -iavg*1e6
 echo "high_duty_ps = $&duty_ps"
 echo "high_duty_pct = $&duty_pct"
@@ -92,15 +107,22 @@ echo "high_delay_rise_ps = $&delay_rise_ps"
 echo "high_delay_fall_ps = $&delay_fall_ps"
 echo "high_current_ua = $&current_ua"
 
-meas tran tin_r when v(full_t)=v(full_c) rise=4
-meas tran tin_f when v(full_t)=v(full_c) fall=4
+let tin_r = -1
+let tin_f = -1
+let tout_r = -1
+let tout_f = -1
+meas tran tin_r when v(full_t)=v(full_c) rise=3
+meas tran tin_f when v(full_t)=v(full_c) fall=3
 meas tran tout_r when v(clk_full)=$&vh rise=1 td=$&tin_r
 meas tran tout_f when v(clk_full)=$&vh fall=1 td=$&tin_f
+if (tin_r < 0) | (tin_f < 0) | (tout_r < tin_r) | (tout_f < tin_f)
+  let missing = missing + 1
+end
 let duty_ps = ((tout_f - tout_r) - (tin_f - tin_r))*1e12
 let duty_pct = duty_ps/12.5
 let delay_rise_ps = (tout_r - tin_r)*1e12
 let delay_fall_ps = (tout_f - tin_f)*1e12
-meas tran iavg avg i(vfull) from=3n to=8n
+meas tran iavg avg i(vfull) from=2n to=6n
 let current_ua = -iavg*1e6
 echo "full_duty_ps = $&duty_ps"
 echo "full_duty_pct = $&duty_pct"
@@ -109,11 +131,12 @@ echo "full_delay_fall_ps = $&delay_fall_ps"
 echo "full_current_ua = $&current_ua"
 
 * ---------------------------------------------------------------- idle
-meas tran idle_max max v(clk_idle) from=3n to=8n
-meas tran idle_avg avg i(vidle) from=3n to=8n
+meas tran idle_max max v(clk_idle) from=2n to=6n
+meas tran idle_avg avg i(vidle) from=2n to=6n
 let idle_current_ua = -idle_avg*1e6
 echo "idle_clk_max_v = $&idle_max"
 echo "idle_current_ua = $&idle_current_ua"
+echo "missing_edges = $&missing"
 .endc
 
 .end

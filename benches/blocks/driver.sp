@@ -35,11 +35,10 @@ Xpt 0 vdd code4 code3 code2 code1 code0 t_pd5 t_pd4 t_pd3 t_pd2 t_pd1 t_pd0 t_pu
 Xdt pad_t t_pd5 t_pd4 t_pd3 t_pd2 t_pd1 t_pd0 t_pu5 t_pu4 t_pu3 t_pu2 t_pu1 t_pu0 vdd 0 driver
 Rtt pad_t vdd 40
 
-* The enable gates of the predriver feed back on each other, and the
-* operating point fails gmin stepping without a hint of the static state.
-.nodeset v(xpd.pd_on)=1.8 v(xpd.pu_on)=0 v(xpd.pd_on_b)=0 v(xpd.pu_on_b)=1.8 v(d_pd0)=1.8 v(d_pu0)=1.8
-.nodeset v(xpt.pd_on)=1.8 v(xpt.pu_on)=0 v(xpt.pd_on_b)=0 v(xpt.pu_on_b)=1.8 v(t_pd0)=1.8 v(t_pu0)=1.8
-.nodeset v(xpu.pd_on)=0 v(xpu.pu_on)=1.8 v(xpu.pd_on_b)=1.8 v(xpu.pu_on_b)=0 v(u_pd0)=0 v(u_pu0)=0
+* The enable gates of the predriver feed back on each other, and dynamic gmin
+* stepping fails on them before ngspice recovers.  Source stepping solves the
+* operating point directly.
+.options gminsteps=0
 
 * ---------------------------------------------------------------- ZQ leg
 * the bench's 240 ohm reference to vdd; the comparator decides at vdd/2

@@ -51,6 +51,11 @@ Cpad_c pad_c 0 200f
 Vtc term_c 0 {vdd}
 Rtc pad_c term_c 40
 
+* The enable gates of the predriver feed back on each other, and dynamic gmin
+* stepping fails on them before ngspice recovers.  Source stepping solves the
+* operating point directly.
+.options gminsteps=0
+
 .control
 set num_threads=1
 tran 2p 10n

@@ -100,30 +100,37 @@ meas tran final_64b find v(vref) at=9.99u
 let half = (final_127 - final_0) / 254
 
 * Every step starts at least one LSB from its target, so the error below
-* crosses zero at least once; its last crossing is the settling time.
+* crosses zero at least once, and its last crossing is the settling time.  A
+* failed meas keeps its old value, so each starts from 1 s and shows as such.
 let error = abs(v(vref) - final_127) - half
+let settled = 1
 meas tran settled when error=0 cross=last from=1u to=2.49u
 let settle_full_up_ns = 1e9 * (settled - 1u)
 
 let error = abs(v(vref) - final_0) - half
+let settled = 1
 meas tran settled when error=0 cross=last from=2.5u to=3.99u
 let settle_full_down_ns = 1e9 * (settled - 2.5u)
 
 let error = abs(v(vref) - final_64) - half
+let settled = 1
 meas tran settled when error=0 cross=last from=5.5u to=6.99u
 let settle_msb_up_ns = 1e9 * (settled - 5.5u)
 
 let error = abs(v(vref) - final_65) - half
+let settled = 1
 meas tran settled when error=0 cross=last from=7u to=8.49u
 let settle_lsb_up_ns = 1e9 * (settled - 7u)
 
 let error = abs(v(vref) - final_64b) - half
+let settled = 1
 meas tran settled when error=0 cross=last from=8.5u to=9.99u
 let settle_lsb_down_ns = 1e9 * (settled - 8.5u)
 
 let settle_code_ns = max(settle_msb_up_ns, max(settle_lsb_up_ns, settle_lsb_down_ns))
 let settle_full_ns = max(settle_full_up_ns, settle_full_down_ns)
 
+* overshoot of the 63 to 64 step, charge from the upper half of the tree
 meas tran peak max v(vref) from=5.5u to=6.99u
 let glitch_mv = 1000 * (peak - final_64)
 

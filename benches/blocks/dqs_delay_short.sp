@@ -1,6 +1,6 @@
-dqs_delay code sweep
+dqs_delay short code sweep
 * ---------------------------------------------------------------------------
-* dqs_delay.sp: strobe delay per code, steps, range and duty
+* dqs_delay_short.sp: delay of codes 0 to 19, two tap changes
 * ---------------------------------------------------------------------------
 
 .include header.spice
