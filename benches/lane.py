@@ -282,41 +282,59 @@ def zq_code(corner):
 
 # ---------------------------------------------------------------- lane deck
 
-def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code):
+def dram_sources(corner, victim, aggressor1, aggressor2):
     vdd = corner.vdd
-    code = bits_of(zq, 5)
-    odt = TERMINATIONS[termination]
-    body = [
-        f"Vctrl vdd_c 0 {vdd}",
+    return [
         f"Vdramv vdd_v 0 {vdd}",
         f"Vdrama vdd_a 0 {vdd}",
-        f"Vdrams vdd_s 0 {vdd}",
         *clock_sources(vdd),
         *serial_sources("v", victim, vdd),
         *serial_sources("a1", aggressor1, vdd),
         *serial_sources("a2", aggressor2, vdd),
-        "* DRAM end",
-        "xdram a1_d v_d a2_d dqst_d dqsc_d v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b",
-        f"+ {tie(code, 'vdd_v')} vdd_v vdd_a vdd_s 0 dram_end",
-        "* board and package",
+    ]
+
+
+def dq_lines(zq, termination):
+    """DRAM-end DQ write paths, the coupled lines and the aggressors' far ends."""
+    code = bits_of(zq, 5)
+    odt = TERMINATIONS[termination]
+    return [
+        "xdram a1_d v_d a2_d v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b",
+        f"+ {tie(code, 'vdd_v')} vdd_v vdd_a 0 dram_dq",
         "xch a1_d v_d a2_d a1_c dq a2_c dq_channel",
-        "xcht dqst_d dqs_t strobe_line",
-        "xchc dqsc_d dqs_c strobe_line",
         "* aggressors end in their own slices' pads and termination",
         "xa1pad a1_c vdd_a 0 pad",
         f"xa1odt a1_c {tie(odt, 'vdd_a')} vdd_a odt",
         "xa2pad a2_c vdd_a 0 pad",
         f"xa2odt a2_c {tie(odt, 'vdd_a')} vdd_a odt",
+    ]
+
+
+def ring_source(vdd):
+    return [f"Vring ring_s 0 PWL(0 0 1n 0 {1e-9 + EDGE:.3e} {vdd})", "Rring ring_s ring_en 1k"]
+
+
+def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code):
+    vdd = corner.vdd
+    code = bits_of(zq, 5)
+    odt = TERMINATIONS[termination]
+    return [
+        f"Vctrl vdd_c 0 {vdd}",
+        f"Vdrams vdd_s 0 {vdd}",
+        *dram_sources(corner, victim, aggressor1, aggressor2),
+        *dq_lines(zq, termination),
+        "xdqs dqst_d dqsc_d clk clk_b",
+        f"+ {tie(code, 'vdd_s')} vdd_s 0 dram_dqs",
+        "xcht dqst_d dqs_t strobe_line",
+        "xchc dqsc_d dqs_c strobe_line",
         "* controller end, write path released",
         f"Rzq zq vdd_c {ZQ_OHM}",
-        f"Vring ring_s 0 PWL(0 0 1n 0 {1e-9 + EDGE:.3e} {vdd})",
-        "Rring ring_s ring_en 1k",
+        *ring_source(vdd),
         "xs dq dqs_t dqs_c zq 0 0 0 vdd_c 0",
         f"+ {tie(code, 'vdd_c')} {tie(odt, 'vdd_c')} vdd_c",
         f"+ {tie(bits_of(vref_code, 7), 'vdd_c')} {tie(bits_of(dqs_code, 8), 'vdd_c')}",
         "+ ring_en 0 0 0 0 0 0 0 0 rx_even rx_odd mon zq_low vdd_c 0 dataslice",
     ]
-    return body
 
 
 def pattern_bits():
@@ -338,20 +356,31 @@ PULSE_LEAD = 6               # settled ones before the first pulse
 
 
 def pulse_run(corner, zq, termination):
-    """One low bit on the victim, then on each aggressor, all else high."""
+    """One low bit on the victim, then on each aggressor, all else high.
+
+    The strobe path is left out: its delay is measured by dqs_table, and the
+    data slicers sit in reset as an idle load on the amplifier.
+    """
+    vdd = corner.vdd
     total = PULSE_LEAD + 3 * PULSE_SPACING
     lines = []
     for which in range(3):
         bits = [1] * total
         bits[PULSE_LEAD + which * PULSE_SPACING] = 0
         lines.append(bits)
-    vref_code = 64
-    body = lane_body(corner, lines[0], lines[1], lines[2], zq, termination, vref_code, 0)
-    probes = ["v(dq)", "v(xs.att)", "v(xs.vref)", "v(xs.ampp)", "v(xs.ampn)",
-              "v(dqs_t)", "v(dqs_c)"]
+    code = bits_of(zq, 5)
+    body = [
+        f"Vctrl vdd_c 0 {vdd}",
+        *dram_sources(corner, *lines),
+        *dq_lines(zq, termination),
+        *ring_source(vdd),
+        "xs dq 0 0 0 vdd_c 0",
+        f"+ {tie(code, 'vdd_c')} {tie(TERMINATIONS[termination], 'vdd_c')} vdd_c",
+        f"+ {tie(bits_of(64, 7), 'vdd_c')} 0 0 ring_en 0 rx_even rx_odd mon vdd_c 0 dq_path",
+    ]
+    probes = ["v(dq)", "v(xs.att)", "v(xs.ampp)", "v(xs.ampn)"]
     tstop = T_FIRST + total * UI
-    columns = run_deck(corner, f"pulse_{termination}", body, tstop, STEP, probes)
-    return columns
+    return run_deck(corner, f"pulse_{termination}", body, tstop, STEP, probes)
 
 
 def pulse_responses(columns):
@@ -400,27 +429,30 @@ def model_levels(high, responses, rng, step):
 
 # ---------------------------------------------------------------- strobe delay table
 
-DQS_DWELL = 2 * TCLK
+DQS_DWELL = 3 * TCLK          # longer than the delay of tap 11 at the slow corner
+DQS_TAPS = 12                 # coarse taps measured, more than two UI at every corner
 
 
 def dqs_table(corner, zq):
     """Delay from the DQS pad crossing to the slicer clock edge, per code.
 
-    All 32 coarse taps at fine step 0, then the eight fine steps of tap 0.
+    Coarse taps 0 to 11 at fine step 0, then the fine steps of tap 0, which
+    are taken to be the same on every tap.  Taps 0 to 11 span more than two
+    UI, and any delay modulo one UI can serve, so the longer taps are left out.
+    Returns the table, and the DQS pad crossing less the launch of an even bit.
     """
     vdd = corner.vdd
-    codes = [coarse << 3 for coarse in range(32)] + list(range(8))
+    codes = [tap << 3 for tap in range(DQS_TAPS)] + list(range(1, 8))
     body = [
         f"Vdd vdd 0 {vdd}",
         f"Vdrams vdd_s 0 {vdd}",
         *clock_sources(vdd),
-        f"xdqst vdd_s 0 clk clk_b dqst_d {tie(bits_of(zq, 5), 'vdd_s')} vdd_s 0 write_lane",
-        f"xdqsc 0 vdd_s clk clk_b dqsc_d {tie(bits_of(zq, 5), 'vdd_s')} vdd_s 0 write_lane",
+        f"xdqs dqst_d dqsc_d clk clk_b {tie(bits_of(zq, 5), 'vdd_s')} vdd_s 0 dram_dqs",
         "xcht dqst_d dqs_t strobe_line",
         "xchc dqsc_d dqs_c strobe_line",
         "xstrobe dqs_t dqs_c vdd c7 c6 c5 c4 c3 c2 c1 c0 sclk sclk_b vdd 0 strobe_path",
         "* slicer clock loads, inputs held at the amplifier's common mode",
-        f"Vbias bias_s 0 {0.7 * vdd}",
+        f"Vbias bias_s 0 {0.75 * vdd}",
         "Rbias bias_s bias 1k",
         "xle bias bias sclk le le_b vdd 0 strongarm",
         "xlo bias bias sclk_b lo lo_b vdd 0 strongarm",
@@ -437,22 +469,27 @@ def dqs_table(corner, zq):
     clock = crossings(t, columns["v(sclk)"], vdd / 2, True)
     delays = {}
     for index, code in enumerate(codes):
-        start = T_FIRST + index * DQS_DWELL + TCLK
-        edge = clock[clock > start + 0.2 * TCLK]
+        start = T_FIRST + (index + 1) * DQS_DWELL - TCLK
+        edge = clock[(clock > start) & (clock <= start + TCLK)]
         before = strobe[strobe < edge[0]] if len(edge) else []
-        if len(edge) == 0 or len(before) == 0:
-            raise SystemExit(f"lane.py: no strobe and clock edge pair for DQS code {code}")
+        if len(edge) != 1 or len(before) == 0:
+            raise SystemExit(f"lane.py: no single strobe and clock edge pair for DQS code {code}")
         delays[code] = edge[0] - before[-1]
 
     # Each delay is known modulo the strobe period only, so the coarse taps are
     # unwrapped in code order and each fine step is taken as the nearest offset.
-    coarse = [delays[tap << 3] for tap in range(32)]
-    for tap in range(1, 32):
+    coarse = [delays[tap << 3] for tap in range(DQS_TAPS)]
+    for tap in range(1, DQS_TAPS):
         while coarse[tap] < coarse[tap - 1] - TCLK / 2:
             coarse[tap] += TCLK
-    fine = [(delays[step] - delays[0] + TCLK / 2) % TCLK - TCLK / 2 for step in range(8)]
-    table = {code: coarse[code >> 3] + fine[code & 7] for code in range(256)}
-    return table, delays
+    fine = [0.0] + [(delays[step] - delays[0] + TCLK / 2) % TCLK - TCLK / 2 for step in range(1, 8)]
+    table = {(tap << 3) + step: coarse[tap] + fine[step]
+             for tap in range(DQS_TAPS) for step in range(8)}
+    pad_edges = strobe[strobe > T_FIRST + 2 * TCLK]
+    if len(pad_edges) == 0:
+        raise SystemExit("lane.py: no DQS crossing at the controller pads")
+    offset = float((pad_edges[0] - T_FIRST) % TCLK)
+    return table, offset
 
 
 # ---------------------------------------------------------------- code choice
@@ -473,7 +510,7 @@ def choose_dqs_code(table, target):
     def distance(code):
         error = (table[code] - target) % UI
         return min(error, UI - error)
-    return min(range(256), key=lambda code: (round(distance(code) * 1e15), table[code]))
+    return min(table, key=lambda code: (round(distance(code) * 1e13), table[code]))
 
 
 # ---------------------------------------------------------------- decisions
@@ -512,7 +549,7 @@ def main():
         pulses = {ohm: pool.submit(pulse_run, corner, zq, ohm) for ohm in TERMINATIONS}
         strobe = pool.submit(dqs_table, corner, zq)
         pulses = {ohm: job.result() for ohm, job in pulses.items()}
-        table, measured = strobe.result()
+        table, strobe_edge = strobe.result()
 
     step = 5e-12
     levels, models = {}, {}
@@ -537,8 +574,7 @@ def main():
     wave, victim = models[termination]
     centre, open_width = eye_centre(wave, victim, step, vref)
     columns = pulses[termination]
-    data_delay = amplifier_delay(columns, vdd)
-    strobe_edge = strobe_offset(columns, vdd)
+    data_delay = amplifier_delay(columns)
     target = centre + data_delay - strobe_edge
     dqs_code = choose_dqs_code(table, target)
     print(f"dqs_code = {dqs_code}")
@@ -546,7 +582,7 @@ def main():
 
     victim, aggressor1, aggressor2, payload = pattern_bits()
     body = lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code)
-    probes = ["v(dq)", "v(xs.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
+    probes = ["v(dq)", "v(xs.xdq.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
               "i(vctrl)", "i(vdramv)", "i(vdrams)"]
     tstop = T_FIRST + len(victim) * UI + 1e-9
     lane = run_deck(corner, "lane", body, tstop, STEP, probes)
@@ -576,27 +612,20 @@ def main():
                         vth=pad_vth, ui=UI)
 
 
-def amplifier_delay(columns, vdd):
-    """Delay from att crossing Vref to the amplifier output crossing zero."""
+def amplifier_delay(columns):
+    """Delay from att to the amplifier output on the victim pulse, at half swing."""
     t = columns["time"]
-    att_edge = crossings(t, columns["v(xs.att)"] - columns["v(xs.vref)"], 0.0, False)
-    amp_edge = crossings(t, columns["v(xs.ampp)"] - columns["v(xs.ampn)"], 0.0, False)
     launch = T_FIRST + PULSE_LEAD * UI
-    att_edge = att_edge[att_edge > launch]
-    amp_edge = amp_edge[amp_edge > launch]
-    if len(att_edge) == 0 or len(amp_edge) == 0:
-        raise SystemExit("lane.py: the victim pulse never crossed Vref at att or the amplifier")
-    return float(amp_edge[0] - att_edge[0])
-
-
-def strobe_offset(columns, vdd):
-    """Time of a rising DQS crossing at the pads, less the launch of an even bit."""
-    t = columns["time"]
-    edges = crossings(t, columns["v(dqs_t)"] - columns["v(dqs_c)"], 0.0, True)
-    edges = edges[edges > T_FIRST + 4 * TCLK]
-    if len(edges) == 0:
-        raise SystemExit("lane.py: no DQS crossing at the controller pads")
-    return float((edges[0] - T_FIRST) % TCLK)
+    window = (t > launch) & (t < launch + PULSE_SPACING * UI)
+    times = []
+    for wave in (columns["v(xs.att)"], columns["v(xs.ampp)"] - columns["v(xs.ampn)"]):
+        start = float(np.interp(launch, t, wave))
+        half = start + 0.5 * (wave[window].min() - start)
+        edges = crossings(t[window], wave[window], half, False)
+        if len(edges) == 0 or wave[window].min() > start - 0.05:
+            raise SystemExit("lane.py: the victim pulse did not reach att or the amplifier")
+        times.append(edges[0])
+    return float(times[1] - times[0])
 
 
 if __name__ == "__main__":

@@ -121,22 +121,14 @@ C {devices/lab_pin.sym} 1420 40 0 0 {name=l72 lab=vss}
 T {2/4: fanout 4 into the six
 pull-down NAND2 inputs} 1360 100 0 0 0.2 0.2 {}
 
-T {pull-up enable} 1560 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -40 0 0 {name=MPS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -70 0 0 {name=l73 lab=vdd}
+T {pull-up enable: waits for pdz0, the command
+that turns pd_g[0] off, which cut 150 ps of
+dead time from the rising pad edge} 1560 -140 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1580 -40 0 0 {name=l74 lab=pd_g[0]}
-C {devices/lab_pin.sym} 1620 -10 0 0 {name=l75 lab=pd_off}
-C {devices/lab_pin.sym} 1620 -40 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 40 0 0 {name=MNS W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 10 0 0 {name=l77 lab=pd_off}
 C {devices/lab_pin.sym} 1580 40 0 0 {name=l78 lab=pd_g[0]}
-C {devices/lab_pin.sym} 1620 70 0 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1620 40 0 0 {name=l80 lab=vss}
-T {minimum: senses pd_g[0]
-low for the pull-up} 1560 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -40 0 0 {name=MPU1 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -70 0 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 1780 -40 0 0 {name=l82 lab=pd_off}
+C {devices/lab_pin.sym} 1780 -40 0 0 {name=l82 lab=pdz0}
 C {devices/lab_pin.sym} 1820 -10 0 0 {name=l83 lab=pu_on_b}
 C {devices/lab_pin.sym} 1820 -40 0 0 {name=l84 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -40 0 0 {name=MPU2 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -151,7 +143,7 @@ C {devices/lab_pin.sym} 2020 -10 0 0 {name=l91 lab=pu_on_b}
 C {devices/lab_pin.sym} 2020 -40 0 0 {name=l92 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 40 0 0 {name=MNU1 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 10 0 0 {name=l93 lab=pu_on_b}
-C {devices/lab_pin.sym} 1780 40 0 0 {name=l94 lab=pd_off}
+C {devices/lab_pin.sym} 1780 40 0 0 {name=l94 lab=pdz0}
 C {devices/lab_pin.sym} 1820 70 0 0 {name=l95 lab=pua1}
 C {devices/lab_pin.sym} 1820 40 0 0 {name=l96 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 120 0 0 {name=MNU2 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -60,8 +60,11 @@ budget or margin is wrong.
      - The voltage budget's cursors did not sum to the DC gain.
      - medium
      - Cursors from the channel bench replace the estimate.
-     - The channel bench and ``benches/plot_channel.py`` print the measured
-       cursors; the lane trains on pulse responses measured at the corner.
+     - The channel bench gives 5.04 dB at 0.8 GHz, and ``benches/plot_channel.py``
+       measures a main cursor of 0.83 and an ISI sum of 0.16 of the swing in a
+       50 ohm system (typical, schematic).  The lane trains on pulse responses
+       measured at the corner with its own 40 ohm driver and termination.  The
+       peak-distortion budget and the model_agreement row are not built yet.
    * - R6
      - The DQS code found on the model ignored the insertion delays of the
        strobe and data paths.

@@ -29,13 +29,11 @@ xcdec   vhalf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 xzq_cmp vhalf zq clk low zq_low_b vdd vss strongarm
 .ends zq_cal
 
-.subckt dataslice dq dqs_t dqs_c zq
-+ tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
+.subckt dq_path dq tx_even tx_odd tx_clk tx_clk_b oe
++ pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
 + odt_en_b[2] odt_en_b[1] odt_en_b[0] rx_en
 + vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
-+ dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3] dqs_code[2] dqs_code[1] dqs_code[0]
-+ ring_en dither zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk
-+ rx_even rx_odd mon zq_low vdd vss
++ sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss
 
 * ---------------------------------------------------------------- write path
 * Released (oe low) during a read, so its junctions load the pad.
@@ -59,11 +57,20 @@ xeven   ampp ampn sclk rx_even rx_even_b vdd vss strongarm
 xodd    ampp ampn sclk_b rx_odd rx_odd_b vdd vss strongarm
 xmon    ampp ampn ring_clk mon mon_b vdd vss strongarm
 xring   ring_en dither ring_clk vdd vss ring_osc
+.ends dq_path
 
-* ---------------------------------------------------------------- strobe path
+.subckt dataslice dq dqs_t dqs_c zq
++ tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++ odt_en_b[2] odt_en_b[1] odt_en_b[0] rx_en
++ vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
++ dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3] dqs_code[2] dqs_code[1] dqs_code[0]
++ ring_en dither zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk
++ rx_even rx_odd mon zq_low vdd vss
+xdq     dq tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++       odt_en_b[2] odt_en_b[1] odt_en_b[0] rx_en
++       vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
++       sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss dq_path
 xstrobe dqs_t dqs_c rx_en dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3]
 +       dqs_code[2] dqs_code[1] dqs_code[0] sclk sclk_b vdd vss strobe_path
-
-* ---------------------------------------------------------------- ZQ
 xzq     zq zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk zq_low vdd vss zq_cal
 .ends dataslice

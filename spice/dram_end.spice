@@ -16,22 +16,21 @@ xdrv  pad pd_g[5] pd_g[4] pd_g[3] pd_g[2] pd_g[1] pd_g[0]
 xpad  pad vdd vss pad
 .ends write_lane
 
-.subckt dram_end dq_a1 dq_v dq_a2 dqs_t dqs_c
-+ v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b
-+ pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] vdd_v vdd_a vdd_s vss
-
-* ---------------------------------------------------------------- data lines
+.subckt dram_dq dq_a1 dq_v dq_a2 v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b
++ pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] vdd_v vdd_a vss
 xvictim v_even v_odd clk clk_b dq_v
 +       pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] vdd_v vss write_lane
 xagg1   a1_even a1_odd clk clk_b dq_a1
 +       pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] vdd_a vss write_lane
 xagg2   a2_even a2_odd clk clk_b dq_a2
 +       pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] vdd_a vss write_lane
+.ends dram_dq
 
-* ---------------------------------------------------------------- strobe pair
 * Constant half-rate inputs make the clock pattern, edge aligned with DQ.
+.subckt dram_dqs dqs_t dqs_c clk clk_b pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++ vdd_s vss
 xdqst   vdd_s vss clk clk_b dqs_t
 +       pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] vdd_s vss write_lane
 xdqsc   vss vdd_s clk clk_b dqs_c
 +       pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] vdd_s vss write_lane
-.ends dram_end
+.ends dram_dqs
