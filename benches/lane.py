@@ -351,27 +351,34 @@ def pattern_bits():
 
 # ---------------------------------------------------------------- pulse responses
 
-PULSE_SPACING = 12           # bits between the three single-bit pulses
-PULSE_LEAD = 6               # settled ones before the first pulse
+PULSE_SPACING = 12           # bits kept for each response to settle
+PULSE_LEAD = 6               # settled ones before the victim's low run
+LOW_RUN = 10                 # victim zeros between its falling and rising edge
 
 
 def pulse_run(corner, zq, termination):
-    """One low bit on the victim, then on each aggressor, all else high.
+    """A run of low bits on the victim, then one low bit on each aggressor.
 
-    The strobe path is left out: its delay is measured by dqs_table, and the
-    data slicers sit in reset as an idle load on the amplifier.
+    The victim's falling and rising edges are kept apart, because the driver
+    and the pad clamp make them differ, so the model adds an edge response for
+    each transition rather than one pulse for each low bit.  The strobe path
+    is left out: its delay is measured by dqs_table, and the data slicers sit
+    in reset as an idle load on the amplifier.
     """
     vdd = corner.vdd
-    total = PULSE_LEAD + 3 * PULSE_SPACING
-    lines = []
-    for which in range(3):
+    aggressor_at = PULSE_LEAD + LOW_RUN + PULSE_SPACING
+    total = aggressor_at + 2 * PULSE_SPACING
+    victim = [1] * total
+    victim[PULSE_LEAD:PULSE_LEAD + LOW_RUN] = [0] * LOW_RUN
+    aggressors = []
+    for which in range(2):
         bits = [1] * total
-        bits[PULSE_LEAD + which * PULSE_SPACING] = 0
-        lines.append(bits)
+        bits[aggressor_at + which * PULSE_SPACING] = 0
+        aggressors.append(bits)
     code = bits_of(zq, 5)
     body = [
         f"Vctrl vdd_c 0 {vdd}",
-        *dram_sources(corner, *lines),
+        *dram_sources(corner, victim, *aggressors),
         *dq_lines(zq, termination),
         *ring_source(vdd),
         "xs dq 0 0 0 vdd_c 0",
@@ -383,46 +390,67 @@ def pulse_run(corner, zq, termination):
     return run_deck(corner, f"pulse_{termination}", body, tstop, STEP, probes)
 
 
-def pulse_responses(columns):
-    """Victim and aggressor pulse responses at att, time from each bit's launch."""
+def pulse_responses(columns, step):
+    """Edge responses of the victim and pulse responses of the aggressors at att.
+
+    Times count from each bit's launch.  Returns the settled high level and the
+    responses: fall and rise for the victim, aggressor1 and aggressor2.
+    """
     t = columns["time"]
     att = columns["v(xs.att)"]
-    pad = columns["v(dq)"]
-    grid = np.arange(0, PULSE_SPACING * UI, 5e-12)
-    settle = T_FIRST + (PULSE_LEAD - 1) * UI
-    high_att = float(np.interp(settle, t, att))
-    high_pad = float(np.interp(settle, t, pad))
-    responses = {}
-    for which, name in enumerate(["victim", "aggressor1", "aggressor2"]):
-        launch = T_FIRST + (PULSE_LEAD + which * PULSE_SPACING) * UI
-        responses[name] = np.interp(launch + grid, t, att) - high_att
-        if name == "victim":
-            responses["victim_pad"] = np.interp(launch + grid, t, pad) - high_pad
-    return grid, high_att, high_pad, responses
+    grid = np.arange(0, PULSE_SPACING * UI, step)
+    fall_at = T_FIRST + PULSE_LEAD * UI
+    rise_at = fall_at + LOW_RUN * UI
+    high = float(np.interp(fall_at, t, att))
+    fall = np.interp(fall_at + np.arange(0, LOW_RUN * UI, step), t, att) - high
+    low = high + fall[-1]
+    responses = {
+        "fall": fall,
+        "rise": np.interp(rise_at + grid, t, att) - low,
+    }
+    for which, name in enumerate(["aggressor1", "aggressor2"]):
+        launch = rise_at + (PULSE_SPACING + which * PULSE_SPACING) * UI
+        responses[name] = np.interp(launch + grid, t, att) - high
+    return high, responses
 
 
 def superpose(high, responses, victim, aggressor1, aggressor2, step):
-    """Waveform at att from pulse responses: a low bit adds its pulse."""
+    """Waveform at att: an edge response at each victim transition, a pulse for
+    each low aggressor bit.  Each edge response holds its settled value after
+    its window, so the levels settle where the transistors put them."""
     per_ui = int(round(UI / step))
-    length = len(victim) * per_ui + len(responses["victim"])
+    length = len(victim) * per_ui
     wave = np.full(length, high)
-    for bits, name in [(victim, "victim"), (aggressor1, "aggressor1"), (aggressor2, "aggressor2")]:
+    settled = np.zeros(length + 1)
+    for index in range(1, len(victim)):
+        if victim[index] == victim[index - 1]:
+            continue
+        edge = responses["rise" if victim[index] else "fall"]
+        start = index * per_ui
+        stop = min(start + len(edge), length)
+        wave[start:stop] += edge[:stop - start]
+        # Both edges settle on the same two levels, or a long pattern drifts.
+        final = -responses["fall"][-1] if victim[index] else responses["fall"][-1]
+        settled[min(start + len(edge), length)] += final
+    wave += np.cumsum(settled)[:length]
+    for bits, name in [(aggressor1, "aggressor1"), (aggressor2, "aggressor2")]:
         pulse = responses[name]
         for index, bit in enumerate(bits):
             if bit == 0:
                 start = index * per_ui
-                wave[start:start + len(pulse)] += pulse
-    return wave[:len(victim) * per_ui]
+                stop = min(start + len(pulse), length)
+                wave[start:stop] += pulse[:stop - start]
+    return wave
 
 
 def model_levels(high, responses, rng, step):
     """Amplitude distribution at att, sampled at random times over random patterns."""
     count = 2032
-    victim = list(np.tile(prbs.prbs(7, 127, seed=0x7F), 16))
-    aggressor1 = list(prbs.prbs(9, count, seed=0x1A5))
-    aggressor2 = list(prbs.prbs(11, count, seed=0x5C3))
+    victim = [1] + list(np.tile(prbs.prbs(7, 127, seed=0x7F), 16))
+    aggressor1 = list(prbs.prbs(9, count + 1, seed=0x1A5))
+    aggressor2 = list(prbs.prbs(11, count + 1, seed=0x5C3))
     wave = superpose(high, responses, victim, aggressor1, aggressor2, step)
-    skip = len(responses["victim"])
+    skip = PULSE_SPACING * int(round(UI / step))
     picks = rng.integers(skip, len(wave), size=16384)
     return wave[picks], (wave, victim)
 
@@ -495,14 +523,13 @@ def dqs_table(corner, zq):
 # ---------------------------------------------------------------- code choice
 
 def eye_centre(wave, victim, step, vth):
-    """Delay from launch to the best sampling point of the model's eye at att."""
+    """Delay from launch to the centre of the model's window at the trained Vref,
+    the point that a strobe sweep at that Vref would centre on."""
     t = np.arange(len(wave)) * step
-    usable = len(victim) - 8
-    height, width_ui, delay = measure.eye(t, wave, np.array(victim[:usable]), UI, 0.0, vth,
-                                          step, span=6 * UI)
-    if width_ui <= 0:
-        raise SystemExit("lane.py: the model's eye at att is closed at the trained Vref")
-    return delay, width_ui * UI
+    settle = PULSE_SPACING
+    bits = np.array(victim[settle:len(victim) - 8])
+    start, stop = measure.eye_window(t, wave, bits, UI, settle * UI, vth, step, span=6 * UI)
+    return (start + stop) / 2, stop - start
 
 
 def choose_dqs_code(table, target):
@@ -554,8 +581,8 @@ def main():
     step = 5e-12
     levels, models = {}, {}
     for ohm, columns in pulses.items():
-        grid, high_att, high_pad, responses = pulse_responses(columns)
-        levels[ohm], models[ohm] = model_levels(high_att, responses, rng, step)
+        high, responses = pulse_responses(columns, step)
+        levels[ohm], models[ohm] = model_levels(high, responses, rng, step)
 
     def sweep(termination, samples):
         return histogram.monitor_counts(levels[termination], vdd, samples, rng,
@@ -616,7 +643,7 @@ def amplifier_delay(columns):
     """Delay from att to the amplifier output on the victim pulse, at half swing."""
     t = columns["time"]
     launch = T_FIRST + PULSE_LEAD * UI
-    window = (t > launch) & (t < launch + PULSE_SPACING * UI)
+    window = (t > launch) & (t < launch + LOW_RUN * UI)
     times = []
     for wave in (columns["v(xs.att)"], columns["v(xs.ampp)"] - columns["v(xs.ampn)"]):
         start = float(np.interp(launch, t, wave))

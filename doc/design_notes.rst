@@ -39,7 +39,21 @@ The two enable NAND3 gates feed back through ``pd_g[0]`` and ``pu_g[0]``, so
 ngspice's dynamic gmin stepping failed before it recovered.  Fix in the block
 benches: ``.options gminsteps=0``, so source stepping finds the operating point.
 
-1.4 Serializer duty and data-dependent delay
+1.4 Dead time closed the read eye
+--------------------------------
+The first typical lane (run 1 of ``make lane``) trained 120 ohm and Vref code 71
+and made 9 errors in 127 bits.  Its pad eye was 392 mV high, but it was open
+only below 1.05 V, while the trained threshold sat at 1.22 V at the pad.  Rising
+edges were much slower than falling ones, because the pull-up waited for
+``pd_g[0]`` to fall and then for an inverter on it, so the line was undriven for
+about 150 ps of every rising edge.  Fix: the pull-up enable NAND takes ``pdz0``,
+the command that turns ``pd_g[0]`` off, and the inverter is gone.  A victim-only
+PRBS7 run into 120 ohm (40 bits, typical) moved the far-end eye from 451 to
+555 mV high and its width at 1.125 V from 0 to 0.62 UI.  The far-end eye is
+still centred below the midpoint of the two levels (0.94 V against 1.125 V),
+because the pad's ESD diode clamps the overshoot of the mismatched 120 ohm end.
+
+1.5 Serializer duty and data-dependent delay
 --------------------------------------------
 A C2MOS mux with 2:1 output devices made even bits 32 ps wider than odd bits,
 and its stack node kept charge from an earlier bit, which moved the clock to

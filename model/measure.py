@@ -119,6 +119,44 @@ def eye(t, v, bits, ui: float, t_first: float, vth: float, step: float,
     return float(height[best]), min(width, 1.0), float(delays[best])
 
 
+def eye_window(t, v, bits, ui: float, t_first: float, vth: float, step: float,
+               span: float) -> tuple[float, float]:
+    """Widest run of sampling delays in which every bit lies on its side of vth.
+
+    Bit k is sampled at t_first + k*ui + d for d from 0 to span.  This is the
+    window that a strobe sweep at threshold vth would pass.  Returns its first
+    and last delay, with the ends interpolated between steps.
+    """
+    t, v = _waveform(t, v)
+    bits = _bits("bits", bits).astype(bool)
+    if not bits.any() or bits.all():
+        raise ValueError("bits must hold both ones and zeros")
+    if ui <= 0 or step <= 0 or span < ui:
+        raise ValueError("ui and step must be positive and span at least one UI")
+    delays = np.arange(0.0, span + step / 2, step)
+    times = t_first + np.arange(bits.size)[None, :] * ui + delays[:, None]
+    _covered(t, times, "bit samples")
+    samples = np.interp(times, t, v)
+    margin = np.minimum(samples[:, bits].min(axis=1) - vth, vth - samples[:, ~bits].max(axis=1))
+
+    best, start = (0, None), None
+    for index, is_open in enumerate(list(margin > 0) + [False]):
+        if is_open and start is None:
+            start = index
+        if not is_open and start is not None:
+            if index - start > best[0]:
+                best = (index - start, start)
+            start = None
+    length, first = best
+    if length == 0:
+        raise ValueError(f"the eye is closed at {vth:.4g} V for every delay")
+    last = first + length - 1
+    if first == 0 or last == margin.size - 1:
+        raise ValueError("the open eye reaches an end of the delay scan, widen the span "
+                         "or move t_first")
+    return _crossing(delays, margin, first - 1), _crossing(delays, margin, last)
+
+
 def _open_width(delays: np.ndarray, margin: np.ndarray, centre: int) -> float:
     if margin[centre] <= 0:
         return 0.0

@@ -194,3 +194,43 @@ def test_amplifier_delay_fails_without_a_pulse():
     columns["v(xs.att)"] = np.full_like(columns["time"], 1.6)
     with pytest.raises(SystemExit):
         lane.amplifier_delay(columns)
+
+
+# ---------------------------------------------------------------- edge-response model
+
+def test_superpose_ideal_edges_give_the_bit_levels():
+    step = 5e-12
+    per_ui = int(round(lane.UI / step))
+    responses = {"fall": np.full(3 * per_ui, -0.5), "rise": np.full(3 * per_ui, 0.5),
+                 "aggressor1": np.zeros(per_ui), "aggressor2": np.zeros(per_ui)}
+    victim = [1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1]
+    ones = [1] * len(victim)
+    wave = lane.superpose(1.6, responses, victim, ones, ones, step)
+    levels = wave[np.arange(len(victim)) * per_ui + per_ui // 2]
+    assert levels == pytest.approx([1.6 if bit else 1.1 for bit in victim])
+
+
+def test_superpose_keeps_rise_and_fall_apart():
+    step = 5e-12
+    per_ui = int(round(lane.UI / step))
+    ramp = np.minimum(np.arange(2 * per_ui) / per_ui, 1.0)
+    responses = {"fall": -0.5 * np.minimum(2 * ramp, 1.0), "rise": 0.5 * ramp,
+                 "aggressor1": np.zeros(per_ui), "aggressor2": np.zeros(per_ui)}
+    victim = [1, 1, 0, 0, 0, 1, 1, 1]
+    ones = [1] * len(victim)
+    wave = lane.superpose(1.6, responses, victim, ones, ones, step)
+    quarter = per_ui // 4
+    assert wave[2 * per_ui + quarter] == pytest.approx(1.6 - 0.25, abs=0.01)
+    assert wave[5 * per_ui + quarter] == pytest.approx(1.1 + 0.125, abs=0.01)
+
+
+def test_superpose_adds_aggressor_pulses_where_they_are_low():
+    step = 5e-12
+    per_ui = int(round(lane.UI / step))
+    responses = {"fall": np.full(per_ui, -0.5), "rise": np.full(per_ui, 0.5),
+                 "aggressor1": np.full(per_ui, 0.02), "aggressor2": np.full(per_ui, -0.03)}
+    victim = [1] * 6
+    wave = lane.superpose(1.6, responses, victim, [1, 0, 1, 1, 1, 1], [1, 1, 1, 0, 1, 1], step)
+    assert wave[per_ui + 5] == pytest.approx(1.62)
+    assert wave[3 * per_ui + 5] == pytest.approx(1.57)
+    assert wave[5 * per_ui + 5] == pytest.approx(1.6)

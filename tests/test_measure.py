@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.measure import compare_bits, energy_pj_per_bit, eye, sample_decisions
+from model.measure import compare_bits, energy_pj_per_bit, eye, eye_window, sample_decisions
 from model.prbs import prbs
 
 UI = 625e-12
@@ -190,3 +190,37 @@ def test_bad_energy_input_fails(window, bits, nan):
 def test_no_supplies_fail():
     with pytest.raises(ValueError):
         energy_pj_per_bit(T, [], 1e-9, 9e-9, 8)
+
+
+# ---------------------------------------------------------------- strobe window
+
+def triangle_eye(ui=1.0, bits=(1, 0, 1, 1, 0, 0, 1, 0, 1, 0), step=0.001):
+    """Straight-line transitions of one UI between +1 and -1, launched at k*ui."""
+    t = np.arange(0, (len(bits) + 1) * ui, step)
+    levels = np.repeat([1.0 if bit else -1.0 for bit in bits], int(round(ui / step)))
+    levels = np.concatenate([levels, np.full(t.size - levels.size, levels[-1])])
+    kernel = np.ones(int(round(ui / step))) / int(round(ui / step))
+    v = np.convolve(levels, kernel)[:t.size]
+    return t, v, np.array(bits)
+
+
+def test_eye_window_known_answer_at_zero_and_offset_threshold():
+    t, v, bits = triangle_eye()
+    start, stop = eye_window(t, v, bits[1:-1], 1.0, 1.0, 0.0, 0.001, 1.8)
+    assert start == pytest.approx(0.5, abs=0.01)
+    assert stop == pytest.approx(1.5, abs=0.01)
+    start, stop = eye_window(t, v, bits[1:-1], 1.0, 1.0, 0.5, 0.001, 1.8)
+    assert start == pytest.approx(0.75, abs=0.01)
+    assert stop == pytest.approx(1.25, abs=0.01)
+
+
+def test_eye_window_closed_fails():
+    t, v, bits = triangle_eye()
+    with pytest.raises(ValueError):
+        eye_window(t, v, bits[1:-1], 1.0, 1.0, 1.5, 0.001, 1.8)
+
+
+def test_eye_window_swapped_bits_close_the_eye():
+    t, v, bits = triangle_eye()
+    with pytest.raises(ValueError):
+        eye_window(t, v, 1 - bits[1:-1], 1.0, 1.0, 0.0, 0.001, 0.9)
