@@ -165,6 +165,35 @@ An output step of 2 ps also capped ngspice's time step at 2 ps, so 5 ns of lane
 took 380 s.  Fix: a 10 ps output grid and KLU, which took 4 ns in 37 s of
 transient analysis.
 
+5.3 Lane model missed the transistor eye
+----------------------------------------
+The second typical lane (after note 1.4) trained 120 ohm and Vref code 71 and
+made 5 errors in 127 bits, with a pad eye 509 mV high and 0.37 UI wide at the
+trained threshold.  At the attenuator the eye was open at code 71 only from 1410
+to 1580 ps after launch, and its best threshold was 1.126 V, 153 mV below the
+trained Vref.  The model had built the training levels from one low-bit pulse,
+superposed linearly.  The driver and the pad clamp make rising and falling edges
+differ, so the model put the eye 126 ps later and 150 mV higher than the
+transistors did, and the strobe code, taken at the model's tallest opening,
+sampled past the real window.  Fix: the pulse run keeps a ten-bit low run on the
+victim, and the model adds a measured falling or rising edge response at every
+transition, with both edges settling on the same two levels.  The strobe code now
+aims at the centre of the model's window at the trained Vref, which is what a
+strobe sweep at that Vref centres on.  On the same pulse data the model's
+training moved from code 71 to code 65.  The third typical lane then trained
+120 ohm, Vref code 66 and DQS code 90 and made 0 errors in 127 bits, with a pad
+eye 509 mV high and 0.54 UI wide at the trained threshold.  The remaining gap
+between model and transistors is the model_agreement row, which is not built yet.
+
+5.4 Termination choice at the slow corner
+-----------------------------------------
+Before note 5.3 the slow-corner lane trained 60 ohm and made 0 errors in 127
+bits, with an eye 0.58 UI wide.  With the edge-response model its FoM favours
+120 ohm (28,527 against 22,102 for 60 ohm), and the lane made 9 errors with the
+eye closed at the trained threshold.  The FoM rewards the larger swing of 120 ohm
+while the lane loses more to the reflections of the mismatched end.  No fix yet:
+the rows prbs_errors and eye_width stay on the pending list.
+
 6. Histogram training
 =====================
 

@@ -29,7 +29,8 @@ from the slice's own write path.
 
 ## 2. Results
 
-The table below gives the figures of the first transistor lane. Every block of
+The table below gives the figures of the typical lane run of `make lane` with
+the codes of section 3. Every block of
 the data path is a transistor schematic with junction areas and estimated wire
 loads; nothing is drawn or extracted yet. "Schematic" means ngspice on the kit's
 models at the typical corner (tt, 1.80 V, 25 C), run by `make lane`; "model" means
@@ -37,15 +38,19 @@ the Python model of `model/`.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| bit errors, PRBS7, aggressors switching | RESULT_ERRORS in RESULT_BITS bits | 0 in 127 | schematic, lane bench |
-| eye height at the receiver pad | RESULT_HEIGHT mV | 300 (stretch) | schematic, lane bench |
-| eye width at the receiver pad | RESULT_WIDTH UI | 0.55 at the slow corner | schematic, lane bench (typical only) |
-| energy per bit, termination included | RESULT_ENERGY pJ/bit | 40 | schematic, lane bench |
+| bit errors, PRBS7, aggressors switching | 0 in 127 bits | 0 in 127 | schematic, lane bench |
+| eye height at the receiver pad | 509 mV | 300 (stretch) | schematic, lane bench |
+| eye width at the receiver pad | 0.54 UI at the trained Vref | 0.55 at the slow corner | schematic, lane bench (typical only) |
+| energy per bit, termination included | 30.6 pJ/bit | 40 | schematic, lane bench |
 | victim insertion loss at 0.8 GHz, pads included | 5.04 dB | 4.75 to 5.25 | schematic, channel bench |
-| CPU time of one lane run | RESULT_CPU | | lane bench, one corner |
+| CPU time of one lane run | 39 CPU-minutes, 30 minutes on the clock | | lane bench, one corner |
 
-Every other row of the specification is still open and listed, with its reason,
-in `signoff/pending`. Block figures and budgets are in `doc/design_notes.rst` and
+The same bench was run at the other corners with the same code. At the slow
+corner (ss, 1.71 V, 105 C) it trained 120 ohm and Vref code 63 and made 9 errors
+in 127 bits, with an eye 304 mV high and closed at the trained threshold. At the
+fast corner (ff, 1.89 V, -40 C) it trained 120 ohm and Vref code 63 and made 0
+errors in 127 bits, with an eye 698 mV high and 0.76 UI wide and 36.9 pJ/bit. Every row of the
+specification that is still open is listed, with its reason, in `signoff/pending`. Block figures and budgets are in `doc/design_notes.rst` and
 the block benches under `benches/blocks/`.
 
 ## 3. Codes
@@ -54,18 +59,22 @@ The lane uses these codes at the typical corner, each found in the same run.
 
 | code | value | where it came from |
 |---|---|---|
-| ZQ | RESULT_ZQ | the replica leg and a StrongARM against 240 ohm and VDD/2, stepped over all 32 codes in ngspice; the first code at which the leg beats 240 ohm |
-| termination | RESULT_TERM ohm | histogram training on the model: coarse step at 4,096 samples a code for 120, 60 and 40 ohm, largest FoM |
-| Vref | RESULT_VREF | the same training's fine step at 16,384 samples a code |
-| DQS delay | RESULT_DQS | a sweep on the model: the code whose measured strobe delay puts the slicer clock at the centre of the model's eye |
+| ZQ | 10 (leg 242 ohm) | the replica leg and a StrongARM against 240 ohm and VDD/2, stepped over all 32 codes in ngspice; the first code at which the leg beats 240 ohm |
+| termination | 120 ohm | histogram training on the model: coarse step at 4,096 samples a code for 120, 60 and 40 ohm, largest FoM |
+| Vref | 66 (1.242 V, 1.155 V at the pad) | the same training's fine step at 16,384 samples a code |
+| DQS delay | 90 (tap 11, fine step 2) | a sweep on the model: the code whose measured strobe delay puts the slicer clock at the centre of the model's eye |
 
-The training model is built in the same run from the pad and crosstalk pulse
-responses measured at the attenuator output for each termination, superposed over
-PRBS7, PRBS9 and PRBS11 and sampled at random times. It adds 2 mV rms of Gaussian
-noise at the monitor and assumes no slicer offset. The strobe delay is measured
-from the DQS pads to the slicer clock for all 32 coarse taps and the eight fine
-steps of tap 0, and the fine steps are assumed equal on every tap. The synthesizable
-logic that will find these codes is not written yet.
+The training model is built in the same run from responses measured at the
+attenuator output for each termination: the victim's falling and rising edge
+responses and the two aggressors' pulse responses. It adds an edge response at
+every victim transition and a pulse for every low aggressor bit over PRBS7,
+PRBS9 and PRBS11, and samples the result at random times. It adds 2 mV rms of
+Gaussian noise at the monitor and assumes no slicer offset. The strobe delay is
+measured from the DQS pads to the slicer clock for coarse taps 0 to 11 and the
+eight fine steps of tap 0, and the fine steps are assumed equal on every tap.
+The DQS code aims the slicer clock at the centre of the model's eye window at
+the trained Vref, plus the amplifier's delay measured on the victim's edge. The
+synthesizable logic that will find these codes is not written yet.
 
 ## 4. Use
 
