@@ -28,7 +28,7 @@ def main(folder, output):
 
     # centre the sampling point in a two-UI window
     start = first + delay - ui
-    fig, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, axis = plt.subplots(figsize=(6, 4), dpi=80)
     for index in range(bits - 1):
         begin = start + index * ui
         mask = (t >= begin) & (t <= begin + 2 * ui)
