@@ -55,9 +55,12 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
+	    log=build/signoff-$$(basename $$config .toml).log; \
 	    echo "signoff run $$config"; \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	    status=0; signoff run $$config > $$log 2>&1 || status=$$?; \
+	    cat $$log; \
+	    [ $$status -eq 0 ] || { echo "signoff run $$config exited $$status"; exit 1; }; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "signoff run $$config is neither PASS nor OPEN"; exit 1; }; \
 	done
 
 clean:
