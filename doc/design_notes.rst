@@ -81,6 +81,7 @@ corners (199.6, 218.3 and 180.1 fF at 0.9 V for typical, slow and fast).
 Each off ODT leg adds 55 to 65 fF at the pad through the PMOS drain junction.
 At 120 ohm two legs are off, which adds about 120 fF to the 200 fF pad.  No fix
 yet.  The lane carries the real odt cell, so its eye and training include it.
+Run: ``odt`` at the three corners.
 
 2.3 Coupling across subcircuits
 -------------------------------
@@ -127,13 +128,24 @@ reset devices on all four nodes, and buffer inverters into the NAND with direct
 pull-downs on the losing output.  5 mV resolves in 271 ps at the slow corner and
 the hysteresis is below 1 mV.  Run: ``strongarm`` at the three corners.
 
-3.6 Vref DAC settling and kickback
+3.6 Ring oscillator frequency and start-up
+------------------------------------------
+The first ring, with no node capacitance, ran at 794 MHz at the typical corner,
+and a 10 fF dither capacitor would have moved it far more than a few percent.
+Its nodes also floated in idle, so the first edge after enable was undefined.
+Fix: a 2 x 2 um MIM on every node, a 3 fF switched MIM for dither (3.6 %), and
+small devices that hold the nodes at 1 0 1 0 1 in idle.  The ring runs at 246,
+165 and 376 MHz at typical, slow and fast.  Run: ``ring_osc`` at the three corners.
+
+3.7 Vref DAC settling and kickback
 ----------------------------------
 At code 0 of the slow corner the switches' PMOS are off and a standard NMOS has
 0.25 V of overdrive, so a full-scale step took 539 ns.  The amplifier's tail
 also kicked vref by 10 mV on every input edge.  Fix: nfet_01v8_lvt switches at
 twice the width and 3.9 pF of MIM.  Full scale settles in 360 ns at the slow
-corner and the kick is 4.5 to 6.1 mV.  Run: ``vref_dac`` at the three corners.
+corner and the kick is 4.5 to 6.1 mV.  The first DC sweep also showed single
+taps 0.7 mV off, which ngspice's default tolerance allowed, so the sweep tightens
+it.  Run: ``vref_dac`` at the three corners.
 
 4. ZQ comparator
 ================
@@ -153,17 +165,34 @@ corner.
 5.1 Lane set-up time
 --------------------
 A lane deck took about four minutes to set up before its first time step, and a
-deck of 800 identical kit transistors 21 s, growing faster than the device
-count.  The kit wraps each binned model in a subcircuit, which ngspice copied
+scratch deck of 800 identical kit transistors (not committed) took 21 s, growing
+faster than the device count.  The kit wraps each binned model in a subcircuit, which ngspice copied
 for every instance.  Fix: each lane run folder holds a ``.spiceinit`` with
 ``set ngbehavior=hs``, which keeps one copy (4.6 s for the 800 transistors).
 Node voltages of the ZQ deck agreed within 1.3 mV with and without it.
 
 5.2 Lane time step
 ------------------
-An output step of 2 ps also capped ngspice's time step at 2 ps, so 5 ns of lane
-took 380 s.  Fix: a 10 ps output grid and KLU, which took 4 ns in 37 s of
-transient analysis.
+An output step of 2 ps also capped ngspice's time step at 2 ps, so 5 ns of the
+lane's 40 ohm pulse deck took 380 s at the typical corner.  Fix: a 10 ps output
+grid and KLU, which took 4 ns of the same deck in 37 s of transient analysis.
+
+5.5 Strobe table read edges still in flight
+-------------------------------------------
+The first strobe table held each code for two clock periods and took the edge
+after the first.  Taps past about tap 9 delay the strobe by more than that, so
+their edges came from the previous code, and the first lane's code 143 was
+chosen from such a reading.  Fix: each code is held for three periods and the
+edge is read in the last one, and only taps 0 to 11 are measured, which span
+more than two UI at every corner and cover every delay modulo one UI.
+
+5.6 Amplifier delay read against a Vref it never crossed
+--------------------------------------------------------
+The first amplifier delay was the time between the attenuator crossing Vref
+and the amplifier output crossing zero, with the DAC at code 64.  At 40 ohm the
+victim pulse bottomed out at 1.225 V, just above that Vref, and the bench
+stopped.  Fix: both signals are timed at half their own excursion on the victim's
+falling edge.
 
 5.3 Lane model missed the transistor eye
 ----------------------------------------
