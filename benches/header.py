@@ -9,16 +9,25 @@ import sys
 
 # corners
 CORNERS = {
-    "typical": ("tt", "nom", "typical", 1.80, 25),
-    "slow":    ("ss", "high", "high", 1.71, 105),
-    "fast":    ("ff", "low", "low", 1.89, -40),
+    "typical":   ("tt", "nom", "typical", 1.80, 25),
+    "slow":      ("ss", "high", "high", 1.71, 105),
+    "fast":      ("ff", "low", "low", 1.89, -40),
+}
+
+# Crossings inside the specification's ranges, run outside sign-off
+CROSSED = {
+    "slow_cold":     ("ss", "high", "high", 1.71, -40),
+    "fast_hot_low":  ("ff", "low", "low", 1.71, 105),
+    "slow_rc_low":   ("ss", "low", "low", 1.71, 105),
+    "fast_rc_high":  ("ff", "high", "high", 1.89, -40),
 }
 
 
 def header(corner: str, pdk_root: str) -> str:
-    if corner not in CORNERS:
+    table = {**CORNERS, **CROSSED}
+    if corner not in table:
         raise SystemExit(f"header.py: unknown corner '{corner}'")
-    process, rescap, rescap_file, vdd, temp = CORNERS[corner]
+    process, rescap, rescap_file, vdd, temp = table[corner]
     root = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
     if not os.path.isdir(root):
         raise SystemExit(f"header.py: no combined models under {pdk_root}")
