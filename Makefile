@@ -9,7 +9,7 @@ SCHEMS    = $(wildcard cells/*.sch)
 NETLISTS  = $(SCHEMS:.sch=.spice)
 XHOME     = build/xschem-home
 
-.PHONY: all netlist lane test block plots clean FORCE
+.PHONY: all deps netlist lane test block plots clean FORCE
 
 all: netlist
 
@@ -34,8 +34,8 @@ cells/%.spice: cells/%.sch FORCE
 
 # ---------------------------------------------------------------- benches
 
-lane: netlist
-	signoff sim signoff/dataslice.toml lane --corner typical
+lane: deps netlist
+	signoff sim signoff/dataslice.toml lane --corner $(CORNER)
 
 block: netlist
 	$(PYTHON) benches/run_block.py $(NAME) $(CORNER)
@@ -49,8 +49,12 @@ plots:
 
 # ---------------------------------------------------------------- tests
 
+# Pinned Python packages of the benches and tests
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # The committed netlists must be the ones the schematics give.
-test: netlist
+test: deps netlist
 	git diff --exit-code --stat -- cells/ || { echo "cells/*.spice differ from their schematics"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \

@@ -17,6 +17,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CHANNEL = os.path.join(HERE, "channel", "channel.spice")
+DATASLICE = os.path.join(os.path.dirname(HERE), "spice", "dataslice.spice")
 
 # ---------------------------------------------------------------- 50 ohm system
 
@@ -41,8 +42,18 @@ class ChannelError(RuntimeError):
 
 # ---------------------------------------------------------------- decks
 
-def circuit(header: str, netlist: str) -> str:
-    """Victim and aggressors in the 50 ohm system, pads on the victim only."""
+# The whole DQ pin as a read sees it: driver released, odt legs off (the 50 ohm
+# system terminates), receiver enabled with Vref at mid-code.
+PIN = ("xpin     v_far    0 0 0 vdd 0   0 0 0 0 0   vdd vdd vdd   0 0 0 0   vdd"
+       "   vdd 0 0 0 0 0 0   0 0 0 0   rx_even rx_odd mon vdd 0 dq_path")
+
+
+def circuit(header: str, netlist: str, pin: bool = False) -> str:
+    """Victim and aggressors in the 50 ohm system, pads on the victim only.
+
+    With pin, the far end carries the controller's whole DQ pin instead of its
+    pad alone.
+    """
     rise = EDGE
     width = UI - EDGE
     return "\n".join([
@@ -50,6 +61,7 @@ def circuit(header: str, netlist: str) -> str:
         f".include {os.path.abspath(header)}",
         f".include {os.path.abspath(netlist)}",
         f".include {CHANNEL}",
+        *([f".include {DATASLICE}"] if pin else []),
         "",
         "vdd      vdd      0        {vdd}",
         f"vbias    bias     0        {BIAS}",
@@ -58,7 +70,7 @@ def circuit(header: str, netlist: str) -> str:
         f"rsource  source   v_near   {SYSTEM_OHM}",
         "xpadn    v_near   vdd      0        pad",
         "xline    a1_near  v_near   a2_near  a1_far   v_far    a2_far   dq_channel",
-        "xpadf    v_far    vdd      0        pad",
+        PIN if pin else "xpadf    v_far    vdd      0        pad",
         f"rfar     v_far    bias     {SYSTEM_OHM}",
         f"ra1n     a1_near  bias     {SYSTEM_OHM}",
         f"ra2n     a2_near  bias     {SYSTEM_OHM}",
@@ -68,8 +80,8 @@ def circuit(header: str, netlist: str) -> str:
     ])
 
 
-def loss_deck(header: str, netlist: str) -> str:
-    return circuit(header, netlist) + "\n".join([
+def loss_deck(header: str, netlist: str, pin: bool = False) -> str:
+    return circuit(header, netlist, pin) + "\n".join([
         ".control",
         "set num_threads=1",
         "ac lin 21 0.7e9 0.9e9",
@@ -213,12 +225,18 @@ def main() -> int:
     try:
         log = run_ngspice(folder, "loss.sp", loss_deck(header, netlist))
         s21_db = read_measure(log, "s21_db")
+        log = run_ngspice(folder, "loss_pin.sp", loss_deck(header, netlist, pin=True))
+        s21_pin_db = read_measure(log, "s21_db")
     except ChannelError as error:
         print(f"channel.py: {error}", file=sys.stderr)
         return 1
     print(f"loss_db = {-s21_db:.4f}")
+    print(f"loss_pin_db = {-s21_pin_db:.4f}")
     return 0
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, HERE)
+    import cputime
+    cputime.report_at_exit()
     sys.exit(main())

@@ -21,7 +21,11 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
 from model import histogram, measure, prbs  # noqa: E402
+import odt_trim  # noqa: E402
+import zq as zq_bench  # noqa: E402
 
 # ---------------------------------------------------------------- constants
 
@@ -33,7 +37,6 @@ EDGE = 50e-12                 # source edges, 10-90 % about 40 ps
 T_FIRST = 1.5e-9              # rising clock edge that launches bit 0
 SOURCE_OHM = 100              # data and clock source impedance
 ZQ_OHM = 240                  # bench resistor on the zq pin
-ZQ_STEP = 5e-9
 PREAMBLE = 8
 POSTAMBLE = 12
 MAX_LAG = 10
@@ -42,11 +45,12 @@ SAMPLES_NOISE_MV = 2.0        # monitor noise in the attenuated domain, stated
 SEED = 7
 STEP = 10e-12                 # output grid and largest time step
 
-CELLS = ["ser2", "predriver", "driver", "zq_leg", "strongarm", "odt", "pad",
+CELLS = ["ser2", "predriver", "driver", "zq_leg", "zq_swap", "strongarm", "odt", "pad",
          "rx_atten", "vref_dac", "rx_amp", "dqs_rx", "dqs_delay", "ring_osc"]
 
 # odt en_b[2:0]; a low bit turns a 120 ohm leg on
 TERMINATIONS = {120: (1, 1, 0), 60: (1, 0, 0), 40: (0, 0, 0)}
+ODT_TRIM = 8                  # odt trim[3:0] at mid-range, for a run without calibration
 
 
 # ---------------------------------------------------------------- corner
@@ -192,6 +196,8 @@ def run_deck(corner, name, body, tstop, tstep, probes):
         f".include {ROOT}/spice/dram_end.spice",
         f".include {CHANNEL}",
         *body,
+        # No device bypass: it settled the fast corner's operating point with
+        # vref 370 mV low, which the DAC's decoupling held through the run.
         ".options method=gear reltol=1e-3 klu",
         ".control",
         "set num_threads=1",
@@ -247,37 +253,10 @@ def crossings(t, v, level, rising):
 # ---------------------------------------------------------------- ZQ code
 
 def zq_code(corner):
-    """Step the code up and keep the first code at which the leg beats 240 ohm."""
-    vdd = corner.vdd
-    body = [
-        f"Vdd vdd 0 {vdd}",
-        f"Rzq zq vdd {ZQ_OHM}",
-        "xzq zq g5 g4 g3 g2 g1 g0 clk low vdd 0 zq_cal",
-        f"Vg0 g0s 0 {vdd}",
-        "Rg0 g0s g0 1k",
-    ]
-    for bit in range(5):
-        values = [(code >> bit) & 1 for code in range(32)]
-        body.append(f"Vg{bit + 1} g{bit + 1}s 0 {pwl(level_points(values, 0, ZQ_STEP, vdd))}")
-        body.append(f"Rg{bit + 1} g{bit + 1}s g{bit + 1} 1k")
-    clock = [(0.0, 0.0)]
-    for code in range(32):
-        start = code * ZQ_STEP
-        clock += [(start + 3e-9, 0.0), (start + 3e-9 + EDGE, vdd),
-                  (start + 4e-9, vdd), (start + 4e-9 + EDGE, 0.0)]
-    body += [f"Vck cks 0 {pwl(clock)}", "Rck cks clk 100"]
-    columns = run_deck(corner, "zq", body, 32 * ZQ_STEP, STEP, ["v(low)", "v(zq)"])
-    t = columns["time"]
-    decisions, zq_volts = [], []
-    for code in range(32):
-        at = code * ZQ_STEP + 4.8e-9
-        decisions.append(int(np.interp(at, t, columns["v(low)"]) > vdd / 2))
-        zq_volts.append(float(np.interp(at - 2e-9, t, columns["v(zq)"])))
-    if decisions[-1] == 0 or decisions[0] == 1:
-        raise SystemExit(f"lane.py: ZQ comparator never changes over the code range: {decisions}")
-    code = decisions.index(1)
-    leg_ohm = ZQ_OHM * zq_volts[code] / (vdd - zq_volts[code])
-    return code, leg_ohm
+    """The ZQ search of the zq bench: straight and swapped, codes averaged."""
+    found = zq_bench.find_code(corner.vdd, corner.header, corner.netlist,
+                               os.path.join(corner.folder, "zq"))
+    return found["code"], found["leg_ohm"]
 
 
 # ---------------------------------------------------------------- lane deck
@@ -294,7 +273,7 @@ def dram_sources(corner, victim, aggressor1, aggressor2):
     ]
 
 
-def dq_lines(zq, termination):
+def dq_lines(zq, termination, odt_trim=ODT_TRIM):
     """DRAM-end DQ write paths, the coupled lines and the aggressors' far ends."""
     code = bits_of(zq, 5)
     odt = TERMINATIONS[termination]
@@ -304,9 +283,9 @@ def dq_lines(zq, termination):
         "xch a1_d v_d a2_d a1_c dq a2_c dq_channel",
         "* aggressors end in their own slices' pads and termination",
         "xa1pad a1_c vdd_a 0 pad",
-        f"xa1odt a1_c {tie(odt, 'vdd_a')} vdd_a odt",
+        f"xa1odt a1_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
         "xa2pad a2_c vdd_a 0 pad",
-        f"xa2odt a2_c {tie(odt, 'vdd_a')} vdd_a odt",
+        f"xa2odt a2_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
     ]
 
 
@@ -314,7 +293,8 @@ def ring_source(vdd):
     return [f"Vring ring_s 0 PWL(0 0 1n 0 {1e-9 + EDGE:.3e} {vdd})", "Rring ring_s ring_en 1k"]
 
 
-def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code):
+def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code,
+              odt_trim=ODT_TRIM):
     vdd = corner.vdd
     code = bits_of(zq, 5)
     odt = TERMINATIONS[termination]
@@ -322,7 +302,7 @@ def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code
         f"Vctrl vdd_c 0 {vdd}",
         f"Vdrams vdd_s 0 {vdd}",
         *dram_sources(corner, victim, aggressor1, aggressor2),
-        *dq_lines(zq, termination),
+        *dq_lines(zq, termination, odt_trim),
         "xdqs dqst_d dqsc_d clk clk_b",
         f"+ {tie(code, 'vdd_s')} vdd_s 0 dram_dqs",
         "xcht dqst_d dqs_t strobe_line",
@@ -331,9 +311,9 @@ def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code
         f"Rzq zq vdd_c {ZQ_OHM}",
         *ring_source(vdd),
         "xs dq dqs_t dqs_c zq 0 0 0 vdd_c 0",
-        f"+ {tie(code, 'vdd_c')} {tie(odt, 'vdd_c')} vdd_c",
+        f"+ {tie(code, 'vdd_c')} {tie(odt, 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vdd_c",
         f"+ {tie(bits_of(vref_code, 7), 'vdd_c')} {tie(bits_of(dqs_code, 8), 'vdd_c')}",
-        "+ ring_en 0 0 0 0 0 0 0 0 rx_even rx_odd mon zq_low vdd_c 0 dataslice",
+        "+ ring_en 0 0 0 0 0 0 0 0 0 rx_even rx_odd mon zq_low vdd_c 0 dataslice",
     ]
 
 
@@ -356,34 +336,33 @@ PULSE_LEAD = 6               # settled ones before the victim's low run
 LOW_RUN = 10                 # victim zeros between its falling and rising edge
 
 
-def pulse_run(corner, zq, termination):
-    """A run of low bits on the victim, then one low bit on each aggressor.
+def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
+    """A run of low bits on the victim, then one low bit on aggressor 1.
 
     The victim's falling and rising edges are kept apart, because the driver
     and the pad clamp make them differ, so the model adds an edge response for
     each transition rather than one pulse for each low bit.  The strobe path
-    is left out: its delay is measured by dqs_table, and the data slicers sit
-    in reset as an idle load on the amplifier.
+    is left out: its delay is measured by dqs_table.  The three slicers sit in
+    reset as an idle load on the amplifier and the ring is off, because the
+    deck's figures are the attenuator and amplifier outputs.  The lines are
+    symmetric about the victim and both aggressors have the same write path,
+    so aggressor 2 is held high and takes aggressor 1's response.
     """
     vdd = corner.vdd
     aggressor_at = PULSE_LEAD + LOW_RUN + PULSE_SPACING
-    total = aggressor_at + 2 * PULSE_SPACING
+    total = aggressor_at + PULSE_SPACING
     victim = [1] * total
     victim[PULSE_LEAD:PULSE_LEAD + LOW_RUN] = [0] * LOW_RUN
-    aggressors = []
-    for which in range(2):
-        bits = [1] * total
-        bits[aggressor_at + which * PULSE_SPACING] = 0
-        aggressors.append(bits)
+    aggressors = [[1] * total, [1] * total]
+    aggressors[0][aggressor_at] = 0
     code = bits_of(zq, 5)
     body = [
         f"Vctrl vdd_c 0 {vdd}",
         *dram_sources(corner, victim, *aggressors),
-        *dq_lines(zq, termination),
-        *ring_source(vdd),
+        *dq_lines(zq, termination, odt_trim),
         "xs dq 0 0 0 vdd_c 0",
-        f"+ {tie(code, 'vdd_c')} {tie(TERMINATIONS[termination], 'vdd_c')} vdd_c",
-        f"+ {tie(bits_of(64, 7), 'vdd_c')} 0 0 ring_en 0 rx_even rx_odd mon vdd_c 0 dq_path",
+        f"+ {tie(code, 'vdd_c')} {tie(TERMINATIONS[termination], 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vdd_c",
+        f"+ {tie(bits_of(64, 7), 'vdd_c')} 0 0 0 0 rx_even rx_odd mon vdd_c 0 dq_path",
     ]
     probes = ["v(dq)", "v(xs.att)", "v(xs.ampp)", "v(xs.ampn)"]
     tstop = T_FIRST + total * UI
@@ -394,7 +373,8 @@ def pulse_responses(columns, step):
     """Edge responses of the victim and pulse responses of the aggressors at att.
 
     Times count from each bit's launch.  Returns the settled high level and the
-    responses: fall and rise for the victim, aggressor1 and aggressor2.
+    responses: fall and rise for the victim, aggressor1 and aggressor2, the
+    last a copy of the first by symmetry.
     """
     t = columns["time"]
     att = columns["v(xs.att)"]
@@ -408,9 +388,9 @@ def pulse_responses(columns, step):
         "fall": fall,
         "rise": np.interp(rise_at + grid, t, att) - low,
     }
-    for which, name in enumerate(["aggressor1", "aggressor2"]):
-        launch = rise_at + (PULSE_SPACING + which * PULSE_SPACING) * UI
-        responses[name] = np.interp(launch + grid, t, att) - high
+    launch = rise_at + PULSE_SPACING * UI
+    responses["aggressor1"] = np.interp(launch + grid, t, att) - high
+    responses["aggressor2"] = responses["aggressor1"].copy()
     return high, responses
 
 
@@ -461,7 +441,7 @@ DQS_DWELL = 3 * TCLK          # longer than the delay of tap 11 at the slow corn
 DQS_TAPS = 12                 # coarse taps measured, more than two UI at every corner
 
 
-def dqs_table(corner, zq):
+def dqs_table(corner, zq, odt_trim=ODT_TRIM):
     """Delay from the DQS pad crossing to the slicer clock edge, per code.
 
     Coarse taps 0 to 11 at fine step 0, then the fine steps of tap 0, which
@@ -478,7 +458,7 @@ def dqs_table(corner, zq):
         f"xdqs dqst_d dqsc_d clk clk_b {tie(bits_of(zq, 5), 'vdd_s')} vdd_s 0 dram_dqs",
         "xcht dqst_d dqs_t strobe_line",
         "xchc dqsc_d dqs_c strobe_line",
-        "xstrobe dqs_t dqs_c vdd c7 c6 c5 c4 c3 c2 c1 c0 sclk sclk_b vdd 0 strobe_path",
+        f"xstrobe dqs_t dqs_c vdd c7 c6 c5 c4 c3 c2 c1 c0 {tie(bits_of(odt_trim, 4), 'vdd')} sclk sclk_b vdd 0 strobe_path",
         "* slicer clock loads, inputs held at the amplifier's common mode",
         f"Vbias bias_s 0 {0.75 * vdd}",
         "Rbias bias_s bias 1k",
@@ -533,11 +513,25 @@ def eye_centre(wave, victim, step, vth):
 
 
 def choose_dqs_code(table, target):
-    """Code whose delay, modulo one UI, lies nearest the target."""
+    """Shortest code whose delay, modulo one UI, lies nearest the target.
+
+    Only codes within one UI of the shortest delay compete, because every
+    phase is reached there and a longer code only adds jitter and energy.
+    """
+    first = min(table.values())
+    window = [code for code in table if table[code] < first + UI]
+
     def distance(code):
         error = (table[code] - target) % UI
         return min(error, UI - error)
-    return min(table, key=lambda code: (round(distance(code) * 1e13), table[code]))
+    return min(window, key=lambda code: (round(distance(code) * 1e13), table[code]))
+
+
+def dac_margins(high, responses, vdd):
+    """Codes between each settled level at att and the nearer end of the DAC."""
+    low = high + responses["fall"][-1]
+    codes = histogram.vref_code_of(np.array([low, high]), vdd)
+    return float(codes[0]), float(histogram.CODES - 1 - codes[1])
 
 
 # ---------------------------------------------------------------- decisions
@@ -563,7 +557,7 @@ def main():
     corner = Corner()
     corner.check_header()
     count = check_transistors(corner.netlist, [os.path.join(ROOT, "spice", name)
-                                               for name in ("dataslice.spice", "dram_end.spice")])
+                                               for name in ("dataslice.spice", "dram_end.spice", "odt_cal.spice")])
     print(f"transistor_cells = {count}")
     vdd = corner.vdd
     rng = np.random.default_rng(SEED)
@@ -571,18 +565,26 @@ def main():
     zq, leg_ohm = zq_code(corner)
     print(f"zq_code = {zq}")
     print(f"zq_leg_ohm = {leg_ohm:.1f}")
+    trim = odt_trim.trim_code(vdd, corner.header, corner.netlist, corner.folder, zq)["code"]
+    print(f"odt_trim_code = {trim}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        pulses = {ohm: pool.submit(pulse_run, corner, zq, ohm) for ohm in TERMINATIONS}
-        strobe = pool.submit(dqs_table, corner, zq)
+        pulses = {ohm: pool.submit(pulse_run, corner, zq, ohm, trim) for ohm in TERMINATIONS}
+        strobe = pool.submit(dqs_table, corner, zq, trim)
         pulses = {ohm: job.result() for ohm, job in pulses.items()}
         table, strobe_edge = strobe.result()
 
     step = 5e-12
     levels, models = {}, {}
+    margins = []
     for ohm, columns in pulses.items():
         high, responses = pulse_responses(columns, step)
         levels[ohm], models[ohm] = model_levels(high, responses, rng, step)
+        below, above = dac_margins(high, responses, vdd)
+        print(f"dac_margin_low_{ohm} = {below:.1f}")
+        print(f"dac_margin_high_{ohm} = {above:.1f}")
+        margins += [below, above]
+    print(f"dac_margin_codes = {min(margins):.1f}")
 
     def sweep(termination, samples):
         return histogram.monitor_counts(levels[termination], vdd, samples, rng,
@@ -608,7 +610,8 @@ def main():
     print(f"model_eye_width_ui = {open_width / UI:.3f}")
 
     victim, aggressor1, aggressor2, payload = pattern_bits()
-    body = lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code)
+    body = lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code,
+                     trim)
     probes = ["v(dq)", "v(xs.xdq.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
               "i(vctrl)", "i(vdramv)", "i(vdrams)"]
     tstop = T_FIRST + len(victim) * UI + 1e-9
@@ -622,7 +625,7 @@ def main():
     print(f"bits = {bits}")
     print(f"bit_lag = {lag}")
 
-    pad_vth = (vref - histogram.ATTEN_OFFSET * vdd) / 0.6
+    pad_vth = (vref - histogram.ATTEN_OFFSET * vdd) / histogram.ATTEN_GAIN
     t = lane["time"]
     height, width_ui, delay = measure.eye(t, lane["v(dq)"], np.array(payload), UI, first,
                                           pad_vth, 1e-12, span=6 * UI)
@@ -656,4 +659,6 @@ def amplifier_delay(columns):
 
 
 if __name__ == "__main__":
+    import cputime
+    cputime.report_at_exit()
     main()

@@ -42,6 +42,10 @@ def run(name: str, corner: str) -> int:
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write(cells_netlist())
     shutil.copy(deck, os.path.join(folder, "deck.sp"))
+    # One copy of each binned kit model; without it the ff decks stop on a
+    # model parameter that goes negative in a copied subcircuit.
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hs\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)

@@ -32,12 +32,13 @@ C {devices/lab_pin.sym} -480 -470 0 0 {name=l11 lab=rtop}
 C {devices/lab_pin.sym} -480 -500 0 0 {name=l12 lab=vdd}
 T {W=2: drops about 90 mV,
 a tenth of the resistor's} -440 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -480 -380 0 0 {name=R1 L=2.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -480 -380 0 0 {name=R1 L=2.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -480 -410 0 0 {name=l13 lab=rtop}
 C {devices/lab_pin.sym} -480 -350 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} -500 -380 0 0 {name=l15 lab=vss}
-T {L=2.3: about 13 kohm, 45 uA
-of bias; sets the frequency} -440 -400 0 0 0.2 0.2 {}
+T {L=2.1: about 12 kohm; sets the frequency,
+centred in 150 to 400 MHz from the
+slow cold corner (154) to the fast one (390)} -440 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -250 0 0 {name=Mnb W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -280 0 0 {name=l16 lab=nb}
 C {devices/lab_pin.sym} -520 -250 0 0 {name=l17 lab=nb}

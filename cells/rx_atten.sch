@@ -7,8 +7,9 @@ E {}
 T {------------------------------------------------------------
 rx_atten.sch: pad attenuator ahead of the receive amplifier
 ------------------------------------------------------------} -200 -360 0 0 0.4 0.4 {}
-T {out = 0.6 pad + 0.305 vdd, so both DAC ends keep 8 codes
-legs 0.6 : 0.305 : 0.095 in conductance, switches sized into the vdd and vss legs} -200 -240 0 0 0.3 0.3 {}
+T {out = 0.55 pad + 0.337 vdd, so every POD level keeps 13 codes from a DAC end,
+8 with the driver and termination 4 % apart; legs 0.55 : 0.337 : 0.113 in conductance,
+switches sized into the vdd and vss legs} -200 -240 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -120 0 0 {name=p1 lab=pad}
 C {devices/ipin.sym} -200 -80 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -100 -120 0 0 {name=p3 lab=out}
@@ -16,14 +17,14 @@ C {devices/iopin.sym} -100 -80 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -100 -40 0 0 {name=p5 lab=vss}
 
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=RP
-L=5.05
+L=5.85
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=pad}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {1.41 k: pad leg, sets
+T {1.6 k: pad leg, sets
 Rin >= 3 k at the fast corner} -40 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=CP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -33,25 +34,25 @@ T {105 fF: about 1.5x the out node load,
 so the divider stays flat past 4 GHz} 110 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_1p41.sym} 350 0 0 0 {name=RV
-L=10.45
+L=9.6
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 350 -30 0 0 {name=l6 lab=vdd_leg}
 C {devices/lab_pin.sym} 350 30 0 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l8 lab=vss}
-T {2.7 k: vdd leg less the
+T {2.5 k: vdd leg less the
 switch resistance} 310 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 0 0 0 {name=RS
-L=38.1
+L=32.4
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l10 lab=vss_leg}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l11 lab=vss}
-T {9.1 k: vss leg less the
+T {7.8 k: vss leg less the
 switch resistance} 460 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP

@@ -61,6 +61,62 @@ output delay by up to 12.7 ps with the pattern.  Fix: rebalanced inverters and
 a transmission-gate mux with no stack node.  The duty error is 0.5 ps typical
 and the pattern spread 0.3 ps.  Run: ``ser2`` at the three corners.
 
+1.6 Driver leg nonlinearity and a one-sided ZQ search
+-----------------------------------------------------
+A leg with its NMOS near half of its resistance measured 233.6 ohm at 0.5 VDD
+and 196.4 ohm at 0.25 VDD at the fast corner (code 4), so the driver was about
+32 ohm at the 120 ohm low level, and the one-sided search added up to a 5.5 %
+step.  Fix: six branches a leg (base and five binary trims), each a
+res_generic_po of about four fifths of the branch in series with its NMOS, so
+the code trims poly and NMOS spread together.  The leg now drops 1.5 to 5.9 %
+from 0.5 to 0.2 VDDQ over the seven corners.  The search runs straight and
+with swapped comparator inputs (new cell ``zq_swap``) and takes the floor of
+the mean code, and the reference is 0.57 % of VDD high to centre rounding and
+drop.  The pull-down after ZQ is 39.07, 39.29 and 40.92 ohm (typical, slow,
+fast) and 38.27 to 41.29 ohm in five mismatch samples at each.  Runs: ``zq``
+at the three corners with five samples, ``zq_leg`` at the seven corners
+(schematic).
+
+1.7 Released driver on the pin
+------------------------------
+The released driver added 369 fF at the slow corner.  Fix: folded devices
+(nf=2), PMOS 2.2 times its NMOS.  It now adds 150, 161 and 172 fF (fast,
+typical, slow).  The pull-up is 52.6 ohm at mid-rail at code 14 (typical),
+against 40.7 ohm before, because it shares its branch's poly.  Runs: ``zq``
+and ``driver`` at the typical corner, ``zq`` at slow and fast (schematic).
+
+1.8 Rising pad edge left the line undriven
+------------------------------------------
+After note 1.4 the pull-up still waited for ``pdz0``, so on a rising pad edge
+the pull-down let go before the pull-up took the line while the termination
+current still flowed.  Through the line into 120 ohm the far-end rise crossed
+the midpoint 64 ps after the fall (``edge`` bench, typical, ZQ code 10,
+schematic).  At the slow corner the first step stalled near the trained
+threshold, which matched the slow lane's 9 errors in 127 bits.  Fix:
+break-before-make on the falling edge only.  The pull-up enable takes
+``din_late``, one inverter after ``din_late_b``, so on a rise the pull-up turns
+on as the pull-down turns off, while on a fall ``din`` turns the pull-up off at
+once and the pull-down still waits for ``pu_g[0]``.  At the 25 % and 75 % gate
+thresholds the pull-up is on 46 to 51 ps before the pull-down is off even at
+fast_hot_low.  The last delay-line NMOS sets rise against fall.  At W = 1.0 um the far-end
+skew was 3.8, 7.8 and 4.7 ps at typical, slow and fast with the odt at mid
+trim, but 11.6 ps at slow once the ``edge`` bench took the trim code found at
+the corner (13), because the slower termination moves the rise more than the
+fall.  W = 0.8 um gave 6.0, 2.7 and 7.6 ps, and W = 0.9 um gives 0.5, 6.3
+and 3.8 ps with the calibrated trim.  Runs: ``edge`` and ``predriver`` at the
+three corners (schematic).
+
+1.9 Predriver stages after the driver leg change
+------------------------------------------------
+With the new driver legs (note 1.6) the six 9.7 um bases slowed ``pd_g[0]`` to
+156 ps at typical and 181 ps at slow, and the lighter pull-up trims gave 59 ps
+edges.  Fix: a 16/5 final inverter on ``pd_g[0]``, smaller trim stages, and
+pull-up NAND2 NMOS at three quarters of the ratio, so the fast-corner falls
+stay above 60 ps.  Gate edges are 64 to 139 ps at all seven corners, and the
+switched capacitance at code 31 fell from 1247 to 1121 fF at typical.  It is
+still above 1 pF (1049 to 1177 fF, worst at fast_hot_low) and stays on the
+pending list.  Run: ``predriver`` at the seven corners (schematic).
+
 2. Pad, termination and channel
 ===============================
 
@@ -78,16 +134,38 @@ corners (199.6, 218.3 and 180.1 fF at 0.9 V for typical, slow and fast).
 
 2.2 Off termination legs load the pad
 -------------------------------------
-Each off ODT leg adds 55 to 65 fF at the pad through the PMOS drain junction.
-At 120 ohm two legs are off, which adds about 120 fF to the 200 fF pad.  No fix
-yet.  The lane carries the real odt cell, so its eye and training include it.
-Run: ``odt`` at the three corners.
+Each off leg of the first odt (one 200 um PMOS, a sixth of the leg) added 55 to
+65 fF at the pad, and the pin reached 770 fF at the slow corner.  An off PMOS
+drain costs about 0.33 fF per um of width (mostly its gate-edge junction), and
+an on channel whose ends both float costs about 1.7 fF per um.  Fix: each
+branch of a leg has a third of its resistance in the switch, and the trim
+segments are switched by a NAND of the leg enable and the trim bit, so an off
+leg shows only junctions.  The odt cell therefore has a vss port.  The odt adds
+124, 107 and 90 fF at 120, 60 and 40 ohm at the slow corner, and the whole pin
+is 565 fF (526 typical, 486 fast).  The kit's res_generic_po model carries no
+capacitance, so the poly of the legs is not in these figures.  Runs: ``pin`` at
+the seven corners (schematic).
 
 2.3 Coupling across subcircuits
 -------------------------------
 The first channel coupled inductors that sat in child subcircuits, which ngspice
 cannot do.  Fix: the coupled inductors and their K elements sit together in the
 segment subcircuit.
+
+2.4 Odt trim
+------------
+Untrimmed poly legs move +23 % and -17 % over the corners.  Fix: four binary
+segments of 0.33 mS on a 6.2 mS base branch in each leg, a set bit turning its
+segment on.  The trim code is the first code at which one leg of an odt cell
+beats two zq_leg replicas at the ZQ code (``odt_cal``).  The reference sits
+0.57 % of VDD above VDD/2, which takes out the 2.3 % at which the ZQ search
+settles and centres the leg's 3 to 5 % rise from 0.5 to 0.25 VDDQ.  With a
+switch share of 0.45 that rise reached 9 % (17 % at slow_cold) in a trial deck,
+so the share was held to a third.  The worst termination error is -5.3 %
+typical, -1.9 % slow, -3.1 % fast and +4.3 % at slow_cold.  The comparator's
+offset is not cancelled here (about 1.3 % a sigma) and no mismatch samples were
+run.  Runs: ``odt`` at the seven corners (schematic), ``odt`` block bench for the
+trim range.
 
 3. Receive path
 ===============
@@ -147,6 +225,54 @@ corner and the kick is 4.5 to 6.1 mV.  The first DC sweep also showed single
 taps 0.7 mV off, which ngspice's default tolerance allowed, so the sweep tightens
 it.  Run: ``vref_dac`` at the three corners.
 
+3.8 Attenuator margin held only nominal levels
+----------------------------------------------
+With out = 0.6 pad + 0.305 VDD the 120 ohm low level (0.25 VDD) and the high
+level (VDD) both sat 8.5 codes from a DAC end, so half a code was left for the
+driver and termination.  The 120 ohm low level moves by about 0.9 code for each
+percent between driver and termination, so a driver and odt each within 2 %
+already used it.  Fix: the vdd and vss legs are shorter (9.6 and 32.4 um) and
+every leg is 15 % longer, for out = 0.549 pad + 0.337 VDD.  Both levels now sit
+13 codes inside the DAC, about 8 codes with the driver and termination 4 %
+apart.  The input resistance is 3,071 ohm at the fast corner and the bandwidth
+35 to 37 GHz.  Run: ``rx_atten`` at the three corners (gain 0.549, 0.551 and
+0.548, offset 0.337, 0.337 and 0.338 of VDD, schematic).
+
+3.9 Monitor kickback reaches the data slicers through the attenuator
+--------------------------------------------------------------------
+Each monitor clock edge moved the amplifier's output common mode by up to
+105 mV.  Through the input pair's gate-drain capacitance this moved att by
+6.8 mV but vref only by 0.39 mV, because vref sits on 3.9 pF.  The amplifier
+turned the imbalance into up to 18.5 mV of ampp - ampn at the data slicers'
+sampling instants (21.8 mV peak, 3.9 mV rms over 114 instants), about 4 mV
+referred to the amplifier input.  The disturbance was negative 140 to 200 ps
+after an evaluation edge and positive after a reset edge, whatever the data.
+A 3 kohm series resistor into the monitor left 14.9 mV.  Twice the
+attenuator's compensated capacitance left 10.8 mV, at about 47 fF more pin
+load.  No fix yet: the lane keeps the ring running with all three slicers
+clocked, so its errors and eye include the kick.  Run: ``kick_three`` at the
+slow corner, ring off against ring on (schematic).
+
+3.10 Ring below 150 MHz at the slow cold corner
+-----------------------------------------------
+At ss, 1.71 V and -40 C the ring ran at 153.9 MHz, and at 148.7 MHz with
+dither.  Fix: bias resistor L = 2.1 um instead of 2.3 um, which centres the
+range between 154 MHz (slow cold, dither) and 390 MHz (fast).  The ring now runs
+at 255, 170 and 390 MHz at typical, slow and fast.  Runs: ``ring_osc`` at the
+three corners and at the crossed corners (schematic).
+
+3.11 Amplifier gain at fast process, hot and low supply
+-------------------------------------------------------
+At fast_hot_low the gain was 3.49 to 3.82 over 0.42 to 0.94 VDD, and at
+slow_rc_low it was 3.74 at 0.42 VDD, against a budget of 4.  The bias holds the
+load drop near 0.43 V at every corner, so the gain follows gm/Id, which falls
+from 11.5 at slow to 9.1 at fast_hot_low.  A wider pair costs the slow-corner
+bandwidth (W = 84 um gives 1.15 GHz), and more tail current loses the gain at
+0.94 VDD to headroom; five sizing variants were tried and none met every
+corner.  No fix yet: a bias that holds gm times the load constant, with
+headroom for 0.94 VDD, is needed.  The case stays on the pending list.  Runs:
+``rx_amp`` at the crossed corners (schematic).
+
 4. ZQ comparator
 ================
 
@@ -158,6 +284,23 @@ comparator flipped at code 26 instead of code 10 at the typical corner.  Fix:
 two 6 kohm halves and a 30 x 30 um MIM on VDD/2.  The comparator now flips at
 the code whose leg is 242 ohm.  Run: the ZQ step of the lane bench at the typical
 corner.
+
+4.2 ZQ comparator at its own common mode
+----------------------------------------
+With the zq pin's 240 ohm on one input only, the mean of the straight and
+swapped thresholds moved by up to 8 mV between mismatch samples (kickback
+into unequal source impedances).  Fix: equal 7 x 7 um MIMs on both comparator
+inputs.  The offset at 0.86 to 0.96 V is then +1, +10, -2, -3 and +5 mV in
+five samples (typical), about 5 mV sigma, and the swapped search cancels it.
+Run: ``zq``, typical, five samples (schematic).
+
+4.3 Swap gates near off at the cold slow corner
+-----------------------------------------------
+Standard-Vt transmission gates (W = 2 um) at a 0.86 V common mode and 1.71 V
+were near off at slow_cold, and the comparator input lagged the stepped zq pin
+by 57 mV, which gave a 34.89 ohm pull-down.  Fix: lvt gates of W = 8 um, which
+lag by under 0.7 mV (pull-down 40.66 ohm).  Run: ``zq`` at slow_cold
+(schematic).
 
 5. Simulation
 =============
@@ -176,23 +319,6 @@ Node voltages of the ZQ deck agreed within 1.3 mV with and without it.
 An output step of 2 ps also capped ngspice's time step at 2 ps, so 5 ns of the
 lane's 40 ohm pulse deck took 380 s at the typical corner.  Fix: a 10 ps output
 grid and KLU, which took 4 ns of the same deck in 37 s of transient analysis.
-
-5.5 Strobe table read edges still in flight
--------------------------------------------
-The first strobe table held each code for two clock periods and took the edge
-after the first.  Taps past about tap 9 delay the strobe by more than that, so
-their edges came from the previous code, and the first lane's code 143 was
-chosen from such a reading.  Fix: each code is held for three periods and the
-edge is read in the last one, and only taps 0 to 11 are measured, which span
-more than two UI at every corner and cover every delay modulo one UI.
-
-5.6 Amplifier delay read against a Vref it never crossed
---------------------------------------------------------
-The first amplifier delay was the time between the attenuator crossing Vref
-and the amplifier output crossing zero, with the DAC at code 64.  At 40 ohm the
-victim pulse bottomed out at 1.225 V, just above that Vref, and the bench
-stopped.  Fix: both signals are timed at half their own excursion on the victim's
-falling edge.
 
 5.3 Lane model missed the transistor eye
 ----------------------------------------
@@ -223,6 +349,53 @@ eye closed at the trained threshold.  The FoM rewards the larger swing of 120 oh
 while the lane loses more to the reflections of the mismatched end.  No fix yet:
 the rows prbs_errors and eye_width stay on the pending list.
 
+5.5 Strobe table read edges still in flight
+-------------------------------------------
+The first strobe table held each code for two clock periods and took the edge
+after the first.  Taps past about tap 9 delay the strobe by more than that, so
+their edges came from the previous code, and the first lane's code 143 was
+chosen from such a reading.  Fix: each code is held for three periods and the
+edge is read in the last one, and only taps 0 to 11 are measured, which span
+more than two UI at every corner and cover every delay modulo one UI.
+
+5.6 Amplifier delay read against a Vref it never crossed
+--------------------------------------------------------
+The first amplifier delay was the time between the attenuator crossing Vref
+and the amplifier output crossing zero, with the DAC at code 64.  At 40 ohm the
+victim pulse bottomed out at 1.225 V, just above that Vref, and the bench
+stopped.  Fix: both signals are timed at half their own excursion on the victim's
+falling edge.
+
+5.7 Block decks stopped at the ff corners
+-----------------------------------------
+``run_block.py`` wrote no ``.spiceinit``, so the zq_leg deck at fast,
+fast_hot_low and fast_rc_high stopped with "u0 at current temperature not
+positive" in a copied binned model.  Fix: each block run folder gets
+``set ngbehavior=hs``, as the sign-off benches have.
+
+5.8 DAC sweep falls back to gmin stepping
+-----------------------------------------
+The dac bench's DC sweep needed gmin stepping at every code at the fast corner
+(about 260 iterations a code).  Raising the iteration limit only added
+iterations, and tolerances were not the cause.  KLU cut the CPU by a quarter.
+The bench takes 66, 43 and 163 CPU-seconds at typical, slow and fast.  No fix
+yet.  Run: ``dac`` at the three corners (schematic).
+
+5.9 Device bypass settled a false operating point
+-------------------------------------------------
+Device bypass (``.options bypass=1``) cut a pulse deck's analysis time by about
+40 % and matched the typical waveforms within 0.4 mV, so it went into the lane
+decks.  The fast lane then made 22 errors in 127 bits with a pad eye 684 mV high
+and 0.77 UI wide.  Its amplifier delay read 372 ps, where typical and slow read
+60 and 83 ps, so the strobe was aimed into the data edges.  The operating point
+of the fast 120 ohm pulse deck had vref at 0.92 V and att at 1.27 V, against
+1.29 V and 1.67 V without bypass; att recovered within nanoseconds, but vref sits
+on 3.9 pF behind the resistor string and stayed 0.31 V low through the run.  A
+step deck of the receive path alone without bypass gave the amplifier's zero
+crossing within 100 ps of the input step at typical and fast.  Fix: no bypass
+in any deck.  Runs: ``lane`` at the three corners, operating point of the fast
+pulse deck with and without bypass (schematic).
+
 6. Histogram training
 =====================
 
@@ -249,3 +422,68 @@ peak difference must also be positive.  A monitor that answers at random (for
 example with the amplifier off) still passes the 1.6 rule in both halves and
 locks a random Vref.  No fix yet: the listed miss in ``tests/test_histogram.py``
 stands, and the pending list holds the rule for the logic.
+
+7. Strobe path
+==============
+
+7.1 Fixed fine capacitors could not follow the taps
+---------------------------------------------------
+The first delay line put seven switched 1 x 1 um MIM units on each of two
+inverter nodes ahead of the coarse line.  A tap (forward and return NAND) is 85
+to 140 ps over the corners, while the MIM units do not move with the
+transistors.  One tap less seven fine steps was therefore 32.0 ps at the fast
+corner (``dqs_delay_short``, fast), and the lane's typical strobe table had fine
+step 1 shorter than step 0.  Fix: the fine stage interpolates across a replica
+tap.  The early edge is ``clk_in``, and the late edge is ``clk_in`` through a
+copy of one tap's forward and return NAND.  Eight identical tristate inverters
+drive ``mix``, and ``code[2:0]`` sets how many take the late edge (weights 4, 2
+and 1).  The span of the eight segments is the replica tap, so the step across
+a tap follows the tap at every corner and every code step adds delay by
+construction.
+
+7.2 Interpolator nonlinearity
+-----------------------------
+The first interpolator had the signal device at the segment output and a single
+W = 1/1 buffer on each edge.  Over taps 0 and 1 of the ``dqs`` bench, the
+falling-edge steps fell from 20 ps to 0 across the fine codes, and the step
+across the tap went back by 22 ps at typical and 11 ps at slow.  A disabled
+branch shared its floating node with ``mix``, and the buffer delay changed with
+the number of segments on its edge.  Fix: the enable device sits at the output
+and each edge has two buffers (W = 1/1, then 3/2).  With an idle turn NAND on
+the replica's forward node the span was 13 % longer than a tap, and without it
+the falling-edge step across every second tap reached 27.2 ps at slow.  Fix: a
+minimum NMOS gate on that node, which gives 23.4 ps at most at slow.
+
+7.3 Strobe table read across a tap change
+-----------------------------------------
+The ``dqs`` bench steps the code every strobe period while the line runs.  A
+code change 150 ps ahead of the rising pad crossing met the previous falling
+edge still in the interpolator, so on the falling edge code 7 read only 0.6 ps
+later than code 6 (typical, taps 0 and 1).  Fix: the code changes 60 ps after
+the rising crossing.  From code 63 on, the falling edge of a tap's last code was
+read one tap late, because it was still in the forward line when the tap
+changed.  Fix: the last code of a tap is held until its falling edge has turned,
+1 to 3 periods for taps 0 to 31.
+
+7.4 Strobe path results
+-----------------------
+The ``dqs`` bench runs the strobe path as the slice has it (pads with 120 ohm
+odt, ``dqs_rx``, ``dqs_delay`` and both data StrongARMs) at 800 MHz through
+40 ohm with 50 ps edges.  With device bypass (run ``dqs`` at the three corners
+before note 5.9) every code step added delay at every corner, the largest step
+was 20.8, 23.4 and 19.1 ps and the range 3,371, 4,387 and 2,738 ps (typical,
+slow, fast).  The rising-edge step across every second tap is the smallest and
+the falling-edge one the largest, because the taps alternate by about 5 ps with
+the edge direction.  At the fast corner that step fell to 0.6 ps once, so
+monotonicity holds there with little margin.  The clk and clk_b duty error is
+12.0 ps at slow, inside its 15 ps budget, and 35 and 53 ps at typical and fast,
+where the budget sets none.
+
+7.5 Strobe path at the crossed corners
+--------------------------------------
+``dqs_delay_short`` stayed monotonic with steps of at most 24.0 ps at every
+crossed corner.  Its duty error from the line's own input was 51.3 ps at
+slow_cold.  ``dqs_rx`` held 2 % of the period except at slow_cold (27.5, 26.7
+and 31.6 ps at low, high and full input swing).  No fix yet: the case stays on
+the pending list, and the strobe path's duty at slow_cold was not run in the
+``dqs`` bench.

@@ -140,3 +140,108 @@ through again against the design as it stands.
        corner, feed the settling time to the model and count errors from the
        first bit declared valid.
      - Not built yet (model bench); the rule is kept in the pending list.
+
+
+3. Findings after the first lane
+================================
+
+The first typical lane (0 errors in 127 bits at typical, 9 at slow) was read
+with its netlists, benches and waveforms, and the plan was worked through again
+by hand.  The findings below were fixed in the plan before the circuits were
+repaired.  No requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On a rising pad edge the pull-down let go before the pull-up took the
+       line, so the line was undriven for about 160 ps while its DC current
+       still flowed.  At slow the first step stalled below the trained
+       threshold, which gave the slow lane's 9 errors.
+     - high
+     - Break-before-make on the falling pad edge only.  Far-end rise and fall
+       through the line within 10 ps of each other at the 120 ohm midpoint.
+     - The ``edge`` bench (row ``edge_skew`` of the project's configuration)
+       at every corner, and the slow lane.
+   * - L2
+     - ZQ was found at 0.5 VDDQ by a one-sided search, while the driver works
+       down to 0.2 VDDQ, where the fast-corner leg was 16 % lower.
+     - high
+     - Linearised legs, a rounding search with a half-step shift of the
+       reference, and a second search with the comparator's inputs swapped,
+       the two codes averaged.
+     - The rows ``zq_pulldown`` and ``zq_pulldown_mismatch`` (``zq`` bench,
+       three corners and five mismatch samples).  The planted fault of the
+       ZQ trim device.
+   * - L3
+     - The termination legs were untrimmed (+23 % and -17 % at slow and
+       fast), which pushed the 120 ohm low level near code 2 to 3 of the DAC.
+     - high
+     - An odt trim code found against the calibrated pull-down.  Both levels
+       of every termination at least eight codes inside the DAC with the
+       driver and odt measured at the corner.
+     - The lane bench prints the DAC margin of every level at its corner
+       (``dac_margin_codes``).  The vref rows follow with the vref bench.
+   * - L4
+     - The DQ pin was 653 to 770 fF, not 200 fF, so the pole with the
+       termination was four times slower than planned.
+     - medium
+     - Folded driver legs and smaller odt switches, at most 600 fF at
+       0.5 VDDQ at every corner.  The lane trains on the measured pin.
+     - The ``pin`` bench (row ``pin_cap`` of the project's configuration) at
+       every corner.
+   * - L5
+     - No path from the 800 MHz slicers to the 100 MHz logic.
+     - high
+     - rx_gearbox and tx_gearbox in the logic.
+     - Not built yet (logic).
+   * - L6
+     - Fixed capacitor fine steps of the strobe delay left a sizing window of
+       about 2 %, and fine step 1 was shorter than step 0 at typical.
+     - medium
+     - Fine steps that follow the tap they divide.  All 256 codes measured at
+       every corner.  The lane takes the shortest code at the target phase.
+     - The rows ``dqs_monotonic``, ``dqs_step`` and ``dqs_range`` (``dqs``
+       bench, three corners).  ``tests/test_lane.py`` for the code choice.
+   * - L7
+     - The model put the eye 0.73 UI wide where the transistors gave 0.54.
+     - medium
+     - The model moves into ``model/`` and is compared with the lane.
+     - Not built yet (model); the row model_agreement is pending.
+   * - L8
+     - The monitor slicer kicks the data slicers' inputs at random instants,
+       while the kick bench clocked one slicer.
+     - medium
+     - A slow-corner run with all three slicers clocked and the ring running.
+     - Block bench ``benches/blocks/kick_three.sp`` at the slow corner, and
+       the lane, which clocks all three.
+   * - P1
+     - The Vref budget had no room for the edge skew and both roundings that
+       the row measures.
+     - high
+     - Rise and fall within 10 ps, up to 65,535 samples a code in the fine
+       step, and a 14.3 mV budget.
+     - The ``edge`` bench now.  The vref rows follow with the vref bench.
+   * - P2
+     - One leg compared at 0.5 VDDQ cannot hold 40 ohm within 10 % at the
+       120 ohm low level.
+     - high
+     - As L2.
+     - As L2.
+   * - P3
+     - Idle and a rate change lose the deserializer's word phase.
+     - high
+     - The word phase is trained state, restarted at a defined edge.
+     - Not built yet (logic and model bench).
+   * - P4
+     - The CPU budget was short by at least 30 CPU-minutes.
+     - medium
+     - Lean decks and a CPU budget per bench.
+     - ``.ci/run`` prints the CPU-minutes of every bench from its own
+       ``cpu_seconds`` figure, and the README keeps the table.

@@ -38,7 +38,8 @@ PEAK_RATIO     = (8, 5)     # 1.6, as numerator and denominator
 COARSE_SAMPLES = 4096
 FINE_SAMPLES   = 16384
 TERMINATIONS   = (120, 60, 40)
-ATTEN_OFFSET   = 0.305          # of vdd; 0.3 left the 120 ohm low level 7.3 codes in
+ATTEN_GAIN     = 0.55
+ATTEN_OFFSET   = 0.337          # of vdd; 0.6 and 0.305 left half a code of margin at 120 ohm
 
 
 # ---------------------------------------------------------------- front end
@@ -48,7 +49,7 @@ def dac_vref(code, vdd: float):
 
 
 def attenuate(pad, vdd: float):
-    return 0.6 * np.asarray(pad) + ATTEN_OFFSET * vdd
+    return ATTEN_GAIN * np.asarray(pad) + ATTEN_OFFSET * vdd
 
 
 def pod_levels(termination: float, vdd: float, driver: float = 40.0) -> tuple[float, float]:

@@ -5,33 +5,43 @@
 * leaf cell or a kit resistor.
 
 .subckt strobe_path dqs_t dqs_c en code[7] code[6] code[5] code[4] code[3] code[2] code[1]
-+ code[0] sclk sclk_b vdd vss
++ code[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] sclk sclk_b vdd vss
 * One 120 ohm leg on each strobe line, since a periodic strobe suffers no
 * data-dependent reflection.
 xdqst_pad dqs_t vdd vss pad
 xdqsc_pad dqs_c vdd vss pad
-xdqst_odt dqs_t vdd vdd vss vdd odt
-xdqsc_odt dqs_c vdd vdd vss vdd odt
+xdqst_odt dqs_t vdd vdd vss odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vdd vss odt
+xdqsc_odt dqs_c vdd vdd vss odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vdd vss odt
 xdqs_rx dqs_t dqs_c en dqs_clk vdd vss dqs_rx
 xdly    dqs_clk code[7] code[6] code[5] code[4] code[3] code[2]
 +       code[1] code[0] sclk sclk_b vdd vss dqs_delay
 .ends strobe_path
 
-.subckt zq_cal zq g[5] g[4] g[3] g[2] g[1] g[0] clk low vdd vss
-* Equal high-poly halves, so VDD/2 tracks supply and resistor corner.
-* 2 x about 6 kohm keeps the divider at 150 uA.  The MIM holds VDD/2 against
-* the comparator's kickback, which pulled the bare divider down by 120 mV.
-xzq_pad zq vdd vss pad
-xzq_leg zq g[5] g[4] g[3] g[2] g[1] g[0] vss zq_leg
-xrtop   vdd vhalf vss sky130_fd_pr__res_high_po w=1 l=18 mult=1
-xrbot   vhalf vss vss sky130_fd_pr__res_high_po w=1 l=18 mult=1
-xcdec   vhalf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
-xzq_cmp vhalf zq clk low zq_low_b vdd vss strongarm
+.subckt zq_cal zq g[5] g[4] g[3] g[2] g[1] g[0] clk swap low vdd vss
+* The logic searches twice, the second time with swap high, and averages the
+* two codes, which cancels the comparator's offset.  The top half of the
+* divider is 0.83 um shorter, which lifts the reference by 0.57 % of VDD, so
+* the search settles about 2.3 % high at 0.5 VDDQ, the middle of its rounding
+* and of the leg's drop towards 0.2 VDDQ.  About 6 kohm a half keeps the
+* divider at 150 uA, and the MIM holds the reference against the kickback.
+* Halves of 2 x 36 um halve the divider's mismatch of the first 1 x 18 um.
+* Equal MIMs behind the swap give both comparator inputs the same kickback
+* load, because with the zq pin's 240 ohm on one side alone the mean of the
+* straight and swapped thresholds moved by up to 8 mV between samples.
+xzq_pad  zq vdd vss pad
+xzq_leg  zq g[5] g[4] g[3] g[2] g[1] g[0] vss zq_leg
+xrtop    vdd vref vss sky130_fd_pr__res_high_po w=2 l=35.17 mult=1
+xrbot    vref vss vss sky130_fd_pr__res_high_po w=2 l=36 mult=1
+xcdec    vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
+xzq_swap vref zq swap cmp_p cmp_n vdd vss zq_swap
+xcmp_p   cmp_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
+xcmp_n   cmp_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
+xzq_cmp  cmp_p cmp_n clk low low_b vdd vss strongarm
 .ends zq_cal
 
 .subckt dq_path dq tx_even tx_odd tx_clk tx_clk_b oe
 + pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
-+ odt_en_b[2] odt_en_b[1] odt_en_b[0] rx_en
++ odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 + vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
 + sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss
 
@@ -46,7 +56,7 @@ xdrv    dq pd_g[5] pd_g[4] pd_g[3] pd_g[2] pd_g[1] pd_g[0]
 
 * ---------------------------------------------------------------- DQ pad and termination
 xdq_pad dq vdd vss pad
-xdq_odt dq odt_en_b[2] odt_en_b[1] odt_en_b[0] vdd odt
+xdq_odt dq odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vdd vss odt
 
 * ---------------------------------------------------------------- receive path
 xatt    dq rx_en att vdd vss rx_atten
@@ -61,16 +71,16 @@ xring   ring_en dither ring_clk vdd vss ring_osc
 
 .subckt dataslice dq dqs_t dqs_c zq
 + tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
-+ odt_en_b[2] odt_en_b[1] odt_en_b[0] rx_en
++ odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 + vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
 + dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3] dqs_code[2] dqs_code[1] dqs_code[0]
-+ ring_en dither zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk
++ ring_en dither zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk zq_swap
 + rx_even rx_odd mon zq_low vdd vss
 xdq     dq tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
-+       odt_en_b[2] odt_en_b[1] odt_en_b[0] rx_en
++       odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 +       vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
 +       sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss dq_path
 xstrobe dqs_t dqs_c rx_en dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3]
-+       dqs_code[2] dqs_code[1] dqs_code[0] sclk sclk_b vdd vss strobe_path
-xzq     zq zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk zq_low vdd vss zq_cal
++       dqs_code[2] dqs_code[1] dqs_code[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] sclk sclk_b vdd vss strobe_path
+xzq     zq zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk zq_swap zq_low vdd vss zq_cal
 .ends dataslice

@@ -74,8 +74,10 @@ def test_bench_prints_loss(inputs, run, tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "channel.py")],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    name, equals, value = result.stdout.split()
-    assert (name, equals) == ("loss_db", "=")
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["loss_db", "loss_pin_db", "cpu_seconds"]
+    assert float(lines[1].split(" = ")[1]) > float(lines[0].split(" = ")[1])
+    value = lines[0].split(" = ")[1]
 
     _, (frequency, transfer), _ = run
     at = np.argmin(np.abs(frequency - channel.LOSS_HZ))

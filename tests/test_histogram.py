@@ -51,8 +51,8 @@ SNR = [swing / noise for swing, noise in CASES]
 def test_dac_and_attenuator_known_values():
     assert dac_vref(0, VDD) == pytest.approx(0.756)
     assert dac_vref(127, VDD) == pytest.approx(1.692)
-    assert attenuate(VDD, VDD) == pytest.approx(1.629)
-    assert attenuate(0.25 * VDD, VDD) == pytest.approx(0.819)
+    assert attenuate(VDD, VDD) == pytest.approx(1.5966)
+    assert attenuate(0.25 * VDD, VDD) == pytest.approx(0.8541)
     assert vref_code_of(dac_vref(37, VDD), VDD) == pytest.approx(37)
 
 
@@ -79,7 +79,7 @@ def test_monitor_counts_two_levels_share_samples():
 
 # ---------------------------------------------------------------- peaks inside the DAC
 
-# 0.6 * 0.25 * VDD + 0.305 * VDD = 0.455 * VDD, 8.5 codes above the bottom tap
+# 0.55 * 0.25 * VDD + 0.337 * VDD = 0.4745 * VDD, 13.3 codes above the bottom tap
 @pytest.mark.parametrize("vdd", [1.71, 1.80, 1.89])
 @pytest.mark.parametrize("termination, level", [
     (120, "low"), (120, "high"), (60, "low"), (60, "high"), (40, "low"), (40, "high"),

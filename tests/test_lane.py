@@ -80,6 +80,27 @@ def test_dqs_code_prefers_the_shorter_delay_on_a_tie():
     assert lane.choose_dqs_code(table, 100e-12) == 1
 
 
+def test_dqs_code_stays_within_one_ui_of_the_shortest():
+    # code 70 lies 1 ps nearer the target phase, but one UI later
+    table = {code: 300e-12 + code * 10e-12 for code in range(63)}
+    table[70] = 300e-12 + 40e-12 + lane.UI + 1e-12
+    assert lane.choose_dqs_code(table, 300e-12 + 42e-12) == 4
+
+
+# ---------------------------------------------------------------- DAC margins
+
+def test_dac_margins_of_known_levels():
+    vdd = 1.8
+    low = lane.histogram.dac_vref(10, vdd)
+    high = lane.histogram.dac_vref(117, vdd)
+    responses = {"fall": np.array([0.0, -0.1, low - high])}
+    below, above = lane.dac_margins(high, responses, vdd)
+    assert below == pytest.approx(10.0)
+    assert above == pytest.approx(10.0)
+    responses = {"fall": np.array([0.0, lane.histogram.dac_vref(3, vdd) - high])}
+    assert lane.dac_margins(high, responses, vdd)[0] == pytest.approx(3.0)
+
+
 # ---------------------------------------------------------------- level sources
 
 def test_level_points_hold_each_value_for_its_period():
@@ -234,3 +255,22 @@ def test_superpose_adds_aggressor_pulses_where_they_are_low():
     assert wave[per_ui + 5] == pytest.approx(1.62)
     assert wave[3 * per_ui + 5] == pytest.approx(1.57)
     assert wave[5 * per_ui + 5] == pytest.approx(1.6)
+
+
+# ---------------------------------------------------------------- pulse responses
+
+def test_pulse_responses_known_levels_and_aggressor_copy():
+    step = 5e-12
+    t = np.arange(0, lane.T_FIRST + 40 * lane.UI, 1e-12)
+    fall_at = lane.T_FIRST + lane.PULSE_LEAD * lane.UI
+    rise_at = fall_at + lane.LOW_RUN * lane.UI
+    aggressor_at = rise_at + lane.PULSE_SPACING * lane.UI
+    att = np.full_like(t, 1.5)
+    att[(t >= fall_at) & (t < rise_at)] = 1.1
+    att[(t >= aggressor_at) & (t < aggressor_at + lane.UI)] -= 0.02
+    high, responses = lane.pulse_responses({"time": t, "v(xs.att)": att}, step)
+    assert high == pytest.approx(1.5)
+    assert responses["fall"][-1] == pytest.approx(-0.4)
+    assert responses["rise"][-1] == pytest.approx(0.4)
+    assert responses["aggressor1"].min() == pytest.approx(-0.02)
+    assert np.array_equal(responses["aggressor1"], responses["aggressor2"])

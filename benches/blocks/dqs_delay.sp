@@ -8,16 +8,15 @@ dqs_delay code sweep
 
 * ---------------------------------------------------------------- timing
 * Each code holds for one window.  The code changes while the line is idle,
-* then the line drains for a gap, so that a runt from the code change (a tap
-* change or charge sharing on a fine unit) has left before the measured pulse
-* enters.  The gap and the tail after the pulse exceed the longest delay.
+* then the line drains for a gap, so that a runt from a tap change has left
+* before the measured pulse enters.  The gap and the tail after the pulse
+* exceed the longest delay.
 .param period = 1.25n
 .param gap    = 5n
 .param window = 11n
 
 * ---------------------------------------------------------------- options
-* Gear integration rides through the code edges, where trapezoidal steps
-* collapsed on the floating plates of the unselected fine units.
+* Gear integration rides through the code edges.
 .option method=gear
 
 * ---------------------------------------------------------------- supply

@@ -1,6 +1,6 @@
-driver pull-down and pull-up resistance against code, and the ZQ result
+driver pull-down and pull-up resistance against code
 * ---------------------------------------------------------------------------
-* driver.sp: driver resistance per code and after ZQ
+* driver.sp: driver resistance per code
 * ---------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -40,18 +40,11 @@ Rtt pad_t vdd 40
 * operating point directly.
 .options gminsteps=0
 
-* ---------------------------------------------------------------- ZQ leg
-* the bench's 240 ohm reference to vdd; the comparator decides at vdd/2
-Xzq zq code4 code3 code2 code1 code0 vdd 0 zq_leg
-Rzq zq vdd 240
-
 .control
 set num_threads=1
 let pull_down = vector(32)
 let pull_up = vector(32)
 let terminated = vector(32)
-let zq_leg = vector(32)
-let zq_code = -1
 let c = 0
 while c < 32
   let bit0 = c - 2 * floor(c / 2)
@@ -70,33 +63,9 @@ while c < 32
   let pull_down[c] = -0.9 / i(vpad_d)
   let pull_up[c] = (supply - 0.9) / i(vpad_u)
   let terminated[c] = 40 * v(pad_t) / (supply - v(pad_t))
-  let zq_leg[c] = 240 * v(zq) / (supply - v(zq))
-  if v(zq) < supply / 2
-    if zq_code < 0
-      let zq_code = c
-    end
-  end
   let r = pull_down[c]
   echo "r_pd_code$&c = $&r"
   let c = c + 1
-end
-
-* ZQ code: the lowest code whose leg is below 240 ohm, where the comparator
-* first reads 1
-echo "zq_code = $&zq_code"
-if zq_code < 0
-  echo "Error: no code brings the ZQ leg below 240 ohm"
-else
-  let leg = zq_leg[zq_code]
-  let r_pd = pull_down[zq_code]
-  let r_term = terminated[zq_code]
-  let r_pu = pull_up[zq_code]
-  let error_pct = (r_pd / 40 - 1) * 100
-  echo "zq_leg_ohm = $&leg"
-  echo "r_pd_zq_ohm = $&r_pd"
-  echo "r_pd_zq_error_pct = $&error_pct"
-  echo "r_pd_zq_terminated_ohm = $&r_term"
-  echo "r_pu_zq_ohm = $&r_pu"
 end
 
 * trim step and monotonicity over the whole code range
@@ -114,10 +83,13 @@ while c < 32
   let c = c + 1
 end
 let step_max_pct = step_max * 100
-let r_pd_code11 = pull_down[11]
-let r_pu_code11 = pull_up[11]
+let r_pd_code14 = pull_down[14]
+let r_pu_code14 = pull_up[14]
+let r_term_code14 = terminated[14]
 echo "r_pd_step_max_pct = $&step_max_pct"
 echo "r_pd_monotonic = $&monotonic"
-echo "r_pu_code11_ohm = $&r_pu_code11"
+echo "r_pd_code14_ohm = $&r_pd_code14"
+echo "r_pu_code14_ohm = $&r_pu_code14"
+echo "r_pd_terminated_code14_ohm = $&r_term_code14"
 .endc
 .end

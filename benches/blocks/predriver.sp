@@ -1,6 +1,6 @@
-predriver gate edges, break-before-make, switched charge and output enable
+predriver gate edges, overlap and break-before-make, switched charge and output enable
 * ---------------------------------------------------------------------------
-* predriver.sp: gate edges, break-before-make and oe into the driver
+* predriver.sp: gate edges, edge overlaps and oe into the driver
 * ---------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -94,23 +94,25 @@ let edge_max_ps = edge_max * 1e12
 echo "edge_min_ps = $&edge_min_ps"
 echo "edge_max_ps = $&edge_max_ps"
 
-* break-before-make, base and largest trim gates
-* din rises at 1.25 ns: pull-down off (10 %) before pull-up on (90 %)
-* din falls at 2.5 ns: pull-up off (90 %) before pull-down on (10 %)
-meas tran pd0_off when v(a_pd0)=$&low fall=1 td=1.25n
-meas tran pu0_on when v(a_pu0)=$&high fall=1 td=1.25n
+* din rises at 1.25 ns: the pull-up turns on no later than the pull-down
+* turns off, so each pu_g falls through mid-supply before its pd_g does
+meas tran pd0_off when v(a_pd0)=$&half fall=1 td=1.25n
+meas tran pu0_on when v(a_pu0)=$&half fall=1 td=1.25n
+meas tran pd5_off when v(a_pd5)=$&half fall=1 td=1.25n
+meas tran pu5_on when v(a_pu5)=$&half fall=1 td=1.25n
+let overlap_rise_base_ps = (pd0_off - pu0_on) * 1e12
+let overlap_rise_trim_ps = (pd5_off - pu5_on) * 1e12
+echo "overlap_pad_rise_base_ps = $&overlap_rise_base_ps"
+echo "overlap_pad_rise_trim_ps = $&overlap_rise_trim_ps"
+
+* din falls at 2.5 ns: break-before-make, pull-up off (90 %) before
+* pull-down on (10 %)
 meas tran pu0_off when v(a_pu0)=$&high rise=1 td=2.5n
 meas tran pd0_on when v(a_pd0)=$&low rise=1 td=2.5n
-meas tran pd5_off when v(a_pd5)=$&low fall=1 td=1.25n
-meas tran pu5_on when v(a_pu5)=$&high fall=1 td=1.25n
 meas tran pu5_off when v(a_pu5)=$&high rise=1 td=2.5n
 meas tran pd5_on when v(a_pd5)=$&low rise=1 td=2.5n
-let bbm_rise_base_ps = (pu0_on - pd0_off) * 1e12
-let bbm_rise_trim_ps = (pu5_on - pd5_off) * 1e12
 let bbm_fall_base_ps = (pd0_on - pu0_off) * 1e12
 let bbm_fall_trim_ps = (pd5_on - pu5_off) * 1e12
-echo "bbm_pad_rise_base_ps = $&bbm_rise_base_ps"
-echo "bbm_pad_rise_trim_ps = $&bbm_rise_trim_ps"
 echo "bbm_pad_fall_base_ps = $&bbm_fall_base_ps"
 echo "bbm_pad_fall_trim_ps = $&bbm_fall_trim_ps"
 

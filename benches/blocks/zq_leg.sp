@@ -1,6 +1,6 @@
-zq_leg resistance against code at the ZQ pin
+zq_leg resistance against code, and its drop from 0.5 to 0.2 VDDQ
 * ---------------------------------------------------------------------------
-* zq_leg.sp: ZQ leg resistance per code against 240 ohm
+* zq_leg.sp: ZQ leg resistance per code and its linearity
 * ---------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -17,18 +17,16 @@ Vg3 g3 0 {vdd*b2}
 Vg4 g4 0 {vdd*b3}
 Vg5 g5 0 {vdd*b4}
 
-* the bench's 240 ohm reference to vdd, as in the ZQ loop
-Xzq zq g5 g4 g3 g2 g1 g0 0 zq_leg
-Rzq zq vdd 240
-
-* the same leg held at vdd/2, the comparator threshold
+* the same leg held at the comparator's level and at the lowest driver level
 Xmid mid g5 g4 g3 g2 g1 g0 0 zq_leg
 Vmid mid 0 {vdd/2}
+Xlow low g5 g4 g3 g2 g1 g0 0 zq_leg
+Vlow low 0 {vdd/5}
 
 .control
 set num_threads=1
-let zq_code = -1
 let held = vector(32)
+let drop = vector(32)
 let c = 0
 while c < 32
   let bit0 = c - 2 * floor(c / 2)
@@ -45,24 +43,31 @@ while c < 32
   op
   let supply = v(vdd)
   let held[c] = -(supply / 2) / i(vmid)
-  if v(zq) < supply / 2
-    if zq_code < 0
-      let zq_code = c
-    end
-  end
+  let drop[c] = ((supply / 5) / -i(vlow)) / held[c] - 1
   let r = held[c]
   echo "r_leg_code$&c = $&r"
   let c = c + 1
 end
 
-echo "zq_code = $&zq_code"
-if zq_code < 1
-  echo "Error: the ZQ leg is below 240 ohm at code 0 or never"
-else
-  let above = held[zq_code - 1]
-  let below = held[zq_code]
-  echo "r_leg_below_ohm = $&below"
-  echo "r_leg_above_ohm = $&above"
+* code nearest 240 ohm at 0.5 VDDQ, and the leg's change down to 0.2 VDDQ there
+let nearest = 0
+let c = 1
+while c < 32
+  if abs(held[c] - 240) < abs(held[nearest] - 240)
+    let nearest = c
+  end
+  let c = c + 1
+end
+let drop_pct = drop[nearest] * 100
+let step_pct = (held[nearest - 1] / held[nearest] - 1) * 100
+echo "code_240 = $&nearest"
+echo "r_leg_drop_pct = $&drop_pct"
+echo "r_leg_step_pct = $&step_pct"
+if nearest < 3
+  echo "Error: fewer than three codes spare below the 240 ohm code"
+end
+if nearest > 28
+  echo "Error: fewer than three codes spare above the 240 ohm code"
 end
 .endc
 .end

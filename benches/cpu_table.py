@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# cpu_table.py: CPU-minutes of each bench from a sign-off run
+# ---------------------------------------------------------------------------
+"""Sum the cpu_seconds figure of every command bench run under a folder.
+
+A run is one command.log below .../spec/BENCH/WHERE/.  Runs of planted
+faults sit in their own copies and are summed apart under "faults".
+"""
+
+import glob
+import os
+import re
+import sys
+
+FIGURE = re.compile(r"^cpu_seconds\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
+
+
+def bench_of(path):
+    parts = path.split(os.sep)
+    if "spec" not in parts:
+        return None
+    index = len(parts) - 1 - parts[::-1].index("spec")
+    if index + 1 >= len(parts) - 1:
+        return None
+    bench = parts[index + 1]
+    return f"faults/{bench}" if "faults" in parts or "fault" in parts else bench
+
+
+def table(folder):
+    rows = {}
+    for path in sorted(glob.glob(os.path.join(folder, "**", "command.log"), recursive=True)):
+        bench = bench_of(os.path.relpath(path, folder))
+        if bench is None:
+            continue
+        with open(path, errors="replace") as handle:
+            found = FIGURE.findall(handle.read())
+        runs, seconds, missing = rows.get(bench, (0, 0.0, 0))
+        if found:
+            rows[bench] = (runs + 1, seconds + float(found[-1]), missing)
+        else:
+            rows[bench] = (runs + 1, seconds, missing + 1)
+    return rows
+
+
+def main(argv):
+    if len(argv) != 2 or not os.path.isdir(argv[1]):
+        raise SystemExit("usage: cpu_table.py FOLDER")
+    rows = table(argv[1])
+    if not rows:
+        raise SystemExit(f"cpu_table.py: no bench run under {argv[1]}")
+    print(f"{'bench':<24}{'runs':>6}{'CPU-minutes':>14}  note")
+    total = 0.0
+    for bench, (runs, seconds, missing) in sorted(rows.items()):
+        note = f"{missing} run(s) printed no cpu_seconds" if missing else ""
+        print(f"{bench:<24}{runs:>6}{seconds / 60:>14.1f}  {note}")
+        total += seconds
+    print(f"{'total':<24}{'':>6}{total / 60:>14.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,406 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# zq.py: ZQ calibration and driver pull-down on transistors
+# ---------------------------------------------------------------------------
+"""Command bench `zq` of signoff/dataslice.toml.
+
+The ZQ search runs on transistors: replica leg, pad, divider, input swap and
+StrongARM of zq_cal against the bench's 240 ohm, stepping the code through
+all 32 values once with the comparator inputs straight and once swapped. The
+code is the floor of the mean of the two first codes at which the leg beats
+240 ohm. The predriver then sets that code on the driver, the pad is held at
+the nominal output low level of each termination, and the pull-down is V/I.
+Two ramps of the zq pin, straight and swapped, give the comparator's offset
+at its own common mode.
+"""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---------------------------------------------------------------- constants
+
+ZQ_OHM = 240                  # bench resistor on the zq pin
+TARGET_OHM = 40
+CODES = 32
+SLOT = 2.5e-9                 # one code, one comparison
+CLOCK_RISE = 1.25e-9          # within the slot
+CLOCK_FALL = 1.9e-9
+READ_AT = 2.4e-9              # latch output read before the next code
+RAMP_SLOTS = 40               # offset ramp, each way
+RAMP_STEP = 2e-3              # volts at the zq pin a slot
+REFERENCE_RATIO = 0.5057      # the divider's design ratio, centre of the ramp
+EDGE = 50e-12                 # source edges, 10-90 % about 40 ps
+GATE_OHM = 1000               # code and swap source impedance
+CLOCK_OHM = 100
+STEP = 10e-12
+AC_HZ = 0.8e9
+
+# nominal output low level against each termination, as a fraction of VDDQ
+LEVELS = {40: 0.5, 60: 0.4, 120: 0.25}
+
+
+# ---------------------------------------------------------------- corner
+
+class Corner:
+    """What signoff set for this run, checked against the header it wrote."""
+
+    def __init__(self, environ=os.environ):
+        names = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                 "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in names if not environ.get(name)]
+        if missing:
+            raise SystemExit(f"zq.py: not run by signoff, missing {' '.join(missing)}")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.process = environ["SIGNOFF_PROCESS"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.folder = environ["SIGNOFF_DIR"]
+
+    def check(self):
+        with open(self.header) as handle:
+            text = handle.read()
+        wanted = [
+            rf"parameters_fet_{self.process}\.spice",
+            rf"^\.temp\s+{self.temp:g}\s*$",
+            rf"^\.param\s+vdd\s*=\s*{self.vdd:g}\s*$",
+        ]
+        for pattern in wanted:
+            if not re.search(pattern, text, re.MULTILINE):
+                raise SystemExit(f"zq.py: header of {self.name} lacks /{pattern}/")
+        with open(self.netlist) as handle:
+            cells = re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE)
+        needed = {"zq_leg", "zq_swap", "strongarm", "pad", "driver", "predriver"}
+        if needed - set(cells):
+            raise SystemExit(f"zq.py: netlist lacks {' '.join(sorted(needed - set(cells)))}")
+
+
+# ---------------------------------------------------------------- decision
+
+def first_beat(beats, length=CODES):
+    """First slot at which the comparator says beat, or length if none, from one monotonic sweep."""
+    beats = [int(value) for value in beats]
+    if len(beats) != length or any(value not in (0, 1) for value in beats):
+        raise ValueError(f"expected {length} decisions of 0 or 1, got {beats}")
+    if any(low > high for low, high in zip(beats, beats[1:])):
+        raise ValueError(f"decisions fall back from 1 to 0: {beats}")
+    return beats.index(1) if 1 in beats else length
+
+
+def decide(straight, swapped):
+    """Code from the two sweeps of comparator outputs (1 = outp high).
+
+    Straight, outp high says the leg beats 240 ohm; swapped, outp low says so.
+    The mean of the two first codes cancels the offset, and its floor is
+    taken. A leg that never beats ends at the top code, as the 5-bit search
+    of the logic does.
+    """
+    straight_code = first_beat(straight)
+    swapped_code = first_beat([1 - int(value) for value in swapped])
+    return min(CODES - 1, (straight_code + swapped_code) // 2), straight_code, swapped_code
+
+
+def offset_from_ramps(zq_straight, bits_straight, zq_swapped, bits_swapped):
+    """Comparator offset and effective reference from two falling ramps of the zq pin.
+
+    Straight, outp rises where zq = vref - offset; swapped, outp falls where
+    zq = vref + offset. Each threshold is the midpoint of the two ramp values
+    around its step.
+    """
+    thresholds = []
+    for volts, bits in ((zq_straight, bits_straight), (zq_swapped, [1 - int(b) for b in bits_swapped])):
+        volts = [float(value) for value in volts]
+        if len(volts) != RAMP_SLOTS or any(low <= high for low, high in zip(volts, volts[1:])):
+            raise ValueError(f"ramp of {len(volts)} values does not fall steadily")
+        step = first_beat(bits, RAMP_SLOTS)
+        if not 0 < step < RAMP_SLOTS:
+            raise ValueError(f"comparator does not change over the offset ramp: {bits}")
+        thresholds.append(0.5 * (volts[step - 1] + volts[step]))
+    straight, swapped = thresholds
+    return 0.5 * (swapped - straight), 0.5 * (swapped + straight)
+
+
+def latch_bits(low, low_b, vdd):
+    """Comparator outputs read as bits; both rails must agree."""
+    bits = []
+    for code, (high_side, low_side) in enumerate(zip(low, low_b)):
+        if high_side > 0.8 * vdd and low_side < 0.2 * vdd:
+            bits.append(1)
+        elif high_side < 0.2 * vdd and low_side > 0.8 * vdd:
+            bits.append(0)
+        else:
+            raise ValueError(f"comparator unresolved at slot {code}: "
+                             f"{high_side:.3f} V and {low_side:.3f} V")
+    return bits
+
+
+def leg_ohm(zq_volts, vdd):
+    if not 0 < zq_volts < vdd:
+        raise ValueError(f"zq pin at {zq_volts} V is outside 0..{vdd} V")
+    return ZQ_OHM * zq_volts / (vdd - zq_volts)
+
+
+def pulldown_worst(resistances):
+    """The resistance furthest from 40 ohm over the termination levels."""
+    if set(resistances) != set(LEVELS):
+        raise ValueError(f"need resistances at {sorted(LEVELS)} ohm, got {sorted(resistances)}")
+    for value in resistances.values():
+        if not value > 0:
+            raise ValueError(f"pull-down resistance {value} is not positive")
+    return max(resistances.values(), key=lambda value: abs(value - TARGET_OHM))
+
+
+def bits_of(value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit {width} bits")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+# ---------------------------------------------------------------- ngspice
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise ValueError(f"no data file {path}")
+    with open(path) as handle:
+        heading = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if heading[1:] != list(names) or not rows:
+        raise ValueError(f"{path} holds {heading} and {len(rows)} rows, expected time {names}")
+    table = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds values that are not numbers")
+    return {name: table[:, index] for index, name in enumerate(heading)}
+
+
+def read_echoes(text, names):
+    """Values echoed as `name = number`; every name must be there once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{name} echoed {len(found)} times")
+        values[name] = float(found[0])
+    return values
+
+
+def run_deck(folder, name, lines):
+    """Write and run one deck in its own folder; fail loudly on any ngspice error."""
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    # HSPICE-compatible parsing keeps one copy of each binned kit model.
+    with open(os.path.join(path, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hs\n")
+    with open(os.path.join(path, "deck.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(os.path.join(path, "run.log"), "w") as handle:
+        handle.write(text)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|"
+                                           r"singular matrix", text, re.MULTILINE | re.IGNORECASE):
+        raise SystemExit(f"zq.py: ngspice failed in {name}, see {path}/run.log")
+    return path, text
+
+
+# ---------------------------------------------------------------- ZQ search
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.4e} {v:.6g}" for t, v in points) + ")"
+
+
+def held(values, vdd):
+    """Logic levels, value i held from slot i on, with real edges."""
+    points = [(0.0, vdd * values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            start = index * SLOT
+            points += [(start, vdd * values[index - 1]), (start + EDGE, vdd * values[index])]
+    return points
+
+
+def ramp_levels(vdd):
+    """zq pin levels of the offset ramp, falling through the expected reference."""
+    centre = REFERENCE_RATIO * vdd
+    return [centre + (RAMP_SLOTS // 2 - slot) * RAMP_STEP for slot in range(RAMP_SLOTS)]
+
+
+def search_deck(vdd, header, netlist, data):
+    """One transient: codes 0..31 straight and swapped, then the offset ramps.
+
+    For the ramps the leg is off and the far end of the 240 ohm sets the zq pin.
+    """
+    search = list(range(CODES)) * 2
+    slots = len(search) + 2 * RAMP_SLOTS
+    codes = search + [0] * (2 * RAMP_SLOTS)
+    base = [1] * len(search) + [0] * (2 * RAMP_SLOTS)
+    swap = [0] * CODES + [1] * CODES + [0] * RAMP_SLOTS + [1] * RAMP_SLOTS
+    far_end = [vdd] * len(search) + ramp_levels(vdd) * 2
+    lines = [
+        "* ZQ search, straight and swapped, and the comparator offset",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/dataslice.spice",
+        f"Vdd vdd 0 {vdd}",
+        f"Vfar fars 0 {pwl(held(far_end, 1.0))}",
+        f"Rzq fars zq {ZQ_OHM}",
+        "xzq zq g5 g4 g3 g2 g1 g0 clk swap low vdd 0 zq_cal",
+        f"Vg0 g0s 0 {pwl(held(base, vdd))}",
+        f"Rg0 g0s g0 {GATE_OHM}",
+    ]
+    for bit in range(5):
+        values = [bits_of(code, 5)[bit] for code in codes]
+        lines.append(f"Vg{bit + 1} g{bit + 1}s 0 {pwl(held(values, vdd))}")
+        lines.append(f"Rg{bit + 1} g{bit + 1}s g{bit + 1} {GATE_OHM}")
+    lines += [f"Vswap swaps 0 {pwl(held(swap, vdd))}", f"Rswap swaps swap {GATE_OHM}"]
+    clock = [(0.0, 0.0)]
+    for slot in range(slots):
+        start = slot * SLOT
+        clock += [(start + CLOCK_RISE, 0.0), (start + CLOCK_RISE + EDGE, vdd),
+                  (start + CLOCK_FALL, vdd), (start + CLOCK_FALL + EDGE, 0.0)]
+    lines += [f"Vck cks 0 {pwl(clock)}", f"Rck cks clk {CLOCK_OHM}"]
+    lines += [
+        ".options method=gear reltol=1e-3",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP:.3e} {slots * SLOT:.4e} 0 {STEP:.3e}",
+        "linearize",
+        f"wrdata {data} v(low) v(xzq.low_b) v(zq) v(xzq.vref)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def find_code(vdd, header, netlist, folder):
+    """Run the ZQ search in folder/search; return the code, the offset and their evidence."""
+    path = os.path.join(folder, "search")
+    data = os.path.join(path, "data.txt")
+    run_deck(folder, "search", search_deck(vdd, header, netlist, data))
+    names = ["v(low)", "v(xzq.low_b)", "v(zq)", "v(xzq.vref)"]
+    slots = 2 * CODES + 2 * RAMP_SLOTS
+    try:
+        columns = read_columns(data, names)
+        t = columns["time"]
+        read = [slot * SLOT + READ_AT for slot in range(slots)]
+        sample = [slot * SLOT + CLOCK_RISE - 0.1e-9 for slot in range(slots)]
+        bits = latch_bits(np.interp(read, t, columns["v(low)"]),
+                          np.interp(read, t, columns["v(xzq.low_b)"]), vdd)
+        zq_volts = np.interp(sample, t, columns["v(zq)"])
+        reference = np.interp(sample, t, columns["v(xzq.vref)"])
+        code, straight, swapped = decide(bits[:CODES], bits[CODES:2 * CODES])
+        ramp = 2 * CODES
+        offset, effective = offset_from_ramps(
+            zq_volts[ramp:ramp + RAMP_SLOTS], bits[ramp:ramp + RAMP_SLOTS],
+            zq_volts[ramp + RAMP_SLOTS:], bits[ramp + RAMP_SLOTS:])
+        result = {
+            "code": code,
+            "straight": straight,
+            "swapped": swapped,
+            "leg_ohm": leg_ohm(float(zq_volts[code]), vdd),
+            "reference_v": float(np.mean(reference[:2 * CODES])),
+            "offset_v": offset,
+            "effective_reference_v": effective,
+        }
+    except ValueError as error:
+        raise SystemExit(f"zq.py: ZQ search at {path}: {error}")
+    return result
+
+
+# ---------------------------------------------------------------- driver
+
+def driver_deck(vdd, header, netlist, code):
+    """Pull-down at each low level and the released driver's admittance, via the predriver."""
+    tie = " ".join("vdd" if bit else "0" for bit in reversed(bits_of(code, 5)))
+    lines = [
+        "* driver pull-down after ZQ and released driver",
+        f".include {header}",
+        f".include {netlist}",
+        f"Vdd vdd 0 {vdd}",
+    ]
+    for ohm, level in LEVELS.items():
+        gates = " ".join(f"pd{ohm}_{bit}" for bit in range(5, -1, -1))
+        pull_ups = " ".join(f"pu{ohm}_{bit}" for bit in range(5, -1, -1))
+        lines += [
+            f"xpre{ohm} 0 vdd {tie} {gates} {pull_ups} vdd 0 predriver",
+            f"xdrv{ohm} pad{ohm} {gates} {pull_ups} vdd 0 driver",
+            f"Vpad{ohm} pad{ohm} 0 {level * vdd:.6g}",
+        ]
+    # released: oe low, pd_g low and pu_g high from the predriver
+    gates = " ".join(f"pdr_{bit}" for bit in range(5, -1, -1))
+    pull_ups = " ".join(f"pur_{bit}" for bit in range(5, -1, -1))
+    lines += [
+        f"xprer 0 0 {tie} {gates} {pull_ups} vdd 0 predriver",
+        f"xdrvr padr {gates} {pull_ups} vdd 0 driver",
+        f"Vpadr padr 0 dc {0.5 * vdd:.6g} ac 1",
+        # the enable gates of the predriver feed back on each other, and
+        # dynamic gmin stepping fails on them, so source stepping solves it
+        ".options gminsteps=0",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    for ohm, level in LEVELS.items():
+        lines.append(f"let r{ohm} = {level * vdd:.6g} / i(vpad{ohm})")
+        lines.append(f"echo pulldown_{ohm} = $&r{ohm}")
+    lines += [
+        f"ac lin 1 {AC_HZ:.4g} {AC_HZ:.4g}",
+        f"let released = -imag(i(vpadr)) / (2 * pi * {AC_HZ:.4g})",
+        "echo released = $&released",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def measure_driver(vdd, header, netlist, folder, code):
+    _, text = run_deck(folder, "driver", driver_deck(vdd, header, netlist, code))
+    names = [f"pulldown_{ohm}" for ohm in LEVELS] + ["released"]
+    try:
+        values = read_echoes(text, names)
+    except ValueError as error:
+        raise SystemExit(f"zq.py: driver deck: {error}")
+    resistances = {ohm: -values[f"pulldown_{ohm}"] for ohm in LEVELS}
+    return resistances, values["released"]
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    corner = Corner()
+    corner.check()
+    search = find_code(corner.vdd, corner.header, corner.netlist, corner.folder)
+    resistances, released = measure_driver(corner.vdd, corner.header, corner.netlist,
+                                           corner.folder, search["code"])
+    try:
+        worst = pulldown_worst(resistances)
+    except ValueError as error:
+        raise SystemExit(f"zq.py: {error}")
+    if not 0 < released < 10e-12:
+        raise SystemExit(f"zq.py: released driver capacitance {released} F is not plausible")
+    print(f"zq_code = {search['code']}")
+    print(f"zq_code_straight = {search['straight']}")
+    print(f"zq_code_swapped = {search['swapped']}")
+    print(f"zq_leg_ohm = {search['leg_ohm']:.2f}")
+    print(f"zq_reference_v = {search['reference_v']:.4f}")
+    print(f"zq_offset_mv = {search['offset_v'] * 1e3:.2f}")
+    print(f"zq_threshold_v = {search['effective_reference_v']:.4f}")
+    for ohm in LEVELS:
+        print(f"pulldown_{ohm}_ohm = {resistances[ohm]:.2f}")
+    print(f"pulldown_ohm = {worst:.2f}")
+    print(f"released_driver_ff = {released * 1e15:.1f}")
+
+
+if __name__ == "__main__":
+    import cputime
+    cputime.report_at_exit()
+    main()
