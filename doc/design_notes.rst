@@ -469,14 +469,15 @@ changed.  Fix: the last code of a tap is held until its falling edge has turned,
 -----------------------
 The ``dqs`` bench runs the strobe path as the slice has it (pads with 120 ohm
 odt, ``dqs_rx``, ``dqs_delay`` and both data StrongARMs) at 800 MHz through
-40 ohm with 50 ps edges.  With device bypass (run ``dqs`` at the three corners
-before note 5.9) every code step added delay at every corner, the largest step
-was 20.8, 23.4 and 19.1 ps and the range 3,371, 4,387 and 2,738 ps (typical,
-slow, fast).  The rising-edge step across every second tap is the smallest and
+40 ohm with 50 ps edges.  Every code step adds delay at every corner, the
+largest step is 20.7, 23.3 and 19.1 ps, the smallest 3.9, 8.0 and 0.6 ps, and
+the range 3,371, 4,387 and 2,738 ps (typical, slow, fast; run ``dqs`` without
+device bypass, schematic).  The same runs with bypass gave the same figures
+within 0.1 ps.  The rising-edge step across every second tap is the smallest and
 the falling-edge one the largest, because the taps alternate by about 5 ps with
 the edge direction.  At the fast corner that step fell to 0.6 ps once, so
 monotonicity holds there with little margin.  The clk and clk_b duty error is
-12.0 ps at slow, inside its 15 ps budget, and 35 and 53 ps at typical and fast,
+11.8 ps at slow, inside its 15 ps budget, and 35 and 53 ps at typical and fast,
 where the budget sets none.
 
 7.5 Strobe path at the crossed corners
