@@ -18,6 +18,8 @@ import sys
 
 import numpy as np
 
+from spicerun import crossings
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ---------------------------------------------------------------- constants
@@ -232,15 +234,6 @@ def read_columns(path, probes):
 
 
 # ---------------------------------------------------------------- measurement
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level in the given direction, interpolated."""
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    frac = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + frac * (t[index + 1] - t[index])
-
 
 def edge_in(edges, start, stop, what):
     found = edges[(edges >= start) & (edges < stop)]

@@ -26,6 +26,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from model import histogram, measure, prbs  # noqa: E402
 import odt_trim  # noqa: E402
 import zq as zq_bench  # noqa: E402
+from spicerun import crossings  # noqa: E402
 
 # ---------------------------------------------------------------- constants
 
@@ -239,15 +240,6 @@ def read_columns(path, probes):
     for index, probe in enumerate(probes):
         columns[probe] = table[:, index + 1]
     return columns
-
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level in the given direction, interpolated."""
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    frac = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + frac * (t[index + 1] - t[index])
 
 
 # ---------------------------------------------------------------- ZQ code

@@ -12,10 +12,11 @@ whole odt cell at the low level of each termination and reads its resistance.
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from spicerun import held, pwl, run_deck, slot_clock, transient_control
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -39,42 +40,9 @@ TOLERANCE_PCT = 10
 
 # ---------------------------------------------------------------- helpers
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.4e} {v:.6g}" for t, v in points) + ")"
-
-
-def held(values, vdd):
-    """Levels held one slot each, with real edges between slots."""
-    points = [(0.0, vdd * values[0])]
-    for slot in range(1, len(values)):
-        if values[slot] != values[slot - 1]:
-            t = slot * SLOT
-            points += [(t - EDGE / 2, vdd * values[slot - 1]), (t + EDGE / 2, vdd * values[slot])]
-    return points
-
-
 def bits_of(value, width):
     """Bits of value, least significant first."""
     return [(value >> bit) & 1 for bit in range(width)]
-
-
-def run_deck(folder, name, lines):
-    """Write and run one deck in its own folder; fail loudly on any ngspice error."""
-    path = os.path.join(folder, name)
-    os.makedirs(path, exist_ok=True)
-    # HSPICE-compatible parsing keeps one copy of each binned kit model.
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hs\n")
-    with open(os.path.join(path, "deck.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(text)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|"
-                                           r"singular matrix", text, re.MULTILINE | re.IGNORECASE):
-        raise SystemExit(f"odt_trim.py: ngspice failed in {name}, see {path}/run.log")
-    return path, text
 
 
 def read_echoes(text, names):
@@ -152,26 +120,11 @@ def search_deck(vdd, header, netlist, zq, data):
         lines += [f"Vg{bit + 1} g{bit + 1}s 0 {vdd * value}", f"Rg{bit + 1} g{bit + 1}s g{bit + 1} {GATE_OHM}"]
     for bit in range(4):
         values = [bits_of(code, 4)[bit] for code in codes]
-        lines += [f"Vt{bit} t{bit}s 0 {pwl(held(values, vdd))}", f"Rt{bit} t{bit}s t{bit} {GATE_OHM}"]
-    clock = [(0.0, 0.0)]
-    for slot in range(CODES):
-        start = slot * SLOT
-        clock += [(start + CLOCK_RISE, 0.0), (start + CLOCK_RISE + EDGE, vdd),
-                  (start + CLOCK_FALL, vdd), (start + CLOCK_FALL + EDGE, 0.0)]
+        lines += [f"Vt{bit} t{bit}s 0 {pwl(held(values, vdd, SLOT, EDGE))}", f"Rt{bit} t{bit}s t{bit} {GATE_OHM}"]
+    clock = slot_clock(CODES, SLOT, CLOCK_RISE, CLOCK_FALL, vdd, EDGE)
     lines += [f"Vck cks 0 {pwl(clock)}", f"Rck cks clk {CLOCK_OHM}"]
-    lines += [
-        ".options method=gear reltol=1e-3",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {STEP:.3e} {CODES * SLOT:.4e} 0 {STEP:.3e}",
-        "linearize",
-        f"wrdata {data} v(strong) v(xcal.strong_b) v(xcal.mid) v(xcal.vref)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += transient_control(CODES * SLOT, STEP, data,
+                               ["v(strong)", "v(xcal.strong_b)", "v(xcal.mid)", "v(xcal.vref)"])
     return lines
 
 
@@ -179,7 +132,7 @@ def trim_code(vdd, header, netlist, folder, zq):
     """Run the trim search in folder/odt_trim; return the code and its evidence."""
     path = os.path.join(folder, "odt_trim")
     data = os.path.join(path, "data.txt")
-    run_deck(folder, "odt_trim", search_deck(vdd, header, netlist, zq, data))
+    run_deck(folder, "odt_trim", search_deck(vdd, header, netlist, zq, data), "odt_trim.py")
     if not os.path.isfile(data):
         raise SystemExit(f"odt_trim.py: ngspice wrote no {data}")
     table = np.loadtxt(data, skiprows=1)
@@ -219,7 +172,8 @@ def termination_deck(vdd, header, netlist, code):
 
 
 def termination_values(vdd, header, netlist, folder, code):
-    _, text = run_deck(folder, "odt_check", termination_deck(vdd, header, netlist, code))
+    _, text = run_deck(folder, "odt_check", termination_deck(vdd, header, netlist, code),
+                       "odt_trim.py")
     try:
         currents = read_echoes(text, [f"current_{ohm}" for ohm in SETTINGS])
         return {ohm: termination_ohm(vdd, level * vdd, currents[f"current_{ohm}"])

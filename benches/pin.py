@@ -13,10 +13,11 @@ amplifier and DAC behind it.  Each part sits alone on its own pad, held at
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from spicerun import run_deck
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -163,25 +164,6 @@ def deck_lines(vdd, header, netlist, cell_text):
     return lines, list(copies)
 
 
-def run_deck(folder, lines):
-    """Write and run the deck; fail loudly on any ngspice error."""
-    path = os.path.join(folder, "pin")
-    os.makedirs(path, exist_ok=True)
-    # HSPICE-compatible parsing keeps one copy of each binned kit model.
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hs\n")
-    with open(os.path.join(path, "deck.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(text)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|"
-                                           r"singular matrix", text, re.MULTILINE | re.IGNORECASE):
-        raise SystemExit(f"pin.py: ngspice failed, see {path}/run.log")
-    return text
-
-
 # ---------------------------------------------------------------- main
 
 def main():
@@ -196,7 +178,7 @@ def main():
 
     try:
         lines, copies = deck_lines(vdd, header, netlist, cell_text)
-        text = run_deck(os.environ["SIGNOFF_DIR"], lines)
+        _, text = run_deck(os.environ["SIGNOFF_DIR"], "pin", lines, "pin.py")
         currents = read_currents(text, copies)
         caps = {name: capacitance_ff(*currents[name], FREQUENCY) for name in copies}
     except ValueError as error:

@@ -16,9 +16,10 @@ at its own common mode.
 
 import os
 import re
-import subprocess
 
 import numpy as np
+
+from spicerun import held, pwl, run_deck, slot_clock, transient_control
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -190,40 +191,7 @@ def read_echoes(text, names):
     return values
 
 
-def run_deck(folder, name, lines):
-    """Write and run one deck in its own folder; fail loudly on any ngspice error."""
-    path = os.path.join(folder, name)
-    os.makedirs(path, exist_ok=True)
-    # HSPICE-compatible parsing keeps one copy of each binned kit model.
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hs\n")
-    with open(os.path.join(path, "deck.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(text)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|"
-                                           r"singular matrix", text, re.MULTILINE | re.IGNORECASE):
-        raise SystemExit(f"zq.py: ngspice failed in {name}, see {path}/run.log")
-    return path, text
-
-
 # ---------------------------------------------------------------- ZQ search
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.4e} {v:.6g}" for t, v in points) + ")"
-
-
-def held(values, vdd):
-    """Logic levels, value i held from slot i on, with real edges."""
-    points = [(0.0, vdd * values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            start = index * SLOT
-            points += [(start, vdd * values[index - 1]), (start + EDGE, vdd * values[index])]
-    return points
-
 
 def ramp_levels(vdd):
     """zq pin levels of the offset ramp, falling through the expected reference."""
@@ -248,36 +216,21 @@ def search_deck(vdd, header, netlist, data):
         f".include {netlist}",
         f".include {ROOT}/spice/dataslice.spice",
         f"Vdd vdd 0 {vdd}",
-        f"Vfar fars 0 {pwl(held(far_end, 1.0))}",
+        f"Vfar fars 0 {pwl(held(far_end, 1.0, SLOT, EDGE))}",
         f"Rzq fars zq {ZQ_OHM}",
         "xzq zq g5 g4 g3 g2 g1 g0 clk swap low vdd 0 zq_cal",
-        f"Vg0 g0s 0 {pwl(held(base, vdd))}",
+        f"Vg0 g0s 0 {pwl(held(base, vdd, SLOT, EDGE))}",
         f"Rg0 g0s g0 {GATE_OHM}",
     ]
     for bit in range(5):
         values = [bits_of(code, 5)[bit] for code in codes]
-        lines.append(f"Vg{bit + 1} g{bit + 1}s 0 {pwl(held(values, vdd))}")
+        lines.append(f"Vg{bit + 1} g{bit + 1}s 0 {pwl(held(values, vdd, SLOT, EDGE))}")
         lines.append(f"Rg{bit + 1} g{bit + 1}s g{bit + 1} {GATE_OHM}")
-    lines += [f"Vswap swaps 0 {pwl(held(swap, vdd))}", f"Rswap swaps swap {GATE_OHM}"]
-    clock = [(0.0, 0.0)]
-    for slot in range(slots):
-        start = slot * SLOT
-        clock += [(start + CLOCK_RISE, 0.0), (start + CLOCK_RISE + EDGE, vdd),
-                  (start + CLOCK_FALL, vdd), (start + CLOCK_FALL + EDGE, 0.0)]
+    lines += [f"Vswap swaps 0 {pwl(held(swap, vdd, SLOT, EDGE))}", f"Rswap swaps swap {GATE_OHM}"]
+    clock = slot_clock(slots, SLOT, CLOCK_RISE, CLOCK_FALL, vdd, EDGE)
     lines += [f"Vck cks 0 {pwl(clock)}", f"Rck cks clk {CLOCK_OHM}"]
-    lines += [
-        ".options method=gear reltol=1e-3",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {STEP:.3e} {slots * SLOT:.4e} 0 {STEP:.3e}",
-        "linearize",
-        f"wrdata {data} v(low) v(xzq.low_b) v(zq) v(xzq.vref)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += transient_control(slots * SLOT, STEP, data,
+                               ["v(low)", "v(xzq.low_b)", "v(zq)", "v(xzq.vref)"])
     return lines
 
 
@@ -285,7 +238,7 @@ def find_code(vdd, header, netlist, folder):
     """Run the ZQ search in folder/search; return the code, the offset and their evidence."""
     path = os.path.join(folder, "search")
     data = os.path.join(path, "data.txt")
-    run_deck(folder, "search", search_deck(vdd, header, netlist, data))
+    run_deck(folder, "search", search_deck(vdd, header, netlist, data), "zq.py")
     names = ["v(low)", "v(xzq.low_b)", "v(zq)", "v(xzq.vref)"]
     slots = 2 * CODES + 2 * RAMP_SLOTS
     try:
@@ -363,7 +316,7 @@ def driver_deck(vdd, header, netlist, code):
 
 
 def measure_driver(vdd, header, netlist, folder, code):
-    _, text = run_deck(folder, "driver", driver_deck(vdd, header, netlist, code))
+    _, text = run_deck(folder, "driver", driver_deck(vdd, header, netlist, code), "zq.py")
     names = [f"pulldown_{ohm}" for ohm in LEVELS] + ["released"]
     try:
         values = read_echoes(text, names)

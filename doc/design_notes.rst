@@ -488,3 +488,58 @@ slow_cold.  ``dqs_rx`` held 2 % of the period except at slow_cold (27.5, 26.7
 and 31.6 ps at low, high and full input swing).  No fix yet: the case stays on
 the pending list, and the strobe path's duty at slow_cold was not run in the
 ``dqs`` bench.
+
+8. Crossed corners
+==================
+
+Each block's shortest bench was run once, outside CI, at four crossings that
+the specification's ranges allow: slow_cold (ss, 1.71 V, -40 C), fast_hot_low
+(ff, 1.71 V, 105 C), slow_rc_low (ss transistors with low resistors and
+capacitors, 1.71 V, 105 C) and fast_rc_high (ff with high resistors and
+capacitors, 1.89 V, -40 C).  ``make block NAME=... CORNER=...`` runs them.  The
+table gives what failed and what became of it; every other block met its budget
+at all four (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 32 30
+
+   * - Block
+     - Crossing
+     - Result
+     - Outcome
+   * - zq_swap
+     - slow_cold
+     - standard-Vt gates near off, pull-down after ZQ 34.89 ohm
+     - mended (note 4.3), 40.66 ohm
+   * - ring_osc
+     - slow_cold
+     - 148.7 MHz with dither, against 150 MHz
+     - mended (note 3.10), 154.2 MHz
+   * - rx_amp
+     - fast_hot_low, slow_rc_low
+     - gain 3.49 and 3.74 against 4
+     - listed (note 3.11, ``budget-rx_amp-crossed``)
+   * - dqs_rx
+     - slow_cold
+     - duty distortion 27.5 to 31.6 ps against 25 ps
+     - listed (note 7.5, ``budget-dqs_rx-crossed``)
+   * - strongarm
+     - slow_cold
+     - 11 decisions past 600 ps at 0.8 V common mode, outside the range the
+       amplifier drives (met from 1.1 to 1.5 V)
+     - listed (``budget-strongarm-cm``)
+   * - predriver
+     - all four
+     - switched capacitance 1,049 to 1,177 fF at code 31 against 1 pF, as at
+       the three corners
+     - listed (note 1.9, ``budget-predriver-cap``)
+
+The ZQ, odt trim, pin capacitance and DAC benches met their rows at all four
+crossings: pull-down after ZQ 38.48 to 41.08 ohm, termination within +4.3 % and
+-3.4 %, pin at most 564.8 fF, DAC 0.718 to 0.794 V at code 0 and 1.608 V or more
+at code 127.  The ring oscillator, attenuator, serializer (duty error at most
+10.2 ps), predriver gate edges (64 to 139 ps) and the StrongARM at its working
+common mode met their budgets.  The far-end edge skew was not run at the
+crossings.  The crossings are no rows of the
+configuration, because its corners are the locked three.

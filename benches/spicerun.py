@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# spicerun.py: ngspice runs, stepped sources and crossings
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+FAILED = re.compile(r"^Error|simulation\(s\) aborted|Timestep too small|singular matrix",
+                    re.MULTILINE | re.IGNORECASE)
+
+
+def run_deck(folder, name, lines, bench):
+    """Write and run one deck in folder/name; fail loudly on any ngspice error."""
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    # HSPICE-compatible parsing keeps one copy of each binned kit model.
+    with open(os.path.join(path, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hs\n")
+    with open(os.path.join(path, "deck.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(os.path.join(path, "run.log"), "w") as handle:
+        handle.write(text)
+    if result.returncode != 0 or FAILED.search(text):
+        raise SystemExit(f"{bench}: ngspice failed in {name}, see {path}/run.log")
+    return path, text
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level in the given direction, interpolated."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    frac = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + frac * (t[index + 1] - t[index])
+
+
+# ---------------------------------------------------------------- stepped sources
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.4e} {v:.6g}" for t, v in points) + ")"
+
+
+def held(values, scale, slot, edge):
+    """Levels value * scale, value i held from slot i on, with real edges."""
+    points = [(0.0, scale * values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            start = index * slot
+            points += [(start, scale * values[index - 1]), (start + edge, scale * values[index])]
+    return points
+
+
+def slot_clock(slots, slot, rise, fall, vdd, edge):
+    """One clock pulse a slot, from rise to fall within it."""
+    points = [(0.0, 0.0)]
+    for index in range(slots):
+        start = index * slot
+        points += [(start + rise, 0.0), (start + rise + edge, vdd),
+                   (start + fall, vdd), (start + fall + edge, 0.0)]
+    return points
+
+
+def transient_control(stop, step, data, probes):
+    """Gear transient on a fixed largest step, written to data as columns."""
+    return [
+        ".options method=gear reltol=1e-3",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        "linearize",
+        f"wrdata {data} {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]

@@ -1,0 +1,35 @@
+# ---------------------------------------------------------------------------
+# test_spicerun.py: stepped sources and deck runs of the benches
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches"))
+import spicerun  # noqa: E402
+
+
+def test_held_levels_change_only_at_slot_edges():
+    points = spicerun.held([0, 1, 1, 0], 1.8, 5e-9, 50e-12)
+    flat = [value for point in points for value in point]
+    assert flat == pytest.approx([0.0, 0.0, 5e-9, 0.0, 5.05e-9, 1.8, 15e-9, 1.8, 15.05e-9, 0.0])
+
+
+def test_slot_clock_one_pulse_a_slot():
+    points = spicerun.slot_clock(2, 2.5e-9, 1.25e-9, 1.9e-9, 1.8, 50e-12)
+    highs = [t for t, v in points if v == 1.8]
+    assert highs == pytest.approx([1.3e-9, 1.9e-9, 3.8e-9, 4.4e-9])
+    assert list(points[-1]) == pytest.approx([4.45e-9, 0.0])
+
+
+def test_pwl_text():
+    assert spicerun.pwl([(0.0, 0.0), (1e-9, 1.8)]) == "PWL(0.0000e+00 0 1.0000e-09 1.8)"
+
+
+def test_failed_deck_exits(tmp_path):
+    with pytest.raises(SystemExit):
+        spicerun.run_deck(str(tmp_path), "broken", ["* broken deck", "R1 a 0 nosuchvalue",
+                                                     ".end"], "test")
