@@ -42,10 +42,10 @@ block: netlist
 
 # ---------------------------------------------------------------- plots
 
-# The eye comes from the last "make lane" run folder.
+# The eye comes from the last "make lane CORNER=..." run folder.
 plots:
 	$(PYTHON) benches/plot_channel.py
-	$(PYTHON) benches/plot_eye.py build/signoff/dataslice.sim.lane/spec/lane/typical doc/lane_eye.png
+	$(PYTHON) benches/plot_eye.py build/signoff/dataslice.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
 
 # ---------------------------------------------------------------- tests
 

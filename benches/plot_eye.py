@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_eye.py: pad eye of the typical lane as a PNG
+# plot_eye.py: pad eye of a lane run as a PNG
 # ---------------------------------------------------------------------------
 """Fold the receiver pad waveform of a lane run into a two-UI eye.
 
@@ -37,7 +37,8 @@ def main(folder, output):
     axis.axvline(1.0, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("time (UI, 625 ps)")
     axis.set_ylabel("receiver pad (V)")
-    axis.set_title(f"pad eye, lane bench, typical corner, schematic, {bits} PRBS7 bits",
+    corner = os.path.basename(os.path.normpath(folder))
+    axis.set_title(f"pad eye, lane bench, {corner} corner, schematic, {bits} PRBS7 bits",
                    fontsize=9)
     axis.legend(loc="lower right", fontsize=8)
     fig.tight_layout()

@@ -346,8 +346,15 @@ Before note 5.3 the slow-corner lane trained 60 ohm and made 0 errors in 127
 bits, with an eye 0.58 UI wide.  With the edge-response model its FoM favours
 120 ohm (28,527 against 22,102 for 60 ohm), and the lane made 9 errors with the
 eye closed at the trained threshold.  The FoM rewards the larger swing of 120 ohm
-while the lane loses more to the reflections of the mismatched end.  No fix yet:
-the rows prbs_errors and eye_width stay on the pending list.
+while the lane loses more to the reflections of the mismatched end.  The FoM
+was kept as specified and the circuits were mended instead: the rising-edge
+dead time (note 1.8), the linearised ZQ legs (1.6), the odt trim (2.4), the
+smaller pin (1.7, 2.2) and the attenuator margin (3.8).  The slow corner still
+trains 120 ohm (FoM 23,092 against 20,860 for 60 ohm), and the lane now makes 0
+errors in 127 bits with a pad eye 478 mV high and 0.689 UI wide at the trained
+threshold.  Typical and fast also train 120 ohm and make 0 errors (0.750 and
+0.767 UI).  Run: ``lane`` at the three corners in the clean-clone ``.ci/run``
+of commit 1755d01 (schematic).
 
 5.5 Strobe table read edges still in flight
 -------------------------------------------
@@ -395,6 +402,26 @@ step deck of the receive path alone without bypass gave the amplifier's zero
 crossing within 100 ps of the input step at typical and fast.  Fix: no bypass
 in any deck.  Runs: ``lane`` at the three corners, operating point of the fast
 pulse deck with and without bypass (schematic).
+
+5.10 CPU of the lane and strobe benches
+---------------------------------------
+A lane corner took 22.5 CPU-minutes alone in the first typical run, and the
+whole ``make test`` of a clean clone now takes 236 CPU-minutes on 8 cores, of
+which the lane is 159 for three corners and the dqs bench 58.  Under a full
+machine each run's CPU time grows: a lane corner took 31.6 CPU-minutes with a
+few other runs beside it and 47 to 60 in ``.ci/run``.  What was done: the pulse
+decks leave the ring off (the monitor and slicers stay as idle loads), and one
+aggressor pulse serves both aggressors because the lines are symmetric about
+the victim, which shortened each pulse deck from 34 to 26.5 ns.  What was tried
+and dropped: device bypass (note 5.9), a 20 ps output grid (7 % faster on a
+12 ns lane segment, because edges set the step, at 8 ps on average), and looser
+tolerances (6 % faster on a pulse deck).  A lane deck holds well over 2,000 kit
+transistors, of which the DAC tree and the delay line are about half, and spent
+about 60 % of its time evaluating them at 3.8 iterations a time point (12 ns
+segment).  No fix yet:
+the row ``budget-cpu`` stays on the pending list.  Runs: ``.ci/run`` on a clean
+clone, a 12 ns lane segment and the typical 120 ohm pulse deck with ``rusage``
+(schematic).
 
 6. Histogram training
 =====================

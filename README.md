@@ -18,99 +18,140 @@ from the slice's own write path.
 
 ```
  DRAM end (bench)                                             controller end (the IP)
- tx_even,tx_odd -> ser2 -> predriver -> driver -> pad ==DQ== pad -+- odt
+ tx_even,tx_odd -> ser2 -> predriver -> driver -> pad ==DQ== pad -+- odt (trim)
                                                                    +- driver (oe low) <- predriver <- ser2
  aggressor write paths (PRBS9, PRBS11) ===coupled DQ lines===      +- rx_atten -> rx_amp -> strongarm (even) -> rx_even
                                                                                      ^  |-> strongarm (odd)  -> rx_odd
  clock-pattern write paths ======DQS_t, DQS_c====== pads -> dqs_rx -> dqs_delay -----+  '-> strongarm (monitor) <- ring_osc
                                                             vref_dac -> rx_amp ref
- zq pin: zq_leg + strongarm against the bench's 240 ohm to VDDQ and a VDD/2 divider
+ zq pin: zq_leg, zq_swap and strongarm against the bench's 240 ohm and a divider
+ odt_cal: one odt leg against two zq_legs at the ZQ code, for the odt trim
 ```
 
 ## 2. Results
 
-The table below gives the figures of the typical lane run of `make lane` with
-the codes of section 3. Every block of
-the data path is a transistor schematic with junction areas and estimated wire
-loads; nothing is drawn or extracted yet. "Schematic" means ngspice on the kit's
-models at the typical corner (tt, 1.80 V, 25 C), run by `make lane`; "model" means
-the Python model of `model/`.
+Every figure below is from the schematic netlists with the kit's models, from
+one `.ci/run` on a clean clone of commit 1755d01 (`signoff run` of
+`signoff/dataslice.toml`, the bench named in the last column), at typical (tt,
+1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and capacitors high) and fast
+(ff, 1.89 V, -40 C, low). Later commits changed documents, plots, the pending list and
+the benches' shared ngspice runner only. Nothing is drawn or extracted yet, and
+no figure here comes from the model. A lane run compares 127 PRBS7 bits, which
+proves no low error rate.
 
-| figure | value | limit | source |
-|---|---|---|---|
-| bit errors, PRBS7, aggressors switching | 0 in 127 bits | 0 in 127 | schematic, lane bench |
-| eye height at the receiver pad | 509 mV | 300 (stretch) | schematic, lane bench |
-| eye width at the receiver pad | 0.54 UI at the trained Vref | 0.55 at the slow corner | schematic, lane bench (typical only) |
-| energy per bit, termination included | 30.6 pJ/bit | 40 | schematic, lane bench |
-| victim insertion loss at 0.8 GHz, pads included | 5.04 dB | 4.75 to 5.25 | schematic, channel bench |
-| CPU time of one lane run | 39 CPU-minutes, 30 minutes on the clock | | lane bench, one corner |
+| row | limit | typical | slow | fast | run |
+|---|---|---|---|---|---|
+| prbs_errors, PRBS7 with aggressors switching | 0 in 127 bits | 0 | 0 | 0 | lane |
+| prbs_bits | at least 127 | 127 | 127 | 127 | lane |
+| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.750 | 0.689 | 0.767 | lane |
+| energy, termination included | at most 40 pJ/bit at typical | 31.0 | 27.6 | 33.8 | lane |
+| eye_height at the pad (stretch) | at least 300 mV | 586 | 478 | 683 | lane |
+| zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq |
+| zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.93 to 41.33 | | | zq, five samples |
+| dqs_monotonic | 1 | 1 | 1 | 1 | dqs |
+| dqs_step | at most 25 ps | 20.7 | 23.3 | 19.1 | dqs |
+| dqs_range | at least 700 ps | 3,371 | 4,387 | 2,738 | dqs |
+| vref_low, Vref at code 0 | at most 0.8 V | 0.756 | 0.718 | 0.794 | dac |
+| vref_high, Vref at code 127 | at least 1.6 V | 1.693 | 1.608 | 1.778 | dac |
+| vref_monotonic | 1 | 1 | 1 | 1 | dac |
+| channel_loss at 0.8 GHz, pads included | 4.75 to 5.25 dB | 5.04 | | | channel |
+| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 0.5 | 6.3 | 3.2 | edge |
+| pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 526 | 565 | 486 | pin |
+| odt_error after trim (project row) | -10 to 10 % | -5.3 | -1.9 | -3.1 | odt |
 
-The same bench was run at the other corners with the same code. At the slow
-corner (ss, 1.71 V, 105 C) it trained 120 ohm and Vref code 63 and made 9 errors
-in 127 bits, with an eye 304 mV high and closed at the trained threshold. At the
-fast corner (ff, 1.89 V, -40 C) it trained 120 ohm and Vref code 63 and made 0
-errors in 127 bits, with an eye 698 mV high and 0.76 UI wide and 36.9 pJ/bit. Every row of the
-specification that is still open is listed, with its reason, in `signoff/pending`. Block figures and budgets are in `doc/design_notes.rst` and
-the block benches under `benches/blocks/`.
+The pad eyes of the typical and slow lanes of the same run are drawn in
+`doc/lane_eye_typical.png` and `doc/lane_eye_slow.png`.
+
+The rows model_agreement, vref_training, vref_training_mismatch, the idle and
+half-speed rows, and the logic and flow rows are not built yet; each stands in
+`signoff/pending` with its reason, as do the block budgets still missed. With
+the controller's whole DQ pin at the far end instead of its pad, the channel
+bench gives 5.14 dB at 0.8 GHz (figure `loss_pin_db`, typical); the lane and its
+training model carry the whole pin as cells.
 
 ## 3. Codes
 
-The lane uses these codes at the typical corner, each found in the same run.
+The lane finds every code at its own corner in the same run. The termination and
+Vref come from histogram training on a model built from pulse decks of the
+transistors, and the strobe code from a sweep on that model.
 
-| code | value | where it came from |
-|---|---|---|
-| ZQ | 10 (leg 242 ohm) | the replica leg and a StrongARM against 240 ohm and VDD/2, stepped over all 32 codes in ngspice; the first code at which the leg beats 240 ohm |
-| termination | 120 ohm | histogram training on the model: coarse step at 4,096 samples a code for 120, 60 and 40 ohm, largest FoM |
-| Vref | 66 (1.242 V, 1.155 V at the pad) | the same training's fine step at 16,384 samples a code |
-| DQS delay | 90 (tap 11, fine step 2) | a sweep on the model: the code whose measured strobe delay puts the slicer clock at the centre of the model's eye |
+| code | typical | slow | fast | found by |
+|---|---|---|---|---|
+| ZQ | 14 | 26 | 4 | search with straight and swapped comparator inputs, codes averaged (zq_cal) |
+| odt trim | 8 | 13 | 3 | one odt leg against two zq_legs at the ZQ code (odt_cal) |
+| termination | 120 ohm | 120 ohm | 120 ohm | coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
+| Vref | 65 | 66 | 65 | fine step at 16,384 samples a code |
+| DQS delay | 26 | 7 | 45 | shortest code whose strobe delay puts the slicer clock at the centre of the model's eye |
 
-The training model is built in the same run from responses measured at the
-attenuator output for each termination: the victim's falling and rising edge
-responses and the two aggressors' pulse responses. It adds an edge response at
-every victim transition and a pulse for every low aggressor bit over PRBS7,
-PRBS9 and PRBS11, and samples the result at random times. It adds 2 mV rms of
-Gaussian noise at the monitor and assumes no slicer offset. The strobe delay is
-measured from the DQS pads to the slicer clock for coarse taps 0 to 11 and the
-eight fine steps of tap 0, and the fine steps are assumed equal on every tap.
-The DQS code aims the slicer clock at the centre of the model's eye window at
-the trained Vref, plus the amplifier's delay measured on the victim's edge. The
-synthesizable logic that will find these codes is not written yet.
+The model adds 2 mV rms of Gaussian noise at the monitor and no slicer offset.
+Both histogram levels of every termination sit at least 12.8 codes inside
+the DAC at every corner, from the driver and odt as measured there.
 
-## 4. Use
+## 4. CPU
 
-On a fresh machine of this project's kind (ngspice, xschem and `signoff` installed,
-the SKY130 kit under `$PDK_ROOT`), two commands serve:
+Each bench prints its own CPU time (`cpu_seconds`, its process and every
+ngspice run it waited for), and `.ci/run` sums them by bench. The figures below
+are from the clean-clone `.ci/run` of section 2 on an 8-core machine, which took
+57 minutes on the clock and 236 CPU-minutes for the whole `make test`. A lane
+corner alone took 31.6 CPU-minutes in an earlier run; with three corners and
+the other benches sharing the machine each took 47 to 60.
+
+| bench | runs in `make test` | CPU-minutes | architecture's budget |
+|---|---|---|---|
+| lane | 3 | 159.1 | 50 |
+| dqs | 3 | 58.3 | 18 |
+| zq | 3 + 5 samples | 4.1 | 4 |
+| dac, channel | 4 | 5.0 | 4 |
+| edge, pin, odt | 9 | 7.2 | |
+| fault zq_crossed_trim, the zq row at three corners | 3 | 1.5 | 20 for four faults |
+| total | | 235.2 | 203 with the parts not built yet |
+
+The lane and dqs benches exceed their lines, and the whole `make test` already
+exceeds the architecture's total with the logic, model, vref and flow benches not
+built yet. On a 2-core machine it would take about two hours. `budget-cpu` in
+`signoff/pending` holds this, and design note 5.10 gives what was tried.
+
+## 5. Use
+
+On a fresh machine of this project's kind (ngspice, xschem and `signoff`
+installed, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip), two commands
+serve:
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the cells and runs the lane at the typical corner; prints the codes, errors, bits, eye and energy |
-| `make test` | netlists the cells, checks them against the committed netlists, runs pytest, then `signoff run` whole on each configuration in `signoff/` |
+| `make lane` | installs the pinned Python packages, netlists the cells and runs the lane at the typical corner (`CORNER=slow` or `fast` for the others); prints the codes, errors, bits, eye and energy |
+| `make test` | installs the pinned Python packages, netlists the cells, checks them against the committed netlists, runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
-`.ci/run` installs what the tests need (make and git from Debian, pytest and numpy
-from PyPI) and runs `make test`. Other targets: `make block NAME=strongarm CORNER=slow`
-runs one block testbench, and `make plots` redraws the PNG files in `doc/`
-(it needs matplotlib).
+`.ci/run` installs what the tests need (make and git from Debian, the pinned
+packages of `requirements.txt` from PyPI), runs `make test`, and prints the
+CPU-minutes of every bench and the pending list. Other targets: `make block
+NAME=strongarm CORNER=slow` runs one block testbench (also at the crossed
+corners slow_cold, fast_hot_low, slow_rc_low and fast_rc_high), and `make plots
+CORNER=slow` redraws the channel plot and that corner's pad eye in `doc/` from the
+last `make lane CORNER=slow` (it needs matplotlib).
 
-## 5. Sign-off
+## 6. Sign-off
 
 `signoff` is a tool this project needs. It judges the benches of
 `signoff/dataslice.toml` against the specification's limits, which the project
-keeps as an exact copy in `signoff/dataslice.limits.toml`. Only a last line
+keeps as an exact copy in `signoff/dataslice.limits.toml`, and against the
+project's own rows (edge skew, pin capacitance and odt error). Only a last line
 `SIGNOFF PASS` is signed off. Today `signoff run` ends `SIGNOFF OPEN`, because
-every row and part in `signoff/pending` is still unmet or not built.
+every row and part in `signoff/pending` is still unmet or not built. One planted
+fault, a crossed pair of driver trim gates, must fail the zq row.
 
 The lane bench checks two things that the configuration's kind does not: that
 the header of the run holds the corner's process, temperature and supply, and
 that every leaf block in the netlist is kit devices with no ideal element.
 
-## 6. Repository
+## 7. Repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one xschem schematic and symbol a leaf block, and its netlist made by `make netlist` |
-| `spice/` | hand-written levels above the cells: the controller end and the bench's DRAM end |
-| `benches/` | the lane and channel benches, block testbenches, the channel model and the plot scripts |
+| `spice/` | hand-written levels above the cells: the controller end, the odt calibration and the bench's DRAM end |
+| `benches/` | the sign-off benches (lane, zq, odt, pin, edge, dqs, dac, channel), block testbenches, the channel model and the plot scripts |
 | `model/` | PRBS, histogram training and lane measurements in Python |
-| `tests/` | pytest; inputs the project writes go in `tests/cases/` |
+| `tests/` | pytest; inputs the project writes go in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
