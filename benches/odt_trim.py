@@ -11,12 +11,11 @@ whole odt cell at the low level of each termination and reads its resistance.
 """
 
 import os
-import re
 import sys
 
 import numpy as np
 
-from spicerun import held, pwl, run_deck, slot_clock, transient_control
+from spicerun import held, pwl, read_echoes, run_deck, slot_clock, transient_control
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -43,20 +42,6 @@ TOLERANCE_PCT = 10
 def bits_of(value, width):
     """Bits of value, least significant first."""
     return [(value >> bit) & 1 for bit in range(width)]
-
-
-def read_echoes(text, names):
-    """Values printed as `name = number`; every name must appear once, finite."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise ValueError(f"{name} printed {len(found)} times")
-        value = float(found[0])
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is {found[0]}")
-        values[name] = value
-    return values
 
 
 # ---------------------------------------------------------------- measurements

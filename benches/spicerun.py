@@ -30,6 +30,20 @@ def run_deck(folder, name, lines, bench):
     return path, text
 
 
+def read_echoes(text, names):
+    """Values printed as `name = number`; every name must appear once, finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{name} printed {len(found)} times")
+        value = float(found[0])
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is {found[0]}")
+        values[name] = value
+    return values
+
+
 def crossings(t, v, level, rising):
     """Times where v crosses level in the given direction, interpolated."""
     above = v > level

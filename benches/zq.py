@@ -19,7 +19,7 @@ import re
 
 import numpy as np
 
-from spicerun import held, pwl, run_deck, slot_clock, transient_control
+from spicerun import held, pwl, read_echoes, run_deck, slot_clock, transient_control
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -178,17 +178,6 @@ def read_columns(path, names):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path} holds values that are not numbers")
     return {name: table[:, index] for index, name in enumerate(heading)}
-
-
-def read_echoes(text, names):
-    """Values echoed as `name = number`; every name must be there once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise ValueError(f"{name} echoed {len(found)} times")
-        values[name] = float(found[0])
-    return values
 
 
 # ---------------------------------------------------------------- ZQ search
