@@ -186,8 +186,10 @@ repaired.  No requirement or limit was eased.
      - An odt trim code found against the calibrated pull-down.  Both levels
        of every termination at least eight codes inside the DAC with the
        driver and odt measured at the corner.
-     - The lane bench prints the DAC margin of every level at its corner
-       (``dac_margin_codes``).  The vref rows follow with the vref bench.
+     - The ``odt`` bench (row ``odt_error`` of the project's configuration)
+       at every corner.  The lane bench prints the DAC margin of every level
+       at its corner (``dac_margin_codes``, at least 12.8 codes).  The vref
+       rows follow with the vref bench.
    * - L4
      - The DQ pin was 653 to 770 fF, not 200 fF, so the pole with the
        termination was four times slower than planned.
