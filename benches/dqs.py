@@ -18,7 +18,7 @@ import sys
 
 import numpy as np
 
-from spicerun import crossings
+from spicerun import crossings, operating_point_text, with_nodesets
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -175,9 +175,12 @@ def deck_text(corner, slots, data):
         "Rbias bias_s bias 1k",
         "xeven bias bias sclk even even_b vdd 0 strongarm",
         "xodd bias bias sclk_b odd odd_b vdd 0 strongarm",
-        "* Bypass and the looser absolute tolerances moved no clock edge by more",
-        "* than 0.05 ps and cut the run by a third.",
-        ".options reltol=1e-3 klu vntol=1e-5 abstol=1e-11",
+        "* Device bypass moved no delay by more than 0.14 ps on four taps at each",
+        "* corner and took 26 to 35 % less CPU, because taps past the selected one",
+        "* and the tap decoder are static; delay_table finds the operating point",
+        "* without it first.  The 20 ps grid reads the largest step 0.6 ps below",
+        "* a 5 ps grid at typical and sets every delay 11 ps early.",
+        ".options reltol=1e-3 klu vntol=1e-5 abstol=1e-11 bypass=1",
         f".save {' '.join(probes)}",
         ".control",
         "set num_threads=1",
@@ -194,7 +197,11 @@ def deck_text(corner, slots, data):
 
 
 def run_deck(corner, name, text, probes):
-    """Run one deck in its own folder; fail loudly on any ngspice error."""
+    """Run one deck in its own folder; fail loudly on any ngspice error.
+
+    probes None runs a deck that writes its own output and reads nothing back.
+    """
+    bypass = " bypass=1" in text
     folder = os.path.join(corner.folder, name)
     os.makedirs(folder, exist_ok=True)
     # HSPICE-compatible parsing keeps one copy of each binned kit model.
@@ -209,13 +216,18 @@ def run_deck(corner, name, text, probes):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     lines = (result.stdout + result.stderr).replace("\r", "\n").splitlines()
-    text = "\n".join(line for line in lines if not line.startswith("Reference value"))
+    log_text = "\n".join(line for line in lines if not line.startswith("Reference value"))
     with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(text + "\n")
+        log.write(log_text + "\n")
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
-                                           text, re.MULTILINE | re.IGNORECASE):
+                                           log_text, re.MULTILINE | re.IGNORECASE):
         raise SystemExit(f"dqs.py: ngspice failed in {name}, see {folder}/run.log")
-    return read_columns(data, probes)
+    # With bypass, an operating point found by gmin or source stepping can be
+    # false (a lane deck's was), so such a deck is not trusted.
+    if bypass and re.search(r"gmin stepping|source stepping", log_text, re.IGNORECASE):
+        raise SystemExit(f"dqs.py: the operating point of {name} needed stepping under bypass, "
+                         f"see {folder}/run.log")
+    return read_columns(data, probes) if probes else None
 
 
 def read_columns(path, probes):
@@ -317,7 +329,9 @@ def delay_table(corner, first_tap=0, last_tap=31, name="dqs_table"):
     slots = schedule(first_tap, last_tap)
     data = os.path.join(corner.folder, name, "data.txt")
     text, probes = deck_text(corner, slots, data)
-    columns = run_deck(corner, name, text, probes)
+    point = os.path.join(corner.folder, name + "_op", "op.txt")
+    run_deck(corner, name + "_op", operating_point_text(text, point), None)
+    columns = run_deck(corner, name, with_nodesets(text, point), probes)
     t = columns["time"]
     differential = columns["v(dqs_t)"] - columns["v(dqs_c)"]
     level = corner.vdd / 2

@@ -26,7 +26,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from model import histogram, measure, prbs  # noqa: E402
 import odt_trim  # noqa: E402
 import zq as zq_bench  # noqa: E402
-from spicerun import crossings  # noqa: E402
+from spicerun import crossings, operating_point_text, with_nodesets  # noqa: E402
 
 # ---------------------------------------------------------------- constants
 
@@ -39,8 +39,11 @@ T_FIRST = 1.5e-9              # rising clock edge that launches bit 0
 SOURCE_OHM = 100              # data and clock source impedance
 ZQ_OHM = 240                  # bench resistor on the zq pin
 PREAMBLE = 8
-POSTAMBLE = 12
-MAX_LAG = 10
+# The last payload bit is decided about 2.5 ns (four bits) after its launch and
+# the bit lag was 2 at every corner; the compare needs MAX_LAG bits past the
+# payload, which the postamble and the final nanosecond give.
+POSTAMBLE = 8
+MAX_LAG = 6
 PRBS_BITS = 127
 SAMPLES_NOISE_MV = 2.0        # monitor noise in the attenuated domain, stated
 SEED = 7
@@ -52,6 +55,7 @@ CELLS = ["ser2", "predriver", "driver", "zq_leg", "zq_swap", "strongarm", "odt",
 # odt en_b[2:0]; a low bit turns a 120 ohm leg on
 TERMINATIONS = {120: (1, 1, 0), 60: (1, 0, 0), 40: (0, 0, 0)}
 ODT_TRIM = 8                  # odt trim[3:0] at mid-range, for a run without calibration
+VREF_OHM = 10e3               # about the DAC's output resistance at mid code
 
 
 # ---------------------------------------------------------------- corner
@@ -184,10 +188,17 @@ def tie(bits, high, low="0"):
 
 # ---------------------------------------------------------------- ngspice
 
-def run_deck(corner, name, body, tstop, tstep, probes):
-    """Write, run and read back one deck; fail loudly on any ngspice error."""
+def run_deck(corner, name, body, tstop, tstep, probes, bypass=False):
+    """Write, run and read back one deck; fail loudly on any ngspice error.
+
+    With bypass, the deck's operating point is first found without bypass in
+    its own folder (name_op) and given to the deck as nodesets, because under
+    bypass the fast corner's operating point put vref 0.31 V low, which the
+    DAC's decoupling held through the run, and the strobe table's needed gmin
+    stepping at typical and fast.  A bypass deck whose operating point still
+    needs stepping fails.
+    """
     folder = os.path.join(corner.folder, name)
-    os.makedirs(folder, exist_ok=True)
     data = os.path.join(folder, "data.txt")
     deck = "\n".join([
         f"* {name} at {corner.name}",
@@ -197,9 +208,13 @@ def run_deck(corner, name, body, tstop, tstep, probes):
         f".include {ROOT}/spice/dram_end.spice",
         f".include {CHANNEL}",
         *body,
-        # No device bypass: it settled the fast corner's operating point with
-        # vref 370 mV low, which the DAC's decoupling held through the run.
-        ".options method=gear reltol=1e-3 klu",
+        # Trapezoidal integration on the 10 ps grid came within 5.7 mV at the
+        # pad and 2.2 ps at the slicer clock of a 5 ps, reltol 1e-4 run of a
+        # 16-bit lane segment, where Gear was 26 mV and 9 ps off, and the
+        # doubled truncation tolerance took 10 % fewer iterations.
+        ".options method=trap trtol=14 reltol=1e-3 klu" + (" bypass=1" if bypass else ""),
+        # Only the probes are kept, which holds a lane deck's memory down.
+        ".save " + " ".join(re.sub(r"^i\((\w+)\)$", r"\1#branch", probe) for probe in probes),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -212,6 +227,21 @@ def run_deck(corner, name, body, tstop, tstep, probes):
         ".end",
         "",
     ])
+    if bypass:
+        point = os.path.join(corner.folder, name + "_op", "op.txt")
+        ngspice(os.path.join(corner.folder, name + "_op"), operating_point_text(deck, point))
+        text = ngspice(folder, with_nodesets(deck, point))
+        if re.search(r"gmin stepping|source stepping", text, re.IGNORECASE):
+            raise SystemExit(f"lane.py: the operating point of {name} needed stepping under "
+                             f"bypass, see {folder}/run.log")
+    else:
+        ngspice(folder, deck)
+    return read_columns(data, probes)
+
+
+def ngspice(folder, deck):
+    """Run one deck in folder and return its log; fail loudly on any error."""
+    os.makedirs(folder, exist_ok=True)
     # HSPICE-compatible parsing keeps one copy of each binned kit model, which
     # cut the set-up of a lane deck from minutes to seconds.
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -226,8 +256,8 @@ def run_deck(corner, name, body, tstop, tstep, probes):
         text = log.read()
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small",
                                            text, re.MULTILINE):
-        raise SystemExit(f"lane.py: ngspice failed in {name}, see {folder}/run.log")
-    return read_columns(data, probes)
+        raise SystemExit(f"lane.py: ngspice failed in {folder}, see {folder}/run.log")
+    return text
 
 
 def read_columns(path, probes):
@@ -323,7 +353,7 @@ def pattern_bits():
 
 # ---------------------------------------------------------------- pulse responses
 
-PULSE_SPACING = 12           # bits kept for each response to settle
+PULSE_SPACING = 8            # bits kept for each response: within 1.1 mV of its end after 8
 PULSE_LEAD = 6               # settled ones before the victim's low run
 LOW_RUN = 10                 # victim zeros between its falling and rising edge
 
@@ -333,12 +363,15 @@ def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
 
     The victim's falling and rising edges are kept apart, because the driver
     and the pad clamp make them differ, so the model adds an edge response for
-    each transition rather than one pulse for each low bit.  The strobe path
-    is left out: its delay is measured by dqs_table.  The three slicers sit in
-    reset as an idle load on the amplifier and the ring is off, because the
-    deck's figures are the attenuator and amplifier outputs.  The lines are
-    symmetric about the victim and both aggressors have the same write path,
-    so aggressor 2 is held high and takes aggressor 1's response.
+    each transition rather than one pulse for each low bit.  The deck's
+    figures are the attenuator and amplifier outputs, so it holds the pin and
+    the receive path of dq_front only: the strobe path is left out (its delay
+    is measured by dqs_table), the three slicers sit in reset as the
+    amplifier's load, the ring is left out with the monitor's clock held low,
+    and Vref comes from the bench at the DAC's mid code through about the
+    DAC's output resistance and onto the DAC's own decoupling MIM.  The lines
+    are symmetric about the victim and both aggressors have the same write
+    path, so aggressor 2 is held high and takes aggressor 1's response.
     """
     vdd = corner.vdd
     aggressor_at = PULSE_LEAD + LOW_RUN + PULSE_SPACING
@@ -352,9 +385,12 @@ def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
         f"Vctrl vdd_c 0 {vdd}",
         *dram_sources(corner, victim, *aggressors),
         *dq_lines(zq, termination, odt_trim),
+        f"Vref vref_s 0 {histogram.dac_vref(64, vdd):.4f}",
+        f"Rref vref_s vref {VREF_OHM}",
+        "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",
         "xs dq 0 0 0 vdd_c 0",
         f"+ {tie(code, 'vdd_c')} {tie(TERMINATIONS[termination], 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vdd_c",
-        f"+ {tie(bits_of(64, 7), 'vdd_c')} 0 0 0 0 rx_even rx_odd mon vdd_c 0 dq_path",
+        "+ vref 0 0 0 rx_even rx_odd mon vdd_c 0 dq_front",
     ]
     probes = ["v(dq)", "v(xs.att)", "v(xs.ampp)", "v(xs.ampn)"]
     tstop = T_FIRST + total * UI
@@ -429,20 +465,38 @@ def model_levels(high, responses, rng, step):
 
 # ---------------------------------------------------------------- strobe delay table
 
-DQS_DWELL = 3 * TCLK          # longer than the delay of tap 11 at the slow corner
-DQS_TAPS = 12                 # coarse taps measured, more than two UI at every corner
+DQS_TAPS = 8                  # coarse taps measured: eight span more than one UI at every corner
+DQS_WARMUP = 3 * TCLK         # code 0 while the line starts
+DQS_FINE_DWELL = 2 * TCLK     # a fine step acts ahead of the coarse line
+DQS_TAP_DWELL = 3 * TCLK      # a tap change waits for edges in flight in the forward line
+DQS_IN_FLIGHT = 100e-12       # code settling ahead of the first edge measured
+CODE0_MIN = 300e-12           # no strobe path delay is shorter
+
+
+def dqs_schedule():
+    """Codes of the strobe table with the time each is held.
+
+    Code 0 first, then the fine steps of tap 0, then the coarse taps 1 to 7
+    at fine step 0.  Each code is measured on the last clock edge of its
+    dwell, which must come from a strobe edge that entered the line after
+    the code changed; dqs_table checks that against the measured delays.
+    """
+    codes = [0] + list(range(1, 8)) + [tap << 3 for tap in range(1, DQS_TAPS)]
+    dwells = [DQS_WARMUP] + [DQS_FINE_DWELL] * 7 + [DQS_TAP_DWELL] * (DQS_TAPS - 1)
+    return codes, dwells
 
 
 def dqs_table(corner, zq, odt_trim=ODT_TRIM):
     """Delay from the DQS pad crossing to the slicer clock edge, per code.
 
-    Coarse taps 0 to 11 at fine step 0, then the fine steps of tap 0, which
-    are taken to be the same on every tap.  Taps 0 to 11 span more than two
-    UI, and any delay modulo one UI can serve, so the longer taps are left out.
+    Coarse taps 0 to 7 at fine step 0, then the fine steps of tap 0, which
+    are taken to be the same on every tap.  Eight taps span more than one UI,
+    and any delay modulo one UI can serve, so the longer taps are left out.
     Returns the table, and the DQS pad crossing less the launch of an even bit.
     """
     vdd = corner.vdd
-    codes = [tap << 3 for tap in range(DQS_TAPS)] + list(range(1, 8))
+    codes, dwells = dqs_schedule()
+    starts = T_FIRST + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
     body = [
         f"Vdd vdd 0 {vdd}",
         f"Vdrams vdd_s 0 {vdd}",
@@ -459,22 +513,37 @@ def dqs_table(corner, zq, odt_trim=ODT_TRIM):
     ]
     for bit in range(8):
         values = [(code >> bit) & 1 for code in codes]
-        body.append(f"Vc{bit} c{bit}s 0 {pwl(level_points(values, T_FIRST, DQS_DWELL, vdd))}")
+        points = [(0.0, vdd * values[0])]
+        for index in range(1, len(values)):
+            if values[index] != values[index - 1]:
+                points += [(starts[index] - EDGE / 2, vdd * values[index - 1]),
+                           (starts[index] + EDGE / 2, vdd * values[index])]
+        body.append(f"Vc{bit} c{bit}s 0 {pwl(points)}")
         body.append(f"Rc{bit} c{bit}s c{bit} 1k")
-    tstop = T_FIRST + len(codes) * DQS_DWELL
+    tstop = T_FIRST + sum(dwells)
+    # Bypass: taps past the selected one and the tap decoder are static.  With
+    # the operating point found first it took 16 to 26 % less CPU at typical
+    # and fast and moved no delay by more than 0.1 ps; in the lane deck and a
+    # pulse deck it saved nothing and 8 %, so they run without it.
     columns = run_deck(corner, "dqs_table", body, tstop, STEP,
-                       ["v(dqs_t)", "v(dqs_c)", "v(sclk)"])
+                       ["v(dqs_t)", "v(dqs_c)", "v(sclk)"], bypass=True)
     t = columns["time"]
     strobe = crossings(t, columns["v(dqs_t)"] - columns["v(dqs_c)"], 0.0, True)
     clock = crossings(t, columns["v(sclk)"], vdd / 2, True)
     delays = {}
     for index, code in enumerate(codes):
-        start = T_FIRST + (index + 1) * DQS_DWELL - TCLK
-        edge = clock[(clock > start) & (clock <= start + TCLK)]
+        stop = starts[index] + dwells[index]
+        edge = clock[(clock > stop - TCLK) & (clock <= stop)]
         before = strobe[strobe < edge[0]] if len(edge) else []
         if len(edge) != 1 or len(before) == 0:
             raise SystemExit(f"lane.py: no single strobe and clock edge pair for DQS code {code}")
         delays[code] = edge[0] - before[-1]
+    # Code 0 is read as its whole delay: the dqs bench puts it at 511 to 881 ps
+    # over the corners, below one strobe period, and nothing in the path is
+    # faster than 300 ps, so a reading below that is a delay past one period.
+    if delays[0] < CODE0_MIN:
+        raise SystemExit(f"lane.py: DQS code 0 reads {delays[0] * 1e12:.0f} ps, "
+                         "so its whole delay is not below one strobe period")
 
     # Each delay is known modulo the strobe period only, so the coarse taps are
     # unwrapped in code order and each fine step is taken as the nearest offset.
@@ -483,8 +552,18 @@ def dqs_table(corner, zq, odt_trim=ODT_TRIM):
         while coarse[tap] < coarse[tap - 1] - TCLK / 2:
             coarse[tap] += TCLK
     fine = [0.0] + [(delays[step] - delays[0] + TCLK / 2) % TCLK - TCLK / 2 for step in range(1, 8)]
+    whole = {tap << 3: coarse[tap] for tap in range(DQS_TAPS)}
+    whole.update({step: coarse[0] + fine[step] for step in range(1, 8)})
+    for index, code in enumerate(codes):
+        if whole[code] > dwells[index] - TCLK - DQS_IN_FLIGHT:
+            raise SystemExit(f"lane.py: DQS code {code} is slower than its dwell allows")
     table = {(tap << 3) + step: coarse[tap] + fine[step]
              for tap in range(DQS_TAPS) for step in range(8)}
+    # Every phase within one UI must be in reach: the gap from the longest
+    # delay round to the shortest plus one UI is no wider than a step.
+    ordered = np.sort(list(table.values()))
+    if ordered[0] + UI - ordered[-1] > np.max(np.diff(ordered)):
+        raise SystemExit("lane.py: the measured taps span less than one UI")
     pad_edges = strobe[strobe > T_FIRST + 2 * TCLK]
     if len(pad_edges) == 0:
         raise SystemExit("lane.py: no DQS crossing at the controller pads")
@@ -604,7 +683,7 @@ def main():
     victim, aggressor1, aggressor2, payload = pattern_bits()
     body = lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code,
                      trim)
-    probes = ["v(dq)", "v(xs.xdq.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
+    probes = ["v(dq)", "v(xs.xdq.xfront.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
               "i(vctrl)", "i(vdramv)", "i(vdrams)"]
     tstop = T_FIRST + len(victim) * UI + 1e-9
     lane = run_deck(corner, "lane", body, tstop, STEP, probes)

@@ -94,3 +94,35 @@ def transient_control(stop, step, data, probes):
         ".endc",
         ".end",
     ]
+
+
+# ---------------------------------------------------------------- operating point
+
+def operating_point_text(text, data):
+    """The deck without bypass and without its .save, finding its operating
+    point only and printing every vector to data.
+
+    Under bypass an operating point can need gmin stepping, and such a point
+    can be false (a fast lane deck's had vref 0.31 V low), so the node voltages
+    found here become the bypass deck's nodesets (with_nodesets).
+    """
+    head = text[:text.index(".control")].replace(" bypass=1", "")
+    head = re.sub(r"^\.save .*\n", "", head, flags=re.MULTILINE)
+    return head + "\n".join([".control", "set num_threads=1", "op", f"print all > {data}",
+                              "quit", ".endc", ".end", ""])
+
+
+def with_nodesets(text, path):
+    """The deck with a .nodeset for every circuit node printed in path."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"spicerun.py: ngspice wrote no {path}")
+    nodesets = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+            if match and "#" not in match.group(1):
+                nodesets.append(f".nodeset v({match.group(1)})={float(match.group(2)):.6e}")
+    if len(nodesets) < 10:
+        raise SystemExit(f"spicerun.py: {path} holds {len(nodesets)} node voltages")
+    at = text.index(".control")
+    return text[:at] + "\n".join(nodesets) + "\n" + text[at:]

@@ -363,7 +363,12 @@ after the first.  Taps past about tap 9 delay the strobe by more than that, so
 their edges came from the previous code, and the first lane's code 143 was
 chosen from such a reading.  Fix: each code is held for three periods and the
 edge is read in the last one, and only taps 0 to 11 are measured, which span
-more than two UI at every corner and cover every delay modulo one UI.
+more than two UI at every corner and cover every delay modulo one UI.  Later
+(note 5.11) the table measures taps 0 to 7, three periods each, and the fine
+steps of tap 0, two periods each, because a fine step acts ahead of the coarse
+line; the bench checks that each code's whole delay leaves a period and 100 ps
+of its hold, taking code 0's reading as its whole delay (511 to 881 ps in the
+dqs bench, below one period).
 
 5.6 Amplifier delay read against a Vref it never crossed
 --------------------------------------------------------
@@ -401,7 +406,12 @@ on 3.9 pF behind the resistor string and stayed 0.31 V low through the run.  A
 step deck of the receive path alone without bypass gave the amplifier's zero
 crossing within 100 ps of the input step at typical and fast.  Fix: no bypass
 in any deck.  Runs: ``lane`` at the three corners, operating point of the fast
-pulse deck with and without bypass (schematic).
+pulse deck with and without bypass (schematic).  Later (note 5.11) the dqs
+bench and the lane's strobe table use bypass again, with the operating point
+found first without it and handed over as a nodeset on every node: the fast
+lane deck's operating point then matched the one without bypass (vref
+1.2974 V), and a bypass deck whose operating point still needs gmin or source
+stepping fails.
 
 5.10 CPU of the lane and strobe benches
 ---------------------------------------
@@ -422,6 +432,62 @@ segment).  No fix yet:
 the row ``budget-cpu`` stays on the pending list.  Runs: ``.ci/run`` on a clean
 clone, a 12 ns lane segment and the typical 120 ohm pulse deck with ``rusage``
 (schematic).
+
+5.11 CPU of the lane and strobe benches, third attempt
+------------------------------------------------------
+Notes 5.9 and 5.10 hold the first two attempts (the ring off and one aggressor
+pulse; then bypass, a 20 ps grid and looser tolerances).  A 16-bit typical lane
+segment (12.5 ns, not committed) run against a reference with a 5 ps step and
+reltol 1e-4 showed that Gear on the 10 ps grid was 26 mV off at the pad and 9
+ps at the slicer clock, in 148 CPU-seconds.  The trapezoidal rule was 5.4 mV and
+1.9 ps off in 118 CPU-seconds (6,154 iterations), and with a doubled truncation
+tolerance (``trtol=14``) 5.7 mV and 2.2 ps off with 5,560 iterations; the
+machine was shared, so the iteration counts compare better than the times.
+What was done:
+
+- Every lane deck runs the trapezoidal rule with ``trtol=14`` and saves only
+  its probes.
+- The pulse decks hold ``dq_front`` (pin, attenuator, amplifier, three slicers
+  in reset) with Vref from the bench at the DAC's mid code through 10 kohm onto
+  the DAC's own MIM; the DAC and the ring are left out.  ``dq_path`` is now
+  ``dq_front`` with the DAC and the ring beside it, with no change of circuit.
+- The pulse spacing is 8 bits, not 12: after 8 UI every response stays within
+  1.1 mV of its end at every corner and termination (40 ohm worst).
+- The strobe table measures 8 taps and holds fine steps for two periods
+  (note 5.5): 47.5 ns of deck, not 71.
+- The postamble is 8 bits, not 12, and the compare looks for lags up to 6
+  bits, not 10 (the lag was 2 at every corner).  A first try with 6 bits
+  received 133 bits where the compare needed 137, and stopped.
+- The dqs bench and the strobe table run with device bypass after their
+  operating point is found without it (note 5.9).  On four taps bypass moved no
+  delay by more than 0.14 ps at any corner; the whole dqs bench read max step
+  20.83, 23.42 and 19.06 ps and range 3,371, 4,387 and 2,738 ps at typical,
+  slow and fast, as before within 0.13 ps.  The 20 ps grid of that bench reads
+  the largest step 0.6 ps below a 5 ps grid at typical and every delay 11 ps
+  early.
+
+Tried and dropped: bypass in the lane deck (with the operating point run
+first, a 16-bit segment took 141 CPU-seconds against 123 without, at typical),
+bypass in a pulse deck (8 % less, not worth a second run), ``trtol=14`` in the
+dqs bench (moved delays by 3 ps), a 50 or 100 ps largest step there (delays
+moved by 37 to 45 ps and the table lost monotonicity), a 20-segment channel (7 %
+on a lane segment, at four times the phase error), source stepping for the
+fast corner's operating point (8 s against 50 s, but the DRAM end's
+serializer latch settled the other way), and single-device DAC switches (189
+of 3,043 lane transistors, about 6 %, at the cost of the DAC's settling, note
+3.7).  The operating point of every deck holding a write path needs gmin
+stepping at the fast corner: ser2 and the predriver alone do.
+
+Result, three lane corners and three dqs corners run side by side with
+``signoff sim`` (schematic): the lane took 1,191, 1,126 and 1,319 CPU-seconds
+at typical, slow and fast (60.6 CPU-minutes, against 159 in the clean-clone
+run of note 5.10, before the strobe table's bypass), and each transistor lane
+deck about 12.5 minutes for 151 bit times, about 5 CPU-seconds a bit against the
+architecture's 2.5.  The dqs bench took 376, 359 and 386 CPU-seconds (18.7
+CPU-minutes against 58.3).  The lane made 0 errors in 127 bits at each corner,
+with pad eyes of 591 mV and 0.744 UI, 485 mV and 0.692 UI, and 683 mV and 0.761
+UI.  The lane's line of the CPU table (50) is still not met, and the row
+``budget-cpu`` stays pending with its figure from the clean-clone run.
 
 6. Histogram training
 =====================

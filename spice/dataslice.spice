@@ -39,11 +39,13 @@ xcmp_n   cmp_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
 xzq_cmp  cmp_p cmp_n clk low low_b vdd vss strongarm
 .ends zq_cal
 
-.subckt dq_path dq tx_even tx_odd tx_clk tx_clk_b oe
+.subckt dq_front dq tx_even tx_odd tx_clk tx_clk_b oe
 + pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
 + odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
-+ vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
-+ sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss
++ vref sclk sclk_b ring_clk rx_even rx_odd mon vdd vss
+* The DQ pin and the receive path from the attenuator to the three slicers,
+* with Vref and the monitor clock as ports.  A characterisation deck of the
+* pad's levels takes this part alone, with its own Vref.
 
 * ---------------------------------------------------------------- write path
 * Released (oe low) during a read, so its junctions load the pad.
@@ -60,12 +62,22 @@ xdq_odt dq odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[
 
 * ---------------------------------------------------------------- receive path
 xatt    dq rx_en att vdd vss rx_atten
-xdac    vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
-+       vref vdd vss vref_dac
 xamp    att vref rx_en ampp ampn vdd vss rx_amp
 xeven   ampp ampn sclk rx_even rx_even_b vdd vss strongarm
 xodd    ampp ampn sclk_b rx_odd rx_odd_b vdd vss strongarm
 xmon    ampp ampn ring_clk mon mon_b vdd vss strongarm
+.ends dq_front
+
+.subckt dq_path dq tx_even tx_odd tx_clk tx_clk_b oe
++ pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++ odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
++ vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
++ sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss
+xfront  dq tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++       odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
++       vref sclk sclk_b ring_clk rx_even rx_odd mon vdd vss dq_front
+xdac    vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
++       vref vdd vss vref_dac
 xring   ring_en dither ring_clk vdd vss ring_osc
 .ends dq_path
 

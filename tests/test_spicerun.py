@@ -33,3 +33,32 @@ def test_failed_deck_exits(tmp_path):
     with pytest.raises(SystemExit):
         spicerun.run_deck(str(tmp_path), "broken", ["* broken deck", "R1 a 0 nosuchvalue",
                                                      ".end"], "test")
+
+
+DECK = "\n".join(["* deck", "V1 a 0 1", ".options reltol=1e-3 bypass=1", ".save v(a)",
+                  ".control", "tran 1p 1n", ".endc", ".end", ""])
+
+
+def test_operating_point_deck_drops_bypass_and_save():
+    text = spicerun.operating_point_text(DECK, "op.txt")
+    assert "bypass" not in text and ".save" not in text
+    assert "\nop\nprint all > op.txt\n" in text and "tran" not in text
+
+
+def test_nodesets_skip_internal_nodes_and_branches(tmp_path):
+    point = tmp_path / "op.txt"
+    lines = [f"n{index} = {index * 0.1:e}" for index in range(12)]
+    lines += ["m.x1.m1#body = 1.0e-11", "v1#branch = -1.0e-03"]
+    point.write_text("\n".join(lines) + "\n")
+    text = spicerun.with_nodesets(DECK, str(point))
+    assert text.count(".nodeset") == 12
+    assert ".nodeset v(n3)=3.000000e-01\n" in text and "#" not in text
+    assert text.index(".nodeset") < text.index(".control")
+
+
+def test_nodesets_need_an_operating_point(tmp_path):
+    with pytest.raises(SystemExit):
+        spicerun.with_nodesets(DECK, str(tmp_path / "missing.txt"))
+    (tmp_path / "short.txt").write_text("a = 1\n")
+    with pytest.raises(SystemExit):
+        spicerun.with_nodesets(DECK, str(tmp_path / "short.txt"))
