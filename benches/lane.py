@@ -466,7 +466,7 @@ def model_levels(high, responses, rng, step):
 # ---------------------------------------------------------------- strobe delay table
 
 DQS_TAPS = 8                  # coarse taps measured: eight span more than one UI at every corner
-DQS_WARMUP = 3 * TCLK         # code 0 while the line starts
+DQS_WARMUP = 4 * TCLK         # code 0 while the line starts; its first edges settle by a few ps
 DQS_FINE_DWELL = 2 * TCLK     # a fine step acts ahead of the coarse line
 DQS_TAP_DWELL = 3 * TCLK      # a tap change waits for edges in flight in the forward line
 DQS_IN_FLIGHT = 100e-12       # code settling ahead of the first edge measured

@@ -364,8 +364,8 @@ their edges came from the previous code, and the first lane's code 143 was
 chosen from such a reading.  Fix: each code is held for three periods and the
 edge is read in the last one, and only taps 0 to 11 are measured, which span
 more than two UI at every corner and cover every delay modulo one UI.  Later
-(note 5.11) the table measures taps 0 to 7, three periods each, and the fine
-steps of tap 0, two periods each, because a fine step acts ahead of the coarse
+(note 5.11) the table measures code 0 for four periods, taps 1 to 7 for three
+periods each, and the fine steps of tap 0 for two periods each, because a fine step acts ahead of the coarse
 line; the bench checks that each code's whole delay leaves a period and 100 ps
 of its hold, taking code 0's reading as its whole delay (511 to 881 ps in the
 dqs bench, below one period).
@@ -454,7 +454,9 @@ What was done:
 - The pulse spacing is 8 bits, not 12: after 8 UI every response stays within
   1.1 mV of its end at every corner and termination (40 ohm worst).
 - The strobe table measures 8 taps and holds fine steps for two periods
-  (note 5.5): 47.5 ns of deck, not 71.
+  (note 5.5): 48.75 ns of deck, not 71.  Code 0 is held four periods; its
+  reading still moves by 2 to 4 ps between runs that start from different
+  operating points, against fine steps of 15 to 20 ps.
 - The postamble is 8 bits, not 12, and the compare looks for lags up to 6
   bits, not 10 (the lag was 2 at every corner).  A first try with 6 bits
   received 133 bits where the compare needed 137, and stopped.
