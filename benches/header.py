@@ -2,9 +2,11 @@
 # ---------------------------------------------------------------------------
 # header.py: SKY130 model header for one corner of the slice
 # ---------------------------------------------------------------------------
-"""Write the model header of a corner to stdout, for block benches run outside signoff."""
+"""Write the model header of a corner to stdout, for block benches run outside
+signoff, and check a header that signoff wrote against what it set."""
 
 import os
+import re
 import sys
 
 # corners
@@ -55,6 +57,27 @@ def header(corner: str, pdk_root: str) -> str:
         f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def mismatch(text: str, process: str, temp: float, vdd: float) -> str:
+    """What a header lacks of the process, temperature and supply, or "".
+
+    Temperature and supply are compared as numbers, since a header may write
+    -40 as -40.0.
+    """
+    for pattern in (rf"parameters_fet_{process}\.spice", rf"corners/{process}\.spice"):
+        if not re.search(pattern, text):
+            return f"no /{pattern}/"
+    for name, pattern, wanted in (("temperature", r"^\.temp\s+(\S+)\s*$", temp),
+                                  ("vdd", r"^\.param\s+vdd\s*=\s*(\S+)\s*$", vdd)):
+        found = re.findall(pattern, text, re.MULTILINE)
+        try:
+            values = [float(value) for value in found]
+        except ValueError:
+            return f"a {name} that is no number: {found}"
+        if len(values) != 1 or abs(values[0] - wanted) > 1e-9:
+            return f"{name} {found} where {wanted:g} was set"
+    return ""
 
 
 if __name__ == "__main__":

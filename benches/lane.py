@@ -24,6 +24,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from model import histogram, measure, prbs  # noqa: E402
+import header  # noqa: E402
 import odt_trim  # noqa: E402
 import zq as zq_bench  # noqa: E402
 from spicerun import crossings, operating_point_text, with_nodesets  # noqa: E402
@@ -79,16 +80,9 @@ class Corner:
 
     def check_header(self):
         with open(self.header) as handle:
-            text = handle.read()
-        wanted = [
-            rf"parameters_fet_{self.process}\.spice",
-            rf"corners/{self.process}\.spice",
-            rf"^\.temp\s+{self.temp:g}\s*$",
-            rf"^\.param\s+vdd\s*=\s*{self.vdd:g}\s*$",
-        ]
-        for pattern in wanted:
-            if not re.search(pattern, text, re.MULTILINE):
-                raise SystemExit(f"lane.py: header of {self.name} lacks /{pattern}/")
+            missing = header.mismatch(handle.read(), self.process, self.temp, self.vdd)
+        if missing:
+            raise SystemExit(f"lane.py: header of {self.name} has {missing}")
 
 
 def subcircuits(text):

@@ -2,10 +2,12 @@
 # ---------------------------------------------------------------------------
 # run_block.py: run one block testbench at one corner
 # ---------------------------------------------------------------------------
-"""Run benches/blocks/NAME.sp at a corner in build/blocks/NAME/CORNER.
+"""Run benches/blocks/NAME.sp at a corner in build/blocks/NAME/CORNER, or as a
+signoff command bench (corner "signoff") in $SIGNOFF_DIR/NAME.
 
-The deck includes header.spice and cells.spice from its own run folder, as a
-signoff command bench does with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+The deck includes header.spice and cells.spice from its own run folder: the
+corner's header and every netlisted cell, or the copies of $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST.
 """
 
 import glob
@@ -31,17 +33,35 @@ def cells_netlist() -> str:
 
 
 def run(name: str, corner: str) -> int:
+    """Run the deck at a corner of header.py, or at signoff's with corner "signoff"."""
     deck = os.path.join(HERE, "blocks", f"{name}.sp")
     if not os.path.isfile(deck):
         raise SystemExit(f"run_block.py: no deck {deck}")
-    folder = os.path.join(ROOT, "build", "blocks", name, corner)
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    with open(os.path.join(folder, "header.spice"), "w") as handle:
-        handle.write(header(corner, os.environ.get("PDK_ROOT", "")))
-    with open(os.path.join(folder, "cells.spice"), "w") as handle:
-        handle.write(cells_netlist())
-    shutil.copy(deck, os.path.join(folder, "deck.sp"))
+    if corner == "signoff":
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SystemExit(f"run_block.py: not run by signoff, missing {' '.join(missing)}")
+        folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+        os.makedirs(folder, exist_ok=True)
+        shutil.copy(os.environ["SIGNOFF_HEADER"], os.path.join(folder, "header.spice"))
+        shutil.copy(os.environ["SIGNOFF_NETLIST"], os.path.join(folder, "cells.spice"))
+    else:
+        folder = os.path.join(ROOT, "build", "blocks", name, corner)
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
+        with open(os.path.join(folder, "header.spice"), "w") as handle:
+            handle.write(header(corner, os.environ.get("PDK_ROOT", "")))
+        with open(os.path.join(folder, "cells.spice"), "w") as handle:
+            handle.write(cells_netlist())
+    with open(deck) as handle:
+        lines = handle.read().split("\n")
+    # A deck that a signoff bench also runs holds no includes; it gets the
+    # run folder's after its title line.
+    if not any(line.startswith(".include header.spice") for line in lines):
+        lines[1:1] = [".include header.spice", ".include cells.spice"]
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write("\n".join(lines))
     # One copy of each binned kit model; without it the ff decks stop on a
     # model parameter that goes negative in a copied subcircuit.
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -63,5 +83,7 @@ def run(name: str, corner: str) -> int:
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: run_block.py NAME CORNER")
+        raise SystemExit("usage: run_block.py NAME CORNER|signoff")
+    import cputime
+    cputime.report_at_exit()
     sys.exit(run(sys.argv[1], sys.argv[2]))

@@ -19,6 +19,7 @@ import re
 
 import numpy as np
 
+import header
 from spicerun import held, pwl, read_echoes, run_deck, slot_clock, transient_control
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -66,15 +67,9 @@ class Corner:
 
     def check(self):
         with open(self.header) as handle:
-            text = handle.read()
-        wanted = [
-            rf"parameters_fet_{self.process}\.spice",
-            rf"^\.temp\s+{self.temp:g}\s*$",
-            rf"^\.param\s+vdd\s*=\s*{self.vdd:g}\s*$",
-        ]
-        for pattern in wanted:
-            if not re.search(pattern, text, re.MULTILINE):
-                raise SystemExit(f"zq.py: header of {self.name} lacks /{pattern}/")
+            missing = header.mismatch(handle.read(), self.process, self.temp, self.vdd)
+        if missing:
+            raise SystemExit(f"zq.py: header of {self.name} has {missing}")
         with open(self.netlist) as handle:
             cells = re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE)
         needed = {"zq_leg", "zq_swap", "strongarm", "pad", "driver", "predriver"}

@@ -606,11 +606,12 @@ at all four (schematic).
    * - zq_swap
      - slow_cold
      - standard-Vt gates near off, pull-down after ZQ 34.89 ohm
-     - mended (note 4.3), 40.66 ohm
+     - mended (note 4.3), 40.66 ohm; kept as row ``zq_pulldown_slow_cold``
    * - ring_osc
      - slow_cold
      - 148.7 MHz with dither, against 150 MHz
-     - mended (note 3.10), 154.2 MHz
+     - mended (note 3.10), 154.2 MHz (153.9 MHz in the ``ring`` bench);
+       kept as row ``ring_frequency_slow_cold``
    * - rx_amp
      - fast_hot_low, slow_rc_low
      - gain 3.49 and 3.74 against 4
@@ -636,5 +637,10 @@ crossings: pull-down after ZQ 38.48 to 41.08 ohm, termination within +4.3 % and
 at code 127.  The ring oscillator, attenuator, serializer (duty error at most
 10.2 ps), predriver gate edges (64 to 139 ps) and the StrongARM at its working
 common mode met their budgets.  The far-end edge skew was not run at the
-crossings.  The crossings are no rows of the
-configuration, because its corners are the locked three.
+crossings.  The two mended cases are
+rows of the project's configuration: each runs its bench at the slow corner
+with the temperature set to -40 C, which is slow_cold, while the configuration's
+corners stay the locked three.  The new ``ring`` bench also holds the ring
+between 150 and 400 MHz at the three corners (255, 170 and 392 MHz with dither
+off, typical, slow and fast).  The failures that were listed stay on the
+pending list, not as rows.

@@ -2,8 +2,7 @@ ring oscillator frequency, dither step and supply current
 * ---------------------------------------------------------------------------
 * ring_osc.sp: ring frequency, dither step and supply current
 * ---------------------------------------------------------------------------
-.include header.spice
-.include cells.spice
+* signoff supplies the models and cells; run_block.py includes its own copies
 
 * supplies; the load slicer has its own, so i(Vring) is the ring alone
 Vring    vdd      0        {vdd}
