@@ -482,14 +482,18 @@ stepping at the fast corner: ser2 and the predriver alone do.
 
 Result, three lane corners and three dqs corners run side by side with
 ``signoff sim`` (schematic): the lane took 1,191, 1,126 and 1,319 CPU-seconds
-at typical, slow and fast (60.6 CPU-minutes, against 159 in the clean-clone
-run of note 5.10, before the strobe table's bypass), and each transistor lane
-deck about 12.5 minutes for 151 bit times, about 5 CPU-seconds a bit against the
-architecture's 2.5.  The dqs bench took 376, 359 and 386 CPU-seconds (18.7
-CPU-minutes against 58.3).  The lane made 0 errors in 127 bits at each corner,
-with pad eyes of 591 mV and 0.744 UI, 485 mV and 0.692 UI, and 683 mV and 0.761
-UI.  The lane's line of the CPU table (50) is still not met, and the row
-``budget-cpu`` stays pending with its figure from the clean-clone run.
+at typical, slow and fast (60.6 CPU-minutes, before the strobe table's bypass),
+and each transistor lane deck about 12.5 minutes for 151 bit times, about 5
+CPU-seconds a bit against the architecture's 2.5.  The dqs bench took 376, 359
+and 386 CPU-seconds (18.7 CPU-minutes).  In the clean-clone ``.ci/run`` of
+commit 077df9f, with every bench sharing 8 cores, the lane took 58.3
+CPU-minutes, the dqs bench 23.2, and the whole ``make test`` 91.8 (19.3 minutes
+on the clock), against 159.1, 58.3 and 236 in the run of note 5.10.  The lane
+made 0 errors in 127 bits at each corner, with pad eyes of 591 mV and 0.744 UI,
+485 mV and 0.692 UI, and 683 mV and 0.761 UI.  The edge bench shares the lane's
+deck runner, and its skew moved from 0.5, 6.3 and 3.2 ps to 0.3, 6.4 and 2.9 ps
+with the trapezoidal rule.  The lane's line of the CPU table (50) is still not
+met after three attempts, and the row ``budget-cpu`` stays pending with 58.3.
 
 6. Histogram training
 =====================

@@ -31,33 +31,36 @@ from the slice's own write path.
 ## 2. Results
 
 Every figure below is from the schematic netlists with the kit's models, from
-one `.ci/run` on a clean clone of commit 1755d01 (`signoff run` of
+one `.ci/run` on a clean clone of commit 077df9f (`signoff run` of
 `signoff/dataslice.toml`, the bench named in the last column), at typical (tt,
 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and capacitors high) and fast
-(ff, 1.89 V, -40 C, low). Later commits changed documents, plots, the pending list and
-the benches' shared ngspice runner only. Nothing is drawn or extracted yet, and
-no figure here comes from the model. A lane run compares 127 PRBS7 bits, which
-proves no low error rate.
+(ff, 1.89 V, -40 C, low). Later commits changed documents, plots and the
+wording of one pending row only.
+Nothing is drawn or extracted yet, and no figure here comes from the model. A
+lane run compares 127 PRBS7 bits, which proves no low error rate.
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
 | prbs_errors, PRBS7 with aggressors switching | 0 in 127 bits | 0 | 0 | 0 | lane |
 | prbs_bits | at least 127 | 127 | 127 | 127 | lane |
-| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.750 | 0.689 | 0.767 | lane |
+| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.744 | 0.692 | 0.761 | lane |
 | energy, termination included | at most 40 pJ/bit at typical | 31.0 | 27.6 | 33.8 | lane |
-| eye_height at the pad (stretch) | at least 300 mV | 586 | 478 | 683 | lane |
+| eye_height at the pad (stretch) | at least 300 mV | 591 | 485 | 683 | lane |
 | zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq |
 | zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.93 to 41.33 | | | zq, five samples |
 | dqs_monotonic | 1 | 1 | 1 | 1 | dqs |
-| dqs_step | at most 25 ps | 20.7 | 23.3 | 19.1 | dqs |
+| dqs_step | at most 25 ps | 20.8 | 23.4 | 19.1 | dqs |
 | dqs_range | at least 700 ps | 3,371 | 4,387 | 2,738 | dqs |
 | vref_low, Vref at code 0 | at most 0.8 V | 0.756 | 0.718 | 0.794 | dac |
 | vref_high, Vref at code 127 | at least 1.6 V | 1.693 | 1.608 | 1.778 | dac |
 | vref_monotonic | 1 | 1 | 1 | 1 | dac |
 | channel_loss at 0.8 GHz, pads included | 4.75 to 5.25 dB | 5.04 | | | channel |
-| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 0.5 | 6.3 | 3.2 | edge |
+| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 0.3 | 6.4 | 2.9 | edge |
 | pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 526 | 565 | 486 | pin |
 | odt_error after trim (project row) | -10 to 10 % | -5.3 | -1.9 | -3.1 | odt |
+| ring_frequency, dither off (project row) | 150 to 400 MHz | 255 | 170 | 392 | ring |
+| zq_pulldown_slow_cold, slow at -40 C (project row) | 36 to 44 ohm | | 40.66 | | zq |
+| ring_frequency_slow_cold, dither on, slow at -40 C (project row) | 150 to 400 MHz | | 153.9 | | ring |
 
 The pad eyes of the typical and slow lanes of the same run are drawn in
 `doc/lane_eye_typical.png` and `doc/lane_eye_slow.png`.
@@ -80,8 +83,8 @@ transistors, and the strobe code from a sweep on that model.
 | ZQ | 14 | 26 | 4 | search with straight and swapped comparator inputs, codes averaged (zq_cal) |
 | odt trim | 8 | 13 | 3 | one odt leg against two zq_legs at the ZQ code (odt_cal) |
 | termination | 120 ohm | 120 ohm | 120 ohm | coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
-| Vref | 65 | 66 | 65 | fine step at 16,384 samples a code |
-| DQS delay | 26 | 7 | 45 | shortest code whose strobe delay puts the slicer clock at the centre of the model's eye |
+| Vref | 66 | 65 | 65 | fine step at 16,384 samples a code |
+| DQS delay | 26 | 7 | 47 | shortest code whose strobe delay puts the slicer clock at the centre of the model's eye |
 
 The model adds 2 mV rms of Gaussian noise at the monitor and no slicer offset.
 Both histogram levels of every termination sit at least 12.8 codes inside
@@ -91,25 +94,28 @@ the DAC at every corner, from the driver and odt as measured there.
 
 Each bench prints its own CPU time (`cpu_seconds`, its process and every
 ngspice run it waited for), and `.ci/run` sums them by bench. The figures below
-are from the clean-clone `.ci/run` of section 2 on an 8-core machine, which took
-57 minutes on the clock and 236 CPU-minutes for the whole `make test`. A lane
-corner alone took 31.6 CPU-minutes in an earlier run; with three corners and
-the other benches sharing the machine each took 47 to 60.
+are from the clean-clone `.ci/run` of section 2 on an 8-core machine, where
+`make test` took 19.3 minutes on the clock and 91.8 CPU-minutes (user and
+system). The run of commit 1755d01 before it took 57 minutes and 236
+CPU-minutes; design notes 5.9 to 5.11 give what changed.
 
 | bench | runs in `make test` | CPU-minutes | architecture's budget |
 |---|---|---|---|
-| lane | 3 | 159.1 | 50 |
-| dqs | 3 | 58.3 | 18 |
-| zq | 3 + 5 samples | 4.1 | 4 |
-| dac, channel | 4 | 5.0 | 4 |
-| edge, pin, odt | 9 | 7.2 | |
-| fault zq_crossed_trim, the zq row at three corners | 3 | 1.5 | 20 for four faults |
-| total | | 235.2 | 203 with the parts not built yet |
+| lane | 3 | 58.3 | 50 |
+| dqs | 3 | 23.2 | 18 |
+| zq | 3 + 5 samples + slow at -40 C | 2.6 | 4 |
+| dac, channel | 4 | 2.5 | 4 |
+| edge, pin, odt | 9 | 3.4 | |
+| ring | 3 + slow at -40 C | 0.5 | |
+| fault zq_crossed_trim, the zq row at three corners | 3 | 0.6 | 20 for four faults |
+| total | | 91.1 | 203 with the parts not built yet |
 
-The lane and dqs benches exceed their lines, and the whole `make test` already
-exceeds the architecture's total with the logic, model, vref and flow benches not
-built yet. On a 2-core machine it would take about two hours. `budget-cpu` in
-`signoff/pending` holds this, and design note 5.10 gives what was tried.
+The lane bench still exceeds its line: each transistor lane deck took about 5
+CPU-seconds a simulated bit, against the architecture's 2.5. The dqs bench
+took 18.7 CPU-minutes when it ran beside the lane alone, and 23.2 in this run
+beside every other bench. `budget-cpu` in `signoff/pending` holds the lane's
+line. On a 2-core machine the whole `make test` would take about 50 minutes
+if its CPU time stayed as here.
 
 ## 5. Use
 
@@ -135,7 +141,9 @@ last `make lane CORNER=slow` (it needs matplotlib).
 `signoff` is a tool this project needs. It judges the benches of
 `signoff/dataslice.toml` against the specification's limits, which the project
 keeps as an exact copy in `signoff/dataslice.limits.toml`, and against the
-project's own rows (edge skew, pin capacitance and odt error). Only a last line
+project's own rows (edge skew, pin capacitance, odt error, ring frequency,
+and the ZQ pull-down and ring frequency at the slow corner at -40 C, the
+crossings where those blocks once failed). Only a last line
 `SIGNOFF PASS` is signed off. Today `signoff run` ends `SIGNOFF OPEN`, because
 every row and part in `signoff/pending` is still unmet or not built. One planted
 fault, a crossed pair of driver trim gates, must fail the zq row.
