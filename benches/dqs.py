@@ -13,12 +13,11 @@ period while the line runs, so every code is measured in one deck.
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from spicerun import crossings, operating_point_text, with_nodesets
+from spicerun import crossings, run_bypassed
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -196,40 +195,6 @@ def deck_text(corner, slots, data):
     return "\n".join(lines), probes
 
 
-def run_deck(corner, name, text, probes):
-    """Run one deck in its own folder; fail loudly on any ngspice error.
-
-    probes None runs a deck that writes its own output and reads nothing back.
-    """
-    bypass = " bypass=1" in text
-    folder = os.path.join(corner.folder, name)
-    os.makedirs(folder, exist_ok=True)
-    # HSPICE-compatible parsing keeps one copy of each binned kit model.
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hs\n")
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(text)
-    data = os.path.join(folder, "data.txt")
-    if os.path.exists(data):
-        os.remove(data)
-    # ngspice reports errors on both streams, among its progress lines
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    lines = (result.stdout + result.stderr).replace("\r", "\n").splitlines()
-    log_text = "\n".join(line for line in lines if not line.startswith("Reference value"))
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(log_text + "\n")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
-                                           log_text, re.MULTILINE | re.IGNORECASE):
-        raise SystemExit(f"dqs.py: ngspice failed in {name}, see {folder}/run.log")
-    # With bypass, an operating point found by gmin or source stepping can be
-    # false (a lane deck's was), so such a deck is not trusted.
-    if bypass and re.search(r"gmin stepping|source stepping", log_text, re.IGNORECASE):
-        raise SystemExit(f"dqs.py: the operating point of {name} needed stepping under bypass, "
-                         f"see {folder}/run.log")
-    return read_columns(data, probes) if probes else None
-
-
 def read_columns(path, probes):
     if not os.path.isfile(path):
         raise SystemExit(f"dqs.py: ngspice wrote no {path}")
@@ -329,9 +294,9 @@ def delay_table(corner, first_tap=0, last_tap=31, name="dqs_table"):
     slots = schedule(first_tap, last_tap)
     data = os.path.join(corner.folder, name, "data.txt")
     text, probes = deck_text(corner, slots, data)
-    point = os.path.join(corner.folder, name + "_op", "op.txt")
-    run_deck(corner, name + "_op", operating_point_text(text, point), None)
-    columns = run_deck(corner, name, with_nodesets(text, point), probes)
+    # The operating point is found without bypass first (spicerun.run_bypassed).
+    run_bypassed(corner.folder, name, text.split("\n"), "dqs.py")
+    columns = read_columns(data, probes)
     t = columns["time"]
     differential = columns["v(dqs_t)"] - columns["v(dqs_c)"]
     level = corner.vdd / 2

@@ -13,7 +13,6 @@ then the whole transistor lane with PRBS7 on the victim.
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -27,7 +26,8 @@ from model import histogram, measure, prbs  # noqa: E402
 import header  # noqa: E402
 import odt_trim  # noqa: E402
 import zq as zq_bench  # noqa: E402
-from spicerun import crossings, operating_point_text, with_nodesets  # noqa: E402
+from spicerun import crossings, run_bypassed  # noqa: E402
+from spicerun import run_deck as run_deck_in  # noqa: E402
 
 # ---------------------------------------------------------------- constants
 
@@ -56,7 +56,7 @@ CELLS = ["ser2", "predriver", "driver", "zq_leg", "zq_swap", "strongarm", "odt",
 # odt en_b[2:0]; a low bit turns a 120 ohm leg on
 TERMINATIONS = {120: (1, 1, 0), 60: (1, 0, 0), 40: (0, 0, 0)}
 ODT_TRIM = 8                  # odt trim[3:0] at mid-range, for a run without calibration
-VREF_OHM = 10e3               # about the DAC's output resistance at mid code
+VREF_OHM = 10e3               # the DAC's output at code 64 is 10.7 kohm at typical
 
 
 # ---------------------------------------------------------------- corner
@@ -140,12 +140,16 @@ def pwl(points):
 
 def level_points(values, first_change, period, vdd):
     """Logic levels, value i held from first_change + i*period on."""
+    return levels_from(values, [first_change + index * period for index in range(len(values))], vdd)
+
+
+def levels_from(values, starts, vdd):
+    """Logic levels, value i held from starts[i] on, with EDGE-long edges."""
     points = [(0.0, vdd * values[0])]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            t = first_change + index * period
-            points.append((t - EDGE / 2, vdd * values[index - 1]))
-            points.append((t + EDGE / 2, vdd * values[index]))
+            points.append((starts[index] - EDGE / 2, vdd * values[index - 1]))
+            points.append((starts[index] + EDGE / 2, vdd * values[index]))
     return points
 
 
@@ -185,12 +189,10 @@ def tie(bits, high, low="0"):
 def run_deck(corner, name, body, tstop, tstep, probes, bypass=False):
     """Write, run and read back one deck; fail loudly on any ngspice error.
 
-    With bypass, the deck's operating point is first found without bypass in
-    its own folder (name_op) and given to the deck as nodesets, because under
-    bypass the fast corner's operating point put vref 0.31 V low, which the
-    DAC's decoupling held through the run, and the strobe table's needed gmin
-    stepping at typical and fast.  A bypass deck whose operating point still
-    needs stepping fails.
+    With bypass, spicerun.run_bypassed finds the operating point without it
+    first, because under bypass the fast corner's operating point put vref
+    0.31 V low, which the DAC's decoupling held through the run, and the
+    strobe table's needed gmin stepping at typical and fast.
     """
     folder = os.path.join(corner.folder, name)
     data = os.path.join(folder, "data.txt")
@@ -221,37 +223,10 @@ def run_deck(corner, name, body, tstop, tstep, probes, bypass=False):
         ".end",
         "",
     ])
-    if bypass:
-        point = os.path.join(corner.folder, name + "_op", "op.txt")
-        ngspice(os.path.join(corner.folder, name + "_op"), operating_point_text(deck, point))
-        text = ngspice(folder, with_nodesets(deck, point))
-        if re.search(r"gmin stepping|source stepping", text, re.IGNORECASE):
-            raise SystemExit(f"lane.py: the operating point of {name} needed stepping under "
-                             f"bypass, see {folder}/run.log")
-    else:
-        ngspice(folder, deck)
+    # HSPICE-compatible parsing (spicerun) keeps one copy of each binned kit
+    # model, which cut the set-up of a lane deck from minutes to seconds.
+    (run_bypassed if bypass else run_deck_in)(corner.folder, name, deck.split("\n"), "lane.py")
     return read_columns(data, probes)
-
-
-def ngspice(folder, deck):
-    """Run one deck in folder and return its log; fail loudly on any error."""
-    os.makedirs(folder, exist_ok=True)
-    # HSPICE-compatible parsing keeps one copy of each binned kit model, which
-    # cut the set-up of a lane deck from minutes to seconds.
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hs\n")
-    path = os.path.join(folder, "deck.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small",
-                                           text, re.MULTILINE):
-        raise SystemExit(f"lane.py: ngspice failed in {folder}, see {folder}/run.log")
-    return text
 
 
 def read_columns(path, probes):
@@ -483,8 +458,8 @@ def dqs_schedule():
 def dqs_table(corner, zq, odt_trim=ODT_TRIM):
     """Delay from the DQS pad crossing to the slicer clock edge, per code.
 
-    Coarse taps 0 to 7 at fine step 0, then the fine steps of tap 0, which
-    are taken to be the same on every tap.  Eight taps span more than one UI,
+    Code 0, the fine steps of tap 0, which are taken to be the same on every
+    tap, then coarse taps 1 to 7 at fine step 0.  Eight taps span more than one UI,
     and any delay modulo one UI can serve, so the longer taps are left out.
     Returns the table, and the DQS pad crossing less the launch of an even bit.
     """
@@ -507,12 +482,7 @@ def dqs_table(corner, zq, odt_trim=ODT_TRIM):
     ]
     for bit in range(8):
         values = [(code >> bit) & 1 for code in codes]
-        points = [(0.0, vdd * values[0])]
-        for index in range(1, len(values)):
-            if values[index] != values[index - 1]:
-                points += [(starts[index] - EDGE / 2, vdd * values[index - 1]),
-                           (starts[index] + EDGE / 2, vdd * values[index])]
-        body.append(f"Vc{bit} c{bit}s 0 {pwl(points)}")
+        body.append(f"Vc{bit} c{bit}s 0 {pwl(levels_from(values, starts, vdd))}")
         body.append(f"Rc{bit} c{bit}s c{bit} 1k")
     tstop = T_FIRST + sum(dwells)
     # Bypass: taps past the selected one and the tap decoder are static.  With

@@ -8,8 +8,9 @@ import subprocess
 
 import numpy as np
 
-FAILED = re.compile(r"^Error|simulation\(s\) aborted|Timestep too small|singular matrix",
+FAILED = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|singular matrix",
                     re.MULTILINE | re.IGNORECASE)
+STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
 
 
 def run_deck(folder, name, lines, bench):
@@ -22,7 +23,8 @@ def run_deck(folder, name, lines, bench):
     with open(os.path.join(path, "deck.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True, text=True)
-    text = result.stdout + result.stderr
+    # ngspice reports errors on both streams, among progress lines ended by \r
+    text = (result.stdout + result.stderr).replace("\r", "\n")
     with open(os.path.join(path, "run.log"), "w") as handle:
         handle.write(text)
     if result.returncode != 0 or FAILED.search(text):
@@ -110,6 +112,24 @@ def operating_point_text(text, data):
     head = re.sub(r"^\.save .*\n", "", head, flags=re.MULTILINE)
     return head + "\n".join([".control", "set num_threads=1", "op", f"print all > {data}",
                               "quit", ".endc", ".end", ""])
+
+
+def run_bypassed(folder, name, lines, bench):
+    """Run a deck whose .options hold bypass=1, as run_deck does, after
+    finding its operating point without bypass in folder/name_op.
+
+    A deck whose operating point still needs stepping under bypass fails.
+    """
+    text = "\n".join(lines)
+    if " bypass=1" not in text:
+        raise SystemExit(f"{bench}: deck {name} holds no bypass=1")
+    point = os.path.join(folder, name + "_op", "op.txt")
+    run_deck(folder, name + "_op", operating_point_text(text, point).split("\n"), bench)
+    path, log = run_deck(folder, name, with_nodesets(text, point).split("\n"), bench)
+    if STEPPING.search(log):
+        raise SystemExit(f"{bench}: the operating point of {name} needed stepping under bypass, "
+                         f"see {path}/run.log")
+    return path, log
 
 
 def with_nodesets(text, path):

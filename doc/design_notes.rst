@@ -367,8 +367,8 @@ more than two UI at every corner and cover every delay modulo one UI.  Later
 (note 5.11) the table measures code 0 for four periods, taps 1 to 7 for three
 periods each, and the fine steps of tap 0 for two periods each, because a fine step acts ahead of the coarse
 line; the bench checks that each code's whole delay leaves a period and 100 ps
-of its hold, taking code 0's reading as its whole delay (511 to 881 ps in the
-dqs bench, below one period).
+of its hold, taking code 0's reading as its whole delay (511 to 881 ps over the
+corners in four-tap dqs decks, not committed, schematic), below one period.
 
 5.6 Amplifier delay read against a Vref it never crossed
 --------------------------------------------------------
@@ -410,7 +410,7 @@ pulse deck with and without bypass (schematic).  Later (note 5.11) the dqs
 bench and the lane's strobe table use bypass again, with the operating point
 found first without it and handed over as a nodeset on every node: the fast
 lane deck's operating point then matched the one without bypass (vref
-1.2974 V), and a bypass deck whose operating point still needs gmin or source
+1.2974 V in both; operating-point runs of the fast lane deck, schematic), and a bypass deck whose operating point still needs gmin or source
 stepping fails.
 
 5.10 CPU of the lane and strobe benches
@@ -452,7 +452,8 @@ What was done:
   the DAC's own MIM; the DAC and the ring are left out.  ``dq_path`` is now
   ``dq_front`` with the DAC and the ring beside it, with no change of circuit.
 - The pulse spacing is 8 bits, not 12: after 8 UI every response stays within
-  1.1 mV of its end at every corner and termination (40 ohm worst).
+  1.1 mV of its end at every corner and termination (40 ohm worst; pulse decks
+  of a three-corner ``signoff sim`` lane run before the change).
 - The strobe table measures 8 taps and holds fine steps for two periods
   (note 5.5): 48.75 ns of deck, not 71.  Code 0 is held four periods; its
   reading still moves by 2 to 4 ps between runs that start from different
@@ -461,10 +462,11 @@ What was done:
   bits, not 10 (the lag was 2 at every corner).  A first try with 6 bits
   received 133 bits where the compare needed 137, and stopped.
 - The dqs bench and the strobe table run with device bypass after their
-  operating point is found without it (note 5.9).  On four taps bypass moved no
-  delay by more than 0.14 ps at any corner; the whole dqs bench read max step
-  20.83, 23.42 and 19.06 ps and range 3,371, 4,387 and 2,738 ps at typical,
-  slow and fast, as before within 0.13 ps.  The 20 ps grid of that bench reads
+  operating point is found without it (note 5.9).  On four taps (four-tap
+  dqs decks at each corner, not committed) bypass moved no delay by more than
+  0.14 ps; the whole dqs bench (``signoff sim`` at the three corners) read max
+  step 20.83, 23.42 and 19.06 ps and range 3,371, 4,387 and 2,738 ps at
+  typical, slow and fast, as before within 0.13 ps.  The 20 ps grid of that bench reads
   the largest step 0.6 ps below a 5 ps grid at typical and every delay 11 ps
   early.
 
@@ -494,6 +496,33 @@ made 0 errors in 127 bits at each corner, with pad eyes of 591 mV and 0.744 UI,
 deck runner, and its skew moved from 0.5, 6.3 and 3.2 ps to 0.3, 6.4 and 2.9 ps
 with the trapezoidal rule.  The lane's line of the CPU table (50) is still not
 met after three attempts, and the row ``budget-cpu`` stays pending with 58.3.
+
+5.12 Bench slips on the way to note 5.11
+---------------------------------------
+Each stopped a run, as a check that can't decide must; none moved a figure.
+
+- The first strobe table took code 0's whole delay from the first slicer clock
+  edge after the first strobe crossing.  The DRAM end starts with runt
+  crossings and the first edges settle by about 30 ps, so the typical table
+  stopped.  Fix: code 0's reading is taken as its whole delay and must exceed
+  300 ps (note 5.5).
+- Its span check compared taps 0 and 7 only and stopped the fast table (602 ps
+  against one UI, 625), though tap 7's fine steps reach 679 ps.  Fix: the gap
+  from the longest delay round to the shortest plus one UI must be no wider
+  than a step of the whole table.
+- Bypass alone passed four-tap dqs decks at every corner, but the whole dqs
+  bench needed gmin stepping at typical and fast and the stepping check
+  stopped it.  Fix: the operating point is found without bypass first (note
+  5.9).  The first such operating-point deck kept the table's ``.save`` and
+  printed four nodes, which the nodeset step refused; it now drops ``.save``.
+- The first cold rows (slow at -40 C) stopped in the zq bench, whose header
+  check wanted ``.temp -40`` where signoff writes ``-40.0``.  Fix: one header
+  check for the lane and zq benches that compares numbers (``header.py``).
+  signoff refused the ring deck's own includes; ``run_block.py`` now adds them
+  for runs outside signoff and runs the deck as the ``ring`` bench inside it.
+
+Runs: the three-corner ``signoff sim`` lane and dqs runs of note 5.11 and the
+zq bench at slow and -40 C (schematic).
 
 6. Histogram training
 =====================
@@ -646,5 +675,5 @@ rows of the project's configuration: each runs its bench at the slow corner
 with the temperature set to -40 C, which is slow_cold, while the configuration's
 corners stay the locked three.  The new ``ring`` bench also holds the ring
 between 150 and 400 MHz at the three corners (255, 170 and 392 MHz with dither
-off, typical, slow and fast).  The failures that were listed stay on the
+off, typical, slow and fast; clean-clone ``.ci/run`` of commit 077df9f).  The failures that were listed stay on the
 pending list, not as rows.

@@ -62,3 +62,18 @@ def test_nodesets_need_an_operating_point(tmp_path):
     (tmp_path / "short.txt").write_text("a = 1\n")
     with pytest.raises(SystemExit):
         spicerun.with_nodesets(DECK, str(tmp_path / "short.txt"))
+
+
+def test_bypassed_run_takes_the_operating_point_first(tmp_path):
+    # a ladder of twelve 1 kohm resistors from 1.2 V, so node n6 sits at 0.6 V
+    ladder = [f"R{index} n{index} n{index + 1} 1k" for index in range(12)]
+    lines = ["* ladder", "V1 n0 0 1.2", *ladder[:-1], "R11 n11 0 1k", "C1 n6 0 1p",
+             ".options bypass=1", ".control", "tran 1p 10p", ".endc", ".end"]
+    path, log = spicerun.run_bypassed(str(tmp_path), "deck", lines, "test")
+    assert ".nodeset v(n6)=6.000000e-01" in (tmp_path / "deck" / "deck.sp").read_text()
+    assert (tmp_path / "deck_op" / "op.txt").is_file()
+
+
+def test_bypassed_run_needs_bypass(tmp_path):
+    with pytest.raises(SystemExit):
+        spicerun.run_bypassed(str(tmp_path), "deck", ["* plain", ".control", ".endc", ".end"], "test")
