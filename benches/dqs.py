@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-from spicerun import crossings, run_bypassed
+from spicerun import FAILED_ON_ERROR, crossings, run_bypassed
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -295,7 +295,7 @@ def delay_table(corner, first_tap=0, last_tap=31, name="dqs_table"):
     data = os.path.join(corner.folder, name, "data.txt")
     text, probes = deck_text(corner, slots, data)
     # The operating point is found without bypass first (spicerun.run_bypassed).
-    run_bypassed(corner.folder, name, text.split("\n"), "dqs.py")
+    run_bypassed(corner.folder, name, text.split("\n"), "dqs.py", FAILED_ON_ERROR)
     columns = read_columns(data, probes)
     t = columns["time"]
     differential = columns["v(dqs_t)"] - columns["v(dqs_c)"]

@@ -26,7 +26,7 @@ from model import histogram, measure, prbs  # noqa: E402
 import header  # noqa: E402
 import odt_trim  # noqa: E402
 import zq as zq_bench  # noqa: E402
-from spicerun import crossings, run_bypassed  # noqa: E402
+from spicerun import FAILED_ON_ERROR, crossings, run_bypassed  # noqa: E402
 from spicerun import run_deck as run_deck_in  # noqa: E402
 
 # ---------------------------------------------------------------- constants
@@ -225,7 +225,8 @@ def run_deck(corner, name, body, tstop, tstep, probes, bypass=False):
     ])
     # HSPICE-compatible parsing (spicerun) keeps one copy of each binned kit
     # model, which cut the set-up of a lane deck from minutes to seconds.
-    (run_bypassed if bypass else run_deck_in)(corner.folder, name, deck.split("\n"), "lane.py")
+    (run_bypassed if bypass else run_deck_in)(corner.folder, name, deck.split("\n"), "lane.py",
+                                              FAILED_ON_ERROR)
     return read_columns(data, probes)
 
 

@@ -521,8 +521,17 @@ Each stopped a run, as a check that can't decide must; none moved a figure.
   signoff refused the ring deck's own includes; ``run_block.py`` now adds them
   for runs outside signoff and runs the deck as the ``ring`` bench inside it.
 
-Runs: the three-corner ``signoff sim`` lane and dqs runs of note 5.11 and the
-zq bench at slow and -40 C (schematic).
+- Running the lane and dqs decks through the benches' shared runner added its
+  "singular matrix" check to them, and the clean-clone run of commit d60b799
+  stopped the fast lane and dqs benches: the operating point's first Newton
+  iterate at fast isolates a delay-line node (``xdly.r[8]``), ngspice warns,
+  and gmin stepping then converges.  Fix: those decks keep their own check
+  (an error, an abort or a time step too small fails them), now in the shared
+  runner as ``FAILED_ON_ERROR``; the other benches keep the singular check.
+
+Runs: the three-corner ``signoff sim`` lane and dqs runs of note 5.11, the zq
+bench at slow and -40 C, and the clean-clone ``.ci/run`` of commit d60b799
+(schematic).
 
 6. Histogram training
 =====================

@@ -77,3 +77,12 @@ def test_bypassed_run_takes_the_operating_point_first(tmp_path):
 def test_bypassed_run_needs_bypass(tmp_path):
     with pytest.raises(SystemExit):
         spicerun.run_bypassed(str(tmp_path), "deck", ["* plain", ".control", ".endc", ".end"], "test")
+
+
+def test_error_check_without_the_singular_warning_still_fails_errors(tmp_path):
+    with pytest.raises(SystemExit):
+        spicerun.run_deck(str(tmp_path), "broken", ["* broken deck", "R1 a 0 nosuchvalue", ".end"],
+                          "test", spicerun.FAILED_ON_ERROR)
+    assert spicerun.FAILED_ON_ERROR.search("  Error: no such vector")
+    assert not spicerun.FAILED_ON_ERROR.search("Warning: singular matrix:  check node x.r[8]")
+    assert spicerun.FAILED.search("Warning: singular matrix:  check node x.r[8]")
