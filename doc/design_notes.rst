@@ -495,7 +495,10 @@ made 0 errors in 127 bits at each corner, with pad eyes of 591 mV and 0.744 UI,
 485 mV and 0.692 UI, and 683 mV and 0.761 UI.  The edge bench shares the lane's
 deck runner, and its skew moved from 0.5, 6.3 and 3.2 ps to 0.3, 6.4 and 2.9 ps
 with the trapezoidal rule.  The lane's line of the CPU table (50) is still not
-met after three attempts, and the row ``budget-cpu`` stays pending with 58.3.
+met after three attempts, and the row ``budget-cpu`` stays pending with 58.3,
+its best figure.  The clean-clone run of commit e68e38f, after the runner was
+shared (note 5.12), gave the same lane and dqs figures and took 63.0 and 23.3
+CPU-minutes, and 96.6 for the whole ``make test`` (21.2 minutes).
 
 5.12 Bench slips on the way to note 5.11
 ---------------------------------------

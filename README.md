@@ -31,11 +31,11 @@ from the slice's own write path.
 ## 2. Results
 
 Every figure below is from the schematic netlists with the kit's models, from
-one `.ci/run` on a clean clone of commit 077df9f (`signoff run` of
+one `.ci/run` on a clean clone of commit e68e38f (`signoff run` of
 `signoff/dataslice.toml`, the bench named in the last column), at typical (tt,
 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and capacitors high) and fast
-(ff, 1.89 V, -40 C, low). Later commits changed documents, plots and the
-wording of one pending row only.
+(ff, 1.89 V, -40 C, low). Later commits changed documents only. The run of
+commit 077df9f before it gave the same figures.
 Nothing is drawn or extracted yet, and no figure here comes from the model. A
 lane run compares 127 PRBS7 bits, which proves no low error rate.
 
@@ -62,7 +62,8 @@ lane run compares 127 PRBS7 bits, which proves no low error rate.
 | zq_pulldown_slow_cold, slow at -40 C (project row) | 36 to 44 ohm | | 40.66 | | zq |
 | ring_frequency_slow_cold, dither on, slow at -40 C (project row) | 150 to 400 MHz | | 153.9 | | ring |
 
-The pad eyes of the typical and slow lanes of the same run are drawn in
+The pad eyes of the typical and slow lanes of the run of commit 077df9f (the
+same eye figures) are drawn in
 `doc/lane_eye_typical.png` and `doc/lane_eye_slow.png`.
 
 The rows model_agreement, vref_training, vref_training_mismatch, the idle and
@@ -95,25 +96,27 @@ the DAC at every corner, from the driver and odt as measured there.
 Each bench prints its own CPU time (`cpu_seconds`, its process and every
 ngspice run it waited for), and `.ci/run` sums them by bench. The figures below
 are from the clean-clone `.ci/run` of section 2 on an 8-core machine, where
-`make test` took 19.3 minutes on the clock and 91.8 CPU-minutes (user and
-system). The run of commit 1755d01 before it took 57 minutes and 236
+`make test` took 21.2 minutes on the clock and 96.6 CPU-minutes (user and
+system). The run of commit 077df9f took 19.3 minutes and 91.8 CPU-minutes
+(lane 58.3, dqs 23.2), and that of commit 1755d01 57 minutes and 236
 CPU-minutes; design notes 5.9 to 5.11 give what changed.
 
 | bench | runs in `make test` | CPU-minutes | architecture's budget |
 |---|---|---|---|
-| lane | 3 | 58.3 | 50 |
-| dqs | 3 | 23.2 | 18 |
-| zq | 3 + 5 samples + slow at -40 C | 2.6 | 4 |
-| dac, channel | 4 | 2.5 | 4 |
-| edge, pin, odt | 9 | 3.4 | |
-| ring | 3 + slow at -40 C | 0.5 | |
-| fault zq_crossed_trim, the zq row at three corners | 3 | 0.6 | 20 for four faults |
-| total | | 91.1 | 203 with the parts not built yet |
+| lane | 3 | 63.0 | 50 |
+| dqs | 3 | 23.3 | 18 |
+| zq | 3 + 5 samples + slow at -40 C | 2.8 | 4 |
+| dac, channel | 4 | 2.3 | 4 |
+| edge, pin, odt | 9 | 3.2 | |
+| ring | 3 + slow at -40 C | 0.4 | |
+| fault zq_crossed_trim, the zq row at three corners | 3 | 0.7 | 20 for four faults |
+| total | | 95.8 | 203 with the parts not built yet |
 
 The lane bench still exceeds its line: each transistor lane deck took about 5
 CPU-seconds a simulated bit, against the architecture's 2.5. The dqs bench
-took 18.7 CPU-minutes when it ran beside the lane alone, and 23.2 in this run
-beside every other bench. `budget-cpu` in `signoff/pending` holds the lane's
+took 18.7 CPU-minutes when it ran beside the lane alone, and 23.3 in this run
+beside every other bench. The same benches vary by several percent between
+runs on a shared machine. `budget-cpu` in `signoff/pending` holds the lane's
 line. On a 2-core machine the whole `make test` would take about 50 minutes
 if its CPU time stayed as here.
 
