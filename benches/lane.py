@@ -2,15 +2,11 @@
 # ---------------------------------------------------------------------------
 # lane.py: read lane on transistors at one corner
 # ---------------------------------------------------------------------------
-"""Command bench `lane` of signoff/dataslice.toml.
-
-Runs at the corner that signoff sets: ZQ code from the replica leg and its
-StrongARM, pad and crosstalk pulse responses for each termination, histogram
-training on the model built from them, the DQS code from a sweep on the model,
-then the whole transistor lane with PRBS7 on the victim.
+"""Decks of the read lane that benches/dataslice.py runs: the corner's
+checks, pulse decks for each termination, the strobe delay table and the
+whole transistor lane with PRBS7 on the victim.
 """
 
-import concurrent.futures
 import os
 import re
 import sys
@@ -22,9 +18,8 @@ sys.path.insert(0, ROOT)
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from model import histogram, measure, prbs  # noqa: E402
+from model import histogram, measure, prbs, waveform  # noqa: E402
 import header  # noqa: E402
-import odt_trim  # noqa: E402
 import zq as zq_bench  # noqa: E402
 from spicerun import FAILED_ON_ERROR, crossings, run_bypassed  # noqa: E402
 from spicerun import run_deck as run_deck_in  # noqa: E402
@@ -367,70 +362,20 @@ def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
     return run_deck(corner, f"pulse_{termination}", body, tstop, STEP, probes)
 
 
-def pulse_responses(columns, step):
-    """Edge responses of the victim and pulse responses of the aggressors at att.
+PULSE_DECK = waveform.PulseDeck(T_FIRST, PULSE_LEAD, LOW_RUN, PULSE_SPACING)
 
-    Times count from each bit's launch.  Returns the settled high level and the
-    responses: fall and rise for the victim, aggressor1 and aggressor2, the
-    last a copy of the first by symmetry.
-    """
-    t = columns["time"]
-    att = columns["v(xs.att)"]
-    grid = np.arange(0, PULSE_SPACING * UI, step)
-    fall_at = T_FIRST + PULSE_LEAD * UI
-    rise_at = fall_at + LOW_RUN * UI
-    high = float(np.interp(fall_at, t, att))
-    fall = np.interp(fall_at + np.arange(0, LOW_RUN * UI, step), t, att) - high
-    low = high + fall[-1]
-    responses = {
-        "fall": fall,
-        "rise": np.interp(rise_at + grid, t, att) - low,
-    }
-    launch = rise_at + PULSE_SPACING * UI
-    responses["aggressor1"] = np.interp(launch + grid, t, att) - high
-    responses["aggressor2"] = responses["aggressor1"].copy()
-    return high, responses
+
+def pulse_responses(columns, step):
+    """Edge and aggressor responses at att, from a pulse deck."""
+    return waveform.pulse_responses(columns["time"], columns["v(xs.att)"], UI, step, PULSE_DECK)
 
 
 def superpose(high, responses, victim, aggressor1, aggressor2, step):
-    """Waveform at att: an edge response at each victim transition, a pulse for
-    each low aggressor bit.  Each edge response holds its settled value after
-    its window, so the levels settle where the transistors put them."""
-    per_ui = int(round(UI / step))
-    length = len(victim) * per_ui
-    wave = np.full(length, high)
-    settled = np.zeros(length + 1)
-    for index in range(1, len(victim)):
-        if victim[index] == victim[index - 1]:
-            continue
-        edge = responses["rise" if victim[index] else "fall"]
-        start = index * per_ui
-        stop = min(start + len(edge), length)
-        wave[start:stop] += edge[:stop - start]
-        # Both edges settle on the same two levels, or a long pattern drifts.
-        final = -responses["fall"][-1] if victim[index] else responses["fall"][-1]
-        settled[min(start + len(edge), length)] += final
-    wave += np.cumsum(settled)[:length]
-    for bits, name in [(aggressor1, "aggressor1"), (aggressor2, "aggressor2")]:
-        pulse = responses[name]
-        for index, bit in enumerate(bits):
-            if bit == 0:
-                start = index * per_ui
-                stop = min(start + len(pulse), length)
-                wave[start:stop] += pulse[:stop - start]
-    return wave
+    return waveform.superpose(high, responses, victim, aggressor1, aggressor2, UI, step)
 
 
 def model_levels(high, responses, rng, step):
-    """Amplitude distribution at att, sampled at random times over random patterns."""
-    count = 2032
-    victim = [1] + list(np.tile(prbs.prbs(7, 127, seed=0x7F), 16))
-    aggressor1 = list(prbs.prbs(9, count + 1, seed=0x1A5))
-    aggressor2 = list(prbs.prbs(11, count + 1, seed=0x5C3))
-    wave = superpose(high, responses, victim, aggressor1, aggressor2, step)
-    skip = PULSE_SPACING * int(round(UI / step))
-    picks = rng.integers(skip, len(wave), size=16384)
-    return wave[picks], (wave, victim)
+    return waveform.model_levels(high, responses, rng, UI, step, PULSE_SPACING)
 
 
 # ---------------------------------------------------------------- strobe delay table
@@ -539,35 +484,14 @@ def dqs_table(corner, zq, odt_trim=ODT_TRIM):
 # ---------------------------------------------------------------- code choice
 
 def eye_centre(wave, victim, step, vth):
-    """Delay from launch to the centre of the model's window at the trained Vref,
-    the point that a strobe sweep at that Vref would centre on."""
-    t = np.arange(len(wave)) * step
-    settle = PULSE_SPACING
-    bits = np.array(victim[settle:len(victim) - 8])
-    start, stop = measure.eye_window(t, wave, bits, UI, settle * UI, vth, step, span=6 * UI)
-    return (start + stop) / 2, stop - start
+    return waveform.eye_centre(wave, victim, UI, step, vth, PULSE_SPACING)
 
 
 def choose_dqs_code(table, target):
-    """Shortest code whose delay, modulo one UI, lies nearest the target.
-
-    Only codes within one UI of the shortest delay compete, because every
-    phase is reached there and a longer code only adds jitter and energy.
-    """
-    first = min(table.values())
-    window = [code for code in table if table[code] < first + UI]
-
-    def distance(code):
-        error = (table[code] - target) % UI
-        return min(error, UI - error)
-    return min(window, key=lambda code: (round(distance(code) * 1e13), table[code]))
+    return waveform.choose_dqs_code(table, target, UI)
 
 
-def dac_margins(high, responses, vdd):
-    """Codes between each settled level at att and the nearer end of the DAC."""
-    low = high + responses["fall"][-1]
-    codes = histogram.vref_code_of(np.array([low, high]), vdd)
-    return float(codes[0]), float(histogram.CODES - 1 - codes[1])
+dac_margins = waveform.dac_margins
 
 
 # ---------------------------------------------------------------- decisions
@@ -587,114 +511,11 @@ def slicer_decisions(columns, vdd):
     return np.array([time for time, _ in events]), np.array([value for _, value in events])
 
 
-# ---------------------------------------------------------------- main
-
-def main():
-    corner = Corner()
-    corner.check_header()
-    count = check_transistors(corner.netlist, [os.path.join(ROOT, "spice", name)
-                                               for name in ("dataslice.spice", "dram_end.spice", "odt_cal.spice")])
-    print(f"transistor_cells = {count}")
-    vdd = corner.vdd
-    rng = np.random.default_rng(SEED)
-
-    zq, leg_ohm = zq_code(corner)
-    print(f"zq_code = {zq}")
-    print(f"zq_leg_ohm = {leg_ohm:.1f}")
-    trim = odt_trim.trim_code(vdd, corner.header, corner.netlist, corner.folder, zq)["code"]
-    print(f"odt_trim_code = {trim}")
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        pulses = {ohm: pool.submit(pulse_run, corner, zq, ohm, trim) for ohm in TERMINATIONS}
-        strobe = pool.submit(dqs_table, corner, zq, trim)
-        pulses = {ohm: job.result() for ohm, job in pulses.items()}
-        table, strobe_edge = strobe.result()
-
-    step = 5e-12
-    levels, models = {}, {}
-    margins = []
-    for ohm, columns in pulses.items():
-        high, responses = pulse_responses(columns, step)
-        levels[ohm], models[ohm] = model_levels(high, responses, rng, step)
-        below, above = dac_margins(high, responses, vdd)
-        print(f"dac_margin_low_{ohm} = {below:.1f}")
-        print(f"dac_margin_high_{ohm} = {above:.1f}")
-        margins += [below, above]
-    print(f"dac_margin_codes = {min(margins):.1f}")
-
-    def sweep(termination, samples):
-        return histogram.monitor_counts(levels[termination], vdd, samples, rng,
-                                        noise_sigma=SAMPLES_NOISE_MV * 1e-3)
-
-    result = histogram.train(sweep, [120, 60, 40])
-    if result.timed_out:
-        raise SystemExit("lane.py: histogram training timed out at every termination")
-    termination, vref_code = result.termination, result.vref_code
-    vref = histogram.dac_vref(vref_code, vdd)
-    print(f"termination_ohm = {termination}")
-    print(f"vref_code = {vref_code}")
-    for ohm, fom in result.fom.items():
-        print(f"fom_{ohm} = {fom}")
-
-    wave, victim = models[termination]
-    centre, open_width = eye_centre(wave, victim, step, vref)
-    columns = pulses[termination]
-    data_delay = amplifier_delay(columns)
-    target = centre + data_delay - strobe_edge
-    dqs_code = choose_dqs_code(table, target)
-    print(f"dqs_code = {dqs_code}")
-    print(f"model_eye_width_ui = {open_width / UI:.3f}")
-
-    victim, aggressor1, aggressor2, payload = pattern_bits()
-    body = lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code,
-                     trim)
-    probes = ["v(dq)", "v(xs.xdq.xfront.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
-              "i(vctrl)", "i(vdramv)", "i(vdrams)"]
-    tstop = T_FIRST + len(victim) * UI + 1e-9
-    lane = run_deck(corner, "lane", body, tstop, STEP, probes)
-
-    times, decisions = slicer_decisions(lane, vdd)
-    first = T_FIRST + PREAMBLE * UI
-    received = decisions[times > first]
-    errors, bits, lag = measure.compare_bits(np.array(payload), received, max_lag=MAX_LAG)
-    print(f"errors = {errors}")
-    print(f"bits = {bits}")
-    print(f"bit_lag = {lag}")
-
-    pad_vth = (vref - histogram.ATTEN_OFFSET * vdd) / histogram.ATTEN_GAIN
-    t = lane["time"]
-    height, width_ui, delay = measure.eye(t, lane["v(dq)"], np.array(payload), UI, first,
-                                          pad_vth, 1e-12, span=6 * UI)
-    print(f"eye_height_mv = {height * 1e3:.1f}")
-    print(f"eye_width_ui = {width_ui:.3f}")
-
-    start = first + delay
-    stop = start + PRBS_BITS * UI
-    supplies = [(np.full_like(t, vdd), lane[f"i({name})"]) for name in ("vctrl", "vdramv", "vdrams")]
-    energy = measure.energy_pj_per_bit(t, supplies, start, stop, PRBS_BITS)
-    print(f"energy_pj_per_bit = {energy:.2f}")
-    np.savez_compressed(os.path.join(corner.folder, "lane_eye.npz"), t=t, pad=lane["v(dq)"],
-                        payload=np.array(payload), first=first, delay=delay,
-                        vth=pad_vth, ui=UI)
-
-
 def amplifier_delay(columns):
     """Delay from att to the amplifier output on the victim pulse, at half swing."""
-    t = columns["time"]
-    launch = T_FIRST + PULSE_LEAD * UI
-    window = (t > launch) & (t < launch + LOW_RUN * UI)
-    times = []
-    for wave in (columns["v(xs.att)"], columns["v(xs.ampp)"] - columns["v(xs.ampn)"]):
-        start = float(np.interp(launch, t, wave))
-        half = start + 0.5 * (wave[window].min() - start)
-        edges = crossings(t[window], wave[window], half, False)
-        if len(edges) == 0 or wave[window].min() > start - 0.05:
-            raise SystemExit("lane.py: the victim pulse did not reach att or the amplifier")
-        times.append(edges[0])
-    return float(times[1] - times[0])
-
-
-if __name__ == "__main__":
-    import cputime
-    cputime.report_at_exit()
-    main()
+    try:
+        return waveform.amplifier_delay(columns["time"], columns["v(xs.att)"],
+                                        columns["v(xs.ampp)"] - columns["v(xs.ampn)"],
+                                        UI, PULSE_DECK)
+    except ValueError as error:
+        raise SystemExit(f"lane.py: {error}")

@@ -243,6 +243,7 @@ def find_code(vdd, header, netlist, folder):
             "code": code,
             "straight": straight,
             "swapped": swapped,
+            "decisions": [int(bit) for bit in bits[:2 * CODES]],
             "leg_ohm": leg_ohm(float(zq_volts[code]), vdd),
             "reference_v": float(np.mean(reference[:2 * CODES])),
             "offset_v": offset,

@@ -20,6 +20,12 @@ The eight-code difference is flat within a code or two of a narrow peak, so
 p can miss the peak by a code and the two-code difference is taken at p and
 both neighbours.  The logic has every count this needs in its shift register
 when p is updated.
+
+A monitor that answers at random gives counts near half the samples at every
+code, so the 1.6 rule compares noise with noise.  Each half therefore also
+needs a least drop across it, a quarter of the samples a code.  Two levels,
+one in each half, drop about half the samples across each half, while the
+drop of a random monitor is 0 with a spread of 0.71 sqrt(S) counts.
 """
 
 import math
@@ -35,8 +41,10 @@ SPAN           = 8          # codes of the peak-finding difference
 NARROW_SPAN    = 2          # codes of the N_MAX difference
 EDGE_CODES     = 4          # codes at each end of a half where no peak counts
 PEAK_RATIO     = (8, 5)     # 1.6, as numerator and denominator
+MIN_DROP_NUM   = 1          # least drop across a half, of the samples a code
+MIN_DROP_DEN   = 4
 COARSE_SAMPLES = 4096
-FINE_SAMPLES   = 16384
+FINE_SAMPLES   = 65535      # the 16-bit counter's full range
 TERMINATIONS   = (120, 60, 40)
 ATTEN_GAIN     = 0.55
 ATTEN_OFFSET   = 0.337          # of vdd; 0.6 and 0.305 left half a code of margin at 120 ohm
@@ -65,9 +73,9 @@ def vref_code_of(voltage, vdd: float):
 _erf = np.vectorize(math.erf, otypes=[float])
 
 
-def monitor_counts(levels, vdd: float, samples_per_code: int, rng: np.random.Generator,
-                   offset: float = 0.0, noise_sigma: float = 0.0) -> np.ndarray:
-    """Monitor ones per code for asynchronously sampled attenuated levels.
+def monitor_probability(levels, vdd: float, offset: float = 0.0,
+                        noise_sigma: float = 0.0) -> np.ndarray:
+    """Probability of a monitor one at each code for asynchronously sampled levels.
 
     Each level is an equally likely amplitude at the monitor, shifted by the
     monitor offset and blurred by Gaussian noise of noise_sigma volts.
@@ -75,13 +83,20 @@ def monitor_counts(levels, vdd: float, samples_per_code: int, rng: np.random.Gen
     levels = np.asarray(levels, dtype=float).ravel() + offset
     if levels.size == 0 or np.isnan(levels).any():
         raise ValueError("levels must be a non-empty array without NaN")
-    _check_samples(samples_per_code)
     vref = dac_vref(np.arange(CODES), vdd)[:, None]
     if noise_sigma > 0:
         above = 0.5 * (1 - _erf((vref - levels) / (noise_sigma * math.sqrt(2))))
     else:
         above = (levels > vref).astype(float)
-    return rng.binomial(samples_per_code, above.mean(axis=1))
+    return above.mean(axis=1)
+
+
+def monitor_counts(levels, vdd: float, samples_per_code: int, rng: np.random.Generator,
+                   offset: float = 0.0, noise_sigma: float = 0.0) -> np.ndarray:
+    """Monitor ones per code for asynchronously sampled attenuated levels."""
+    probability = monitor_probability(levels, vdd, offset, noise_sigma)
+    _check_samples(samples_per_code)
+    return rng.binomial(samples_per_code, probability)
 
 
 # ---------------------------------------------------------------- checks
@@ -132,9 +147,10 @@ class Sweep:
 
     @property
     def fom(self) -> int:
+        # a negative two-code count gives 0, as in the logic
         if not self.valid:
             return 0
-        return (self.upper.code - self.lower.code) * self.lower.count
+        return max(0, (self.upper.code - self.lower.code) * self.lower.count)
 
     @property
     def vref_code(self) -> int | None:
@@ -148,7 +164,7 @@ def difference(counts: np.ndarray, code: int, span: int) -> int:
     return int(counts[code - span // 2] - counts[code + span // 2])
 
 
-def half_peak(counts: np.ndarray, first: int) -> Peak:
+def half_peak(counts: np.ndarray, first: int, samples_per_code: int) -> Peak:
     """Largest eight-code difference of the half starting at code first."""
     last = first + HALF - 1
     reach = SPAN // 2
@@ -167,17 +183,20 @@ def half_peak(counts: np.ndarray, first: int) -> Peak:
     drop = int(counts[first] - counts[last])
     tall = largest * denominator * (HALF - 1) >= numerator * SPAN * drop and largest > 0
 
+    # least drop, so that a monitor answering at random has no peak
+    deep = drop * MIN_DROP_DEN >= MIN_DROP_NUM * samples_per_code
+
     # a maximum at an end of the searched codes is the slope of a level
     # beyond the DAC, which only codes 4 and 123 can show
     inside = first + EDGE_CODES <= best <= last - EDGE_CODES and codes[0] < best < codes[-1]
 
     narrow = max(difference(counts, code, NARROW_SPAN) for code in (best - 1, best, best + 1))
-    return Peak(best, largest, narrow, tall and inside)
+    return Peak(best, largest, narrow, tall and deep and inside)
 
 
 def analyse(counts, samples_per_code: int) -> Sweep:
     counts = check_counts(counts, samples_per_code)
-    return Sweep(half_peak(counts, 0), half_peak(counts, HALF))
+    return Sweep(half_peak(counts, 0, samples_per_code), half_peak(counts, HALF, samples_per_code))
 
 
 # ---------------------------------------------------------------- training
@@ -206,13 +225,15 @@ class Training:
 
 
 def train(sweep: Callable[[Hashable, int], Sequence[int]],
-          terminations: Sequence[Hashable] = TERMINATIONS) -> Training:
+          terminations: Sequence[Hashable] = TERMINATIONS,
+          coarse_samples: int = COARSE_SAMPLES, fine_samples: int = FINE_SAMPLES) -> Training:
     """Coarse step over the terminations, then a fine step at the best.
 
     Training times out when no termination has two valid peaks, or when the
-    fine sweep has lost one of them.
+    fine sweep has lost one of them.  Samples a code are registers of the
+    logic, so the benches can run short sweeps.
     """
-    coarse = {termination: analyse(sweep(termination, COARSE_SAMPLES), COARSE_SAMPLES)
+    coarse = {termination: analyse(sweep(termination, coarse_samples), coarse_samples)
               for termination in terminations}
 
     # strictly larger only, so the first termination keeps a tie
@@ -223,7 +244,7 @@ def train(sweep: Callable[[Hashable, int], Sequence[int]],
     if best is None:
         return Training(coarse, None, None, None, True)
 
-    fine = analyse(sweep(best, FINE_SAMPLES), FINE_SAMPLES)
+    fine = analyse(sweep(best, fine_samples), fine_samples)
     return Training(coarse, best, fine, fine.vref_code, not fine.valid)
 
 

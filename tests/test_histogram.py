@@ -166,12 +166,12 @@ def falling_counts(peaks, samples=COARSE_SAMPLES, width=2.0):
 @pytest.mark.parametrize("first, second", [(20, 40), (40, 20)])
 def test_larger_peak_wins_in_either_order(first, second):
     counts = falling_counts({first: 0.3, second: 0.2, 100: 0.5})
-    assert half_peak(counts, 0).code == first
+    assert half_peak(counts, 0, COARSE_SAMPLES).code == first
 
 
 def test_tie_keeps_lower_code():
     counts = falling_counts({20: 0.25, 40: 0.25, 100: 0.5})
-    assert half_peak(counts, 0).code == 20
+    assert half_peak(counts, 0, COARSE_SAMPLES).code == 20
 
 
 @pytest.mark.parametrize("code, valid", [(4, False), (5, True), (59, True), (60, False),
@@ -179,8 +179,19 @@ def test_tie_keeps_lower_code():
 def test_peak_at_half_edges(code, valid):
     other = 100 if code < 64 else 30
     counts = falling_counts({code: 0.5, other: 0.5})
-    peak = half_peak(counts, 0 if code < 64 else 64)
+    peak = half_peak(counts, 0 if code < 64 else 64, COARSE_SAMPLES)
     assert peak.code == code
+    assert peak.valid == valid
+
+
+# a step of height drop at code 30, so the largest difference is drop at code 27
+@pytest.mark.parametrize("drop, valid", [(COARSE_SAMPLES // 4, True),
+                                         (COARSE_SAMPLES // 4 - 1, False)])
+def test_least_drop_across_half(drop, valid):
+    counts = np.full(CODES, 2000)
+    counts[:31] += drop
+    peak = half_peak(counts, 0, COARSE_SAMPLES)
+    assert peak.code == 27 and peak.difference == drop
     assert peak.valid == valid
 
 
@@ -274,9 +285,6 @@ def test_stuck_monitor_times_out(count):
     assert result.timed_out
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "a monitor that answers at random gives counts near samples/2 at every code, the "
-    "half's mean difference is near 0 and noise passes the 1.6 rule"))
 def test_random_monitor_times_out():
     rng = np.random.default_rng(SEED)
     for _ in range(10):

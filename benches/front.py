@@ -1,0 +1,265 @@
+# ---------------------------------------------------------------------------
+# front.py: slicer thresholds and idle exit of the receive path
+# ---------------------------------------------------------------------------
+"""Transistor decks of the receive path that the model takes at each corner.
+
+Slicer thresholds: the pad ramps slowly up and back down through the level
+at which the attenuator meets Vref, with the three slicers clocked, and each
+slicer's threshold is read in the attenuated domain as the mean of its up
+and down switching points, less Vref.  A slicer decides one when
+att > vref + threshold.
+
+Idle exit: rx_en and the strobe path are switched on together with the pad
+and DQS toggling, and the receive path counts as settled once the amplifier
+output and the slicer clock have reached their steady behaviour.
+"""
+
+import os
+
+import numpy as np
+
+from spicerun import FAILED, crossings, pwl, run_deck
+
+UI = 625e-12
+TCLK = 2 * UI
+EDGE = 50e-12
+STEP = 10e-12
+SOURCE_OHM = 100
+VREF_OHM = 10e3               # the DAC's output at code 64 is 10.7 kohm at typical
+
+RAMP_MV = 60                  # pad swing each way about the crossing, 33 mV at att
+RAMP_CYCLES = 120             # decisions each way, 0.28 mV of att apart
+RAMP_START = 4 * TCLK
+MONITOR_DELAY = TCLK / 4      # the monitor's clock, apart from the data slicers' edges
+
+SLICERS = ("even", "odd", "monitor")
+
+
+# ---------------------------------------------------------------- thresholds
+
+def threshold_deck(vdd, header, netlist, vref, pad_centre, data):
+    """Pad ramp through the pin's attenuator and amplifier into three slicers."""
+    ramp = RAMP_MV * 1e-3
+    stop = RAMP_START + 2 * RAMP_CYCLES * TCLK + TCLK
+    pad = [(0.0, pad_centre - ramp), (RAMP_START, pad_centre - ramp),
+           (RAMP_START + RAMP_CYCLES * TCLK, pad_centre + ramp),
+           (RAMP_START + 2 * RAMP_CYCLES * TCLK, pad_centre - ramp)]
+    width = TCLK / 2 - EDGE
+    return [
+        "* slicer thresholds through the receive path",
+        f".include {header}",
+        f".include {netlist}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vpad pad_s 0 {pwl(pad)}",
+        "Rpad pad_s pad 22",
+        "xpad pad vdd 0 pad",
+        "xatt pad vdd att vdd 0 rx_atten",
+        f"Vref vref_s 0 {vref:.5f}",
+        f"Rref vref_s vref {VREF_OHM}",
+        "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",
+        "xamp att vref vdd ampp ampn vdd 0 rx_amp",
+        f"Vclk clk_s 0 PULSE(0 {vdd} {TCLK:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        f"Rclk clk_s clk {SOURCE_OHM}",
+        f"Vclkb clkb_s 0 PULSE({vdd} 0 {TCLK:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        f"Rclkb clkb_s clk_b {SOURCE_OHM}",
+        f"Vmclk mclk_s 0 PULSE(0 {vdd} {TCLK + MONITOR_DELAY:.4e} {EDGE:.3e} {EDGE:.3e} "
+        f"{width:.4e} {TCLK:.4e})",
+        f"Rmclk mclk_s mclk {SOURCE_OHM}",
+        "xeven ampp ampn clk even even_b vdd 0 strongarm",
+        "xodd ampp ampn clk_b odd odd_b vdd 0 strongarm",
+        "xmon ampp ampn mclk monitor monitor_b vdd 0 strongarm",
+        ".options method=trap trtol=14 reltol=1e-3 klu",
+        ".save v(att) v(vref) v(clk) v(clk_b) v(mclk) v(even) v(odd) v(monitor)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP:.3e} {stop:.4e}",
+        "linearize",
+        f"wrdata {data} v(att) v(vref) v(clk) v(clk_b) v(mclk) v(even) v(odd) v(monitor)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def switching_points(t, att, clock, output, vdd, start, middle, stop):
+    """att at the clock edge of the first one on the way up and of the first
+    zero on the way down, each the mean of that edge and the one before."""
+    if not all(np.isfinite(np.asarray(vector, dtype=float)).all() for vector in (t, att, clock, output)):
+        raise ValueError("the ramp's vectors hold NaN or infinity")
+    edges = crossings(t, clock, vdd / 2, True)
+    points = []
+    for first, last, value in ((start, middle, 1), (middle, stop, 0)):
+        window = edges[(edges > first) & (edges < last - TCLK)]
+        if len(window) < 3:
+            raise ValueError("too few clock edges in a ramp")
+        decisions = (np.interp(window + 0.9 * TCLK, t, output) > vdd / 2).astype(int)
+        changed = np.nonzero(decisions == value)[0]
+        if len(changed) == 0 or changed[0] == 0 or decisions[-1] != value:
+            raise ValueError(f"the slicer never switched to {value} inside the ramp")
+        index = changed[0]
+        if (decisions[index:] != value).any():
+            raise ValueError(f"the slicer's decisions are not monotonic on the ramp to {value}")
+        points.append(0.5 * (np.interp(window[index], t, att) + np.interp(window[index - 1], t, att)))
+    return points
+
+
+def thresholds(vdd, header, netlist, folder, vref, pad_centre):
+    """Threshold of each slicer in volts of att against Vref, and the ramp's
+    own att span, which a threshold must lie well inside."""
+    name = "thresholds"
+    data = os.path.join(folder, name, "data.txt")
+    run_deck(folder, name, threshold_deck(vdd, header, netlist, vref, pad_centre, data), "front.py",
+             FAILED)
+    if not os.path.isfile(data):
+        raise SystemExit(f"front.py: ngspice wrote no {data}")
+    table = np.loadtxt(data, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 9 or not np.all(np.isfinite(table)):
+        raise SystemExit(f"front.py: {data} is not nine finite columns")
+    t, att, ref, clk, clk_b, mclk, even, odd, monitor = table.T
+    start = RAMP_START
+    middle = RAMP_START + RAMP_CYCLES * TCLK
+    stop = RAMP_START + 2 * RAMP_CYCLES * TCLK
+    result = {}
+    for name, clock, output in (("even", clk, even), ("odd", clk_b, odd), ("monitor", mclk, monitor)):
+        try:
+            up, down = switching_points(t, att, clock, output, vdd, start, middle, stop)
+        except ValueError as error:
+            raise SystemExit(f"front.py: {name} slicer: {error}")
+        reference = float(np.interp(0.5 * (start + stop), t, ref))
+        result[name] = 0.5 * (up + down) - reference
+        result[name + "_hysteresis"] = up - down
+    result["att_span"] = float(np.ptp(att[(t > start) & (t < stop)]))
+    return result
+
+
+# ---------------------------------------------------------------- idle exit
+
+IDLE_EN_AT = 3e-9             # rx_en rises; the path was idle before
+IDLE_RUN = 30e-9              # after rx_en, longer than any settling seen
+IDLE_DQS_CODE = 26
+AMP_TOLERANCE = 0.1           # of the settled swing at the data slicers' inputs
+STROBE_TOLERANCE = 5e-12      # of the settled strobe delay
+PATTERN = [1, 1, 0, 1, 0, 0, 1, 0]
+PATTERN_BITS = len(PATTERN)
+
+
+def idle_deck(vdd, header, netlist, root, vref, data):
+    """Pad and strobe toggling from bench sources, the receive and strobe
+    paths switched on from idle.  Odt is off on DQ so the source sets the
+    40 ohm POD levels; the strobe keeps its own 120 ohm legs."""
+    stop = IDLE_EN_AT + IDLE_RUN
+    bits = int(stop / UI) + 1
+    pattern = PATTERN * (bits // PATTERN_BITS + 1)
+    high, low = vdd, 0.5 * vdd
+    points = [(0.0, high)]
+    for index in range(1, bits):
+        if pattern[index] != pattern[index - 1]:
+            start = index * UI
+            points += [(start - EDGE / 2, high if pattern[index - 1] else low),
+                       (start + EDGE / 2, high if pattern[index] else low)]
+    width = TCLK / 2 - EDGE
+    code = " ".join("vdd" if (IDLE_DQS_CODE >> bit) & 1 else "0" for bit in reversed(range(8)))
+    return [
+        "* receive and strobe paths leaving idle",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/spice/dataslice.spice",
+        f"Vdd vdd 0 {vdd}",
+        f"Ven en_s 0 PWL(0 0 {IDLE_EN_AT:.4e} 0 {IDLE_EN_AT + EDGE:.4e} {vdd})",
+        "Ren en_s rx_en 1k",
+        f"Vdq dq_s 0 {pwl(points)}",
+        "Rdq dq_s dq 50",
+        f"Vdqst dqst_s 0 PULSE({0.4 * vdd} {vdd} {TCLK:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        "Rdqst dqst_s dqs_t 50",
+        f"Vdqsc dqsc_s 0 PULSE({vdd} {0.4 * vdd} {TCLK:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        "Rdqsc dqsc_s dqs_c 50",
+        f"Vref vref_s 0 {vref:.5f}",
+        f"Rref vref_s vref {VREF_OHM}",
+        "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",
+        "xstrobe dqs_t dqs_c rx_en " + code + " vdd 0 0 0 sclk sclk_b vdd 0 strobe_path",
+        "xs dq 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 rx_en",
+        "+ vref sclk sclk_b 0 rx_even rx_odd mon vdd 0 dq_front",
+        ".options method=trap trtol=14 reltol=1e-3 klu",
+        ".save v(dqs_t) v(dqs_c) v(sclk) v(xs.ampp) v(xs.ampn) v(dq)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP:.3e} {stop:.4e}",
+        "linearize",
+        f"wrdata {data} v(dqs_t) v(dqs_c) v(sclk) v(xs.ampp) v(xs.ampn) v(dq)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def settled_from(values, final, tolerance):
+    """Index from which every value lies within tolerance of final."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or np.isnan(values).any() or np.isnan(final):
+        raise ValueError("values must be a non-empty sequence without NaN")
+    outside = np.nonzero(np.abs(np.asarray(values) - final) > tolerance)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(values) - 1:
+        raise ValueError("the last value is not settled")
+    return int(outside[-1] + 1)
+
+
+def idle_exit(vdd, header, netlist, root, folder, vref):
+    """Settling after idle exit, in seconds from rx_en, of the amplifier at
+    the even slicer's sampling edges and of the strobe delay, and the strobe
+    edges lost (positive) or added (negative) against the DQS pad edges."""
+    name = "idle_exit"
+    data = os.path.join(folder, name, "data.txt")
+    run_deck(folder, name, idle_deck(vdd, header, netlist, root, vref, data), "front.py",
+             FAILED)
+    if not os.path.isfile(data):
+        raise SystemExit(f"front.py: ngspice wrote no {data}")
+    table = np.loadtxt(data, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 7 or not np.all(np.isfinite(table)):
+        raise SystemExit(f"front.py: {data} is not seven finite columns")
+    t, dqs_t, dqs_c, sclk, ampp, ampn, dq = table.T
+    try:
+        return exit_figures(t, dqs_t - dqs_c, sclk, ampp - ampn, vdd)
+    except ValueError as error:
+        raise SystemExit(f"front.py: idle exit: {error}")
+
+
+def exit_figures(t, strobe, sclk, amp, vdd):
+    if not all(np.isfinite(np.asarray(vector, dtype=float)).all() for vector in (t, strobe, sclk, amp)):
+        raise ValueError("the idle-exit vectors hold NaN or infinity")
+    pads = crossings(t, strobe, 0.0, True)
+    pads = pads[pads > IDLE_EN_AT]
+    clocks = crossings(t, sclk, vdd / 2, True)
+    clocks = clocks[clocks > IDLE_EN_AT]
+    if len(pads) < 16 or len(clocks) < 16:
+        raise ValueError(f"{len(pads)} DQS and {len(clocks)} slicer clock edges after rx_en")
+
+    # strobe: each clock edge against the latest pad edge a settled delay before it
+    delays = []
+    for edge in clocks:
+        before = pads[pads < edge]
+        delays.append(edge - before[-1] if len(before) else np.inf)
+    final = float(np.median(delays[-8:]))
+    first = settled_from(delays, final, STROBE_TOLERANCE)
+    strobe_settle = clocks[first] - IDLE_EN_AT
+    expected = np.count_nonzero((pads > IDLE_EN_AT) & (pads < clocks[first] - final + TCLK / 2))
+    lost = int(expected - (first + 1))
+
+    # receive path: the amplifier output at each bit centre against its value
+    # at the same place of the pattern's last period
+    centres = np.arange(IDLE_EN_AT + UI / 2, t[-1] - UI / 2, UI)
+    centres = centres[:len(centres) // PATTERN_BITS * PATTERN_BITS]
+    swing = np.interp(centres, t, amp).reshape(-1, PATTERN_BITS)
+    tolerance = AMP_TOLERANCE * float(np.ptp(swing[-1]))
+    if tolerance <= 0:
+        raise ValueError("the amplifier output does not follow the pad")
+    error = np.abs(swing - swing[-1]).max(axis=1)
+    first_amp = settled_from(error[:-1], 0.0, tolerance)
+    amp_settle = first_amp * PATTERN_BITS * UI
+    return {"strobe_settle": float(strobe_settle), "strobe_edges_lost": lost,
+            "amp_settle": float(amp_settle), "strobe_delay": final}
