@@ -30,6 +30,7 @@ VREF_OHM = 10e3               # the DAC's output at code 64 is 10.7 kohm at typi
 RAMP_MV = 60                  # pad swing each way about the crossing, 33 mV at att
 RAMP_CYCLES = 120             # decisions each way, 0.28 mV of att apart
 RAMP_START = 4 * TCLK
+CHATTER = 4                   # decisions about the threshold that may disagree
 MONITOR_DELAY = TCLK / 4      # the monitor's clock, apart from the data slicers' edges
 
 SLICERS = ("even", "odd", "monitor")
@@ -84,8 +85,15 @@ def threshold_deck(vdd, header, netlist, vref, pad_centre, data):
 
 
 def switching_points(t, att, clock, output, vdd, start, middle, stop):
-    """att at the clock edge of the first one on the way up and of the first
-    zero on the way down, each the mean of that edge and the one before."""
+    """att where the slicer switches to one on the way up and to zero on the
+    way down, each the mean of att at two clock edges.
+
+    Near its threshold a slicer can chatter for a few decisions (a slow
+    sample did at 0.28 mV a decision), so the switch is placed after as many
+    decisions as there are of the old value, which is the first changed
+    decision when there is no chatter.  Chatter over more than CHATTER
+    decisions is refused.
+    """
     if not all(np.isfinite(np.asarray(vector, dtype=float)).all() for vector in (t, att, clock, output)):
         raise ValueError("the ramp's vectors hold NaN or infinity")
     edges = crossings(t, clock, vdd / 2, True)
@@ -96,11 +104,12 @@ def switching_points(t, att, clock, output, vdd, start, middle, stop):
             raise ValueError("too few clock edges in a ramp")
         decisions = (np.interp(window + 0.9 * TCLK, t, output) > vdd / 2).astype(int)
         changed = np.nonzero(decisions == value)[0]
+        unchanged = np.nonzero(decisions != value)[0]
         if len(changed) == 0 or changed[0] == 0 or decisions[-1] != value:
             raise ValueError(f"the slicer never switched to {value} inside the ramp")
-        index = changed[0]
-        if (decisions[index:] != value).any():
+        if unchanged[-1] - changed[0] >= CHATTER:
             raise ValueError(f"the slicer's decisions are not monotonic on the ramp to {value}")
+        index = len(unchanged)
         points.append(0.5 * (np.interp(window[index], t, att) + np.interp(window[index - 1], t, att)))
     return points
 

@@ -357,3 +357,13 @@ def test_idle_exit_refuses_nan():
     amp[t > 20e-9] = np.nan
     with pytest.raises(ValueError):
         figures(settled_clocks(pads_after_enable()), amp=amp)
+
+
+def test_switching_points_place_a_chattering_switch_by_its_count():
+    # a one at 18.5 steps and a zero at 21.5 steps about a threshold at 20:
+    # as many zeros as an ideal slicer at 20 gives, so the same point
+    def decide(edges, att):
+        ideal = att > grid(20)
+        return list((ideal | np.isclose(att, grid(18.5))) & ~np.isclose(att, grid(21.5)))
+    up, down = points(*bench(decide))
+    assert up == pytest.approx(grid(20), abs=1e-9)

@@ -1,0 +1,276 @@
+..
+   ---------------------------------------------------------------------------
+   registers.rst: register map of the slice logic
+   ---------------------------------------------------------------------------
+
+======================
+maldataslice registers
+======================
+
+1. Register port
+================
+
+The logic of the eight slices is controlled through one register port in the
+core clock domain.  A write takes effect at the clock edge on which reg_we is
+high, and one write or one read can be made each core cycle.  reg_rdata holds
+the register that reg_addr named in the previous cycle.  Registers are 16 bits
+wide, unused bits and addresses read 0, and writes to read-only registers or to
+unused addresses are ignored.  Every register takes its reset value while rst_n
+is low.
+
+2. Register map
+===============
+
+The registers are listed below.  An index i in a name stands for slice 0 to 7
+at the address offset i.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 12 52
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x00
+     - CTRL
+     - read, write
+     - 0x0000
+     - Control bits, table in section 3
+   * - 0x01
+     - STATUS
+     - read
+     - 0x0000
+     - Status bits, table in section 3
+   * - 0x02
+     - SAMPLES_COARSE
+     - read, write
+     - 4096
+     - Monitor samples a code in the three coarse Vref sweeps
+   * - 0x03
+     - SAMPLES_FINE
+     - read, write
+     - 65535
+     - Monitor samples a code in the fine Vref sweep
+   * - 0x04
+     - VREF_SETTLE
+     - read, write
+     - 16
+     - [7:0] core cycles after a Vref code change before counting
+   * - 0x05
+     - ZQ_DWELL
+     - read, write
+     - 32
+     - [7:0] core cycles at each ZQ code before the comparator is read
+   * - 0x06
+     - DQS_WINDOW
+     - read, write
+     - 64
+     - Words checked at each strobe delay code
+   * - 0x07
+     - IDLE_SETTLE
+     - read, write
+     - 200
+     - Core cycles from idle exit or a rate change to the restart of the capture
+   * - 0x08
+     - ZQ_CODES
+     - read
+     - 0x0810
+     - [4:0] pull-down code, [11:8] termination trim
+   * - 0x09
+     - TIMEOUT
+     - read, write
+     - 0xFFFF
+     - Core cycles a training step may take, in units of 256; 0 turns the limit off
+   * - 0x0A
+     - DQS_SETTLE
+     - read, write
+     - 8
+     - [7:0] words after the capture restarts at a strobe code before checking
+   * - 0x10 + i
+     - VREF_i
+     - read
+     - 0x0040
+     - [6:0] Vref code, [9:8] termination, [12] no two valid peaks
+   * - 0x18 + i
+     - DQS_i
+     - read
+     - 0x0000
+     - Strobe training of slice i, table in section 4
+   * - 0x20 + i
+     - ERRORS_i
+     - read
+     - 0x0000
+     - Error count of the mission checker, held at 0xFFFF above 65535
+   * - 0x28 + i
+     - LOCK_i
+     - read
+     - 0x0000
+     - [0] mission checker locked
+   * - 0x30 + i
+     - PEAKS_i
+     - read
+     - 0x0000
+     - [6:0] lower and [14:8] upper histogram peak code of the last sweep
+   * - 0x38 + i
+     - FOM_120_i
+     - read
+     - 0x0000
+     - Figure of merit of the 120 ohm coarse sweep
+   * - 0x40 + i
+     - FOM_60_i
+     - read
+     - 0x0000
+     - Figure of merit of the 60 ohm coarse sweep
+   * - 0x48 + i
+     - FOM_40_i
+     - read
+     - 0x0000
+     - Figure of merit of the 40 ohm coarse sweep
+
+The termination field of VREF_i is 0 for 120 ohm, 1 for 60 ohm and 2 for
+40 ohm.
+
+3. Control and status
+=====================
+
+CTRL holds the following bits.  start and check_clear act for one cycle and
+read as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - Bit
+     - Name
+     - Function
+   * - 0
+     - start
+     - Runs the whole training sequence: ZQ, Vref, strobe sweep, word offset,
+       then mission.  Ignored while a training step is busy.
+   * - 1
+     - half_speed
+     - Mission at 0.8 Gb/s.  The change is made with the capture stopped, and
+       the half_speed output follows.
+   * - 2
+     - idle
+     - Enters idle in mission and leaves it when cleared
+   * - 3
+     - tx_enable
+     - Driver enable (oe) in mission
+   * - 4
+     - dither_en
+     - Dither output while the ring oscillator runs
+   * - 5
+     - check_clear
+     - Clears the lock and the error counts of every checker
+
+STATUS holds the following bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 0
+     - busy
+     - A training step runs
+   * - 1
+     - done
+     - Training ended well and the slices are in mission or idle
+   * - 2
+     - zq_timeout
+     - ZQ found no change of the comparator, or its step timed out
+   * - 3
+     - vref_timeout
+     - A slice found no two valid histogram peaks, or the Vref step timed out
+   * - 4
+     - dqs_no_window
+     - A slice passed no strobe delay code
+   * - 5
+     - idle
+     - In idle
+   * - 6
+     - data_valid
+     - rx_word and rx_valid carry mission data
+   * - 7
+     - dqs_timeout
+     - The strobe sweep or the word offset step timed out
+   * - 10:8
+     - step
+     - 0 stopped or failed, 1 ZQ, 2 Vref, 3 strobe sweep, 4 word offset,
+       5 mission, 6 idle
+   * - 11
+     - half_speed
+     - The half_speed output
+
+The DRAM must send PRBS7 while step is 3 and in mission, and the training word
+0x1357 while step is 4, bit 0 first.  Its 16 rotations are distinct.
+
+4. Strobe training
+==================
+
+DQS_i holds the result of the strobe training of slice i in the following
+fields.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 74
+
+   * - Bits
+     - Name
+     - Meaning
+   * - 7:0
+     - dqs_code
+     - Strobe delay code, the shortest code at the centre of the widest window
+   * - 11:8
+     - offset
+     - Bit of the DRAM word that leads the first word after a restart, for
+       the rate in use
+   * - 12
+     - no_window
+     - No code passed
+   * - 13
+     - odd_first
+     - The odd slicer holds the first bit of a word
+   * - 14
+     - word_delay
+     - The slice waits one word to line up with the others
+   * - 15
+     - offset_timeout
+     - The training word was not found before the step timed out
+
+The capture restarts on a core clock edge that ends a word tick, every second
+cycle, which is the edge on which a half-speed word moves.  The first bit of a
+word is the one decided on the fourth strobe edge after that core clock edge,
+counting both polarities.  The boundary is therefore a fixed time
+after the core clock and does not depend on strobe edges lost or added while
+the capture was stopped.
+
+The offset found at full speed is corrected for half speed without training.
+With k the whole bits a strobe lands late, the strobe delay shows in the
+offset only as k mod 2, which equals offset[0] xor odd_first.  At half speed
+the fourth edge comes two bits of the new rate later and the strobe lands
+k >> 1 bits late, so the half-speed offset is 2 + ((offset - (k mod 2)) >> 1),
+modulo 16, where a slice that waits a word at full speed counts its offset
+16 higher.  The DRAM must begin its half-speed words with the full-speed word
+that holds the leading bit of the slices that wait no word.  A DRAM that
+launches its half-speed words on the edges that end a word tick meets this
+when the leading bit after such an edge belongs to the word launched on it.  The half order
+odd_first at half speed is measured at each restart, because full speed does
+not show it.
+
+5. Idle and rate change
+=======================
+
+Idle first stops the capture and the transmit path in every slice, then turns
+off the receiver, strobe path, ring oscillator and termination (odt_en_b all
+ones) and keeps every code.  On exit the analog parts are turned on, the logic
+waits IDLE_SETTLE core cycles, restarts the capture at a word tick and sets
+data_valid six words later, after clearing the checkers.  A rate change stops
+and restarts the same way, with the half_speed output changed while stopped.
+The driver is released (oe low) in training, in idle and whenever tx_enable is
+clear.
