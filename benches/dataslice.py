@@ -79,13 +79,21 @@ class Characterisation:
         self.att, self.pad, self.levels, self.waves = {}, {}, {}, {}
         for ohm, columns in self.pulses.items():
             t = columns["time"]
-            self.att[ohm] = waveform.pulse_responses(t, columns["v(xs.att)"], lane.UI, MODEL_STEP,
-                                                     lane.PULSE_DECK)
-            self.pad[ohm] = waveform.pulse_responses(t, columns["v(dq)"], lane.UI, MODEL_STEP,
-                                                     lane.PULSE_DECK)
+            self.att[ohm] = second_order(t, columns["v(xs.att)"])
+            self.pad[ohm] = second_order(t, columns["v(dq)"])
             high, responses = self.att[ohm]
             self.levels[ohm], self.waves[ohm] = waveform.model_levels(
                 high, responses, rng, lane.UI, MODEL_STEP, lane.PULSE_SPACING)
+
+
+def second_order(t, node):
+    """High level and responses of a node, with the edges that follow one UI
+    after another, as the pulse deck's isolated bits give them."""
+    high, responses = waveform.pulse_responses(t, node, lane.UI, MODEL_STEP, lane.PULSE_DECK)
+    responses = dict(responses)
+    responses.update(waveform.short_responses(t, node, lane.UI, MODEL_STEP, lane.PULSE_DECK, high,
+                                              responses))
+    return high, responses
 
 
 def train_vref(found, rng):

@@ -322,29 +322,31 @@ PULSE_SPACING = 8            # bits kept for each response: within 1.1 mV of its
 PULSE_LEAD = 6               # settled ones before the victim's low run
 LOW_RUN = 10                 # victim zeros between its falling and rising edge
 
+# The isolated zero and one follow the aggressor's bits, so the first 32 bits
+# keep the timing of the decks without them.
+PULSE_DECK = waveform.PulseDeck(T_FIRST, PULSE_LEAD, LOW_RUN, PULSE_SPACING, isolated=True)
+
 
 def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
-    """A run of low bits on the victim, then one low bit on aggressor 1.
+    """A run of low bits on the victim, one low bit on aggressor 1, then an
+    isolated zero and an isolated one on the victim.
 
     The victim's falling and rising edges are kept apart, because the driver
     and the pad clamp make them differ, so the model adds an edge response for
-    each transition rather than one pulse for each low bit.  The deck's
-    figures are the attenuator and amplifier outputs, so it holds the pin and
-    the receive path of dq_front only: the strobe path is left out (its delay
-    is measured by dqs_table), the three slicers sit in reset as the
-    amplifier's load, the ring is left out with the monitor's clock held low,
-    and Vref comes from the bench at the DAC's mid code through about the
-    DAC's output resistance and onto the DAC's own decoupling MIM.  The lines
-    are symmetric about the victim and both aggressors have the same write
-    path, so aggressor 2 is held high and takes aggressor 1's response.
+    each transition rather than one pulse for each low bit.  The isolated bits
+    give the edges that follow another by one UI.  The deck's figures are the
+    attenuator and amplifier outputs, so it holds the pin and the receive path
+    of dq_front only: the strobe path is left out (its delay is measured by
+    dqs_table), the three slicers sit in reset as the amplifier's load, the
+    ring is left out with the monitor's clock held low, and Vref comes from the
+    bench at the DAC's mid code through about the DAC's output resistance and
+    onto the DAC's own decoupling MIM.  The lines are symmetric about the
+    victim and both aggressors have the same write path, so aggressor 2 is
+    held high and takes aggressor 1's response.
     """
     vdd = corner.vdd
-    aggressor_at = PULSE_LEAD + LOW_RUN + PULSE_SPACING
-    total = aggressor_at + PULSE_SPACING
-    victim = [1] * total
-    victim[PULSE_LEAD:PULSE_LEAD + LOW_RUN] = [0] * LOW_RUN
-    aggressors = [[1] * total, [1] * total]
-    aggressors[0][aggressor_at] = 0
+    victim = PULSE_DECK.victim()
+    aggressors = [PULSE_DECK.aggressor(), [1] * PULSE_DECK.bits]
     code = bits_of(zq, 5)
     body = [
         f"Vctrl vdd_c 0 {vdd}",
@@ -358,11 +360,8 @@ def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
         "+ vref 0 0 0 rx_even rx_odd mon vdd_c 0 dq_front",
     ]
     probes = ["v(dq)", "v(xs.att)", "v(xs.ampp)", "v(xs.ampn)"]
-    tstop = T_FIRST + total * UI
+    tstop = T_FIRST + PULSE_DECK.bits * UI
     return run_deck(corner, f"pulse_{termination}", body, tstop, STEP, probes)
-
-
-PULSE_DECK = waveform.PulseDeck(T_FIRST, PULSE_LEAD, LOW_RUN, PULSE_SPACING)
 
 
 def pulse_responses(columns, step):

@@ -559,9 +559,15 @@ The logic must share this rule.
 -----------------------------
 A stuck monitor gave a zero difference that passed "0 >= 1.6 x 0".  Fix: the
 peak difference must also be positive.  A monitor that answers at random (for
-example with the amplifier off) still passes the 1.6 rule in both halves and
-locks a random Vref.  No fix yet: the listed miss in ``tests/test_histogram.py``
-stands, and the pending list holds the rule for the logic.
+example with the amplifier off) still passed the 1.6 rule in both halves and
+locked a random Vref.  Fix: a half is valid only when its counts drop by at
+least a quarter of the samples a code from its first code to its last, in the
+model and in hist_train alike.  Two-level inputs dropped by 0.485 of the
+samples or more in every half (nine Gaussian cases and the POD levels of every
+termination at 1.71, 1.80 and 1.89 V), while a random monitor's drop is
+0 +/- 0.71 sqrt(S), largest 0.04 S in 2,000 draws at 4,096 samples.  The
+random-monitor case in ``tests/test_histogram.py`` now passes, and the logic's
+cocotb bench has a random and a garbled monitor that never lock.
 
 7. Strobe path
 ==============
@@ -689,3 +695,42 @@ corners stay the locked three.  The new ``ring`` bench also holds the ring
 between 150 and 400 MHz at the three corners (255, 170 and 392 MHz with dither
 off, typical, slow and fast; clean-clone ``.ci/run`` of commit 077df9f).  The failures that were listed stay on the
 pending list, not as rows.
+
+
+9. Logic and model
+==================
+
+9.1 Strobe sweep period from flickering window edges
+----------------------------------------------------
+dqs_train measured the period between the starts of two neighbouring passing
+runs.  At a window edge a code flickers between pass and fail, which makes
+one-code runs: in the logic bench's cut-window case the runs 123, 125 and 127
+to 255 gave a period of 2, so the training stepped back from code 191 to 127.
+The same fault moved the typical and fast codes 3 to 5 codes off the model's
+window centre.  Fix: see section 9.5 for the rule and its run.
+
+9.2 Half-speed word phase lost a core cycle
+-------------------------------------------
+A half-speed word spans two core cycles.  The rate rule kept the full-speed
+bit latency modulo 16 bits, which says nothing of which core cycle starts the
+word, so with the DRAM side starting half-speed words on the controller's word
+tick the words came back 8 bits off at read latencies of 9 and 17 bits and
+right at 3 and 25.  The model bench saw every half-speed bit wrong at typical.
+Fix: see section 9.5.
+
+9.3 Strobe path on through Vref training
+----------------------------------------
+The sequencer switched the strobe path on with the receive path, so dqs_rx and
+dqs_delay ran through the ZQ and Vref steps, where nothing uses them.  Besides
+the power, the Verilator training at 4,096 and 65,535 samples a code took 389
+CPU-seconds with the strobe running.  Fix: see section 9.5.
+
+9.4 Front-end threshold search chattered
+----------------------------------------
+The threshold deck (``benches/front.py``) ramps the pad by 0.28 mV of att a
+decision.  In one slow mismatch sample the odd slicer chattered about its
+threshold and the search refused the run as not monotonic.  Fix: the switch is
+placed after as many decisions as hold the old value, which equals the first
+changed decision without chatter, and chatter over more than four decisions is
+still refused (``tests/test_front.py``).
+

@@ -5,8 +5,9 @@
 
 The lane's victim carries a preamble, 127 PRBS7 bits and a postamble, and
 its aggressors PRBS9 and PRBS11.  The model superposes the pad node's edge
-responses over those bits and scans the payload with the lane's settings
-of measure.eye, so the two eyes differ only by the model.
+responses over those bits, the short ones included where the edges hold
+them, and scans the payload with the lane's settings of measure.eye, so
+the two eyes differ only by the model.
 """
 
 import math

@@ -13,8 +13,11 @@ seconds after its launch sees
 where b[a] is the bit launched a bits before the newest launched one,
 phase = d - floor(d/ui)*ui, level(b) is the high or the low level and the
 edge is the rise where b[a] > b[a+1], the fall where b[a] < b[a+1] and
-zero otherwise.  The sampled bit is b[floor(d/ui)].  The worst one and the
-worst zero are taken over every one of the 2^(n+1) patterns.  The
+zero otherwise.  Where the edges hold short responses, an edge with
+b[a+1] != b[a+2], one UI after the previous edge, takes the short one.
+The sampled bit is b[floor(d/ui)].  The worst one and the worst zero are
+taken over every one of the 2^(n+1) patterns, or 2^(n+2) with short
+responses, so that the oldest edge knows its predecessor.  The
 aggressors' bits are independent of the victim's, so each adds its worst
 cursors, the sum of min(0, p(phase + j*ui)) to a one and of
 max(0, p(phase + j*ui)) to a zero.
@@ -61,7 +64,7 @@ CHUNK        = 256               # delays searched at once
 class Edges:
     """Settled high level and responses of one node on a grid of step seconds."""
     high:      float
-    responses: Mapping           # fall, rise, aggressor1, aggressor2
+    responses: Mapping           # fall, rise, aggressor1, aggressor2, fall_short, rise_short
     ui:        float
     step:      float
 
@@ -84,19 +87,28 @@ class Edges:
         return int(round(self.ui / self.step))
 
     @property
+    def short(self) -> bool:
+        return any(name in self.responses for name in waveform.SHORT)
+
+    @property
     def bits(self) -> int:
-        """Bits the longer victim edge spans before it holds its settled value."""
-        return self.span(max(len(self.responses["fall"]), len(self.responses["rise"])))
+        """Bits the longest victim edge spans before it holds its settled value."""
+        names = [name for name in ("fall", "rise") + waveform.SHORT if name in self.responses]
+        return self.span(max(len(self.responses[name]) for name in names))
 
     def span(self, points: int) -> int:
         return max(1, math.ceil((points - 1) / self.per_ui - 1e-9))
 
-    def edge(self, rising: bool, times) -> np.ndarray:
-        """Victim edge at times after its launch; both edges settle on the same levels."""
-        fall = np.asarray(self.responses["fall"], dtype=float)
-        if rising:
-            return _held(self.responses["rise"], times, self.step, -fall[-1])
-        return _held(fall, times, self.step, fall[-1])
+    def edge(self, rising: bool, times, short: bool = False) -> np.ndarray:
+        """Victim edge at times after its launch; every edge settles on the same two levels.
+
+        A short edge falls back to the long one where the responses lack it.
+        """
+        fall = float(self.responses["fall"][-1])
+        name = "rise" if rising else "fall"
+        if short and name + "_short" in self.responses:
+            name += "_short"
+        return _held(self.responses[name], times, self.step, -fall if rising else fall)
 
     def pulse(self, name: str, times) -> np.ndarray:
         return _held(self.responses[name], times, self.step, 0.0)
@@ -109,14 +121,24 @@ def _held(response, times, step: float, settled: float) -> np.ndarray:
 
 
 def from_deck(t, v, ui: float, step: float, deck: waveform.PulseDeck) -> Edges:
-    """Edge model of any node of a pulse deck, v(dq) or v(xs.att)."""
+    """Edge model of any node of a pulse deck, v(dq) or v(xs.att).
+
+    The short edges are included where the deck holds isolated bits.
+    """
     high, responses = waveform.pulse_responses(t, v, ui, step, deck)
+    if deck.isolated:
+        responses.update(waveform.short_responses(t, v, ui, step, deck, high, responses))
     return Edges(high, responses, ui, step)
 
 
 def half_speed(edges: Edges) -> Edges:
-    """The same node with every bit sent twice: UI doubled, each aggressor bit twice as long."""
-    responses = dict(edges.responses)
+    """The same node with every bit sent twice: UI doubled, each aggressor bit twice as long.
+
+    The short responses are dropped, because at half speed no victim edge
+    follows another by one full-speed UI.
+    """
+    responses = {name: response for name, response in edges.responses.items()
+                 if name not in waveform.SHORT}
     for name in waveform.AGGRESSORS:
         pulse = np.asarray(responses[name], dtype=float)
         doubled = np.concatenate([pulse, np.zeros(edges.per_ui)])
@@ -153,10 +175,17 @@ def victim_levels(edges: Edges, delays) -> tuple[np.ndarray, np.ndarray]:
     n = edges.bits
 
     # pattern bit a was launched a bits before the newest; bit n has settled
-    patterns = (np.arange(2 ** (n + 1))[:, None] >> np.arange(n + 1)) & 1
-    rises = (patterns[:, :-1] > patterns[:, 1:]).astype(float)
-    falls = (patterns[:, :-1] < patterns[:, 1:]).astype(float)
+    width = n + 2 if edges.short else n + 1
+    patterns = (np.arange(2 ** width)[:, None] >> np.arange(width)) & 1
+    recent, before = patterns[:, :n], patterns[:, 1:n + 1]
     level = np.where(patterns[:, n] == 1, edges.high, edges.low)
+    rises, falls = recent > before, recent < before
+    if edges.short:
+        after_edge = before != patterns[:, 2:n + 2]
+    else:
+        after_edge = np.zeros(recent.shape, dtype=bool)
+    kinds = [(True, False, rises & ~after_edge), (True, True, rises & after_edge),
+             (False, False, falls & ~after_edge), (False, True, falls & after_edge)]
 
     one = np.empty(delays.size)
     zero = np.empty(delays.size)
@@ -164,8 +193,8 @@ def victim_levels(edges: Edges, delays) -> tuple[np.ndarray, np.ndarray]:
         part = slice(first, first + CHUNK)
         newer, phase = _split(edges, delays[part])
         ages = np.arange(n)[:, None] * edges.ui + phase[None, :]
-        values = (level[:, None] + rises @ edges.edge(True, ages)
-                  + falls @ edges.edge(False, ages))
+        values = level[:, None] + sum(chosen.astype(float) @ edges.edge(rising, ages, short)
+                                      for rising, short, chosen in kinds)
         sampled = patterns[:, newer] == 1
         one[part] = np.where(sampled, values, np.inf).min(axis=0)
         zero[part] = np.where(sampled, -np.inf, values).max(axis=0)

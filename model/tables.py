@@ -29,7 +29,7 @@ with the data slicers' offsets, for a sample at the same phase within the
 decided bit's window.  The even slicer samples on the rising strobe edges,
 which leave with the even bits, so it decides the bits of the offset's
 parity.  Half speed is the same waveform model with every bit sent twice,
-so its UI is 1250 ps.
+so its UI is 1250 ps and no edge takes a short response.
 
 zq.hex holds 80 lines of 1 digit, 0 or 1.  Lines 0 to 31 are the ZQ
 comparator's decisions at codes 0 to 31 in the straight search, lines 32

@@ -10,6 +10,12 @@ adds an edge response at each victim transition rather than one pulse for
 each low bit.  The aggressors are linear and add a pulse for each low bit.
 Times count from each bit's launch, and every waveform is on a grid of
 `step` seconds with a whole number of steps to the UI.
+
+An edge that follows the previous victim edge by exactly one UI meets a
+driver and pad that have not settled, so a deck can go on with an isolated
+zero and an isolated one.  Their second edges give the short responses,
+fall_short and rise_short, which superpose takes for such an edge in place
+of the fall and rise measured after a long run.
 """
 
 from dataclasses import dataclass
@@ -21,6 +27,7 @@ from model import histogram, measure, prbs
 
 RESPONSES  = ("fall", "rise", "aggressor1", "aggressor2")
 AGGRESSORS = ("aggressor1", "aggressor2")
+SHORT      = ("fall_short", "rise_short")     # optional, one UI after the previous edge
 
 # amplitude distribution of model_levels
 LEVEL_BITS    = 2032        # sixteen PRBS7 periods
@@ -35,11 +42,17 @@ SCAN_TAIL = SCAN_UI + 2
 
 @dataclass(frozen=True)
 class PulseDeck:
-    """Bit timing of a pulse deck."""
-    first:   float      # launch of bit 0, s
-    lead:    int        # settled ones ahead of the victim's low run
-    low_run: int        # victim zeros between its falling and rising edge
-    spacing: int        # bits kept of the rise and of the aggressor pulse
+    """Bit timing of a pulse deck.
+
+    With isolated set, the deck goes on after the aggressor's bits with an
+    isolated zero, spacing ones, a fall to spacing zeros, an isolated one
+    and spacing zeros.
+    """
+    first:    float             # launch of bit 0, s
+    lead:     int               # settled ones ahead of the victim's low run
+    low_run:  int               # victim zeros between its falling and rising edge
+    spacing:  int               # bits kept of each response but the fall
+    isolated: bool = False      # isolated zero and one follow
 
     def fall_at(self, ui: float) -> float:
         return self.first + self.lead * ui
@@ -49,6 +62,34 @@ class PulseDeck:
 
     def aggressor_at(self, ui: float) -> float:
         return self.rise_at(ui) + self.spacing * ui
+
+    @property
+    def zero_bit(self) -> int:
+        """The isolated zero; the rise and aggressor windows are its long high."""
+        return self.lead + self.low_run + 2 * self.spacing
+
+    @property
+    def one_bit(self) -> int:
+        """The isolated one, after spacing settled zeros."""
+        return self.zero_bit + 1 + 2 * self.spacing
+
+    @property
+    def bits(self) -> int:
+        return self.one_bit + 1 + self.spacing if self.isolated else self.zero_bit
+
+    def victim(self) -> list[int]:
+        bits = [1] * self.bits
+        bits[self.lead:self.lead + self.low_run] = [0] * self.low_run
+        if self.isolated:
+            bits[self.zero_bit] = 0
+            bits[self.zero_bit + 1 + self.spacing:self.one_bit] = [0] * self.spacing
+            bits[self.one_bit + 1:] = [0] * self.spacing
+        return bits
+
+    def aggressor(self) -> list[int]:
+        bits = [1] * self.bits
+        bits[self.lead + self.low_run + self.spacing] = 0
+        return bits
 
 
 # ---------------------------------------------------------------- checks
@@ -76,6 +117,9 @@ def check_responses(high: float, responses: Mapping) -> None:
     for name in RESPONSES:
         if name not in responses:
             raise ValueError(f"responses lack {name}")
+    for name in RESPONSES + SHORT:
+        if name not in responses:
+            continue
         response = np.asarray(responses[name], dtype=float)
         if response.ndim != 1 or response.size == 0 or not np.isfinite(response).all():
             raise ValueError(f"response {name} must be a non-empty finite 1-D array")
@@ -136,6 +180,39 @@ def pulse_responses(t, v, ui: float, step: float, deck: PulseDeck) -> tuple[floa
     return high, responses
 
 
+def short_responses(t, v, ui: float, step: float, deck: PulseDeck, high: float,
+                    responses: Mapping) -> dict:
+    """Second edges of the deck's isolated zero and one: rise_short and fall_short.
+
+    Each is the node less the superposed model of every earlier edge and
+    pulse, the isolated bit's first edge included, over spacing bits from
+    its launch.
+    """
+    if not deck.isolated:
+        raise ValueError("the deck holds no isolated bits")
+    t, v = _vectors(t, v)
+    check_responses(high, responses)
+    per_ui = check_grid(ui, step)
+    grid = np.arange(0, deck.spacing * ui, step)
+    victim, aggressor = deck.victim(), deck.aggressor()
+    quiet = [1] * (len(victim) + 1)
+
+    known = {name: responses[name] for name in RESPONSES}
+    found = {}
+    for name, launch_bit in (("rise_short", deck.zero_bit + 1), ("fall_short", deck.one_bit + 1)):
+        launch = deck.first + launch_bit * ui
+        if launch + grid[-1] > t[-1] + step / 2:
+            raise ValueError(f"the deck ends at {t[-1]:.4g} s, before {launch + grid[-1]:.4g} s")
+
+        # the isolated bit held on, so only its second edge is missing
+        held = victim[:launch_bit] + [victim[launch_bit - 1]] * (len(victim) + 1 - launch_bit)
+        model = superpose(high, known, held, aggressor + [1], quiet, ui, step)
+        index = launch_bit * per_ui + np.arange(grid.size)
+        found[name] = np.interp(launch + grid, t, v) - model[index]
+        known[name] = found[name]
+    return found
+
+
 # ---------------------------------------------------------------- waveform
 
 def superpose(high: float, responses: Mapping, victim, aggressor1, aggressor2,
@@ -143,8 +220,10 @@ def superpose(high: float, responses: Mapping, victim, aggressor1, aggressor2,
     """Waveform of the node from bit 0's launch on.
 
     An edge response at each victim transition and a pulse for each low
-    aggressor bit.  Each edge response holds its settled value after its
-    window, so the levels settle where the transistors put them.
+    aggressor bit.  A transition exactly one UI after the previous one
+    takes the short response where the responses hold it.  Each edge
+    response holds its settled value after its window, so the levels settle
+    where the transistors put them.
     """
     check_responses(high, responses)
     per_ui = check_grid(ui, step)
@@ -159,7 +238,10 @@ def superpose(high: float, responses: Mapping, victim, aggressor1, aggressor2,
     for index in range(1, len(victim)):
         if victim[index] == victim[index - 1]:
             continue
-        edge = responses["rise" if victim[index] else "fall"]
+        name = "rise" if victim[index] else "fall"
+        if index >= 2 and victim[index - 1] != victim[index - 2] and name + "_short" in responses:
+            name += "_short"
+        edge = responses[name]
         start = index * per_ui
         stop = min(start + len(edge), length)
         wave[start:stop] += edge[:stop - start]

@@ -64,6 +64,17 @@ def test_lane_eye_lies_within_the_peak_distortion_bound():
     assert peak.eye_width(edges, MID) - 1e-12 <= width * UI < peak.eye_width(edges, MID) + 1e-12
 
 
+def test_short_edges_reach_the_lane_eye():
+    edges = pad_edges()
+    t = np.arange(len(edges.responses["fall"])) * STEP
+    responses = dict(edges.responses, fall_short=-SWING * (t >= 563e-12),
+                     rise_short=edges.responses["rise"].copy())
+    height, width, _ = lane_eye(peak.Edges(HIGH, responses, UI, STEP))
+    # every isolated one of the payload ends 40 ps early
+    assert height == pytest.approx(SWING)
+    assert width == pytest.approx(1 - 40e-12 / UI, abs=1e-3)
+
+
 def test_pad_eye_fails_on_a_payload_that_is_not_the_victims():
     victim, aggressor1, aggressor2, payload = lane.pattern_bits()
     payload = list(payload)

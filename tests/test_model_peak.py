@@ -36,6 +36,13 @@ def edges(responses, ui=UI):
     return peak.Edges(HIGH, responses, ui, STEP)
 
 
+def early_short(responses, fall=0.0, rise=0.0, delay=202e-12):
+    """Pure-delay short edges that switch fall or rise seconds ahead of the long ones."""
+    t = np.arange(len(responses["fall"])) * STEP
+    return dict(responses, fall_short=-SWING * (t >= delay - fall),
+                rise_short=SWING * (t >= delay - rise))
+
+
 def on_grid(start, stop):
     return np.arange(round(start / STEP), round(stop / STEP)) * STEP
 
@@ -50,13 +57,26 @@ def test_levels_and_span_of_the_edges():
     assert edges(pure_delay(length=3)).bits == 3
 
 
-@pytest.mark.parametrize("garble", ["missing", "nan", "grid", "rising fall", "too long"])
+def test_a_longer_short_edge_sets_the_span():
+    responses = first_order(UI / 2, UI / 2, length=3)
+    assert edges(responses).bits == 3
+    responses["fall_short"] = first_order(UI / 2, UI / 2, length=5)["fall"]
+    model = edges(responses)
+    assert model.short and model.bits == 5
+    assert model.low == pytest.approx(HIGH + responses["fall"][-1])
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "nan short", "grid", "rising fall",
+                                    "too long"])
 def test_edges_fail_on_garbled_responses(garble):
     responses, ui = first_order(UI / 2, UI / 2), UI
     if garble == "missing":
         del responses["aggressor2"]
     elif garble == "nan":
         responses["rise"][7] = np.nan
+    elif garble == "nan short":
+        responses["fall_short"] = responses["fall"].copy()
+        responses["fall_short"][7] = np.nan
     elif garble == "grid":
         ui = 627e-12
     elif garble == "rising fall":
@@ -130,6 +150,51 @@ def test_worst_levels_match_every_pattern_of_the_waveform():
     assert one == pytest.approx(ones, abs=1e-9)
     assert zero == pytest.approx(zeros, abs=1e-9)
     assert one[0] < LOW + SWING * (1 - math.exp(-5e-12 / (UI / 2))) - 1e-3
+
+
+def test_worst_levels_match_every_pattern_of_the_waveform_with_short_edges():
+    responses = first_order(UI / 2, UI / 5, length=3)
+    t = np.arange(len(responses["fall"])) * STEP
+    responses["fall_short"] = -SWING * (1 - np.exp(-t / (UI / 8))) - 0.05 * np.exp(-t / UI)
+    responses["rise_short"] = SWING * (1 - np.exp(-t / (UI / 3))) + 0.03 * np.sin(t / UI)
+    model = edges(responses)
+    delays = np.array([5e-12, 300e-12, 700e-12, 1100e-12, 1500e-12])
+    one, zero = peak.worst_levels(model, delays)
+    per_ui, quiet = round(UI / STEP), [1] * 22
+    ones, zeros = np.full(delays.size, np.inf), np.full(delays.size, -np.inf)
+    for pattern in range(2 ** 7):
+        bits = [(pattern >> shift) & 1 for shift in range(7)]
+        victim = [1] + [bits[0]] * 8 + bits + [1] * 4
+        wave = waveform.superpose(HIGH, model.responses, victim, quiet, quiet, UI, STEP)
+        for index, delay in enumerate(delays):
+            sampled = 9 + 6 - int(delay // UI)
+            value = wave[sampled * per_ui + round(delay / STEP)]
+            if victim[sampled]:
+                ones[index] = min(ones[index], value)
+            else:
+                zeros[index] = max(zeros[index], value)
+    assert one == pytest.approx(ones, abs=1e-9)
+    assert zero == pytest.approx(zeros, abs=1e-9)
+    first, _ = peak.worst_levels(edges(first_order(UI / 2, UI / 5, length=3)), delays)
+    assert np.abs(one - first).max() > 0.01
+
+
+@pytest.mark.parametrize("fall, rise", [(40e-12, 0.0), (0.0, 40e-12)])
+def test_an_early_short_edge_narrows_the_eye_in_both_orders(fall, rise):
+    delay = 202e-12
+    long = pure_delay(delay)
+    model = edges(early_short(long, fall, rise, delay))
+    # the second edge of an isolated bit ends it early, by fall or rise
+    start, stop = peak.eye_window(model, MID)
+    opens = np.ceil(delay / STEP) * STEP - STEP / 2
+    assert start == pytest.approx(opens, abs=1e-15)
+    assert stop - start == pytest.approx(UI - fall - rise, abs=1e-15)
+    assert peak.eye_width(edges(long), MID) == pytest.approx(UI, abs=1e-15)
+
+    late = on_grid(UI + delay - 35e-12, UI + delay)
+    one, zero = peak.worst_levels(model, late)
+    assert one == pytest.approx(np.full(late.size, LOW if fall else HIGH))
+    assert zero == pytest.approx(np.full(late.size, HIGH if rise else LOW))
 
 
 def test_pure_delay_eye_is_one_ui_wide_and_the_full_swing_high():
@@ -298,6 +363,18 @@ def test_error_probability_takes_the_aggressors():
     assert loud == pytest.approx(expected)
 
 
+def test_error_probability_takes_the_short_edge_of_an_isolated_one():
+    delay = 202e-12
+    long = pure_delay(delay)
+    model = edges(early_short(long, fall=40e-12, delay=delay))
+    # bits 0 and 2 are isolated ones, whose next fall comes 40 ps early
+    victim = [1, 0, 1, 0, 0, 1, 1, 0]
+    sample = UI + delay - 20e-12
+    assert peak.error_probability(model, victim, sample, MID, 0.0) == pytest.approx(2 / 8)
+    assert peak.error_probability(edges(long), victim, sample, MID, 0.0) == 0.0
+    assert peak.error_probability(model, victim, sample - 40e-12, MID, 0.0) == 0.0
+
+
 @pytest.mark.parametrize("garble", ["bits", "length", "noise", "delay"])
 def test_error_probability_fails_on_garbled_input(garble):
     arguments = {"victim": [1, 0, 1, 1], "delays": 300e-12, "noise": 0.01, "aggressor1": None}
@@ -329,6 +406,43 @@ def test_half_speed_is_every_bit_sent_twice():
     slow = waveform.superpose(HIGH, half.responses, victim, aggressor1, aggressor2, 2 * UI, STEP)
     fast = waveform.superpose(HIGH, full.responses, *twice, UI, STEP)
     assert slow == pytest.approx(fast, abs=1e-12)
+
+
+def test_half_speed_drops_the_short_edges():
+    responses = first_order(UI / 3, UI / 5, length=4)
+    t = np.arange(len(responses["fall"])) * STEP
+    responses["fall_short"] = -SWING * (1 - np.exp(-t / (UI / 9)))
+    responses["rise_short"] = SWING * (1 - np.exp(-t / (UI / 2)))
+    full = edges(responses)
+    half = peak.half_speed(full)
+    assert not half.short and set(half.responses) == set(waveform.RESPONSES)
+    # sent twice, no victim edge follows another by one full-speed UI
+    victim, quiet = [1, 0, 1, 0, 0, 1, 0, 1], [1] * 8
+    slow = waveform.superpose(HIGH, half.responses, victim, quiet, quiet, 2 * UI, STEP)
+    fast = waveform.superpose(HIGH, full.responses, np.repeat(victim, 2), [1] * 16, [1] * 16,
+                              UI, STEP)
+    assert slow == pytest.approx(fast, abs=1e-12)
+
+
+def test_from_deck_takes_the_short_edges_of_an_isolated_deck():
+    deck = waveform.PulseDeck(first=1e-9, lead=3, low_run=6, spacing=5, isolated=True)
+    bits = deck.victim()
+    t = np.arange(0, deck.first + (deck.bits + 1) * UI, 1e-12)
+    pad = np.full_like(t, HIGH)
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            # the fall that ends an isolated one comes 40 ps early
+            early = 40e-12 if bits[index - 1] != bits[index - 2] and not bits[index] else 0.0
+            switch = deck.first + index * UI + 52e-12 - early
+            pad += SWING * (t >= switch) * (1 if bits[index] else -1)
+    model = peak.from_deck(t, pad, UI, STEP, deck)
+    assert model.short and model.bits == 6
+    start, stop = peak.eye_window(model, MID)
+    assert (start, stop - start) == (pytest.approx(52.5e-12, abs=1e-15),
+                                     pytest.approx(UI - 40e-12, abs=1e-15))
+    first = peak.from_deck(t, pad, UI, STEP, waveform.PulseDeck(1e-9, 3, 6, 5))
+    assert not first.short
+    assert peak.eye_width(first, MID) == pytest.approx(UI, abs=1e-15)
 
 
 def test_half_speed_samples_mid_bit_where_full_speed_reads_the_next():

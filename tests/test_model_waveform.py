@@ -13,6 +13,7 @@ VDD  = 1.8
 
 # deck timing unlike the lane's, so nothing leans on its constants
 DECK = waveform.PulseDeck(first=1e-9, lead=3, low_run=6, spacing=5)
+ISOLATED = waveform.PulseDeck(first=1e-9, lead=3, low_run=6, spacing=5, isolated=True)
 
 
 def deck_vectors(ui=UI, deck=DECK, high=1.7, low=1.25, aggressor=-0.02, delay=52e-12):
@@ -23,6 +24,25 @@ def deck_vectors(ui=UI, deck=DECK, high=1.7, low=1.25, aggressor=-0.02, delay=52
     v[(t >= fall_at) & (t < rise_at)] = low
     hit = (t >= deck.aggressor_at(ui) + delay) & (t < deck.aggressor_at(ui) + delay + ui)
     v[hit] += aggressor
+    return t, v
+
+
+def isolated_vectors(early_fall=0.0, early_rise=0.0, high=1.7, low=1.25, delay=52e-12):
+    """Ideal node of a deck with isolated bits on a 1 ps grid.
+
+    Every edge switches delay after its launch, and an edge one UI after
+    the previous one early_fall or early_rise sooner.
+    """
+    bits = ISOLATED.victim()
+    t = np.arange(0, ISOLATED.first + (ISOLATED.bits + 1) * UI, 1e-12)
+    v = np.full_like(t, high)
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        at = ISOLATED.first + index * UI + delay
+        if index >= 2 and bits[index - 1] != bits[index - 2]:
+            at -= early_rise if bits[index] else early_fall
+        v += (high - low) * (t >= at) * (1 if bits[index] else -1)
     return t, v
 
 
@@ -40,6 +60,17 @@ def test_deck_times_follow_the_bits():
     assert DECK.fall_at(UI) == pytest.approx(1e-9 + 3 * UI)
     assert DECK.rise_at(UI) == pytest.approx(1e-9 + 9 * UI)
     assert DECK.aggressor_at(UI) == pytest.approx(1e-9 + 14 * UI)
+
+
+def test_isolated_deck_keeps_the_first_bits_and_adds_both_isolated_bits():
+    victim = "".join(str(bit) for bit in ISOLATED.victim())
+    assert victim == "111" + "0" * 6 + "1" * 10 + "0" + "1" * 5 + "0" * 5 + "1" + "0" * 5
+    assert (ISOLATED.zero_bit, ISOLATED.one_bit, ISOLATED.bits) == (19, 30, 36)
+    assert ISOLATED.victim()[:DECK.bits] == DECK.victim()
+    assert ISOLATED.aggressor().index(0) == DECK.aggressor().index(0) == 14
+    assert ISOLATED.aggressor().count(0) == 1
+    assert ISOLATED.rise_at(UI) == DECK.rise_at(UI)
+    assert DECK.bits == 19 and len(DECK.victim()) == 19
 
 
 # ---------------------------------------------------------------- pulse responses
@@ -102,6 +133,69 @@ def test_pulse_responses_fail_when_the_ui_is_off_the_grid():
         waveform.pulse_responses(t, v, UI, 7e-12, DECK)
 
 
+# ---------------------------------------------------------------- short responses
+
+@pytest.mark.parametrize("early_fall, early_rise", [(40e-12, 0.0), (0.0, 40e-12)])
+def test_short_responses_of_edges_that_come_early_in_both_orders(early_fall, early_rise):
+    t, v = isolated_vectors(early_fall, early_rise)
+    high, responses = waveform.pulse_responses(t, v, UI, STEP, ISOLATED)
+    short = waveform.short_responses(t, v, UI, STEP, ISOLATED, high, responses)
+    assert set(short) == set(waveform.SHORT)
+    grid = np.arange(short["fall_short"].size) * STEP
+    # switching 2 ps past a sample keeps every sample on a level
+    assert responses["fall"][:grid.size] == pytest.approx(-0.45 * (grid >= 52e-12), abs=1e-12)
+    assert responses["rise"][:grid.size] == pytest.approx(0.45 * (grid >= 52e-12), abs=1e-12)
+    assert short["fall_short"] == pytest.approx(-0.45 * (grid >= 52e-12 - early_fall), abs=1e-12)
+    assert short["rise_short"] == pytest.approx(0.45 * (grid >= 52e-12 - early_rise), abs=1e-12)
+
+
+def test_short_responses_recover_the_responses_that_made_the_deck():
+    per_ui = round(UI / STEP)
+
+    def grid(bits):
+        return np.arange(bits * per_ui) * STEP
+
+    def edge(bits, swing, delay, tau):
+        return swing * (1 - np.exp(-np.clip(grid(bits) - delay, 0, None) / tau))
+
+    responses = {"fall": edge(ISOLATED.low_run, -0.45, 130e-12, 80e-12),
+                 "rise": edge(ISOLATED.spacing, 0.45, 140e-12, 60e-12),
+                 "fall_short": edge(ISOLATED.spacing, -0.45, 95e-12, 50e-12)
+                 - 0.06 * np.exp(-grid(ISOLATED.spacing) / 300e-12),
+                 "rise_short": edge(ISOLATED.spacing, 0.45, 150e-12, 70e-12),
+                 "aggressor1": -0.02 * np.sin(np.pi * grid(ISOLATED.spacing)
+                                              / (ISOLATED.spacing * UI)) ** 2}
+    responses["aggressor2"] = responses["aggressor1"].copy()
+    quiet = [1] * ISOLATED.bits
+    wave = waveform.superpose(1.7, responses, ISOLATED.victim(), ISOLATED.aggressor(), quiet,
+                              UI, STEP)
+    lead = round(ISOLATED.first / STEP)
+    t = np.arange(lead + wave.size) * STEP
+    v = np.r_[np.full(lead, 1.7), wave]
+
+    high, found = waveform.pulse_responses(t, v, UI, STEP, ISOLATED)
+    found.update(waveform.short_responses(t, v, UI, STEP, ISOLATED, high, found))
+    assert high == pytest.approx(1.7)
+    for name, response in responses.items():
+        size = min(response.size, found[name].size)
+        assert found[name][:size] == pytest.approx(response[:size], abs=1e-9), name
+
+
+def test_short_responses_fail_on_a_deck_without_isolated_bits():
+    t, v = isolated_vectors()
+    high, responses = waveform.pulse_responses(t, v, UI, STEP, ISOLATED)
+    with pytest.raises(ValueError):
+        waveform.short_responses(t, v, UI, STEP, DECK, high, responses)
+
+
+def test_short_responses_fail_on_a_short_deck():
+    t, v = isolated_vectors()
+    high, responses = waveform.pulse_responses(t, v, UI, STEP, ISOLATED)
+    keep = t < ISOLATED.first + (ISOLATED.bits - 2) * UI
+    with pytest.raises(ValueError):
+        waveform.short_responses(t[keep], v[keep], UI, STEP, ISOLATED, high, responses)
+
+
 # ---------------------------------------------------------------- superpose
 
 def test_superpose_takes_the_ui_it_is_given():
@@ -124,7 +218,40 @@ def test_superpose_places_each_aggressor_on_its_own_bits():
     assert wave[np.arange(4) * per_ui + 3] == pytest.approx([1.59, 1.6, 1.63, 1.6])
 
 
-@pytest.mark.parametrize("garble", ["bit", "missing", "short", "nan"])
+# transitions at bits 2 (fall), 3 (rise, short), 5 (fall), 6 (rise, short), 7 (fall, short), 9 (rise)
+SHORT_VICTIM = [1, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("fall_offset, rise_offset", [(-0.1, 0.0), (0.0, 0.08), (-0.1, 0.08)])
+def test_superpose_takes_the_short_edge_one_ui_after_another(fall_offset, rise_offset):
+    responses = step_responses()
+    per_ui = round(UI / STEP)
+    for name, offset in (("fall", fall_offset), ("rise", rise_offset)):
+        short = responses[name].copy()
+        short[:per_ui] += offset
+        responses[name + "_short"] = short
+    ones = [1] * len(SHORT_VICTIM)
+    wave = waveform.superpose(1.6, responses, SHORT_VICTIM, ones, ones, UI, STEP)
+    middles = wave[np.arange(len(SHORT_VICTIM)) * per_ui + per_ui // 2]
+    high, low = 1.6, 1.1
+    r, f = rise_offset, fall_offset
+    expected = [high, high, low, high + r, high, low, high + r, low + f, low, high, high]
+    assert middles == pytest.approx(expected, abs=1e-12)
+
+
+def test_superpose_without_short_responses_or_with_copies_of_the_long_ones_is_first_order():
+    responses = {"fall": np.r_[np.linspace(0, -0.5, 90), np.full(300, -0.5)],
+                 "rise": np.r_[np.linspace(0, 0.5, 140), np.full(250, 0.5)],
+                 "aggressor1": np.full(40, 0.01), "aggressor2": np.full(40, -0.01)}
+    copies = dict(responses, fall_short=responses["fall"].copy(),
+                  rise_short=responses["rise"].copy())
+    aggressor = [1, 0, 1, 1, 0, 1, 1, 1, 0, 1, 1]
+    plain = waveform.superpose(1.6, responses, SHORT_VICTIM, aggressor, aggressor[::-1], UI, STEP)
+    again = waveform.superpose(1.6, copies, SHORT_VICTIM, aggressor, aggressor[::-1], UI, STEP)
+    assert again == pytest.approx(plain, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["bit", "missing", "short", "nan", "nan short"])
 def test_superpose_fails_on_garbled_input(garble):
     responses = step_responses()
     victim, aggressor = [1, 0, 1, 1], [1, 1, 1, 1]
@@ -134,8 +261,11 @@ def test_superpose_fails_on_garbled_input(garble):
         del responses["rise"]
     elif garble == "short":
         aggressor = [1, 1]
-    else:
+    elif garble == "nan":
         responses["fall"][5] = np.nan
+    else:
+        responses["rise_short"] = responses["rise"].copy()
+        responses["rise_short"][5] = np.nan
     with pytest.raises(ValueError):
         waveform.superpose(1.6, responses, victim, aggressor, aggressor, UI, STEP)
 
