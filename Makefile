@@ -9,9 +9,9 @@ SCHEMS    = $(wildcard cells/*.sch)
 NETLISTS  = $(SCHEMS:.sch=.spice)
 XHOME     = build/xschem-home
 
-.PHONY: all deps netlist lane test block plots clean FORCE
+.PHONY: all deps netlist verilate lane test block plots clean FORCE
 
-all: netlist
+all: netlist verilate
 
 # ---------------------------------------------------------------- netlists
 
@@ -32,9 +32,21 @@ cells/%.spice: cells/%.sch FORCE
 	   echo '* cells/$*.sch; edit the schematic, never this file.'; \
 	   grep -v '^\*\* sch_path:' build/netlist/$*.spice; } > $@
 
+# ---------------------------------------------------------------- logic on the model
+
+# The model, vref and lane benches run the logic and its sampler from this
+# build; it is remade whenever a source is newer.
+HARNESS_SOURCES = $(wildcard logic/*.sv) logic/bench/slice_model.sv logic/bench/model_top.sv
+
+verilate: build/verilator/model_top/Vmodel_top
+
+build/verilator/model_top/Vmodel_top: $(HARNESS_SOURCES)
+	verilator --binary --timing -O2 -j 2 --top-module model_top \
+	    -Mdir build/verilator/model_top -o Vmodel_top $(HARNESS_SOURCES)
+
 # ---------------------------------------------------------------- benches
 
-lane: deps netlist
+lane: deps netlist verilate
 	signoff sim signoff/dataslice.toml lane --corner $(CORNER)
 
 block: netlist
@@ -54,7 +66,7 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # The committed netlists must be the ones the schematics give.
-test: deps netlist
+test: deps netlist verilate
 	git diff --exit-code --stat -- cells/ || { echo "cells/*.spice differ from their schematics"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \

@@ -198,17 +198,18 @@ STATUS holds the following bits.
      - rx_word and rx_valid carry mission data
    * - 7
      - dqs_timeout
-     - The strobe sweep or the word offset step timed out
+     - The strobe sweep or a word offset search timed out
    * - 10:8
      - step
-     - 0 stopped or failed, 1 ZQ, 2 Vref, 3 strobe sweep, 4 word offset,
-       5 mission, 6 idle
+     - 0 stopped or failed, 1 ZQ, 2 Vref, 3 strobe sweep, 4 word offset
+       (also at a change to half speed), 5 mission, 6 idle
    * - 11
      - half_speed
      - The half_speed output
 
-The DRAM must send PRBS7 while step is 3 and in mission, and the training word
-0x1357 while step is 4, bit 0 first.  Its 16 rotations are distinct.
+The DRAM must send PRBS7 in the strobe sweep and in mission, and the training
+word 0x1357, bit 0 first, in every word it launches while train_pattern is high
+(section 6).  The 16 rotations of the training word are distinct.
 
 4. Strobe training
 ==================
@@ -225,7 +226,7 @@ fields.
      - Meaning
    * - 7:0
      - dqs_code
-     - Strobe delay code, the shortest code at the centre of the widest window
+     - Strobe delay code, the shortest code at the phase of the window centre
    * - 11:8
      - offset
      - Bit of the DRAM word that leads the first word after a restart, for
@@ -243,6 +244,22 @@ fields.
      - offset_timeout
      - The training word was not found before the step timed out
 
+The sweep checks every code from 0 to 255.  A run of passing codes ends after
+more than two failing codes, because codes at a window edge pass and fail by
+chance, and a run cut by neither end of the range that is shorter than four
+codes is ignored.  The code is then chosen by the following rules, where the
+half width of a run is half the difference of its last and first code,
+rounded down.
+
+1. When a run starts at code 0 and the first run cut by neither end has a
+   half width h, the code is h below the last code of the run at code 0,
+   unless that is below code 0.
+2. Otherwise the code is the first code of the first run cut by neither end
+   plus its half width.
+3. When every run is cut by an end of the range, the code is the centre of
+   the widest run, rounded down.
+4. When no code passes, no_window is set and the code is 0.
+
 The capture restarts on a core clock edge that ends a word tick, every second
 cycle, which is the edge on which a half-speed word moves.  The first bit of a
 word is the one decided on the fourth strobe edge after that core clock edge,
@@ -250,18 +267,20 @@ counting both polarities.  The boundary is therefore a fixed time
 after the core clock and does not depend on strobe edges lost or added while
 the capture was stopped.
 
-The offset found at full speed is corrected for half speed without training.
-With k the whole bits a strobe lands late, the strobe delay shows in the
-offset only as k mod 2, which equals offset[0] xor odd_first.  At half speed
-the fourth edge comes two bits of the new rate later and the strobe lands
-k >> 1 bits late, so the half-speed offset is 2 + ((offset - (k mod 2)) >> 1),
-modulo 16, where a slice that waits a word at full speed counts its offset
-16 higher.  The DRAM must begin its half-speed words with the full-speed word
-that holds the leading bit of the slices that wait no word.  A DRAM that
-launches its half-speed words on the edges that end a word tick meets this
-when the leading bit after such an edge belongs to the word launched on it.  The half order
-odd_first at half speed is measured at each restart, because full speed does
-not show it.
+At a change to half speed the latency of every word is kept and grows by
+three core cycles.  With k the whole bits a strobe lands late, the strobe
+delay shows in the full-speed offset only as k mod 2, which equals offset[0]
+xor odd_first.  The start of a word, counted back from the first bit after a
+restart, is the offset at full speed, 16 higher in a slice that waits a word,
+and at half speed it is 2 + ((full-speed start - (k mod 2)) >> 1), from 2 to
+17.  The offset field at half speed holds this start modulo 16, and word_delay
+is set when the start lies a word back.  Which of the two core cycles a
+half-speed word begins on depends on the read latency of the DRAM at the new
+rate, so the logic measures it.  It restarts the capture on a word tick with
+train_pattern high and finds the training word, and when its start differs by
+8 bits from the rule, the capture restarts one core cycle after the word tick
+for as long as half speed lasts.  The half order odd_first at half speed is
+measured at each restart, because full speed does not show it.
 
 5. Idle and rate change
 =======================
@@ -272,5 +291,31 @@ ones) and keeps every code.  On exit the analog parts are turned on, the logic
 waits IDLE_SETTLE core cycles, restarts the capture at a word tick and sets
 data_valid six words later, after clearing the checkers.  A rate change stops
 and restarts the same way, with the half_speed output changed while stopped.
-The driver is released (oe low) in training, in idle and whenever tx_enable is
-clear.
+A change to half speed also searches the training word at the new rate
+(section 4) before the last restart.  The driver is released (oe low) in
+training, in idle and whenever tx_enable is clear.
+
+The strobe path (strobe_en) stays off through ZQ and the Vref sweeps, which
+need only the receiver, termination and ring oscillator.  It is turned on at
+the strobe sweep, which starts IDLE_SETTLE core cycles later.
+
+6. Ports to the DRAM side
+=========================
+
+Two outputs of the top tell the DRAM side how to answer.  They are listed
+below and change on the rising edge of clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Port
+     - Function
+   * - train_pattern
+     - High while the word offset is searched, in training and at a change
+       to half speed.  The DRAM sends the training word in every word it
+       launches while it is high, as it would on read-training commands.
+   * - word_tick
+     - Toggles every core cycle.  At half speed the transmit path takes a
+       word on each edge that ends a cycle with word_tick high.  The DRAM
+       may start its half-speed words on those edges or a cycle later.

@@ -35,7 +35,9 @@ module dataslice_logic (
   output logic          zq_clk_en,
   output logic [7:0]    tx_even,
   output logic [7:0]    tx_odd,
-  output logic          half_speed
+  output logic          half_speed,
+  output logic          train_pattern,
+  output logic          word_tick
 );
 
   // ---------------------------------------------------------------- resets
@@ -79,6 +81,7 @@ module dataslice_logic (
   logic [7:0]   odd_first;
   logic [7:0]   word_delay;
   logic [7:0]   full_delay;
+  logic [7:0]   slice_delay;
   logic [7:0]   word_timeout;
   logic [255:0] error_count;
   logic [127:0] fom_120;
@@ -124,7 +127,7 @@ module dataslice_logic (
     .bit_offset     (bit_offset),
     .no_window      (no_window),
     .odd_first      (odd_first),
-    .word_delay     (word_delay),
+    .word_delay     (slice_delay),
     .word_timeout   (word_timeout),
     .error_count    (error_count),
     .locked         (locked)
@@ -143,6 +146,8 @@ module dataslice_logic (
   logic       dqs_cancel;
   logic [7:0] dqs_busy;
   logic [7:0] dqs_done;
+  logic [7:0] restart_late;
+  logic       restart_majority;
   logic [7:0] stopped;
   logic [7:0] popped;
   logic       training;
@@ -151,6 +156,7 @@ module dataslice_logic (
   logic       tick;
   logic       control_clear;
   logic       analog_on;
+  logic       strobe_on;
   logic       busy;
   logic       done;
   logic       data_valid;
@@ -184,6 +190,7 @@ module dataslice_logic (
     .dqs_busy           (dqs_busy),
     .dqs_done           (dqs_done),
     .dqs_no_window      (no_window),
+    .restart_late       (restart_majority),
     .stopped            (stopped),
     .words              (popped[0] && !training),
     .training           (training),
@@ -193,6 +200,8 @@ module dataslice_logic (
     .check_clear        (control_clear),
     .oe                 (oe),
     .analog_on          (analog_on),
+    .strobe_on          (strobe_on),
+    .train_pattern      (train_pattern),
     .zq_clk_en          (zq_clk_en),
     .half_speed         (half_speed),
     .busy               (busy),
@@ -209,9 +218,20 @@ module dataslice_logic (
   assign status = {4'b0, half_speed, step, word_failed, data_valid, idle,
                    no_window != 8'd0, vref_failed, zq_failed, done, busy};
 
+  // the strobe path is not needed for the Vref sweeps
   assign rx_en     = analog_on;
-  assign strobe_en = analog_on;
+  assign strobe_en = strobe_on;
   assign ring_en   = analog_on;
+  assign word_tick = tick;
+
+  // slices at the same read latency agree; a majority keeps one odd slice out
+  always_comb begin
+    logic [3:0] votes;
+    votes = '0;
+    for (int i = 0; i < 8; i++)
+      votes = votes + {3'b0, restart_late[i]};
+    restart_majority = votes > 4'd4;
+  end
 
   // ---------------------------------------------------------------- ZQ
 
@@ -273,6 +293,7 @@ module dataslice_logic (
     logic        dqs_clear;
     logic        checker_clear;
     logic [3:0]  offset;
+    logic        late_word;
     logic        odd_first_trained;
     logic [15:0] even_first_word;
     logic [15:0] odd_first_word;
@@ -321,7 +342,7 @@ module dataslice_logic (
       .odd_first_trained (odd_first_trained),
       .offset            (offset),
       .half_speed        (half_speed),
-      .word_delay        (word_delay[i]),
+      .word_delay        (slice_delay[i]),
       .stopped           (stopped[i]),
       .popped            (popped[i]),
       .even_first_word   (even_first_word),
@@ -382,6 +403,8 @@ module dataslice_logic (
       .clear             (dqs_clear),
       .dqs_code          (dqs_code[8 * i +: 8]),
       .offset            (offset),
+      .late_word         (late_word),
+      .restart_late      (restart_late[i]),
       .odd_first         (odd_first_trained),
       .busy              (dqs_busy[i]),
       .done              (dqs_done[i]),
@@ -389,13 +412,18 @@ module dataslice_logic (
     );
 
     assign bit_offset[4 * i +: 4] = offset;
+
+    // at half speed the slice waits a word when its start lies past the word
+    assign slice_delay[i] = half_speed ? 5'({late_word, offset} - {4'b0, odd_first[i]}) >= 5'd16
+                                       : word_delay[i];
   end
 
   // ---------------------------------------------------------------- word delay
 
   // Slices restart within a few bits of each other.  When their rotations
-  // straddle the word edge, the slices just past it are a word ahead and wait
-  // one word.  The delays of full speed are kept for the half-speed offsets.
+  // straddle the word edge at full speed, the slices just past it are a word
+  // ahead and wait one word.  The delays of full speed are kept for the
+  // half-speed starts.
   logic [3:0] rotation_low;
   logic [3:0] rotation_high;
 

@@ -25,6 +25,8 @@ module dqs_train (
   output logic        clear,
   output logic [7:0]  dqs_code,
   output logic [3:0]  offset,
+  output logic        late_word,
+  output logic        restart_late,
   output logic        odd_first,
   output logic        busy,
   output logic        done,
@@ -34,12 +36,13 @@ module dqs_train (
   // 16 distinct rotations, and neither wrong half order of any of them is a rotation
   localparam logic [15:0] TRAINING_WORD = 16'h1357;
   localparam logic [3:0]  MATCH_WORDS   = 4'd8;
+  localparam logic [1:0]  GAP_CODES     = 2'd2;   // failing codes closed inside a run
+  localparam logic [8:0]  SHORT_CODES   = 9'd4;   // whole runs shorter than this are noise
 
   typedef enum logic [2:0] {IDLE, STOP, SETTLE, MEASURE, DECIDE, CENTRE, SEARCH} state_t;
-  typedef enum logic [1:0] {SWEEP, BACK, FINAL} phase_t;
 
   state_t      state;
-  phase_t      phase;
+  logic        last_stop;
   logic        checked;
   logic [15:0] count;
   logic [15:0] last_word;
@@ -51,26 +54,23 @@ module dqs_train (
   // passing runs
   logic        in_run;
   logic [7:0]  run_start;
-  logic [8:0]  run_length;
-  logic        had_run;
-  logic [7:0]  previous_start;
-  logic [7:0]  previous_end;
-  logic [7:0]  best_start;
-  logic [8:0]  best_length;
-  logic [7:0]  best_end;
-  logic [7:0]  period;
-  logic        period_valid;
-  logic        after_start;
-  logic        after_end;
-  logic        opening;
+  logic [7:0]  run_end;
+  logic [1:0]  gap;
   logic        closing;
   logic [7:0]  close_start;
-  logic [8:0]  close_length;
   logic [7:0]  close_end;
-  logic        end_true;
-  logic        start_gap;
-  logic        end_gap;
-  logic [7:0]  centre;
+  logic [8:0]  close_length;
+  logic        close_low;
+  logic        close_high;
+  logic        had_low;
+  logic [7:0]  low_end;
+  logic        had_whole;
+  logic [7:0]  whole_start;
+  logic [7:0]  whole_half;
+  logic        had_run;
+  logic [7:0]  best_start;
+  logic [8:0]  best_length;
+  logic [7:0]  best_centre;
 
   // training word
   logic        even_match;
@@ -80,7 +80,12 @@ module dqs_train (
   logic        match_order;
   logic [3:0]  match_shift;
   logic [3:0]  match_count;
+  logic [3:0]  found_start;
   logic [3:0]  full_offset;
+  logic [4:0]  full_start;
+  logic        full_late_bit;
+  logic [4:0]  half_start;
+  logic        half_later;
 
   // ---------------------------------------------------------------- training word match
 
@@ -105,80 +110,85 @@ module dqs_train (
     end
   end
 
+  assign found_start = match_shift + {3'b0, match_order};
+
   // ---------------------------------------------------------------- half-speed offset
 
-  // The offset is the bit of the DRAM word that leads the first word after a
-  // restart.  That bit is decided on the fourth strobe edge after the core
-  // edge of the restart, so it is set by time, not by the strobe delay, and
-  // the delay shows only as k mod 2 (k the whole bits the strobe lands late),
-  // which is offset[0] ^ odd_first.  At half speed the fourth edge comes four
-  // full-speed bits later, two bits of the new rate, and the strobe lands
-  // k >> 1 bits late, which takes the leading bit one bit earlier for odd k:
-  //   half offset = 2 + ((offset + 16 * word_delay - (k mod 2)) >> 1), modulo 16.
-  // The DRAM must begin half-speed words with the full-speed word that holds
-  // the leading bit of the slices that wait no word, because the offset
-  // counts from a half-speed word, and a slice that waits a word at full
-  // speed leads a word later.  The half order is not known from full speed
-  // and comes from the probe.
-  function automatic logic [3:0] half_rule(input logic [3:0] full, input logic order,
-                                           input logic later);
-    return 4'd2 + 4'(({later, full} - {4'b0, full[0] ^ order}) >> 1);
-  endfunction
+  // A word's start is counted in bits back from the first bit captured after
+  // a restart, 16 more in a slice that waits a word.  That first bit is
+  // decided on the fourth strobe edge after the restart edge, so it is set by
+  // time, and the strobe delay shows only as k mod 2 (k the whole bits the
+  // strobe lands late), which is offset[0] ^ odd_first.  At half speed the
+  // fourth edge comes three or four full-speed bits later and the strobe
+  // lands k >> 1 bits late, so a word that keeps its latency plus three core
+  // cycles starts at
+  //   half start = 2 + ((full start - (k mod 2)) >> 1), from 2 to 17.
+  // Which of the two core cycles a half-speed word begins on is set by the
+  // DRAM's read latency at that rate, so it is measured.  The training word
+  // at half speed shows the start modulo 16 after a restart on a word tick,
+  // and a start 8 bits from the rule asks for the restart a core cycle later.
+  assign full_start    = 5'({word_delay, 4'(full_offset - {3'b0, odd_first})}) + {4'b0, odd_first};
+  assign full_late_bit = full_offset[0] ^ odd_first;
+  assign half_start    = 5'd2 + ((full_start - {4'b0, full_late_bit}) >> 1);
+  assign half_later    = 4'(found_start - half_start[3:0] + 4'd4) >= 4'd8;
 
-  assign offset = half_speed ? half_rule(full_offset, odd_first, word_delay) : full_offset;
+  assign offset    = half_speed ? half_start[3:0] : full_offset;
+  assign late_word = half_speed && half_start[4];
 
   // ---------------------------------------------------------------- passing runs
 
-  // A run that starts at code 0 or ends at code 255 may be cut by the range,
-  // so the period is taken between true starts, or else between true ends,
-  // of the widest run and the run before it, or else the run after it.
+  // A run closes after more than GAP_CODES failing codes, because codes at a
+  // window edge flicker.  Whole runs shorter than SHORT_CODES are dropped.
+  // The strobe sits at the phase of the centre of the first whole run: half
+  // its width back from the true end of the run cut by code 0, or else its
+  // own centre.  Both measure one window, so noise on a far edge and errors
+  // of a period taken several times never reach the code.  When every run
+  // is cut by an end of the range the centre of the widest is taken.
   assign pass         = even_pass || odd_pass;
-  assign opening      = pass && !in_run;
-  assign closing      = (in_run && (!pass || code == 8'd255)) || (opening && code == 8'd255);
+  assign closing      = (in_run && !pass && gap == GAP_CODES) || ((in_run || pass) && code == 8'd255);
   assign close_start  = in_run ? run_start : code;
-  assign close_length = (in_run ? run_length : 9'd0) + {8'b0, pass};
-  assign close_end    = close_start + 8'(close_length - 9'd1);
-  assign end_true     = !pass;
-  assign start_gap    = had_run && previous_start != 8'd0;
-  assign end_gap      = had_run && end_true;
-  assign centre       = best_start + 8'((best_length - 9'd1) >> 1);
+  assign close_end    = pass ? code : run_end;
+  assign close_length = 9'(close_end - close_start) + 9'd1;
+  assign close_low    = close_start == 8'd0;
+  assign close_high   = close_end == 8'd255;
+  assign best_centre  = best_start + 8'((best_length - 9'd1) >> 1);
 
   // ---------------------------------------------------------------- sequence
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state           <= IDLE;
-      phase           <= SWEEP;
-      checked         <= 1'b0;
-      count           <= '0;
-      last_word       <= '0;
-      even_pass       <= 1'b0;
-      odd_pass        <= 1'b0;
-      code            <= '0;
-      in_run          <= 1'b0;
-      run_start       <= '0;
-      run_length      <= '0;
-      had_run         <= 1'b0;
-      previous_start  <= '0;
-      previous_end    <= '0;
-      best_start      <= '0;
-      best_length     <= '0;
-      best_end        <= '0;
-      period          <= '0;
-      period_valid    <= 1'b0;
-      after_start     <= 1'b0;
-      after_end       <= 1'b0;
-      match_order     <= 1'b0;
-      match_shift     <= '0;
-      match_count     <= '0;
-      full_offset     <= '0;
-      run             <= 1'b0;
-      clear           <= 1'b0;
-      dqs_code        <= '0;
-      odd_first       <= 1'b0;
-      busy            <= 1'b0;
-      done            <= 1'b0;
-      no_window       <= 1'b0;
+      state        <= IDLE;
+      last_stop    <= 1'b0;
+      checked      <= 1'b0;
+      count        <= '0;
+      last_word    <= '0;
+      even_pass    <= 1'b0;
+      odd_pass     <= 1'b0;
+      code         <= '0;
+      in_run       <= 1'b0;
+      run_start    <= '0;
+      run_end      <= '0;
+      gap          <= '0;
+      had_low      <= 1'b0;
+      low_end      <= '0;
+      had_whole    <= 1'b0;
+      whole_start  <= '0;
+      whole_half   <= '0;
+      had_run      <= 1'b0;
+      best_start   <= '0;
+      best_length  <= '0;
+      match_order  <= 1'b0;
+      match_shift  <= '0;
+      match_count  <= '0;
+      full_offset  <= '0;
+      restart_late <= 1'b0;
+      run          <= 1'b0;
+      clear        <= 1'b0;
+      dqs_code     <= '0;
+      odd_first    <= 1'b0;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      no_window    <= 1'b0;
     end else begin
       // checker results follow the word by a cycle
       checked   <= popped;
@@ -194,21 +204,21 @@ module dqs_train (
 
           IDLE: begin
             if (start) begin
-              state           <= STOP;
-              phase           <= SWEEP;
-              code            <= '0;
-              dqs_code        <= '0;
-              run             <= 1'b0;
-              in_run          <= 1'b0;
-              run_length      <= '0;
-              had_run         <= 1'b0;
-              best_length     <= '0;
-              period_valid    <= 1'b0;
-              after_start     <= 1'b0;
-              after_end       <= 1'b0;
-              busy            <= 1'b1;
-              done            <= 1'b0;
-              no_window       <= 1'b0;
+              state        <= STOP;
+              last_stop    <= 1'b0;
+              code         <= '0;
+              dqs_code     <= '0;
+              run          <= 1'b0;
+              in_run       <= 1'b0;
+              gap          <= '0;
+              had_low      <= 1'b0;
+              had_whole    <= 1'b0;
+              had_run      <= 1'b0;
+              best_length  <= '0;
+              restart_late <= 1'b0;
+              busy         <= 1'b1;
+              done         <= 1'b0;
+              no_window    <= 1'b0;
             end else if (find_offset) begin
               state       <= SEARCH;
               match_count <= '0;
@@ -224,7 +234,7 @@ module dqs_train (
               run   <= 1'b1;
               clear <= 1'b1;
               count <= '0;
-              if (phase == FINAL) begin
+              if (last_stop) begin
                 state <= IDLE;
                 busy  <= 1'b0;
                 done  <= 1'b1;
@@ -260,93 +270,58 @@ module dqs_train (
 
           DECIDE: begin
             state <= STOP;
-            case (phase)
 
-              SWEEP: begin
-                if (opening) begin
-                  in_run     <= 1'b1;
-                  run_start  <= code;
-                  run_length <= 9'd1;
-                end else if (pass) begin
-                  run_length <= run_length + 9'd1;
+            if (pass) begin
+              if (!in_run)
+                run_start <= code;
+              in_run  <= 1'b1;
+              run_end <= code;
+              gap     <= '0;
+            end else if (in_run) begin
+              gap <= gap + 2'd1;
+            end
+
+            if (closing) begin
+              in_run <= 1'b0;
+              if (close_low || close_high || close_length >= SHORT_CODES) begin
+                had_run <= 1'b1;
+                if (close_length > best_length) begin
+                  best_start  <= close_start;
+                  best_length <= close_length;
                 end
-                if (!pass)
-                  in_run <= 1'b0;
-
-                // the run after the widest, when the widest gave no period
-                if (opening) begin
-                  after_start <= 1'b0;
-                  if (after_start) begin
-                    period       <= code - best_start;
-                    period_valid <= 1'b1;
-                    after_end    <= 1'b0;
-                  end
+                if (close_low && !close_high) begin
+                  had_low <= 1'b1;
+                  low_end <= close_end;
                 end
-
-                if (closing) begin
-                  had_run        <= 1'b1;
-                  previous_start <= close_start;
-                  previous_end   <= close_end;
-                  if (close_length > best_length) begin
-                    best_start   <= close_start;
-                    best_length  <= close_length;
-                    best_end     <= close_end;
-                    period       <= start_gap ? close_start - previous_start : close_end - previous_end;
-                    period_valid <= start_gap || end_gap;
-                    after_start  <= !(start_gap || end_gap) && close_start != 8'd0;
-                    after_end    <= !(start_gap || end_gap) && end_true;
-                  end else begin
-                    after_end <= 1'b0;
-                    if (after_end && end_true) begin
-                      period       <= close_end - best_end;
-                      period_valid <= 1'b1;
-                    end
-                  end
+                if (!close_low && !close_high && !had_whole) begin
+                  had_whole   <= 1'b1;
+                  whole_start <= close_start;
+                  whole_half  <= 8'((close_length - 9'd1) >> 1);
                 end
-
-                if (code == 8'd255) begin
-                  state <= CENTRE;
-                end else begin
-                  code     <= code + 8'd1;
-                  dqs_code <= code + 8'd1;
-                end
-              end
-
-              // back by a period while the code passes
-              BACK: begin
-                if (pass) begin
-                  code <= dqs_code;
-                  if (dqs_code >= period)
-                    dqs_code <= dqs_code - period;
-                  else
-                    phase <= FINAL;
-                end else begin
-                  dqs_code <= code;
-                  phase    <= FINAL;
-                end
-              end
-
-              default: phase <= FINAL;
-            endcase
-          end
-
-          // centre of the widest run, or no window
-          CENTRE: begin
-            state <= STOP;
-            if (best_length == 9'd0) begin
-              no_window <= 1'b1;
-              code      <= '0;
-              dqs_code  <= '0;
-              phase     <= FINAL;
-            end else begin
-              code     <= centre;
-              dqs_code <= centre;
-              phase    <= FINAL;
-              if (period_valid && centre >= period) begin
-                dqs_code <= centre - period;
-                phase    <= BACK;
               end
             end
+
+            if (code == 8'd255) begin
+              state <= CENTRE;
+            end else begin
+              code     <= code + 8'd1;
+              dqs_code <= code + 8'd1;
+            end
+          end
+
+          // phase of the first whole run, or no window
+          CENTRE: begin
+            state     <= STOP;
+            last_stop <= 1'b1;
+            no_window <= !had_run;
+            if (!had_run)
+              dqs_code <= '0;
+            else if (!had_whole)
+              dqs_code <= best_centre;
+            else if (had_low && low_end >= whole_half)
+              dqs_code <= low_end - whole_half;
+            else
+              dqs_code <= whole_start + whole_half;
           end
 
           // the same rotation of the training word in MATCH_WORDS words running
@@ -365,11 +340,15 @@ module dqs_train (
               end
             end
             if (match_count == MATCH_WORDS) begin
-              state       <= IDLE;
-              busy        <= 1'b0;
-              done        <= 1'b1;
-              odd_first   <= match_order;
-              full_offset <= match_shift + {3'b0, match_order};
+              state <= IDLE;
+              busy  <= 1'b0;
+              done  <= 1'b1;
+              if (half_speed) begin
+                restart_late <= half_later;
+              end else begin
+                odd_first   <= match_order;
+                full_offset <= found_start;
+              end
             end
           end
 

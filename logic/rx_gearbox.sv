@@ -3,13 +3,15 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-// Word boundary.  The capture starts on the core clock edge that ends a word
-// tick, where run_core rises.  Each half samples run in its own two-flop
-// synchronizer and takes its first bit on the third edge of its own polarity
-// after that core edge, so a word begins with the bit decided on the fourth
-// strobe edge after the core edge, counting both polarities.  The boundary is
-// a fixed time after the core clock, which holds the DRAM's word, so a strobe
-// that lost or added edges while run was low comes back on the same bit.
+// Word boundary.  The capture starts on the core clock edge where run_core
+// rises, which the sequencer places at a word tick, or at half speed a core
+// cycle later when the DRAM's words start there.  Each half samples run in
+// its own two-flop synchronizer and takes its first bit on the third edge of
+// its own polarity after that core edge, so a word begins with the bit
+// decided on the fourth strobe edge after the core edge, counting both
+// polarities.  The boundary is a fixed time after the core clock, which holds
+// the DRAM's word, so a strobe that lost or added edges while run was low
+// comes back on the same bit.
 // Which half holds the first bit (odd_first) depends on the strobe phase and
 // is trained.  The halves never exchange data in the strobe domain, because a
 // half-period path does not close at 800 MHz.

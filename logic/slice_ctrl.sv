@@ -27,6 +27,7 @@ module slice_ctrl (
   input  logic [7:0]  dqs_busy,
   input  logic [7:0]  dqs_done,
   input  logic [7:0]  dqs_no_window,
+  input  logic        restart_late,
   input  logic [7:0]  stopped,
   input  logic        words,
   output logic        training,
@@ -36,6 +37,8 @@ module slice_ctrl (
   output logic        check_clear,
   output logic        oe,
   output logic        analog_on,
+  output logic        strobe_on,
+  output logic        train_pattern,
   output logic        zq_clk_en,
   output logic        half_speed,
   output logic        busy,
@@ -54,7 +57,8 @@ module slice_ctrl (
   localparam logic [3:0] FILL_WORDS    = 4'd6;
 
   typedef enum logic [3:0] {
-    OFF, ZQ, VREF, DQS, WORD, STOP, QUIET, SETTLE, ALIGN, FILL, MISSION, FAILED
+    OFF, ZQ, VREF, STROBE, DQS, WORD, STOP, QUIET, SETTLE, ALIGN, LATE, HUNT, FILL, MISSION,
+    FAILED
   } state_t;
 
   state_t      state;
@@ -65,28 +69,34 @@ module slice_ctrl (
   logic [15:0] settle_count;
   logic [3:0]  stop_count;
   logic [3:0]  fill_count;
+  logic        search_due;
+  logic        late;
 
   assign launched = launch == LAUNCH_CYCLES;
   assign expired  = timeout != 16'd0 && elapsed[23:8] >= timeout;
+  assign late     = half_speed && !search_due && restart_late;
 
   // ---------------------------------------------------------------- outputs of the state
 
   always_comb begin
-    busy      = state == ZQ || state == VREF || state == DQS || state == WORD;
-    done      = state == STOP || state == QUIET || state == SETTLE || state == ALIGN ||
-                state == FILL || state == MISSION;
-    idle      = state == QUIET;
-    zq_clk_en = state == ZQ;
-    analog_on = (busy && state != ZQ) || (done && state != QUIET);
-    oe        = tx_enable && state == MISSION;
+    busy          = state == ZQ || state == VREF || state == STROBE || state == DQS ||
+                    state == WORD;
+    done          = state == STOP || state == QUIET || state == SETTLE || state == ALIGN ||
+                    state == LATE || state == HUNT || state == FILL || state == MISSION;
+    idle          = state == QUIET;
+    zq_clk_en     = state == ZQ;
+    analog_on     = (busy && state != ZQ) || (done && state != QUIET);
+    strobe_on     = analog_on && state != VREF;
+    train_pattern = state == WORD || state == HUNT;
+    oe            = tx_enable && state == MISSION;
     case (state)
-      ZQ:      step = 3'd1;
-      VREF:    step = 3'd2;
-      DQS:     step = 3'd3;
-      WORD:    step = 3'd4;
-      QUIET:   step = 3'd6;
-      OFF, FAILED: step = 3'd0;
-      default: step = 3'd5;
+      ZQ:           step = 3'd1;
+      VREF:         step = 3'd2;
+      STROBE, DQS:  step = 3'd3;
+      WORD, HUNT:   step = 3'd4;
+      QUIET:        step = 3'd6;
+      OFF, FAILED:  step = 3'd0;
+      default:      step = 3'd5;
     endcase
   end
 
@@ -100,6 +110,7 @@ module slice_ctrl (
       settle_count    <= '0;
       stop_count      <= '0;
       fill_count      <= '0;
+      search_due      <= 1'b0;
       zq_start        <= 1'b0;
       vref_start      <= 1'b0;
       vref_cancel     <= 1'b0;
@@ -127,8 +138,9 @@ module slice_ctrl (
       check_clear     <= 1'b0;
 
       // A word moves on the edge that ends a tick cycle at half speed, and the
-      // capture restarts on such an edge at both rates, so the first bit after
-      // a restart keeps its place in a half-speed word.
+      // capture restarts on such an edge, or on the next one for as long as
+      // the training word at half speed asks, so the first bit after a
+      // restart keeps its place in a word.
       tick <= !tick;
 
       // steps are launched, then watched until no block is busy
@@ -146,6 +158,7 @@ module slice_ctrl (
         run          <= 1'b0;
         tx_run       <= 1'b0;
         half_speed   <= 1'b0;
+        search_due   <= 1'b0;
         data_valid   <= 1'b0;
         zq_failed    <= 1'b0;
         vref_failed  <= 1'b0;
@@ -181,12 +194,21 @@ module slice_ctrl (
                 state       <= FAILED;
                 vref_failed <= 1'b1;
               end else begin
-                state     <= DQS;
-                launch    <= '0;
-                elapsed   <= '0;
-                training  <= 1'b1;
-                dqs_start <= 1'b1;
+                state        <= STROBE;
+                settle_count <= idle_settle;
               end
+            end
+
+          // the strobe path is off through Vref and settles as after idle
+          STROBE:
+            if (settle_count != 16'd0) begin
+              settle_count <= settle_count - 16'd1;
+            end else begin
+              state     <= DQS;
+              launch    <= '0;
+              elapsed   <= '0;
+              training  <= 1'b1;
+              dqs_start <= 1'b1;
             end
 
           DQS:
@@ -232,6 +254,7 @@ module slice_ctrl (
                 state        <= SETTLE;
                 settle_count <= half_speed != half_speed_request ? idle_settle : 16'd0;
                 half_speed   <= half_speed_request;
+                search_due   <= half_speed_request && !half_speed;
               end
             end
           end
@@ -242,6 +265,7 @@ module slice_ctrl (
               state        <= SETTLE;
               settle_count <= idle_settle;
               half_speed   <= half_speed_request;
+              search_due   <= search_due || (half_speed_request && !half_speed);
             end
 
           SETTLE:
@@ -250,13 +274,45 @@ module slice_ctrl (
             else
               state <= ALIGN;
 
-          // the capture restarts on the edge that ends a tick cycle
+          // the capture restarts on the edge that ends a tick cycle, or a cycle later
           ALIGN:
             if (!tick) begin
-              state      <= FILL;
-              run        <= 1'b1;
+              if (late)
+                state <= LATE;
+              else if (search_due)
+                state <= HUNT;
+              else
+                state <= FILL;
+              run        <= !late;
               tx_run     <= 1'b1;
               fill_count <= '0;
+              launch     <= '0;
+              elapsed    <= '0;
+            end
+
+          LATE: begin
+            state <= FILL;
+            run   <= 1'b1;
+          end
+
+          // the DRAM sends the training word at the new rate
+          HUNT:
+            if (expired) begin
+              state        <= FAILED;
+              dqs_cancel   <= 1'b1;
+              word_failed  <= 1'b1;
+              word_timeout <= ~dqs_done;
+            end else if (fill_count != FILL_WORDS) begin
+              if (words)
+                fill_count <= fill_count + 4'd1;
+              if (words && fill_count == FILL_WORDS - 4'd1) begin
+                dqs_find_offset <= 1'b1;
+                launch          <= '0;
+              end
+            end else if (launched && dqs_busy == 8'd0) begin
+              state      <= STOP;
+              stop_count <= '0;
+              search_due <= 1'b0;
             end
 
           FILL:

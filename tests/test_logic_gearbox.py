@@ -24,6 +24,7 @@ SOURCES = {
     "tx_harness": ["tx_gearbox.sv", "synchronizer.sv", "reset_sync.sv"],
     "dqs_harness": ["rx_gearbox.sv", "deserializer.sv", "synchronizer.sv", "reset_sync.sv",
                     "dqs_train.sv", "prbs_check.sv"],
+    "dqs_train": ["dqs_train.sv"],
 }
 
 
@@ -32,10 +33,12 @@ def run_case(top, case, count=1):
         pytest.fail("iverilog and vvp are needed on PATH")
     from cocotb_tools.runner import get_results, get_runner
 
+    # a harness top, or a logic module driven on its own ports
+    harness = [os.path.join(CASES, f"{top}.sv")] if top.endswith("_harness") else []
     build = os.path.join(BUILD, top)
     runner = get_runner("icarus")
     runner.build(
-        sources=[os.path.join(CASES, f"{top}.sv")] + [os.path.join(LOGIC, name) for name in SOURCES[top]],
+        sources=harness + [os.path.join(LOGIC, name) for name in SOURCES[top]],
         hdl_toplevel=top,
         build_dir=build,
         build_args=["-g2012"],
@@ -77,6 +80,10 @@ def test_strobe_sweep():
 
 def test_stuck_slicers():
     run_case("dqs_harness", "stuck_slicers")
+
+
+def test_sweep_patterns():
+    run_case("dqs_train", "sweep_patterns")
 
 
 # ---------------------------------------------------------------- one gate

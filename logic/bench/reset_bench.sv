@@ -7,7 +7,7 @@ module reset_bench;
 
   localparam int RESET_CYCLES = 20;
   localparam int CHECK_CYCLES = 2000;
-  localparam int WIDTH        = 16 + 1 + 128 + 1 + 5 + 1 + 4 + 24 + 56 + 64 + 6 + 8 + 8 + 1;
+  localparam int WIDTH        = 16 + 1 + 128 + 1 + 5 + 1 + 4 + 24 + 56 + 64 + 6 + 8 + 8 + 1 + 2;
 
   logic          clk = 1'b0;
   logic          rst_n = 1'b0;
@@ -41,6 +41,8 @@ module reset_bench;
   logic [7:0]    tx_even;
   logic [7:0]    tx_odd;
   logic          half_speed;
+  logic          train_pattern;
+  logic          word_tick;
 
   dataslice_logic dut (.*);
 
@@ -83,7 +85,7 @@ module reset_bench;
 
   assign outputs = {reg_rdata, tx_ready, rx_word, rx_valid, pd_code, zq_swap, odt_trim,
                     odt_en_b, vref_code, dqs_code, oe, rx_en, strobe_en, ring_en, dither,
-                    zq_clk_en, tx_even, tx_odd, half_speed};
+                    zq_clk_en, tx_even, tx_odd, half_speed, train_pattern, word_tick};
 
   initial begin
     repeat (RESET_CYCLES) @(posedge clk);

@@ -169,6 +169,8 @@ module dqs_harness (
     .clear             (clear),
     .dqs_code          (dqs_code),
     .offset            (offset),
+    .late_word         (),
+    .restart_late      (),
     .odd_first         (odd_first_trained),
     .busy              (busy),
     .done              (done),

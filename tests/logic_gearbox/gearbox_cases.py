@@ -8,8 +8,7 @@ rises at origin + 2m*ui.  The delayed strobe that reaches the slice is that
 edge plus `delay`, and a slicer decides the bit that covers the edge, so a
 delay of (k + f) ui lands k whole bits late.  Words of the DRAM start at bit
 0 of the origin, every 16 bits of the rate in use, and the rate-change case
-moves the half-speed words to start with the full-speed word that holds the
-first bit after the last restart, as the offset rule needs.
+starts the half-speed words on either core cycle.
 """
 
 import math
@@ -148,30 +147,18 @@ class Receive:
                 return
         raise AssertionError("the gearbox did not drain")
 
-    async def restart(self):
+    async def restart(self, late=False):
+        """On a tick, or a core cycle later."""
         await self.on_tick()
+        if late:
+            await RisingEdge(self.dut.clk)
         self.dut.run.value = 1
         self.words = []
         await RisingEdge(self.dut.clk)
         self.started = get_sim_time("ps")
 
-    def first_bit(self):
-        """The DRAM bit that leads the first word after the last restart.
-
-        Each half takes its first bit on the third edge of its polarity after
-        the core edge that starts the capture, the bit decided an edge before.
-        """
-        strobe = self.strobe
-        edge = math.floor((self.started - strobe.origin - strobe.delay) / strobe.ui) + 1
-        bits = []
-        for polarity in range(2):
-            first = edge + ((polarity - edge) % 2)
-            decided = first + 4 - 1
-            bits.append(math.floor((decided * strobe.ui + strobe.delay) / strobe.ui))
-        return min(bits)
-
-    async def train(self):
-        """The DRAM sends the training word while the offset is searched."""
+    async def search(self):
+        """The offset search on the training word, from a restart on a tick."""
         self.dram.training_end = 1 << 30
         await self.restart()
         await self.cycles(8)
@@ -186,9 +173,23 @@ class Receive:
         else:
             raise AssertionError("no training word found")
         await RisingEdge(self.dut.clk)
-        # the stream turns random a little after the present bit
+
+    def random_soon(self):
+        """The stream turns random a little after the present bit."""
         now = get_sim_time("ps")
         self.dram.training_end = math.floor((now - self.strobe.origin) / self.strobe.ui) + 64
+
+    async def train(self):
+        await self.search()
+        self.random_soon()
+
+    async def train_half(self):
+        """At half speed the search also tells on which core cycle to restart."""
+        await self.search()
+        late = bool(int(self.dut.restart_late.value))
+        await self.stop()
+        self.random_soon()
+        await self.restart(late)
 
     def latency(self, settle_words=8):
         """Pin time of each word's first bit to the core edge it is taken on.
@@ -291,44 +292,48 @@ async def restart_keeps_alignment(dut):
 @cocotb.test()
 @cocotb.parametrize(case=CASES)
 async def rate_change(dut, case):
-    """The offset found at full speed serves half speed and back."""
+    """Half speed keeps the full-speed latency plus three core cycles, and back.
+
+    The DRAM starts its half-speed words on either core cycle, so the one the
+    logic restarts on comes from the training word at half speed.
+    """
     bench = await trained(dut, case)
     await bench.collect(100)
     full = bench.latency()
 
-    # Half-speed words start with the full-speed word that holds the first
-    # bit after a restart on a tick, the convention of the offset rule.
-    shift = 16 * FULL_UI if (bench.first_bit() // 16) % 2 else 0
-    await bench.stop()
-    bench.strobe.half = True
-    bench.strobe.origin += shift
-    dut.half_speed.value = 1
-    await bench.cycles(30)
-    await bench.restart()
-    await bench.collect(300)
-    half = bench.latency()
+    for shift in (0, CORE_PS):
+        await bench.stop()
+        bench.strobe.half = True
+        bench.strobe.origin += shift
+        dut.half_speed.value = 1
+        await bench.cycles(30)
+        await bench.train_half()
+        await bench.collect(300)
+        half = bench.latency()
+        assert half == full + 3 * CORE_PS, \
+            f"words {shift} ps later: half-speed latency {half} ps, full {full} ps"
 
-    # lost edges and a runt pulse at half speed
-    await bench.stop()
-    bench.strobe.enabled = False
-    await Timer(3 * HALF_UI + 400, "ps")
-    await bench.strobe.glitch(220)
-    bench.strobe.enabled = True
-    await bench.cycles(20)
-    await bench.restart()
-    await bench.collect(200)
-    assert bench.latency() == half, "half-speed latency moved after a stop"
+        # lost edges and a runt pulse at half speed
+        await bench.stop()
+        bench.strobe.enabled = False
+        await Timer(3 * HALF_UI + 400, "ps")
+        await bench.strobe.glitch(220)
+        bench.strobe.enabled = True
+        await bench.cycles(20)
+        await bench.restart(bool(int(dut.restart_late.value)))
+        await bench.collect(200)
+        assert bench.latency() == half, "half-speed latency moved after a stop"
 
-    await bench.stop()
-    bench.strobe.half = False
-    bench.strobe.origin -= shift
-    dut.half_speed.value = 0
-    await bench.cycles(30)
-    await bench.restart()
-    await bench.collect(200)
-    assert bench.latency() == full, "full-speed latency moved after half speed"
-    dut._log.info("delay %d ps: latency %d ps at full and %d ps at half speed",
-                  case[2], full, half)
+        await bench.stop()
+        bench.strobe.half = False
+        bench.strobe.origin -= shift
+        dut.half_speed.value = 0
+        await bench.cycles(30)
+        await bench.restart()
+        await bench.collect(200)
+        assert bench.latency() == full, "full-speed latency moved after half speed"
+        dut._log.info("delay %d ps, words %d ps later: latency %d ps at full and %d ps at "
+                      "half speed", case[2], shift, full, half)
 
 
 # ---------------------------------------------------------------- transmit bench
@@ -430,41 +435,34 @@ def sweep_passes(base, step, eye):
 
 
 def sweep_code(passes):
-    """Widest run of passing codes, its centre, then back by periods while passing.
+    """The shortest code at the phase of the centre of the first whole run.
 
-    A run that starts at code 0 or ends at code 255 may be cut.  The period is
-    the distance between true starts, or else true ends, of the widest run
-    and the run before it, or else the run after it.
+    Runs close after more than two failing codes, and whole runs (cut by
+    neither end of the range) shorter than four codes are dropped.  The code
+    lies half the first whole run's width, rounded down, back from the true
+    end of the run that starts at code 0, or else at the centre of the first
+    whole run.  When every run is cut by an end, the centre of the widest.
     """
     runs = []
-    code = 0
-    while code < 256:
-        if passes[code]:
-            start = code
-            while code < 256 and passes[code]:
-                code += 1
-            runs.append((start, code - 1))
-        code += 1
+    for code in range(256):
+        if not passes[code]:
+            continue
+        if runs and code - runs[-1][1] <= 3:
+            runs[-1][1] = code
+        else:
+            runs.append([code, code])
+    runs = [run for run in runs if run[0] == 0 or run[1] == 255 or run[1] - run[0] >= 3]
     if not runs:
         return None
-    widest = max(range(len(runs)), key=lambda n: (runs[n][1] - runs[n][0], -n))
-    start, end = runs[widest]
-    before = runs[widest - 1] if widest > 0 else None
-    after = runs[widest + 1] if widest + 1 < len(runs) else None
-    if before and before[0] != 0:
-        period = start - before[0]
-    elif before and end != 255:
-        period = end - before[1]
-    elif after and start != 0:
-        period = after[0] - start
-    elif after and after[1] != 255 and end != 255:
-        period = after[1] - end
-    else:
-        period = None
-    centre = start + (end - start) // 2
-    while period and centre >= period and passes[centre - period]:
-        centre -= period
-    return centre
+    whole = [run for run in runs if run[0] != 0 and run[1] != 255]
+    if not whole:
+        start, end = max(runs, key=lambda run: run[1] - run[0])
+        return start + (end - start) // 2
+    start, end = whole[0]
+    half = (end - start) // 2
+    if runs[0][0] == 0 and runs[0][1] != 255 and runs[0][1] >= half:
+        return runs[0][1] - half
+    return start + half
 
 
 class Sweep:
@@ -502,17 +500,17 @@ class Sweep:
 
 
 SWEEPS = [
-    (100, 4, 550),           # widest run first, no move back
-    (147, 5, 550),           # widest run second, back by a period
-    (375, 4, 550),           # first run cut by code 0
-    (200, 4, 590),           # widest run after a cut one, back by the ends
+    (100, 4, 550),           # first run whole
+    (147, 5, 550),           # phase inside the run cut by code 0
+    (375, 4, 550),           # run cut by code 0 too short for the phase
+    (200, 4, 590),           # wide run cut by code 0
 ]
 
 
 @cocotb.test()
 @cocotb.parametrize(sweep=SWEEPS)
 async def strobe_sweep(dut, sweep):
-    """The code is the shortest at the centre of the widest window."""
+    """The code is the shortest at the phase of the window centre."""
     bench = Sweep(dut)
     await bench.start(*sweep)
     await bench.pulse("start")
@@ -541,3 +539,75 @@ async def stuck_slicers(dut):
     await bench.start(100, 4, 550, stuck=True)
     await bench.pulse("start")
     assert int(dut.no_window.value), "a window on stuck slicers"
+
+
+# ---------------------------------------------------------------- flickering sweeps
+
+def flicker_patterns(seed=SEED):
+    """Pass patterns with edges that pass and fail by chance, and two extremes.
+
+    Each window of about 31 codes opens over a few codes at each edge, as the
+    strobe tables of the logic bench do, and the range may cut it at either
+    end.
+    """
+    generator = random.Random(seed)
+    patterns = [[False] * 256, [True] * 256]
+    for _ in range(40):
+        period = generator.uniform(26, 40)
+        width = generator.uniform(0.55, 0.8) * period
+        phase = generator.uniform(0, period)
+        soft = generator.uniform(0.5, 3.0)
+        pattern = []
+        for code in range(256):
+            place = (code - phase) % period
+            inside = min(place, width - place) if place < width else -min(place - width,
+                                                                          period - place)
+            chance = min(1.0, max(0.0, 0.5 + inside / (2 * soft)))
+            pattern.append(generator.random() < chance)
+        patterns.append(pattern)
+    return patterns
+
+
+@cocotb.test()
+async def sweep_patterns(dut):
+    """Gaps closed, short runs dropped and the code placed as the rule says, on 42 sweeps."""
+    dut.start.value = 0
+    dut.find_offset.value = 0
+    dut.cancel.value = 0
+    dut.half_speed.value = 0
+    dut.word_delay.value = 0
+    dut.window.value = 2
+    dut.settle.value = 1
+    dut.rst_n.value = 0
+    for name in ("even_first_word", "odd_first_word", "odd_first_locked", "odd_first_errors"):
+        getattr(dut, name).value = 0
+    dut.even_first_locked.value = 1
+    cocotb.start_soon(Clock(dut.clk, CORE_PS, "ps").start())
+    for _ in range(4):
+        await RisingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+    for index, pattern in enumerate(flicker_patterns()):
+        dut.start.value = 1
+        await RisingEdge(dut.clk)
+        dut.start.value = 0
+        for _ in range(20000):
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            done = int(dut.done.value) and not int(dut.busy.value)
+            running = int(dut.run.value)
+            code = int(dut.dqs_code.value)
+            await Timer(1, "ps")
+            if done:
+                break
+            # the capture drains at once, then every core cycle brings a word
+            dut.stopped.value = int(not running)
+            dut.popped.value = running
+            dut.even_first_errors.value = 0 if pattern[code] else 1
+        else:
+            raise AssertionError(f"sweep {index} did not finish")
+        expected = sweep_code(pattern)
+        assert int(dut.no_window.value) == (expected is None), f"sweep {index}: no_window"
+        if expected is not None:
+            assert int(dut.dqs_code.value) == expected, \
+                f"sweep {index}: code {int(dut.dqs_code.value)}, the rule's {expected}"

@@ -21,6 +21,7 @@ module rx_harness (
   output logic        odd_first,
   output logic        odd_first_trained,
   output logic [3:0]  rotation,
+  output logic        restart_late,
   output logic        busy,
   output logic        done
 );
@@ -28,6 +29,7 @@ module rx_harness (
   logic core_rst_n;
   logic rise_rst_n;
   logic fall_rst_n;
+  logic late_word;
 
   reset_sync core_reset (.clk(clk), .arst_n(rst_n), .rst_n(core_rst_n));
   reset_sync #(.FALLING(1'b0)) rise_reset (.clk(sclk), .arst_n(rst_n), .rst_n(rise_rst_n));
@@ -46,7 +48,7 @@ module rx_harness (
     .odd_first_trained (odd_first_trained),
     .offset            (offset),
     .half_speed        (half_speed),
-    .word_delay        (1'b0),
+    .word_delay        (half_speed && 5'({late_word, offset} - {4'b0, odd_first}) >= 5'd16),
     .stopped           (stopped),
     .popped            (popped),
     .even_first_word   (even_first_word),
@@ -79,6 +81,8 @@ module rx_harness (
     .clear             (),
     .dqs_code          (),
     .offset            (offset),
+    .late_word         (late_word),
+    .restart_late      (restart_late),
     .odd_first         (odd_first_trained),
     .busy              (busy),
     .done              (done),

@@ -122,17 +122,17 @@ if its CPU time stayed as here.
 
 ## 5. Use
 
-On a fresh machine of this project's kind (ngspice, xschem and `signoff`
-installed, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip), two commands
-serve:
+On a fresh machine of this project's kind (ngspice, xschem, Icarus Verilog,
+Verilator, Yosys and `signoff` installed, the SKY130 kit under `$PDK_ROOT`,
+Python 3 with pip), two commands serve:
 
 | command | what it does |
 |---|---|
-| `make lane` | installs the pinned Python packages, netlists the cells and runs the lane at the typical corner (`CORNER=slow` or `fast` for the others); prints the codes, errors, bits, eye and energy |
-| `make test` | installs the pinned Python packages, netlists the cells, checks them against the committed netlists, runs pytest, then `signoff run` whole on each configuration in `signoff/` |
+| `make lane` | installs the pinned Python packages, netlists the cells, builds the logic's Verilator harness and runs the lane at the typical corner (`CORNER=slow` or `fast` for the others); prints the codes that the logic found on the model, the errors, bits, eye, energy and the model's eye beside the lane's |
+| `make test` | installs the pinned Python packages, netlists the cells, checks them against the committed netlists, builds the Verilator harness, runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
 `.ci/run` installs what the tests need (make and git from Debian, the pinned
-packages of `requirements.txt` from PyPI), runs `make test`, and prints the
+packages of `requirements.txt` from PyPI, cocotb among them), runs `make test`, and prints the
 CPU-minutes of every bench and the pending list. Other targets: `make block
 NAME=strongarm CORNER=slow` runs one block testbench (also at the crossed
 corners slow_cold, fast_hot_low, slow_rc_low and fast_rc_high), and `make plots
@@ -161,8 +161,9 @@ that every leaf block in the netlist is kit devices with no ideal element.
 |---|---|
 | `cells/` | one xschem schematic and symbol a leaf block, and its netlist made by `make netlist` |
 | `spice/` | hand-written levels above the cells: the controller end, the odt calibration and the bench's DRAM end |
-| `benches/` | the sign-off benches (lane, zq, odt, pin, edge, dqs, dac, channel), block testbenches, the channel model and the plot scripts |
-| `model/` | PRBS, histogram training and lane measurements in Python |
+| `benches/` | the sign-off benches (`dataslice.py` as model, vref and lane; logic, zq, odt, pin, edge, dqs, dac, channel, ring), block testbenches, the channel model and the plot scripts |
+| `logic/` | the synthesizable SystemVerilog of eight slices, and in `logic/bench/` the sampler that stands in for the analog slices and the DRAM side, with its Verilator and cocotb tops |
+| `model/` | PRBS, histogram training, the edge model with peak distortion, the sampler's tables, the full Vref sweep and the lane measurements in Python |
 | `tests/` | pytest; inputs the project writes go in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
