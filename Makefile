@@ -41,6 +41,7 @@ HARNESS_SOURCES = $(wildcard logic/*.sv) logic/bench/slice_model.sv logic/bench/
 verilate: build/verilator/model_top/Vmodel_top
 
 build/verilator/model_top/Vmodel_top: $(HARNESS_SOURCES)
+	@mkdir -p build/verilator/model_top
 	verilator --binary --timing -O2 -j 2 --top-module model_top \
 	    -Mdir build/verilator/model_top -o Vmodel_top $(HARNESS_SOURCES)
 

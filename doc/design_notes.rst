@@ -707,7 +707,20 @@ runs.  At a window edge a code flickers between pass and fail, which makes
 one-code runs: in the logic bench's cut-window case the runs 123, 125 and 127
 to 255 gave a period of 2, so the training stepped back from code 191 to 127.
 The same fault moved the typical and fast codes 3 to 5 codes off the model's
-window centre.  Fix: see section 9.5 for the rule and its run.
+window centre.  Moving back from the widest run by a whole number of periods
+stays imprecise even with a clean period, because an integer period taken five
+times is already one or two codes off.  Fix: a run closes only after more than
+two failing codes, and runs shorter than four codes that touch neither end of
+the range are dropped.  The code is half the first whole run's width back from
+the true end of the run that starts at code 0, or the centre of the first whole
+run where that falls below code 0.  When every run is cut by an end of the
+range, the centre of the widest run is taken, as before.  In the logic bench's
+tables one slice lands within one code of the model's window centre in 99.97,
+99.6 and 100 % of draws at typical, slow and fast.  The cut-window case passes
+at the bench's seed, but at two of four other sampler seeds one slice took code
+191 against 189 +/- 1: the four codes at the cut edge fail together about a
+fifth of the time with an 8-word window, which no rule of one pass or fail a
+code can settle.
 
 9.2 Half-speed word phase lost a core cycle
 -------------------------------------------
@@ -715,15 +728,25 @@ A half-speed word spans two core cycles.  The rate rule kept the full-speed
 bit latency modulo 16 bits, which says nothing of which core cycle starts the
 word, so with the DRAM side starting half-speed words on the controller's word
 tick the words came back 8 bits off at read latencies of 9 and 17 bits and
-right at 3 and 25.  The model bench saw every half-speed bit wrong at typical.
-Fix: see section 9.5.
+right at 3 and 25.  The model bench saw every half-speed bit wrong at typical.  No rule on the
+full-speed state can settle it, because the DRAM's half-speed word phase is not
+seen at full speed.  Fix: on a switch to half speed the logic restarts the
+capture on a word tick, asks for the training word (``train_pattern``), finds
+it, and restarts one core cycle later where the word starts 8 bits from the
+rule.  Every code is kept, and only the word alignment is found again with the
+known word, never from received data.  The half-speed latency is then the
+full-speed one plus three core cycles, and the bench's sweep of read latencies
+(1 to 32 bits, both half-speed phases, one slice 1 to 3 bits late) aligned 64
+of 64 runs, against 31 before.
 
 9.3 Strobe path on through Vref training
 ----------------------------------------
 The sequencer switched the strobe path on with the receive path, so dqs_rx and
 dqs_delay ran through the ZQ and Vref steps, where nothing uses them.  Besides
 the power, the Verilator training at 4,096 and 65,535 samples a code took 389
-CPU-seconds with the strobe running.  Fix: see section 9.5.
+CPU-seconds with the strobe running.  Fix: the strobe path is switched on at
+the DQS step, and the sweep starts IDLE_SETTLE core cycles later.  The same
+training and three 10^6-bit runs then took 71 CPU-seconds.
 
 9.4 Front-end threshold search chattered
 ----------------------------------------
@@ -733,4 +756,18 @@ threshold and the search refused the run as not monotonic.  Fix: the switch is
 placed after as many decisions as hold the old value, which equals the first
 changed decision without chatter, and chatter over more than four decisions is
 still refused (``tests/test_front.py``).
+
+9.5 The edge model missed isolated bits
+---------------------------------------
+The first-order edge model (one fall and one rise, each measured after a long
+run) put the pad eye at 858.8 mV where the typical lane gave 591 mV over the
+same 127 bits, 45 % off.  Isolated ones reached about 1.6 V in the model and
+1.4 V in the lane: a fall that follows a rise by one UI is up to 287 mV
+different from one after a long high.  Fix: the pulse deck also carries an
+isolated zero after a long high and an isolated one after a long low (58 bits
+instead of 32), the model takes a second response for an edge one UI after the
+previous one, and the peak-distortion search covers those patterns.  The model
+then gave 595.8 mV and 0.736 UI against the lane's 591 mV and 0.744 UI at
+typical (lane run of the model bench's tables at typical, schematic; the model
+eye over the lane's own bits).  A pulse deck takes about 74 % more CPU.
 

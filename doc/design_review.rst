@@ -34,28 +34,33 @@ budget or margin is wrong.
      - ``tests/test_histogram.py`` places both peaks of each termination at
        least eight codes inside the DAC at 1.71, 1.80 and 1.89 V.  The lane
        bench trains on the attenuated levels measured at the corner.  The vref
-       bench over corners and samples is not built yet.
+       bench trains at every corner and mismatch sample (rows vref_training
+       and vref_training_mismatch).
    * - R2
      - On a flat histogram the largest eight-code difference fell on an
        interior code in most draws, so a random Vref locked.
      - high
      - A peak is valid only at 1.6 times its half's mean difference or more,
        and away from the half's first and last four codes.
-     - ``tests/test_histogram.py`` (flat and garbled counts).  The cocotb
-       flat-histogram case is not built yet.
+     - ``tests/test_histogram.py`` (flat and garbled counts).  The logic
+       bench's flat histogram at 4,096 samples a code times out in every
+       slice, and its random and garbled monitors never lock.
    * - R3
      - Single-code differences wander by about three codes on ISI-flattened
        peaks and miss the 15 mV Vref row.
      - high
      - Eight-code difference, 4,096 and 16,384 samples a code, amplifier gain
        of at least 4, slicer sigma of at most 6 mV.
-     - The nine Gaussian cases in ``tests/test_histogram.py``.  The rows
-       vref_training and vref_training_mismatch are not built yet.
+     - The nine Gaussian cases in ``tests/test_histogram.py``, and the rows
+       vref_training and vref_training_mismatch (``vref`` bench).  The fine
+       step now takes 65,535 samples a code (P1).
    * - R4
      - The self-synchronizing checker passes an all-zero stream.
      - medium
-     - The checker locks on 16 error-free bits, then runs free.
-     - Not built yet (logic).
+     - The checker locks on 16 error-free bits, then runs free, and never
+       locks on an all-zero history.
+     - ``tests/test_logic_units.py`` (stuck inputs show errors after lock) and
+       the logic bench's stuck-slicer case, which ends in "no window".
    * - R5
      - The voltage budget's cursors did not sum to the DC gain.
      - medium
@@ -64,7 +69,8 @@ budget or margin is wrong.
        measures a main cursor of 0.83 and an ISI sum of 0.16 of the swing in a
        50 ohm system (typical, schematic).  The lane trains on pulse responses
        measured at the corner with its own 40 ohm driver and termination.  The
-       peak-distortion budget and the model_agreement row are not built yet.
+       model's peak-distortion budget (``model/peak.py``) and the row
+       model_agreement (``lane`` bench) compare it with the transistors.
    * - R6
      - The DQS code found on the model ignored the insertion delays of the
        strobe and data paths.
@@ -72,8 +78,9 @@ budget or margin is wrong.
      - Measure the strobe delay per code from the pads to the slicer clocks,
        and the data delay to the amplifier output, and sample at their
        difference.
-     - The lane bench measures both at the corner before it picks the code.
-       The StrongARM's own sampling instant is not measured yet.
+     - The model, vref and lane benches measure both at the corner, and the
+       lane runs on the DQS code that the logic found on that model.  The
+       StrongARM's own sampling instant is not measured yet.
    * - R7
      - The controller's own driver could not be released for a read.
      - high
@@ -83,18 +90,18 @@ budget or margin is wrong.
      - The CPU budget left out about half the load.
      - medium
      - A CPU budget per bench.
-     - The lane bench's CPU time is recorded in the README.  The other benches
-       are not built yet.
+     - ``.ci/run`` prints every bench's CPU-minutes, and the logic runs under
+       Verilator in the model and lane benches.  The flow is not built yet.
    * - R9
      - Strobe duty error was under-booked.
      - medium
      - dqs_rx duty error at most 2 % of the period, slicer clocks within 15 ps.
-     - Block bench ``benches/blocks/dqs_rx.sp``.  The dqs bench is not built yet.
+     - Block bench ``benches/blocks/dqs_rx.sp`` and the dqs bench at every corner.
    * - R10
      - The delay range at the fast corner could cut every window.
      - medium
      - 8-bit code, at least 1.0 ns at the fast corner.
-     - Block bench ``benches/blocks/dqs_delay.sp``.  The dqs rows are not built yet.
+     - The dqs rows at every corner, and the logic bench's cut-window case.
    * - R11
      - The energy lines were low.
      - medium
@@ -124,7 +131,9 @@ through again against the design as it stands.
      - dqs_train must find each slice's whole-bit offset with a known pattern,
        align the words with it and correct it on a speed change, judged against
        a reference that is not reseeded from received data.
-     - Not built yet (logic); the rule is kept in the pending list.
+     - The logic bench's cases of a strobe one bit late at full and half
+       speed and its sweep of read latencies, judged against the words sent,
+       and the half_speed rows of the model bench.
    * - S2
      - The eight-code difference saturates the peak count of narrow peaks, so
        the FoM does not order cases by SNR.
@@ -139,7 +148,9 @@ through again against the design as it stands.
      - Simulate idle exit on the transistor receive and strobe paths at each
        corner, feed the settling time to the model and count errors from the
        first bit declared valid.
-     - Not built yet (model bench); the rule is kept in the pending list.
+     - The model bench runs the idle exit on transistors at every corner and
+       sets the logic's settling count from it (rows idle_errors and
+       idle_bits); the logic bench's idle cases check the count is waited.
 
 
 3. Findings after the first lane
@@ -202,7 +213,9 @@ repaired.  No requirement or limit was eased.
      - No path from the 800 MHz slicers to the 100 MHz logic.
      - high
      - rx_gearbox and tx_gearbox in the logic.
-     - Not built yet (logic).
+     - ``tests/test_logic_gearbox.py`` (words at one latency, restarts, rate
+       changes, and a one-gate check of every 800 MHz path on the synthesized
+       netlist) and the logic bench.  The flow's slack rows are not built yet.
    * - L6
      - Fixed capacitor fine steps of the strobe delay left a sizing window of
        about 2 %, and fine step 1 was shorter than step 0 at typical.
@@ -215,7 +228,8 @@ repaired.  No requirement or limit was eased.
      - The model put the eye 0.73 UI wide where the transistors gave 0.54.
      - medium
      - The model moves into ``model/`` and is compared with the lane.
-     - Not built yet (model); the row model_agreement is pending.
+     - The row model_agreement (``lane`` bench) at every corner; design note
+       9.5 gives the second-order edges it needed.
    * - L8
      - The monitor slicer kicks the data slicers' inputs at random instants,
        while the kick bench clocked one slicer.
@@ -229,7 +243,8 @@ repaired.  No requirement or limit was eased.
      - high
      - Rise and fall within 10 ps, up to 65,535 samples a code in the fine
        step, and a 14.3 mV budget.
-     - The ``edge`` bench now.  The vref rows follow with the vref bench.
+     - The ``edge`` bench, and the rows vref_training and
+       vref_training_mismatch (``vref`` bench).
    * - P2
      - One leg compared at 0.5 VDDQ cannot hold 40 ohm within 10 % at the
        120 ohm low level.
@@ -240,7 +255,10 @@ repaired.  No requirement or limit was eased.
      - Idle and a rate change lose the deserializer's word phase.
      - high
      - The word phase is trained state, restarted at a defined edge.
-     - Not built yet (logic and model bench).
+     - The rows idle_errors, idle_bits, half_speed_errors and half_speed_bits
+       (``model`` bench, with the edges lost at idle exit from the
+       transistors), and the logic bench's cases of edges lost and added and
+       of a phase step during the sweep.
    * - P4
      - The CPU budget was short by at least 30 CPU-minutes.
      - medium
