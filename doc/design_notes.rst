@@ -771,3 +771,25 @@ then gave 595.8 mV and 0.736 UI against the lane's 591 mV and 0.744 UI at
 typical (lane run of the model bench's tables at typical, schematic; the model
 eye over the lane's own bits).  A pulse deck takes about 74 % more CPU.
 
+9.6 Trained Vref above the data eye's centre
+--------------------------------------------
+With the second-order edges of note 9.5 the vref bench put the trained Vref 33
+to 41 mV above the centre of the full sweep's error-free range in the typical
+corner and its five mismatch samples, 73.5 mV at slow and 19.4 mV at fast,
+against 15 mV (clean-clone ``.ci/run`` of commit 1861f61, model fed by
+schematic decks).  The first-order model had given 0 to 7.7 mV, because it
+drew isolated ones as tall as long runs.  The histogram sets Vref at the
+midpoint of the two levels, while the data eye's vertical centre sits lower,
+because an isolated one rises to about 70 % of the swing at typical and an
+isolated zero falls to about 90 %.  A rule that takes the short edge only
+after a long run, which followed the lane more closely (51 against 57 mV rms
+at the lane's sampling instants, typical), gave the same 40.5 mV, so the
+figure follows the edges and not the rule.  The cause lies in the write path
+that drives the line: the pull-up turns on at the delayed data on a rising
+edge and off at the undelayed data on a falling one, so a single one is
+shorter than a single zero by the delay chain.  Attempt 1 of the row.  The
+next step is a predriver whose pull-up turns off at the delayed data too, with
+the break-before-make of the falling edge kept by the pull-up gate's feedback,
+and then the edge skew, energy and lane again.  The rows vref_training and
+vref_training_mismatch stay on the pending list with these figures.
+

@@ -22,8 +22,10 @@ d = strobe delay of the code + strobe pad offset - data path delay after
 that bit's launch, and decides the bit whose eye window holds the sample.
 A bit's window opens at its launch plus the model's eye centre less half a
 full-speed UI and lasts one UI of the rate.  Bits 39:32 are the whole-bit
-offset, floor((d - opening) / UI), so the edge that left with bit e decides
-bit e + offset.  Bits 31:0 are round(P * 2^32 - 1) clipped to 0 .. 2^32 - 1,
+offset, floor((d - opening) / UI) plus a read latency of four full-speed bits
+(two at half speed), so the edge that left with bit e decides bit
+e + offset - latency and a short code that samples ahead of its own bit's
+window still has an offset of zero or more.  Bits 31:0 are round(P * 2^32 - 1) clipped to 0 .. 2^32 - 1,
 where P is the probability that the decision is wrong, at the trained Vref
 with the data slicers' offsets, for a sample at the same phase within the
 decided bit's window.  The even slicer samples on the rising strobe edges,
@@ -52,6 +54,7 @@ MONITOR_FULL = 65535
 ERROR_FULL   = 2 ** 32 - 1
 OFFSET_FULL  = 255
 ERROR_BITS   = 2032             # sixteen PRBS7 periods
+LATENCY_BITS = 4                # read latency of the DRAM side, full-speed bits
 
 # name, lines and hex digits of each file
 FILES = {
@@ -124,10 +127,15 @@ def strobe_table(edges: peak.Edges, delays: Mapping[int, float], data_delay: flo
     rows = []
     for rate in (edges, peak.half_speed(edges)):
         whole = np.floor((sample - opening) / rate.ui + 1e-9).astype(np.int64)
-        if whole.min() < 0 or whole.max() > OFFSET_FULL:
-            raise ValueError(f"whole-bit offsets from {whole.min()} to {whole.max()} "
-                             f"do not fit 0 .. {OFFSET_FULL}")
         since_launch = sample - whole * rate.ui
+
+        # A short code can sample ahead of its own bit's window, which is an
+        # offset of -1; the stored offset adds a fixed read latency of four
+        # full-speed bits, even at both rates so each slicer keeps its bits.
+        stored = whole + LATENCY_BITS * int(round(edges.ui / rate.ui * 2)) // 2
+        if stored.min() < 0 or stored.max() > OFFSET_FULL:
+            raise ValueError(f"whole-bit offsets from {whole.min()} to {whole.max()} "
+                             f"do not fit 0 .. {OFFSET_FULL} after the read latency")
 
         # an odd offset hands the even bits to the odd slicer
         probability = np.empty(STROBE_CODES)
@@ -138,7 +146,7 @@ def strobe_table(edges: peak.Edges, delays: Mapping[int, float], data_delay: flo
                     rate, victim, since_launch[chosen], vref, noise, jitter, pair,
                     aggressor1, aggressor2)
         field = np.clip(np.rint(probability * 2.0 ** 32 - 1), 0, ERROR_FULL).astype(np.int64)
-        rows.append((whole << 32) | field)
+        rows.append((stored << 32) | field)
     return np.array(rows)
 
 

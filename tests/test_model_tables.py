@@ -110,8 +110,9 @@ def test_sampling_delay_adds_the_pad_offset_and_takes_off_the_data_path():
 
 def test_whole_bit_offsets_count_from_the_window_opening():
     whole, field = strobe_words([500e-12, 500e-12 + UI, 500e-12 + 3 * UI, 900e-12, 200e-12 + UI])
-    assert list(whole[0, :5]) == [0, 1, 3, 1, 0]
-    assert list(whole[1, :5]) == [0, 0, 1, 0, 0]
+    # the read latency adds four full-speed bits, two at half speed
+    assert list(whole[0, :5]) == [4, 5, 7, 5, 4]
+    assert list(whole[1, :5]) == [2, 2, 3, 2, 2]
     assert not field.any()
 
 
@@ -122,7 +123,7 @@ def test_slicer_offsets_follow_the_parity_of_the_offset():
     # bits alternate from a one, so the slicer that decides the ones misses half the bits
     half = 2 ** 31 - 1
     assert list(field[0, :4]) == [half, 0, 0, 0]
-    assert list(whole[1, :4]) == [0, 0, 1, 0]
+    assert list(whole[1, :4]) == [2, 2, 3, 2]
     assert list(field[1, :4]) == [half, half, 0, half]
 
 
@@ -156,9 +157,15 @@ def test_strobe_table_fails_on_a_missing_code():
         tables.strobe_table(pure_delay(), delays, 40e-12, 90e-12, CENTRE, MID)
 
 
-@pytest.mark.parametrize("samples, offsets", [([500e-12, 100e-12], (0.0, 0.0)),
+def test_a_sample_ahead_of_its_window_decides_the_bit_before():
+    whole, field = strobe_words([500e-12, 100e-12])
+    assert list(whole[0, :2]) == [4, 3]
+    assert not field.any()
+
+
+@pytest.mark.parametrize("samples, offsets", [([500e-12, 100e-12 - 4 * UI], (0.0, 0.0)),
                                               ([500e-12], (0.0,))])
-def test_strobe_table_fails_on_a_sample_before_the_window_or_one_offset(samples, offsets):
+def test_strobe_table_fails_on_a_sample_past_the_latency_or_one_offset(samples, offsets):
     with pytest.raises(ValueError):
         strobe_words(samples, offsets=offsets)
 
