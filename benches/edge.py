@@ -18,6 +18,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
 import lane  # noqa: E402
+import odt_trim  # noqa: E402
 from lane import T_FIRST, UI  # noqa: E402
 
 # ---------------------------------------------------------------- pattern
@@ -143,7 +144,7 @@ def main():
     corner = lane.Corner()
     corner.check_header()
     zq, leg_ohm = lane.zq_code(corner)
-    trim = lane.odt_trim.trim_code(corner.vdd, corner.header, corner.netlist, corner.folder,
+    trim = odt_trim.trim_code(corner.vdd, corner.header, corner.netlist, corner.folder,
                                    zq)["code"]
 
     tstop = T_FIRST + len(BITS) * UI
