@@ -768,7 +768,7 @@ isolated zero after a long high and an isolated one after a long low (58 bits
 instead of 32), the model takes a second response for an edge one UI after the
 previous one, and the peak-distortion search covers those patterns.  The model
 then gave 595.8 mV and 0.736 UI against the lane's 591 mV and 0.744 UI at
-typical (lane run of the model bench's tables at typical, schematic; the model
+typical (lane bench at typical with the codes of the logic, schematic; the model
 eye over the lane's own bits).  A pulse deck takes about 74 % more CPU.
 
 9.6 Trained Vref above the data eye's centre
@@ -776,7 +776,7 @@ eye over the lane's own bits).  A pulse deck takes about 74 % more CPU.
 With the second-order edges of note 9.5 the vref bench put the trained Vref 33
 to 41 mV above the centre of the full sweep's error-free range in the typical
 corner and its five mismatch samples, 73.5 mV at slow and 19.4 mV at fast,
-against 15 mV (clean-clone ``.ci/run`` of commit 1861f61, model fed by
+against 15 mV (clean-clone ``.ci/run`` of commit 4cc3468, model fed by
 schematic decks).  The first-order model had given 0 to 7.7 mV, because it
 drew isolated ones as tall as long runs.  The histogram sets Vref at the
 midpoint of the two levels, while the data eye's vertical centre sits lower,
@@ -792,4 +792,15 @@ next step is a predriver whose pull-up turns off at the delayed data too, with
 the break-before-make of the falling edge kept by the pull-up gate's feedback,
 and then the edge skew, energy and lane again.  The rows vref_training and
 vref_training_mismatch stay on the pending list with these figures.
+
+9.7 A short strobe code sampled the bit before
+----------------------------------------------
+At the slow corner the shortest DQS codes put the sample ahead of the window
+of the bit that left with the strobe edge, a whole-bit offset of -1, and the
+sampler's table refused it, which stopped the slow model and lane benches in
+the clean-clone ``.ci/run`` of commit 1861f61.  Fix: the table adds a fixed
+read latency of four full-speed bits (two at half speed, so each slicer keeps
+its bits at both rates) to every offset.  Training finds the latency, so the
+codes are unchanged; the slow model bench then ran with 0 errors in its idle
+and half-speed runs (``signoff sim`` at slow, model on schematic decks).
 

@@ -30,95 +30,105 @@ from the slice's own write path.
 
 ## 2. Results
 
-Every figure below is from the schematic netlists with the kit's models, from
-one `.ci/run` on a clean clone of commit e68e38f (`signoff run` of
-`signoff/dataslice.toml`, the bench named in the last column), at typical (tt,
-1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and capacitors high) and fast
-(ff, 1.89 V, -40 C, low). Later commits changed documents only. The run of
-commit 077df9f before it gave the same figures.
-Nothing is drawn or extracted yet, and no figure here comes from the model. A
-lane run compares 127 PRBS7 bits, which proves no low error rate.
+Every figure below is from one `.ci/run` on a clean clone of commit 4cc3468
+(`signoff run` of `signoff/dataslice.toml`, the bench named in the last
+column), at typical (tt, 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and
+capacitors high) and fast (ff, 1.89 V, -40 C, low). The last column also says
+where a figure comes from: the schematic netlists with the kit's models, or
+the model fed by schematic decks of the same run. Nothing is drawn or extracted
+yet. A lane run compares 127 PRBS7 bits, which proves no low error rate. The
+model's idle and half-speed counts are estimates of the logic on the model with
+2 mV rms of Gaussian noise at att and 1 ps rms of random jitter.
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| prbs_errors, PRBS7 with aggressors switching | 0 in 127 bits | 0 | 0 | 0 | lane |
-| prbs_bits | at least 127 | 127 | 127 | 127 | lane |
-| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.744 | 0.692 | 0.761 | lane |
-| energy, termination included | at most 40 pJ/bit at typical | 31.0 | 27.6 | 33.8 | lane |
-| eye_height at the pad (stretch) | at least 300 mV | 591 | 485 | 683 | lane |
-| zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq |
-| zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.93 to 41.33 | | | zq, five samples |
-| dqs_monotonic | 1 | 1 | 1 | 1 | dqs |
-| dqs_step | at most 25 ps | 20.8 | 23.4 | 19.1 | dqs |
-| dqs_range | at least 700 ps | 3,371 | 4,387 | 2,738 | dqs |
-| vref_low, Vref at code 0 | at most 0.8 V | 0.756 | 0.718 | 0.794 | dac |
-| vref_high, Vref at code 127 | at least 1.6 V | 1.693 | 1.608 | 1.778 | dac |
-| vref_monotonic | 1 | 1 | 1 | 1 | dac |
+| prbs_errors, PRBS7 with aggressors switching | 0 in 127 bits | 0 | 0 | 0 | lane, schematic |
+| prbs_bits | at least 127 | 127 | 127 | 127 | lane, schematic |
+| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.744 | 0.692 | 0.761 | lane, schematic |
+| energy, termination included | at most 40 pJ/bit at typical | 31.0 | 27.6 | 33.8 | lane, schematic |
+| eye_height at the pad (stretch) | at least 300 mV | 591 | 485 | 683 | lane, schematic |
+| model_agreement, pad eye height of the model against the lane | within 20 % | +0.86 % | +0.28 % | +1.19 % | lane, model against schematic |
+| the model's pad eye height, same bits | | 595.8 mV | 486.2 mV | 691.6 mV | lane, model |
+| the model's pad eye width, same bits | | 0.736 UI | 0.682 UI | 0.756 UI | lane, model |
+| vref_training, trained Vref against the full sweep's centre | at most 15 mV | 40.5 | 73.5 | 19.4 | vref, model (not met) |
+| vref_training_mismatch, five samples at typical | at most 15 mV | 33.2 to 40.5 | | | vref, model (not met) |
+| idle_errors in idle_bits after idle | 0 in at least 10^6 | 0 in 1,000,192 | 0 in 1,000,192 | 0 in 1,000,192 | model, logic on the model |
+| half_speed_errors in half_speed_bits at 0.8 Gb/s | 0 in at least 10^6 | 0 in 1,000,064 | 0 in 1,000,064 | 0 in 1,000,064 | model, logic on the model |
+| timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.512 | 0.468 | 0.520 | model |
+| logic_failures, logic_cases, logic_unknown | 0, at least 6, 0 | 0, 19, 0 | | | logic (cocotb and Icarus) |
+| zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq, schematic |
+| zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.93 to 41.33 | | | zq, schematic |
+| dqs_monotonic | 1 | 1 | 1 | 1 | dqs, schematic |
+| dqs_step | at most 25 ps | 20.8 | 23.4 | 19.1 | dqs, schematic |
+| dqs_range | at least 700 ps | 3,371 | 4,387 | 2,738 | dqs, schematic |
+| vref_low, Vref at code 0 | at most 0.8 V | 0.756 | 0.718 | 0.794 | dac, schematic |
+| vref_high, Vref at code 127 | at least 1.6 V | 1.693 | 1.608 | 1.778 | dac, schematic |
+| vref_monotonic | 1 | 1 | 1 | 1 | dac, schematic |
 | channel_loss at 0.8 GHz, pads included | 4.75 to 5.25 dB | 5.04 | | | channel |
-| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 0.3 | 6.4 | 2.9 | edge |
-| pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 526 | 565 | 486 | pin |
-| odt_error after trim (project row) | -10 to 10 % | -5.3 | -1.9 | -3.1 | odt |
-| ring_frequency, dither off (project row) | 150 to 400 MHz | 255 | 170 | 392 | ring |
-| zq_pulldown_slow_cold, slow at -40 C (project row) | 36 to 44 ohm | | 40.66 | | zq |
-| ring_frequency_slow_cold, dither on, slow at -40 C (project row) | 150 to 400 MHz | | 153.9 | | ring |
+| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 0.3 | 6.4 | 2.9 | edge, schematic |
+| pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 526 | 565 | 486 | pin, schematic |
+| odt_error after trim (project row) | -10 to 10 % | -5.3 | -1.9 | -3.1 | odt, schematic |
+| ring_frequency, dither off (project row) | 150 to 400 MHz | 255 | 170 | 392 | ring, schematic |
+| zq_pulldown_slow_cold, slow at -40 C (project row) | 36 to 44 ohm | | 40.66 | | zq, schematic |
+| ring_frequency_slow_cold, dither on, slow at -40 C (project row) | 150 to 400 MHz | | 153.9 | | ring, schematic |
 
-The pad eyes of the typical and slow lanes of the run of commit 077df9f (the
-same eye figures) are drawn in
-`doc/lane_eye_typical.png` and `doc/lane_eye_slow.png`.
-
-The rows model_agreement, vref_training, vref_training_mismatch, the idle and
-half-speed rows, and the logic and flow rows are not built yet; each stands in
-`signoff/pending` with its reason, as do the block budgets still missed. With
-the controller's whole DQ pin at the far end instead of its pad, the channel
-bench gives 5.14 dB at 0.8 GHz (figure `loss_pin_db`, typical); the lane and its
-training model carry the whole pin as cells.
+In that run the edge bench stopped on an import that commit 44e89d2 mends;
+its row is from the run of commit e68e38f, and `signoff sim` of commit
+44e89d2 gave the same 0.30 ps at typical. The block rows' figures equal those
+of the run of commit e68e38f. The Vref rows are not met. The model now draws an isolated one about 30 % of
+the swing short of the high level at typical, as the lane shows, so the centre
+of the data eye sits below the midpoint of the two levels that the histogram
+finds (design note 9.6). The flow rows and the layout are not built yet, and
+each stands in `signoff/pending` with the block budgets still missed. The pad
+eyes of the typical and slow lanes of the run of commit 077df9f (the same lane
+figures at typical) are drawn in `doc/lane_eye_typical.png` and
+`doc/lane_eye_slow.png`.
 
 ## 3. Codes
 
-The lane finds every code at its own corner in the same run. The termination and
-Vref come from histogram training on a model built from pulse decks of the
-transistors, and the strobe code from a sweep on that model.
+Every code of the lane comes from the logic: the SystemVerilog of eight slices
+runs under Verilator on the model built from the corner's own decks, and the
+lane then runs on transistors with the codes of slice 0. The model's own
+training (Python, the same integer arithmetic) stands beside it.
 
 | code | typical | slow | fast | found by |
 |---|---|---|---|---|
-| ZQ | 14 | 26 | 4 | search with straight and swapped comparator inputs, codes averaged (zq_cal) |
-| odt trim | 8 | 13 | 3 | one odt leg against two zq_legs at the ZQ code (odt_cal) |
-| termination | 120 ohm | 120 ohm | 120 ohm | coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
-| Vref | 66 | 65 | 65 | fine step at 16,384 samples a code |
-| DQS delay | 26 | 7 | 47 | shortest code whose strobe delay puts the slicer clock at the centre of the model's eye |
+| ZQ | 14 | 26 | 4 | zq_cal on the replica leg's decisions, straight and swapped, codes averaged |
+| odt trim | 8 | 13 | 3 | zq_cal on one odt leg against two zq_legs at the ZQ code |
+| termination | 120 ohm | 120 ohm | 120 ohm | hist_train, coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
+| Vref, logic (model) | 66 (66) | 65 (65) | 65 (65) | hist_train, fine step at 65,535 samples a code |
+| DQS delay, logic (model) | 23 (23) | 4 (3) | 44 (43) | dqs_train on the model's error probability per code; the model's own code is the centre of its eye |
 
-The model adds 2 mV rms of Gaussian noise at the monitor and no slicer offset.
-Both histogram levels of every termination sit at least 12.8 codes inside
-the DAC at every corner, from the driver and odt as measured there.
+Both histogram levels of every termination sit at least 13.1 codes inside the
+DAC at every corner, from the driver and odt as measured there.
 
 ## 4. CPU
 
 Each bench prints its own CPU time (`cpu_seconds`, its process and every
-ngspice run it waited for), and `.ci/run` sums them by bench. The figures below
-are from the clean-clone `.ci/run` of section 2 on an 8-core machine, where
-`make test` took 21.2 minutes on the clock and 96.6 CPU-minutes (user and
-system). The run of commit 077df9f took 19.3 minutes and 91.8 CPU-minutes
-(lane 58.3, dqs 23.2), and that of commit 1755d01 57 minutes and 236
-CPU-minutes; design notes 5.9 to 5.11 give what changed.
+ngspice, Verilator or Icarus run it waited for), and `.ci/run` sums them by
+bench. The figures below are from the clean-clone `.ci/run` of section 2 on an
+8-core machine, where `make test` took 36.8 minutes on the clock and 225.1
+CPU-minutes (user and system).
 
 | bench | runs in `make test` | CPU-minutes | architecture's budget |
 |---|---|---|---|
-| lane | 3 | 63.0 | 50 |
-| dqs | 3 | 23.3 | 18 |
+| lane | 3 | 75.0 | 50 |
+| model | 3 | 38.7 | 30 |
+| vref | 3 + 5 samples | 45.5 | 32 |
+| dqs | 3 | 24.6 | 18 |
+| logic (cocotb cases and the Icarus reset test) | 1 | 4.5 | 5 |
 | zq | 3 + 5 samples + slow at -40 C | 2.8 | 4 |
-| dac, channel | 4 | 2.3 | 4 |
-| edge, pin, odt | 9 | 3.2 | |
-| ring | 3 + slow at -40 C | 0.4 | |
-| fault zq_crossed_trim, the zq row at three corners | 3 | 0.7 | 20 for four faults |
-| total | | 95.8 | 203 with the parts not built yet |
+| dac, channel | 4 | 3.0 | 4 |
+| edge, pin, odt | 9 | 2.6 | |
+| ring | 3 + slow at -40 C | 0.6 | |
+| faults: zq row, vref row (three corners each) and logic row | 7 | 24.4 | 20 for four faults |
+| total | | 221.6 | 203 with the flow and layout not built yet |
 
-The lane bench still exceeds its line: each transistor lane deck took about 5
-CPU-seconds a simulated bit, against the architecture's 2.5. The dqs bench
-took 18.7 CPU-minutes when it ran beside the lane alone, and 23.3 in this run
-beside every other bench. The same benches vary by several percent between
-runs on a shared machine. `budget-cpu` in `signoff/pending` holds the lane's
-line. On a 2-core machine the whole `make test` would take about 50 minutes
-if its CPU time stayed as here.
+The lane bench still exceeds its line, and the vref bench exceeds its own,
+because the pulse decks now carry isolated bits (design note 9.5). On a
+2-core machine the whole `make test` would take about 115 minutes if
+its CPU time stayed as here. `budget-cpu` in `signoff/pending` holds these
+lines.
 
 ## 5. Use
 
@@ -146,14 +156,23 @@ last `make lane CORNER=slow` (it needs matplotlib).
 keeps as an exact copy in `signoff/dataslice.limits.toml`, and against the
 project's own rows (edge skew, pin capacitance, odt error, ring frequency,
 and the ZQ pull-down and ring frequency at the slow corner at -40 C, the
-crossings where those blocks once failed). Only a last line
-`SIGNOFF PASS` is signed off. Today `signoff run` ends `SIGNOFF OPEN`, because
-every row and part in `signoff/pending` is still unmet or not built. One planted
-fault, a crossed pair of driver trim gates, must fail the zq row.
+crossings where those blocks once failed). Only a last line `SIGNOFF PASS` is
+signed off. Today `signoff run` ends `SIGNOFF OPEN`, because every row and part
+in `signoff/pending` is still unmet or not built.
 
-The lane bench checks two things that the configuration's kind does not: that
-the header of the run holds the corner's process, temperature and supply, and
-that every leaf block in the netlist is kit devices with no ideal element.
+Three planted faults stand, each a patch that the run applies to a copy:
+
+| fault | slip | row it must fail |
+|---|---|---|
+| `zq_crossed_trim` | two driver trim gates crossed | zq_pulldown |
+| `predriver_pullup_gate` | the base pull-up leg's gate pull-down entered at 1.55 um for 15.5 um | vref_training (pending: the row misses without it) |
+| `logic_word_counter` | the deserializer's word slot keeps counting while capture is stopped | logic_failures |
+
+The model, vref and lane benches check three things that the configuration's
+kind does not: that the header of the run holds the corner's process,
+temperature and supply, that every leaf block in the netlist is kit devices
+with no ideal element, and that every figure comes from a simulation run in
+the same bench (a missing vector, an unparsed line or a failed run stops it).
 
 ## 7. Repository
 
