@@ -99,7 +99,7 @@ training (Python, the same integer arithmetic) stands beside it.
 | Vref, logic (model) | 66 (66) | 65 (65) | 65 (65) | hist_train, fine step at 65,535 samples a code |
 | DQS delay, logic (model) | 23 (23) | 4 (3) | 44 (43) | dqs_train on the model's error probability per code; the model's own code is the centre of its eye |
 
-Both histogram levels of every termination sit at least 13.1 codes inside the
+Both histogram levels of every termination sit at least 12.8 codes inside the
 DAC at every corner, from the driver and odt as measured there.
 
 ## 4. CPU
