@@ -44,7 +44,7 @@ class ChannelError(RuntimeError):
 
 # The whole DQ pin as a read sees it: driver released, odt legs off (the 50 ohm
 # system terminates), receiver enabled with Vref at mid-code.
-PIN = ("xpin     v_far    0 0 0 vdd 0   0 0 0 0 0   vdd vdd vdd   0 0 0 0   vdd"
+PIN = ("xpin     v_far    0 0 0 vdd 0   0 0 0 0 0   0 0 0 0 0   vdd vdd vdd   0 0 0 0   vdd"
        "   vdd 0 0 0 0 0 0   0 0 0 0   rx_even rx_odd mon vdd 0 dq_path")
 
 

@@ -1,9 +1,12 @@
 # ---------------------------------------------------------------------------
-# cputime.py: CPU seconds of a bench and its simulations
+# cputime.py: CPU and wall seconds of a bench and its simulations
 # ---------------------------------------------------------------------------
 
 import atexit
 import resource
+import time
+
+STARTED = time.monotonic()
 
 
 def cpu_seconds():
@@ -15,9 +18,13 @@ def cpu_seconds():
 
 
 def report_at_exit():
-    """Print the bench's CPU time as a figure when it ends.
+    """Print the bench's CPU and wall time as figures when it ends.
 
-    The figure is informative, so .ci/run can sum it by bench; no row reads it.
-    Children count only once they have been waited for, which every bench does.
+    The figures are informative, so .ci/run can sum them by bench; no row
+    reads them.  Children count only once they have been waited for, which
+    every bench does.  The wall time runs from this module's import.
     """
-    atexit.register(lambda: print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True))
+    def report():
+        print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True)
+        print(f"wall_seconds = {time.monotonic() - STARTED:.1f}", flush=True)
+    atexit.register(report)

@@ -47,21 +47,26 @@ class Characterisation:
                                     os.path.join(corner.folder, "zq"))
         self.zq, self.zq_leg_ohm = search["code"], search["leg_ohm"]
         self.zq_decisions = search["decisions"]
+        pullup = zq_bench.find_pullup_code(self.vdd, corner.header, corner.netlist,
+                                           os.path.join(corner.folder, "zq"), self.zq)
+        self.pu, self.pu_decisions = pullup["code"], pullup["decisions"]
         trim = odt_trim.trim_code(self.vdd, corner.header, corner.netlist, corner.folder, self.zq)
         self.trim, self.trim_decisions = trim["code"], [int(bit) for bit in trim["bits"]]
 
-    def front_end(self, pool, strobe=False, idle=False):
+    def front_end(self, pool, strobe=False, idle=False, lean=False):
         """Pulse decks of every termination and the slicer thresholds, and on
-        request the strobe table and the idle exit, run side by side."""
+        request the strobe table and the idle exit, run side by side.  Lean
+        pulse decks give v(dq) and v(xs.att) only."""
         corner, vdd = self.corner, self.vdd
         vref = float(histogram.dac_vref(VREF_MID, vdd))
         pad = (vref - histogram.ATTEN_OFFSET * vdd) / histogram.ATTEN_GAIN
-        jobs = {ohm: pool.submit(lane.pulse_run, corner, self.zq, ohm, self.trim)
+        pulse = lane.pulse_lean if lean else lane.pulse_run
+        jobs = {ohm: pool.submit(pulse, corner, self.zq, self.pu, ohm, self.trim)
                 for ohm in lane.TERMINATIONS}
         jobs["thresholds"] = pool.submit(front.thresholds, vdd, corner.header, corner.netlist,
                                          corner.folder, vref, pad)
         if strobe:
-            jobs["strobe"] = pool.submit(lane.dqs_table, corner, self.zq, self.trim)
+            jobs["strobe"] = pool.submit(lane.dqs_table, corner, self.zq, self.pu, self.trim)
         if idle:
             jobs["idle"] = pool.submit(front.idle_exit, vdd, corner.header, corner.netlist, ROOT,
                                        corner.folder, vref)
@@ -108,18 +113,12 @@ def train_vref(found, rng):
     return histogram.train(counts, list(lane.TERMINATIONS))
 
 
-def full_sweep(found, termination, vth):
+def full_sweep(found, termination, vref_code):
     """Errors of the data slicers at every code, sampled at the centre of the
-    window that a strobe sweep at vth finds."""
+    window that a strobe sweep finds at the trained code."""
     wave, victim = found.waves[termination]
-    settle = lane.PULSE_SPACING
-    centre, width = waveform.eye_centre(wave, victim, lane.UI, MODEL_STEP, vth, settle)
-    per_ui = int(round(lane.UI / MODEL_STEP))
-    bits = np.array(victim[settle:len(victim) - waveform.SCAN_TAIL])
-    picks = settle * per_ui + np.arange(bits.size) * per_ui + int(round(centre / MODEL_STEP))
-    errors = sweep.slicer_errors(wave[picks], bits, found.vdd, found.thresholds["even"],
-                                 found.thresholds["odd"])
-    return errors, centre, width
+    return sweep.full_sweep(wave, victim, lane.UI, MODEL_STEP, lane.PULSE_SPACING, found.vdd,
+                            vref_code, found.thresholds["even"], found.thresholds["odd"])
 
 
 # ---------------------------------------------------------------- logic on the model
@@ -150,6 +149,10 @@ def whole_strobe_table(table):
 
 def logic_tables(found, folder, termination, vref_code):
     """The sampler's tables at the corner, the strobe's at one termination and Vref."""
+    pull_up = getattr(found, "pu_decisions", None)
+    if pull_up is None or len(pull_up) != 2 * tables.ZQ_CODES:
+        raise SystemExit("dataslice.py: the pull-up search gave no 64 decisions for the "
+                         "logic's tables")
     vdd = found.vdd
     monitor = tables.monitor_table(found.levels, vdd, offset=-found.thresholds["monitor"])
     columns = found.pulses[termination]
@@ -166,7 +169,7 @@ def logic_tables(found, folder, termination, vref_code):
     strobe = tables.strobe_table(edges, whole_strobe_table(found.table), data_delay,
                                  found.strobe_edge, centre, vref, offsets=offsets)
     decisions = tables.zq_table(found.zq_decisions[:32], found.zq_decisions[32:],
-                                found.trim_decisions)
+                                found.trim_decisions, pull_up[:32], pull_up[32:])
     os.makedirs(folder, exist_ok=True)
     tables.write_tables(folder, monitor, strobe, decisions)
 
@@ -219,9 +222,10 @@ def vref_mode(corner):
     print(f"zq_code = {found.zq}")
     print(f"odt_trim_code = {found.trim}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        found.front_end(pool)
+        found.front_end(pool, lean=True)
     for name in front.SLICERS:
         print(f"threshold_{name}_mv = {found.thresholds[name] * 1e3:.2f}")
+    print(f"amplifier_gain = {found.thresholds['gain']:.3f}")
     found.responses(rng)
 
     result = train_vref(found, rng)
@@ -229,22 +233,49 @@ def vref_mode(corner):
         raise SystemExit("dataslice.py: histogram training timed out at every termination")
     print(f"termination_ohm = {result.termination}")
     print(f"vref_code = {result.vref_code}")
-    vth = (histogram.dac_vref(result.vref_code, found.vdd)
-           + 0.5 * (found.thresholds["even"] + found.thresholds["odd"]))
-    errors, centre, width = full_sweep(found, result.termination, vth)
     try:
+        errors, centre, width = full_sweep(found, result.termination, result.vref_code)
         reference = sweep.error_free_centre(errors)
     except ValueError as error:
         raise SystemExit(f"dataslice.py: full sweep: {error}")
+    print("reference: the full sweep samples at the centre of the window that a strobe sweep "
+          "finds at the trained Vref")
     print(f"sweep_centre_code = {reference:.1f}")
     print(f"sweep_phase_ps = {centre * 1e12:.1f}")
+    print(f"sweep_window_ps = {width * 1e12:.1f}")
     print(f"error_mv = {sweep.vref_error_mv(result.vref_code, reference, found.vdd):.2f}")
+
+    # Vref budget: the histogram's term is the spread of the fine step's code
+    # over 32 draws of the monitor, the offsets' term takes the slicers'
+    # stated spread through the gain measured on the threshold ramp, and the
+    # asymmetry is that of the trained termination's isolated bits at att.
+    vdd, termination, deck = found.vdd, result.termination, lane.PULSE_DECK
+    code = sweep.code_volts(vdd)
+    probability = histogram.monitor_probability(found.levels[termination], vdd,
+                                                offset=-found.thresholds["monitor"],
+                                                noise_sigma=lane.SAMPLES_NOISE_MV * 1e-3)
+    columns = found.pulses[termination]
+    try:
+        spread = sweep.trained_code_spread(probability, histogram.FINE_SAMPLES, range(101, 133))
+        offset = sweep.offset_sigma(peak.SLICER_OFFSET_SIGMA, found.thresholds["gain"])
+        asymmetry = sweep.isolated_asymmetry(columns["time"], columns["v(xs.att)"], lane.UI,
+                                             deck.first, deck.zero_bit, deck.one_bit,
+                                             deck.spacing)
+    except ValueError as error:
+        raise SystemExit(f"dataslice.py: Vref budget: {error}")
+    budget = sweep.VrefBudget(sweep.ROUNDING_SIGMA * code, spread * code, offset, asymmetry)
+    for name in ("rounding", "histogram", "offset"):
+        print(f"budget_{name}_sigma_mv = {getattr(budget, name) * 1e3:.2f}")
+    print(f"budget_random_3sigma_mv = {budget.random_3sigma * 1e3:.2f}")
+    print(f"budget_asymmetry_mv = {budget.asymmetry * 1e3:.2f}")
+    print(f"budget_total_mv = {budget.total * 1e3:.2f}")
 
 
 def print_codes(found, figures, python):
     """Codes the logic found, with the model's own training beside them."""
     codes = {
         "zq_code": int(figures["zq_code"]),
+        "pu_code": int(figures["pu_code"]),
         "odt_trim_code": int(figures["odt_trim_code"]),
         "termination_ohm": int(figures["termination_ohm_0"]),
         "vref_code": int(figures["vref_code_0"]),
@@ -255,6 +286,9 @@ def print_codes(found, figures, python):
     if (codes["zq_code"], codes["odt_trim_code"]) != (found.zq, found.trim):
         raise SystemExit(f"dataslice.py: the logic's ZQ and trim codes {codes['zq_code']}, "
                          f"{codes['odt_trim_code']} differ from the searches' {found.zq}, {found.trim}")
+    if codes["pu_code"] != found.pu:
+        raise SystemExit(f"dataslice.py: the logic's pull-up code {codes['pu_code']} differs "
+                         f"from the search's {found.pu}")
     print(f"model_vref_code = {python.vref_code}")
     print(f"model_termination_ohm = {python.termination}")
     return codes
@@ -335,7 +369,7 @@ def lane_mode(corner):
                          "whose tap the strobe table did not simulate")
 
     victim, aggressor1, aggressor2, payload = lane.pattern_bits()
-    body = lane.lane_body(corner, victim, aggressor1, aggressor2, found.zq,
+    body = lane.lane_body(corner, victim, aggressor1, aggressor2, found.zq, found.pu,
                           codes["termination_ohm"], codes["vref_code"], codes["dqs_code"], found.trim)
     probes = ["v(dq)", "v(xs.xdq.xfront.att)", "v(xs.sclk)", "v(rx_even)", "v(rx_odd)",
               "i(vctrl)", "i(vdramv)", "i(vdrams)"]
@@ -390,7 +424,7 @@ def main():
     corner.check_header()
     count = lane.check_transistors(corner.netlist, [os.path.join(ROOT, "spice", name)
                                                     for name in ("dataslice.spice", "dram_end.spice",
-                                                                 "odt_cal.spice")])
+                                                                 "odt_cal.spice", "pu_cal.spice")])
     print(f"transistor_cells = {count}")
     MODES[sys.argv[1]](corner)
 

@@ -4,10 +4,10 @@
 """Transistor decks of the receive path that the model takes at each corner.
 
 Slicer thresholds: the pad ramps slowly up and back down through the level
-at which the attenuator meets Vref, with the three slicers clocked, and each
-slicer's threshold is read in the attenuated domain as the mean of its up
-and down switching points, less Vref.  A slicer decides one when
-att > vref + threshold.
+at which the attenuator meets Vref, twice, and each slicer's threshold is
+read in the attenuated domain as the mean of its up and down switching
+points, less Vref.  A slicer decides one when att > vref + threshold.  The
+amplifier's DC gain is the slope of its output on the first ramp.
 
 Idle exit: rx_en and the strobe path are switched on together with the pad
 and DQS toggling, and the receive path counts as settled once the amplifier
@@ -27,25 +27,60 @@ STEP = 10e-12
 SOURCE_OHM = 100
 VREF_OHM = 10e3               # the DAC's output at code 64 is 10.7 kohm at typical
 
-RAMP_MV = 60                  # pad swing each way about the crossing, 33 mV at att
-RAMP_CYCLES = 120             # decisions each way, 0.28 mV of att apart
+RAMP_MV = 40                  # pad swing each way about the crossing, 22 mV at att
+RAMP_CYCLES = 80              # decisions each way, 0.55 mV of att apart
 RAMP_START = 4 * TCLK
+RAMP_GAP = 4 * TCLK           # between the two ramps, while the clocks change over
 CHATTER = 4                   # decisions about the threshold that may disagree
-MONITOR_DELAY = TCLK / 4      # the monitor's clock, apart from the data slicers' edges
 
 SLICERS = ("even", "odd", "monitor")
+THRESHOLD_PROBES = ["v(att)", "v(vref)", "v(clk)", "v(clk_b)", "v(mclk)", "v(even)", "v(odd)",
+                    "v(monitor)", "v(ampp)", "v(ampn)"]
 
 
 # ---------------------------------------------------------------- thresholds
 
+# The data slicers are measured on the first ramp with the monitor's clock
+# held low, where the gated ring holds it in mission mode, because a monitor
+# clocked beside them kicks their inputs and put 1.8 mV on the even slicer.
+# The monitor is measured on the second ramp with clk low and clk_b high,
+# where the strobe path holds them while a histogram sweep runs, because
+# clocked beside the data slicers it read 0.8 mV lower at typical.
+def ramp_window(index):
+    """Start, turn and end of ramp 0 (data slicers) or ramp 1 (monitor)."""
+    start = RAMP_START + index * (2 * RAMP_CYCLES * TCLK + RAMP_GAP)
+    return start, start + RAMP_CYCLES * TCLK, start + 2 * RAMP_CYCLES * TCLK
+
+
+def clock_points(vdd, first, last, inverted=False):
+    """Clock with rising edges from first to last on the TCLK grid, held low
+    outside them; inverted, it falls there and is held high."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for start in np.arange(first, last + TCLK / 2, TCLK):
+        points += [(start, low), (start + EDGE, high),
+                   (start + TCLK / 2, high), (start + TCLK / 2 + EDGE, low)]
+    return points
+
+
+def fine_pwl(points):
+    return "PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in points) + ")"
+
+
 def threshold_deck(vdd, header, netlist, vref, pad_centre, data):
-    """Pad ramp through the pin's attenuator and amplifier into three slicers."""
+    """Two pad ramps through the pin's attenuator and amplifier into three
+    slicers, the data slicers clocked on the first and the monitor on the
+    second."""
     ramp = RAMP_MV * 1e-3
-    stop = RAMP_START + 2 * RAMP_CYCLES * TCLK + TCLK
-    pad = [(0.0, pad_centre - ramp), (RAMP_START, pad_centre - ramp),
-           (RAMP_START + RAMP_CYCLES * TCLK, pad_centre + ramp),
-           (RAMP_START + 2 * RAMP_CYCLES * TCLK, pad_centre - ramp)]
-    width = TCLK / 2 - EDGE
+    data_start, data_turn, data_end = ramp_window(0)
+    monitor_start, monitor_turn, monitor_end = ramp_window(1)
+    stop = monitor_end + TCLK
+    pad = [(0.0, pad_centre - ramp), (data_start, pad_centre - ramp),
+           (data_turn, pad_centre + ramp), (data_end, pad_centre - ramp),
+           (monitor_start, pad_centre - ramp), (monitor_turn, pad_centre + ramp),
+           (monitor_end, pad_centre - ramp)]
+    data_clock = (TCLK, data_end + TCLK)
+    monitor_clock = (monitor_start - 2 * TCLK, stop)
     return [
         "* slicer thresholds through the receive path",
         f".include {header}",
@@ -59,25 +94,24 @@ def threshold_deck(vdd, header, netlist, vref, pad_centre, data):
         f"Rref vref_s vref {VREF_OHM}",
         "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",
         "xamp att vref vdd ampp ampn vdd 0 rx_amp",
-        f"Vclk clk_s 0 PULSE(0 {vdd} {TCLK:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        f"Vclk clk_s 0 {fine_pwl(clock_points(vdd, *data_clock))}",
         f"Rclk clk_s clk {SOURCE_OHM}",
-        f"Vclkb clkb_s 0 PULSE({vdd} 0 {TCLK:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {TCLK:.4e})",
+        f"Vclkb clkb_s 0 {fine_pwl(clock_points(vdd, *data_clock, inverted=True))}",
         f"Rclkb clkb_s clk_b {SOURCE_OHM}",
-        f"Vmclk mclk_s 0 PULSE(0 {vdd} {TCLK + MONITOR_DELAY:.4e} {EDGE:.3e} {EDGE:.3e} "
-        f"{width:.4e} {TCLK:.4e})",
+        f"Vmclk mclk_s 0 {fine_pwl(clock_points(vdd, *monitor_clock))}",
         f"Rmclk mclk_s mclk {SOURCE_OHM}",
         "xeven ampp ampn clk even even_b vdd 0 strongarm",
         "xodd ampp ampn clk_b odd odd_b vdd 0 strongarm",
         "xmon ampp ampn mclk monitor monitor_b vdd 0 strongarm",
         ".options method=trap trtol=14 reltol=1e-3 klu",
-        ".save v(att) v(vref) v(clk) v(clk_b) v(mclk) v(even) v(odd) v(monitor)",
+        ".save " + " ".join(THRESHOLD_PROBES),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {STEP:.3e} {stop:.4e}",
         "linearize",
-        f"wrdata {data} v(att) v(vref) v(clk) v(clk_b) v(mclk) v(even) v(odd) v(monitor)",
+        f"wrdata {data} " + " ".join(THRESHOLD_PROBES),
         "quit",
         ".endc",
         ".end",
@@ -114,9 +148,28 @@ def switching_points(t, att, clock, output, vdd, start, middle, stop):
     return points
 
 
+def amplifier_gain(t, att, amp, clock, vdd, start, stop):
+    """Slope of the amplifier's differential output against att, each read
+    one clock edge's length ahead of the rising clock edges on a ramp."""
+    if not all(np.isfinite(np.asarray(vector, dtype=float)).all() for vector in (t, att, amp, clock)):
+        raise ValueError("the ramp's vectors hold NaN or infinity")
+    edges = crossings(t, clock, vdd / 2, True)
+    edges = edges[(edges > start) & (edges < stop)] - EDGE
+    if len(edges) < 3:
+        raise ValueError("too few clock edges in a ramp")
+    inputs = np.interp(edges, t, att)
+    if np.ptp(inputs) <= 0:
+        raise ValueError("att does not move on the ramp")
+    gain = float(np.polyfit(inputs, np.interp(edges, t, amp), 1)[0])
+    if not gain > 0:
+        raise ValueError(f"the amplifier's gain is {gain:.3g}, not positive")
+    return gain
+
+
 def thresholds(vdd, header, netlist, folder, vref, pad_centre):
-    """Threshold of each slicer in volts of att against Vref, and the ramp's
-    own att span, which a threshold must lie well inside."""
+    """Threshold of each slicer in volts of att against Vref, the amplifier's
+    DC gain, and the att span of a ramp, which a threshold must lie well
+    inside."""
     name = "thresholds"
     data = os.path.join(folder, name, "data.txt")
     run_deck(folder, name, threshold_deck(vdd, header, netlist, vref, pad_centre, data), "front.py",
@@ -124,14 +177,14 @@ def thresholds(vdd, header, netlist, folder, vref, pad_centre):
     if not os.path.isfile(data):
         raise SystemExit(f"front.py: ngspice wrote no {data}")
     table = np.loadtxt(data, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 9 or not np.all(np.isfinite(table)):
-        raise SystemExit(f"front.py: {data} is not nine finite columns")
-    t, att, ref, clk, clk_b, mclk, even, odd, monitor = table.T
-    start = RAMP_START
-    middle = RAMP_START + RAMP_CYCLES * TCLK
-    stop = RAMP_START + 2 * RAMP_CYCLES * TCLK
+    columns = len(THRESHOLD_PROBES) + 1
+    if table.ndim != 2 or table.shape[1] != columns or not np.all(np.isfinite(table)):
+        raise SystemExit(f"front.py: {data} is not {columns} finite columns")
+    t, att, ref, clk, clk_b, mclk, even, odd, monitor, ampp, ampn = table.T
     result = {}
-    for name, clock, output in (("even", clk, even), ("odd", clk_b, odd), ("monitor", mclk, monitor)):
+    for name, clock, output, ramp in (("even", clk, even, 0), ("odd", clk_b, odd, 0),
+                                      ("monitor", mclk, monitor, 1)):
+        start, middle, stop = ramp_window(ramp)
         try:
             up, down = switching_points(t, att, clock, output, vdd, start, middle, stop)
         except ValueError as error:
@@ -139,7 +192,12 @@ def thresholds(vdd, header, netlist, folder, vref, pad_centre):
         reference = float(np.interp(0.5 * (start + stop), t, ref))
         result[name] = 0.5 * (up + down) - reference
         result[name + "_hysteresis"] = up - down
+    start, _, stop = ramp_window(0)
     result["att_span"] = float(np.ptp(att[(t > start) & (t < stop)]))
+    try:
+        result["gain"] = amplifier_gain(t, att, ampp - ampn, clk, vdd, start, stop)
+    except ValueError as error:
+        raise SystemExit(f"front.py: amplifier gain: {error}")
     return result
 
 
@@ -188,7 +246,7 @@ def idle_deck(vdd, header, netlist, root, vref, data):
         f"Rref vref_s vref {VREF_OHM}",
         "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",
         "xstrobe dqs_t dqs_c rx_en " + code + " vdd 0 0 0 sclk sclk_b vdd 0 strobe_path",
-        "xs dq 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 rx_en",
+        "xs dq 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 rx_en",
         "+ vref sclk sclk_b 0 rx_even rx_odd mon vdd 0 dq_front",
         ".options method=trap trtol=14 reltol=1e-3 klu",
         ".save v(dqs_t) v(dqs_c) v(sclk) v(xs.ampp) v(xs.ampn) v(dq)",

@@ -45,7 +45,7 @@ SAMPLES_NOISE_MV = 2.0        # monitor noise in the attenuated domain, stated
 SEED = 7
 STEP = 10e-12                 # output grid and largest time step
 
-CELLS = ["ser2", "predriver", "driver", "zq_leg", "zq_swap", "strongarm", "odt", "pad",
+CELLS = ["ser2", "predriver", "driver", "zq_leg", "zq_pu_leg", "zq_swap", "strongarm", "odt", "pad",
          "rx_atten", "vref_dac", "rx_amp", "dqs_rx", "dqs_delay", "ring_osc"]
 
 # odt en_b[2:0]; a low bit turns a 120 ohm leg on
@@ -175,6 +175,11 @@ def bits_of(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+def write_codes(zq, pu, high):
+    """Pull-down and pull-up code nets of a write path, in port order."""
+    return f"{tie(bits_of(zq, 5), high)} {tie(bits_of(pu, 5), high)}"
+
+
 def tie(bits, high, low="0"):
     return " ".join(high if bit else low for bit in bits)
 
@@ -260,13 +265,12 @@ def dram_sources(corner, victim, aggressor1, aggressor2):
     ]
 
 
-def dq_lines(zq, termination, odt_trim=ODT_TRIM):
+def dq_lines(zq, pu, termination, odt_trim=ODT_TRIM):
     """DRAM-end DQ write paths, the coupled lines and the aggressors' far ends."""
-    code = bits_of(zq, 5)
     odt = TERMINATIONS[termination]
     return [
         "xdram a1_d v_d a2_d v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b",
-        f"+ {tie(code, 'vdd_v')} vdd_v vdd_a 0 dram_dq",
+        f"+ {write_codes(zq, pu, 'vdd_v')} vdd_v vdd_a 0 dram_dq",
         "xch a1_d v_d a2_d a1_c dq a2_c dq_channel",
         "* aggressors end in their own slices' pads and termination",
         "xa1pad a1_c vdd_a 0 pad",
@@ -277,28 +281,30 @@ def dq_lines(zq, termination, odt_trim=ODT_TRIM):
 
 
 def ring_source(vdd):
-    return [f"Vring ring_s 0 PWL(0 0 1n 0 {1e-9 + EDGE:.3e} {vdd})", "Rring ring_s ring_en 1k"]
+    """ring_en as the logic drives it in mission mode: low, so the ring is
+    gated and holds the monitor's clock low.  The ring runs only while a
+    histogram sweep runs, because its slicer kicks the data slicers' inputs."""
+    return ["Vring ring_s 0 0", "Rring ring_s ring_en 1k"]
 
 
-def lane_body(corner, victim, aggressor1, aggressor2, zq, termination, vref_code, dqs_code,
+def lane_body(corner, victim, aggressor1, aggressor2, zq, pu, termination, vref_code, dqs_code,
               odt_trim=ODT_TRIM):
     vdd = corner.vdd
-    code = bits_of(zq, 5)
     odt = TERMINATIONS[termination]
     return [
         f"Vctrl vdd_c 0 {vdd}",
         f"Vdrams vdd_s 0 {vdd}",
         *dram_sources(corner, victim, aggressor1, aggressor2),
-        *dq_lines(zq, termination, odt_trim),
+        *dq_lines(zq, pu, termination, odt_trim),
         "xdqs dqst_d dqsc_d clk clk_b",
-        f"+ {tie(code, 'vdd_s')} vdd_s 0 dram_dqs",
+        f"+ {write_codes(zq, pu, 'vdd_s')} vdd_s 0 dram_dqs",
         "xcht dqst_d dqs_t strobe_line",
         "xchc dqsc_d dqs_c strobe_line",
         "* controller end, write path released",
         f"Rzq zq vdd_c {ZQ_OHM}",
         *ring_source(vdd),
         "xs dq dqs_t dqs_c zq 0 0 0 vdd_c 0",
-        f"+ {tie(code, 'vdd_c')} {tie(odt, 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vdd_c",
+        f"+ {write_codes(zq, pu, 'vdd_c')} {tie(odt, 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vdd_c",
         f"+ {tie(bits_of(vref_code, 7), 'vdd_c')} {tie(bits_of(dqs_code, 8), 'vdd_c')}",
         "+ ring_en 0 0 0 0 0 0 0 0 0 rx_even rx_odd mon zq_low vdd_c 0 dataslice",
     ]
@@ -327,7 +333,7 @@ LOW_RUN = 10                 # victim zeros between its falling and rising edge
 PULSE_DECK = waveform.PulseDeck(T_FIRST, PULSE_LEAD, LOW_RUN, PULSE_SPACING, isolated=True)
 
 
-def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
+def pulse_run(corner, zq, pu, termination, odt_trim=ODT_TRIM):
     """A run of low bits on the victim, one low bit on aggressor 1, then an
     isolated zero and an isolated one on the victim.
 
@@ -347,21 +353,110 @@ def pulse_run(corner, zq, termination, odt_trim=ODT_TRIM):
     vdd = corner.vdd
     victim = PULSE_DECK.victim()
     aggressors = [PULSE_DECK.aggressor(), [1] * PULSE_DECK.bits]
-    code = bits_of(zq, 5)
     body = [
         f"Vctrl vdd_c 0 {vdd}",
         *dram_sources(corner, victim, *aggressors),
-        *dq_lines(zq, termination, odt_trim),
+        *dq_lines(zq, pu, termination, odt_trim),
         f"Vref vref_s 0 {histogram.dac_vref(64, vdd):.4f}",
         f"Rref vref_s vref {VREF_OHM}",
         "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",
         "xs dq 0 0 0 vdd_c 0",
-        f"+ {tie(code, 'vdd_c')} {tie(TERMINATIONS[termination], 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vdd_c",
+        f"+ {write_codes(zq, pu, 'vdd_c')} {tie(TERMINATIONS[termination], 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vdd_c",
         "+ vref 0 0 0 rx_even rx_odd mon vdd_c 0 dq_front",
     ]
     probes = ["v(dq)", "v(xs.att)", "v(xs.ampp)", "v(xs.ampn)"]
     tstop = T_FIRST + PULSE_DECK.bits * UI
     return run_deck(corner, f"pulse_{termination}", body, tstop, STEP, probes)
+
+
+LEAN_STEP = 14e-12            # largest time step of the lean pulse deck
+
+# The controller's pin as the lean pulse deck holds it: the released driver
+# with its gates held off, pad, odt, and the attenuator with the amplifier
+# as its load.  The slicers stay in reset on the amplifier's outputs, because
+# without them the amplifier's input load changed and moved the mean of the
+# upper level cluster at att by 1.7 mV at typical and 60 ohm.
+LEAN_PIN = [
+    ".subckt dq_pin dq odt_en_b[2] odt_en_b[1] odt_en_b[0]",
+    "+ odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vref vdd vss",
+    "xdrv    dq vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss driver",
+    "xdq_pad dq vdd vss pad",
+    "xdq_odt dq odt_en_b[2] odt_en_b[1] odt_en_b[0]",
+    "+       odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vdd vss odt",
+    "xatt    dq vdd att vdd vss rx_atten",
+    "xamp    att vref vdd ampp ampn vdd vss rx_amp",
+    "xeven   ampp ampn vss even even_b vdd vss strongarm",
+    "xodd    ampp ampn vss odd odd_b vdd vss strongarm",
+    "xmon    ampp ampn vss mon mon_b vdd vss strongarm",
+    ".ends dq_pin",
+]
+
+
+def pulse_lean(corner, zq, pu, termination, odt_trim=ODT_TRIM):
+    """pulse_run's deck cut to the pad distribution, for the levels at att.
+
+    The write lanes, lines and pin are pulse_run's, with the amplifier and
+    the slicers in reset as att's load, while the controller's serializer and
+    predriver give way to the driver's gates held off.  Aggressor 2's
+    serializer has its clock held, since its bits never change.  The deck
+    runs under bypass with time steps up to 14 ps on pulse_run's 10 ps
+    output grid: 20 ps steps took 2.7 mV off the isolated one's top at att
+    at typical and 40 ohm.  Against pulse_run's deck at typical it moved the
+    settled levels at att by at most 0.3 mV, the isolated bits' extremes by
+    at most 0.9 mV and the means of the model's two level clusters by at most
+    0.7 mV, for about a third less CPU.  Only v(dq) and v(xs.att) are kept.
+    """
+    vdd = corner.vdd
+    victim = PULSE_DECK.victim()
+    aggressors = [PULSE_DECK.aggressor(), [1] * PULSE_DECK.bits]
+    odt = TERMINATIONS[termination]
+    dram = write_codes(zq, pu, "vdd_v")
+    body = [
+        f"Vctrl vdd_c 0 {vdd}",
+        *dram_sources(corner, victim, *aggressors),
+        f"xvictim v_even v_odd clk clk_b v_d {dram} vdd_v 0 write_lane",
+        f"xagg1 a1_even a1_odd clk clk_b a1_d {dram} vdd_a 0 write_lane",
+        f"xagg2 a2_even a2_odd 0 vdd_a a2_d {dram} vdd_a 0 write_lane",
+        "xch a1_d v_d a2_d a1_c dq a2_c dq_channel",
+        "* aggressors end in their own slices' pads and termination",
+        "xa1pad a1_c vdd_a 0 pad",
+        f"xa1odt a1_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
+        "xa2pad a2_c vdd_a 0 pad",
+        f"xa2odt a2_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
+        f"Vref vref_s 0 {histogram.dac_vref(64, vdd):.4f}",
+        f"Rref vref_s vref {VREF_OHM}",
+        "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",
+        *LEAN_PIN,
+        f"xs dq {tie(odt, 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vref vdd_c 0 dq_pin",
+    ]
+    tstop = T_FIRST + PULSE_DECK.bits * UI
+    name = f"pulse_lean_{termination}"
+    data = os.path.join(corner.folder, name, "data.txt")
+    probes = ["v(dq)", "v(xs.att)"]
+    deck = [
+        f"* {name} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/spice/dataslice.spice",
+        f".include {ROOT}/spice/dram_end.spice",
+        f".include {CHANNEL}",
+        *body,
+        ".options method=trap trtol=14 reltol=1e-3 klu bypass=1",
+        ".save " + " ".join(probes),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP:.3e} {tstop:.4e} 0 {LEAN_STEP:.3e}",
+        "linearize",
+        f"wrdata {data} {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    run_bypassed(corner.folder, name, deck, "lane.py", FAILED_ON_ERROR)
+    return read_columns(data, probes)
 
 
 def pulse_responses(columns, step):
@@ -400,7 +495,7 @@ def dqs_schedule():
     return codes, dwells
 
 
-def dqs_table(corner, zq, odt_trim=ODT_TRIM):
+def dqs_table(corner, zq, pu, odt_trim=ODT_TRIM):
     """Delay from the DQS pad crossing to the slicer clock edge, per code.
 
     Code 0, the fine steps of tap 0, which are taken to be the same on every
@@ -415,7 +510,7 @@ def dqs_table(corner, zq, odt_trim=ODT_TRIM):
         f"Vdd vdd 0 {vdd}",
         f"Vdrams vdd_s 0 {vdd}",
         *clock_sources(vdd),
-        f"xdqs dqst_d dqsc_d clk clk_b {tie(bits_of(zq, 5), 'vdd_s')} vdd_s 0 dram_dqs",
+        f"xdqs dqst_d dqsc_d clk clk_b {write_codes(zq, pu, 'vdd_s')} vdd_s 0 dram_dqs",
         "xcht dqst_d dqs_t strobe_line",
         "xchc dqsc_d dqs_c strobe_line",
         f"xstrobe dqs_t dqs_c vdd c7 c6 c5 c4 c3 c2 c1 c0 {tie(bits_of(odt_trim, 4), 'vdd')} sclk sclk_b vdd 0 strobe_path",

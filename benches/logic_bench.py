@@ -12,7 +12,9 @@ run in Verilator.  The flat histogram needs 4,096 samples a code before the
 peak rule rejects it, 1.6 million core cycles, so that case runs on the
 Verilator harness model_top, as does the sweep of the DRAM's read latency:
 data delays of 1 to 32 bits, every residue modulo two core cycles, with the
-half-speed words starting on the word tick and a core cycle off it.
+half-speed words starting on the word tick and a core cycle off it.  The
+harness is the one that "make verilate" builds for the model benches, made
+again by make when a source is newer.
 
     python3 benches/logic_bench.py                 every case
     python3 benches/logic_bench.py CASE ...        only these cases
@@ -39,10 +41,12 @@ SEED = 1
 MODULES = {
     "typical_cases": ("icarus", ["normal_typical", "late_strobe_full_speed", "idle_exit",
                                  "idle_edges_lost", "idle_edges_added", "transmit_words",
-                                 "late_strobe_half_speed", "half_speed_words_off_tick"]),
+                                 "late_strobe_half_speed", "half_speed_words_off_tick",
+                                 "ring_enable"]),
     "corner_cases":  ("verilator", ["normal_slow", "normal_fast"]),
     "fault_cases":   ("verilator", ["random_monitor", "garbled_monitor", "zq_open", "zq_short",
-                                    "window_cut", "stuck_slicer", "phase_step_sweep"]),
+                                    "pull_up_stuck", "window_cut", "stuck_slicer",
+                                    "phase_step_sweep"]),
 }
 
 # Verilator for cocotb: timing for the sampler's delays, and the loop it
@@ -56,7 +60,8 @@ SWEEP_SETTINGS = ["+samples_coarse=16", "+samples_fine=64", "+vref_settle=4", "+
                   "+dqs_window=8", "+dqs_settle=2", "+bits=8000", "+idle_cycles=300",
                   "+cycle_limit=200000"]
 
-TOOLS = ("iverilog", "vvp", "verilator")
+TOOLS = ("iverilog", "vvp", "verilator", "make")
+HARNESS = os.path.join(ROOT, "build", "verilator", "model_top", "Vmodel_top")
 
 
 # ---------------------------------------------------------------- sources and folders
@@ -148,13 +153,14 @@ def read_results(xml, module, cases):
 # ---------------------------------------------------------------- harness cases
 
 def build_harness(folder):
-    build = os.path.join(folder, "harness")
-    command = ["verilator", "--binary", "--timing", "-O2", "-j", "1", "--top-module", "model_top",
-               "-Mdir", build, "-o", "Vmodel_top", *sources("model_top")]
+    """The model benches' harness, brought up to date by make."""
     with open(os.path.join(folder, "verilator_build.log"), "w") as log:
-        if subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=folder).returncode:
-            fail("the Verilator harness did not build, see verilator_build.log")
-    return os.path.join(build, "Vmodel_top")
+        if subprocess.run(["make", "-s", "verilate"], stdout=log, stderr=subprocess.STDOUT,
+                          cwd=ROOT).returncode:
+            fail("make verilate failed, see verilator_build.log")
+    if not os.access(HARNESS, os.X_OK):
+        fail(f"make verilate left no harness {HARNESS}")
+    return HARNESS
 
 
 def run_flat(folder, binary):

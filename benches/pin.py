@@ -130,7 +130,7 @@ def deck_lines(vdd, header, netlist, cell_text):
             return fixed[port]
         if re.fullmatch(r"p[du]_g\[\d\]", port):
             return "drv_" + port.replace("[", "").replace("]", "")
-        return code_net(port, "pd_code", PD_CODE)
+        return code_net(port, "pd_code", PD_CODE) or code_net(port, "pu_code", PD_CODE)
     probe("driver", [instance("xpre", "predriver", ports("predriver"), driver_nets),
                      instance("xdrv", "driver", ports("driver"), driver_nets)])
 

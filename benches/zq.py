@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# zq.py: ZQ calibration and driver pull-down on transistors
+# zq.py: ZQ and pull-up calibration, driver on transistors
 # ---------------------------------------------------------------------------
 """Command bench `zq` of signoff/dataslice.toml.
 
@@ -8,10 +8,15 @@ The ZQ search runs on transistors: replica leg, pad, divider, input swap and
 StrongARM of zq_cal against the bench's 240 ohm, stepping the code through
 all 32 values once with the comparator inputs straight and once swapped. The
 code is the floor of the mean of the two first codes at which the leg beats
-240 ohm. The predriver then sets that code on the driver, the pad is held at
-the nominal output low level of each termination, and the pull-down is V/I.
-Two ramps of the zq pin, straight and swapped, give the comparator's offset
-at its own common mode.
+240 ohm. Two ramps of the zq pin, straight and swapped, give the comparator's
+offset at its own common mode.
+
+The pull-up search then runs the same way on pu_cal, four pull-up replica
+legs against a zq_leg at the ZQ code, each comparison read at the end of the
+clock's high phase. The predriver sets both codes on the driver. The pad is
+held at the nominal output low level of each termination for the pull-down,
+and at the level where the pull-up launches an isolated one into 120 ohm for
+the pull-up; each is V/I.
 """
 
 import os
@@ -45,6 +50,11 @@ AC_HZ = 0.8e9
 # nominal output low level against each termination, as a fraction of VDDQ
 LEVELS = {40: 0.5, 60: 0.4, 120: 0.25}
 
+# An isolated one into 120 ohm starts from 0.25 VDDQ with 11.25 mA in the
+# line, so the pad steps to about 1.45 V and the pull-up sees 0.2 VDDQ.
+LAUNCH = 0.8                  # pad level of the pull-up figure, in VDDQ
+MID = 0.5                     # pad level of the comparison figure, in VDDQ
+
 
 # ---------------------------------------------------------------- corner
 
@@ -72,7 +82,7 @@ class Corner:
             raise SystemExit(f"zq.py: header of {self.name} has {missing}")
         with open(self.netlist) as handle:
             cells = re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE)
-        needed = {"zq_leg", "zq_swap", "strongarm", "pad", "driver", "predriver"}
+        needed = {"zq_leg", "zq_pu_leg", "zq_swap", "strongarm", "pad", "driver", "predriver"}
         if needed - set(cells):
             raise SystemExit(f"zq.py: netlist lacks {' '.join(sorted(needed - set(cells)))}")
 
@@ -140,6 +150,24 @@ def leg_ohm(zq_volts, vdd):
     if not 0 < zq_volts < vdd:
         raise ValueError(f"zq pin at {zq_volts} V is outside 0..{vdd} V")
     return ZQ_OHM * zq_volts / (vdd - zq_volts)
+
+
+def pullup_ohm(vdd, pad_volts, current):
+    """Pull-up resistance from the current it drives into the pad held below vdd."""
+    if not 0 < pad_volts < vdd:
+        raise ValueError(f"pad at {pad_volts} V is outside 0..{vdd} V")
+    if not current > 0:
+        raise ValueError(f"pull-up drives {current} A into the pad")
+    return (vdd - pad_volts) / current
+
+
+def held_bits(at_decision, at_read):
+    """Decisions read at the end of the evaluation window, which the latch
+    must still hold when the logic reads them."""
+    if list(at_decision) != list(at_read):
+        changed = [slot for slot, (early, late) in enumerate(zip(at_decision, at_read)) if early != late]
+        raise ValueError(f"comparator output changed after its window at slots {changed}")
+    return list(at_decision)
 
 
 def pulldown_worst(resistances):
@@ -254,13 +282,82 @@ def find_code(vdd, header, netlist, folder):
     return result
 
 
+# ---------------------------------------------------------------- pull-up search
+
+def pullup_search_deck(vdd, header, netlist, zq_code, data):
+    """One transient: pull-up codes 0..31 straight and swapped, the pull-down
+    replica at the ZQ code throughout."""
+    codes = list(range(CODES)) * 2
+    swap = [0] * CODES + [1] * CODES
+    lines = [
+        "* pull-up search, straight and swapped",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/pu_cal.spice",
+        f"Vdd vdd 0 {vdd}",
+        "xpu u5 u4 u3 u2 u1 u0 g5 g4 g3 g2 g1 g0 clk swap high vdd 0 pu_cal",
+        "Vu0 u0s 0 0",
+        f"Ru0 u0s u0 {GATE_OHM}",
+        f"Vg0 g0s 0 {vdd}",
+        f"Rg0 g0s g0 {GATE_OHM}",
+    ]
+    for bit, value in enumerate(bits_of(zq_code, 5)):
+        lines += [f"Vg{bit + 1} g{bit + 1}s 0 {vdd * value}", f"Rg{bit + 1} g{bit + 1}s g{bit + 1} {GATE_OHM}"]
+    # pull-up gates are on when low
+    for bit in range(5):
+        values = [1 - bits_of(code, 5)[bit] for code in codes]
+        lines += [f"Vu{bit + 1} u{bit + 1}s 0 {pwl(held(values, vdd, SLOT, EDGE))}",
+                  f"Ru{bit + 1} u{bit + 1}s u{bit + 1} {GATE_OHM}"]
+    lines += [f"Vswap swaps 0 {pwl(held(swap, vdd, SLOT, EDGE))}", f"Rswap swaps swap {GATE_OHM}"]
+    clock = slot_clock(len(codes), SLOT, CLOCK_RISE, CLOCK_FALL, vdd, EDGE)
+    lines += [f"Vck cks 0 {pwl(clock)}", f"Rck cks clk {CLOCK_OHM}"]
+    lines += transient_control(len(codes) * SLOT, STEP, data,
+                               ["v(high)", "v(xpu.high_b)", "v(xpu.mid)", "v(xpu.vref)"])
+    return lines
+
+
+def find_pullup_code(vdd, header, netlist, folder, zq_code):
+    """Run the pull-up search in folder/pullup; return the code and its evidence."""
+    path = os.path.join(folder, "pullup")
+    data = os.path.join(path, "data.txt")
+    run_deck(folder, "pullup", pullup_search_deck(vdd, header, netlist, zq_code, data), "zq.py")
+    names = ["v(high)", "v(xpu.high_b)", "v(xpu.mid)", "v(xpu.vref)"]
+    slots = 2 * CODES
+    try:
+        columns = read_columns(data, names)
+        t = columns["time"]
+        decided = [slot * SLOT + CLOCK_FALL for slot in range(slots)]
+        read = [slot * SLOT + READ_AT for slot in range(slots)]
+        sample = [slot * SLOT + CLOCK_RISE - 0.1e-9 for slot in range(slots)]
+        bits = held_bits(latch_bits(np.interp(decided, t, columns["v(high)"]),
+                                    np.interp(decided, t, columns["v(xpu.high_b)"]), vdd),
+                         latch_bits(np.interp(read, t, columns["v(high)"]),
+                                    np.interp(read, t, columns["v(xpu.high_b)"]), vdd))
+        code, straight, swapped = decide(bits[:CODES], bits[CODES:])
+        node = np.interp(sample, t, columns["v(xpu.mid)"])
+        reference = np.interp(sample, t, columns["v(xpu.vref)"])
+        result = {
+            "code": code,
+            "straight": straight,
+            "swapped": swapped,
+            "decisions": [int(bit) for bit in bits],
+            "node_v": float(node[code]),
+            "reference_v": float(np.mean(reference)),
+        }
+    except ValueError as error:
+        raise SystemExit(f"zq.py: pull-up search at {path}: {error}")
+    return result
+
+
 # ---------------------------------------------------------------- driver
 
-def driver_deck(vdd, header, netlist, code):
-    """Pull-down at each low level and the released driver's admittance, via the predriver."""
+def driver_deck(vdd, header, netlist, code, pullup_code):
+    """Pull-down at each low level, pull-up at its launch level and at mid-rail,
+    and the released driver's admittance, via the predriver."""
     tie = " ".join("vdd" if bit else "0" for bit in reversed(bits_of(code, 5)))
+    pullup_tie = " ".join("vdd" if bit else "0" for bit in reversed(bits_of(pullup_code, 5)))
     lines = [
-        "* driver pull-down after ZQ and released driver",
+        "* driver pull-down and pull-up after calibration, and released driver",
         f".include {header}",
         f".include {netlist}",
         f"Vdd vdd 0 {vdd}",
@@ -269,15 +366,24 @@ def driver_deck(vdd, header, netlist, code):
         gates = " ".join(f"pd{ohm}_{bit}" for bit in range(5, -1, -1))
         pull_ups = " ".join(f"pu{ohm}_{bit}" for bit in range(5, -1, -1))
         lines += [
-            f"xpre{ohm} 0 vdd {tie} {gates} {pull_ups} vdd 0 predriver",
+            f"xpre{ohm} 0 vdd {tie} {pullup_tie} {gates} {pull_ups} vdd 0 predriver",
             f"xdrv{ohm} pad{ohm} {gates} {pull_ups} vdd 0 driver",
             f"Vpad{ohm} pad{ohm} 0 {level * vdd:.6g}",
+        ]
+    # din high, pad held at the launch level and at mid-rail
+    for name, level in (("launch", LAUNCH), ("mid", MID)):
+        gates = " ".join(f"pd{name}_{bit}" for bit in range(5, -1, -1))
+        pull_ups = " ".join(f"pu{name}_{bit}" for bit in range(5, -1, -1))
+        lines += [
+            f"xpre{name} vdd vdd {tie} {pullup_tie} {gates} {pull_ups} vdd 0 predriver",
+            f"xdrv{name} pad{name} {gates} {pull_ups} vdd 0 driver",
+            f"Vpad{name} pad{name} 0 {level * vdd:.6g}",
         ]
     # released: oe low, pd_g low and pu_g high from the predriver
     gates = " ".join(f"pdr_{bit}" for bit in range(5, -1, -1))
     pull_ups = " ".join(f"pur_{bit}" for bit in range(5, -1, -1))
     lines += [
-        f"xprer 0 0 {tie} {gates} {pull_ups} vdd 0 predriver",
+        f"xprer 0 0 {tie} {pullup_tie} {gates} {pull_ups} vdd 0 predriver",
         f"xdrvr padr {gates} {pull_ups} vdd 0 driver",
         f"Vpadr padr 0 dc {0.5 * vdd:.6g} ac 1",
         # the enable gates of the predriver feed back on each other, and
@@ -290,6 +396,8 @@ def driver_deck(vdd, header, netlist, code):
     for ohm, level in LEVELS.items():
         lines.append(f"let r{ohm} = {level * vdd:.6g} / i(vpad{ohm})")
         lines.append(f"echo pulldown_{ohm} = $&r{ohm}")
+    for name in ("launch", "mid"):
+        lines += [f"let i{name} = i(vpad{name})", f"echo pullup_current_{name} = $&i{name}"]
     lines += [
         f"ac lin 1 {AC_HZ:.4g} {AC_HZ:.4g}",
         f"let released = -imag(i(vpadr)) / (2 * pi * {AC_HZ:.4g})",
@@ -300,15 +408,19 @@ def driver_deck(vdd, header, netlist, code):
     return lines
 
 
-def measure_driver(vdd, header, netlist, folder, code):
-    _, text = run_deck(folder, "driver", driver_deck(vdd, header, netlist, code), "zq.py")
-    names = [f"pulldown_{ohm}" for ohm in LEVELS] + ["released"]
+def measure_driver(vdd, header, netlist, folder, code, pullup_code):
+    """Pull-down at each low level, pull-up at launch and at mid-rail, released capacitance."""
+    _, text = run_deck(folder, "driver", driver_deck(vdd, header, netlist, code, pullup_code), "zq.py")
+    names = [f"pulldown_{ohm}" for ohm in LEVELS] + ["pullup_current_launch", "pullup_current_mid",
+                                                      "released"]
     try:
         values = read_echoes(text, names)
+        pullups = {name: pullup_ohm(vdd, level * vdd, values[f"pullup_current_{name}"])
+                   for name, level in (("launch", LAUNCH), ("mid", MID))}
     except ValueError as error:
         raise SystemExit(f"zq.py: driver deck: {error}")
     resistances = {ohm: -values[f"pulldown_{ohm}"] for ohm in LEVELS}
-    return resistances, values["released"]
+    return resistances, pullups, values["released"]
 
 
 # ---------------------------------------------------------------- main
@@ -317,8 +429,10 @@ def main():
     corner = Corner()
     corner.check()
     search = find_code(corner.vdd, corner.header, corner.netlist, corner.folder)
-    resistances, released = measure_driver(corner.vdd, corner.header, corner.netlist,
-                                           corner.folder, search["code"])
+    pullup = find_pullup_code(corner.vdd, corner.header, corner.netlist, corner.folder,
+                              search["code"])
+    resistances, pullups, released = measure_driver(corner.vdd, corner.header, corner.netlist,
+                                                    corner.folder, search["code"], pullup["code"])
     try:
         worst = pulldown_worst(resistances)
     except ValueError as error:
@@ -335,6 +449,13 @@ def main():
     for ohm in LEVELS:
         print(f"pulldown_{ohm}_ohm = {resistances[ohm]:.2f}")
     print(f"pulldown_ohm = {worst:.2f}")
+    print(f"pullup_code = {pullup['code']}")
+    print(f"pullup_code_straight = {pullup['straight']}")
+    print(f"pullup_code_swapped = {pullup['swapped']}")
+    print(f"pullup_node_v = {pullup['node_v']:.4f}")
+    print(f"pullup_reference_v = {pullup['reference_v']:.4f}")
+    print(f"pullup_ohm = {pullups['launch']:.2f}")
+    print(f"pullup_mid_ohm = {pullups['mid']:.2f}")
     print(f"released_driver_ff = {released * 1e15:.1f}")
 
 

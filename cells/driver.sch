@@ -14,8 +14,8 @@ C {devices/iopin.sym} -160 -320 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -160 -280 0 0 {name=p5 lab=vss}
 T {Each leg is six branches in parallel, a base and five binary trims,
 each a poly resistor from the pad to a node that an NMOS pulls down
-and a PMOS pulls up.  The pull-down of one leg is the zq_leg cell,
-device for device.} -200 -500 0 0 0.2 0.2 {}
+and a PMOS pulls up.  The pull-down of one leg is the zq_leg cell and
+its pull-up the zq_pu_leg cell, device for device.} -200 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -200 0 0 {name=Rbase[5:0]
 W=2
 L=10.27
@@ -48,7 +48,7 @@ T {W=9.7 nf=2: 1/5 of the branch, so
 the leg moves about 3 % from
 0.5 to 0.2 VDDQ; folded for the pin} -40 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=MPbase[5:0]
-W=21.3
+W=32
 L=0.15
 nf=2
 mult=1
@@ -65,9 +65,9 @@ C {devices/lab_pin.sym} 20 250 0 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l13 lab=pu_g[0]}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l14 lab=base[5:0]}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l15 lab=vdd}
-T {W=21.3 nf=2: 2.2 x the NMOS, pull-up
-about 50 ohm at mid-rail; wider
-adds pin capacitance} -40 340 0 0 0.2 0.2 {}
+T {W=32 nf=2: the widest that keeps the
+pin within 600 fF at the slow corner;
+puts 240 ohm a leg at code 17 typical} -40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -200 0 0 {name=Rtrim0[5:0]
 W=0.35
 L=41.94
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 320 70 0 0 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 320 40 0 0 {name=l21 lab=vss}
 T {W=0.42: LSB, smallest device} 260 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 280 0 0 {name=MPtrim0[5:0]
-W=0.92
+W=1.01
 L=0.15
 nf=2
 mult=1
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 320 250 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 280 280 0 0 {name=l23 lab=pu_g[1]}
 C {devices/lab_pin.sym} 320 310 0 0 {name=l24 lab=trim0[5:0]}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l25 lab=vdd}
-T {W=0.92 nf=2} 260 340 0 0 0.2 0.2 {}
+T {W=1.01 nf=2: LSB} 260 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 -200 0 0 {name=Rtrim1[5:0]
 W=0.5
 L=30.23
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 620 70 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 620 40 0 0 {name=l31 lab=vss}
 T {W=0.72: twice trim0 in the branch} 560 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 280 0 0 {name=MPtrim1[5:0]
-W=1.58
+W=1.74
 L=0.15
 nf=2
 mult=1
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 620 250 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 580 280 0 0 {name=l33 lab=pu_g[2]}
 C {devices/lab_pin.sym} 620 310 0 0 {name=l34 lab=trim1[5:0]}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l35 lab=vdd}
-T {W=1.58 nf=2} 560 340 0 0 0.2 0.2 {}
+T {W=1.74 nf=2} 560 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 900 -200 0 0 {name=Rtrim2[5:0]
 W=0.7
 L=21.93
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 920 40 0 0 {name=l41 lab=vss}
 T {W=1.44 nf=2} 860 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 280 0 0 {name=MPtrim2[5:0]
-W=3.14
+W=3.45
 L=0.15
 nf=2
 mult=1
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 920 250 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 880 280 0 0 {name=l43 lab=pu_g[3]}
 C {devices/lab_pin.sym} 920 310 0 0 {name=l44 lab=trim2[5:0]}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l45 lab=vdd}
-T {W=3.14 nf=2} 860 340 0 0 0.2 0.2 {}
+T {W=3.45 nf=2} 860 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1200 -200 0 0 {name=Rtrim3[5:0]
 W=1
 L=17.01
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l51 lab=vss}
 T {W=2.86 nf=2} 1160 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 280 0 0 {name=MPtrim3[5:0]
-W=6.28
+W=7.25
 L=0.15
 nf=2
 mult=1
@@ -257,7 +257,8 @@ C {devices/lab_pin.sym} 1220 250 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 1180 280 0 0 {name=l53 lab=pu_g[4]}
 C {devices/lab_pin.sym} 1220 310 0 0 {name=l54 lab=trim3[5:0]}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l55 lab=vdd}
-T {W=6.28 nf=2} 1160 340 0 0 0.2 0.2 {}
+T {W=7.25 nf=2: each trim width set in
+simulation to twice the branch below} 1160 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1500 -200 0 0 {name=Rtrim4[5:0]
 W=1.4
 L=12.27
@@ -289,7 +290,7 @@ C {devices/lab_pin.sym} 1520 40 0 0 {name=l61 lab=vss}
 T {W=5.72 nf=2: codes 0..31 cover
 -34 % to +43 % device spread} 1460 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 280 0 0 {name=MPtrim4[5:0]
-W=12.56
+W=14.65
 L=0.15
 nf=2
 mult=1
@@ -306,8 +307,9 @@ C {devices/lab_pin.sym} 1520 250 0 0 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 1480 280 0 0 {name=l63 lab=pu_g[5]}
 C {devices/lab_pin.sym} 1520 310 0 0 {name=l64 lab=trim4[5:0]}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l65 lab=vdd}
-T {W=12.56 nf=2} 1460 340 0 0 0.2 0.2 {}
-T {pull-up, same code, not calibrated} -40 200 0 0 0.3 0.3 {}
+T {W=14.65 nf=2: codes 0..31 cover
+-36 % to +29 % device spread} 1460 340 0 0 0.2 0.2 {}
+T {pull-up, own code (pu_code)} -40 200 0 0 0.3 0.3 {}
 C {devices/capa.sym} -300 -200 0 0 {name=Cw_pad
 m=1
 value=10f

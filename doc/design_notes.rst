@@ -117,6 +117,30 @@ switched capacitance at code 31 fell from 1247 to 1121 fF at typical.  It is
 still above 1 pF (1049 to 1177 fF, worst at fast_hot_low) and stays on the
 pending list.  Run: ``predriver`` at the seven corners (schematic).
 
+1.10 Pull-up at the pull-down's code, then calibrated at its launch point
+-------------------------------------------------------------------------
+The pull-up legs ran at the pull-down's code and measured 52.6 ohm, so a rise
+launched about 5.6 % less than a fall, and a pull-up trimmed to 40 ohm at
+0.5 VDDQ would read 35.5 to 37.1 ohm where it launches an isolated one (pad
+near 0.8 VDDQ).  Fix: the pull-up has its own code.  Its PMOS base went from
+21.3 to 32 um and its trims to 1.01 to 14.65 um, so the code covers -36 % to
++29 % of device spread at the launch point (62.8 to 31.1 ohm at typical,
+monotonic).  A first sizing at 1.6 times the old PMOS put the whole pin at
+623.9 fF at slow against 600 fF; the chosen one gives 592.5 fF, so the typical
+code sits at 17 rather than mid-range.  The code is searched in ``pu_cal``,
+four ``zq_pu_leg`` replicas against one ``zq_leg`` at the ZQ code, balanced
+near 0.8 VDDQ, straight and swapped like the ZQ search.  The pull-down
+replica reads 1.078 times its 0.5 VDDQ value at that drop, so the reference
+divider sits at 0.812 VDD rather than 0.8; a divider at 0.8099 put one
+mismatch sample at 41.99 ohm.  The pull-up then reads 40.15, 39.87 and 40.29
+ohm at its launch point at typical, slow and fast (codes 17, 28 and 9), 40.20
+ohm at slow and -40 C, and 38.93 to 40.84 ohm in the five typical mismatch
+samples.  The chord ratio moves from 1.027 to 1.161 at the crossed corners
+slow_rc_low and fast_rc_high, where a leg-level estimate puts the pull-up at
+about 43.4 and 37.7 ohm, outside 5 %; no row holds those crossings yet.
+Runs: ``zq`` at the three corners and five typical samples, ``pin`` at the
+three corners, ``driver`` block at typical (schematic).
+
 2. Pad, termination and channel
 ===============================
 
@@ -272,6 +296,30 @@ bandwidth (W = 84 um gives 1.15 GHz), and more tail current loses the gain at
 corner.  No fix yet: a bias that holds gm times the load constant, with
 headroom for 0.94 VDD, is needed.  The case stays on the pending list.  Runs:
 ``rx_amp`` at the crossed corners (schematic).
+
+3.12 Monitor kick gated with the ring
+-------------------------------------
+The kick of note 3.9 came from a ring that ran in mission mode.  Fix: the
+ring runs only while a histogram sweep runs (note 9.10), and the lane holds
+ring_en low, so the lane's monitor has no clock.  With the ring gated and its
+dither still toggling, the data slicers saw 0.00006 mV at their 124 sampling
+instants and 0.0032 mV at most at any time, against 17.3 mV at the instants
+(20.7 mV peak) with the ring running at 168 MHz.  Run: ``kick_three`` at the
+slow corner, monitor clock held, ring gated and ring running (schematic).
+
+3.13 Thresholds shifted by the monitor's clock
+----------------------------------------------
+The threshold deck clocked the monitor a quarter period after the data
+slicers, which the free-running ring never does, and its kick put -1.78,
+-2.04 and -1.48 mV (typical, slow, fast) on the even slicer.  Fix: two pad
+ramps.  On the first the data slicers are clocked and the monitor's clock is
+held low, as the gated ring holds it in mission mode.  On the second the
+monitor is clocked with clk held low and clk_b high, as the strobe path holds
+them during a sweep; clocked beside the data slicers the monitor read 0.8 mV
+lower at typical.  The even slicer now reads -0.25, -0.21 and -0.70 mV.  The
+first ramp also gives the amplifier's DC gain at the corner: 5.18, 4.84 and
+4.89, below the floor of 5 at slow and fast.  Runs: ``vref`` at the three
+corners (schematic decks).
 
 4. ZQ comparator
 ================
@@ -817,3 +865,72 @@ unused import had been removed, and stopped at every corner (commit 4cc3468);
 it now imports the search itself (commit 44e89d2), and gave 0.30 and 6.43 ps
 at typical and slow in the clean-clone run of that commit.
 
+
+9.9 Pull-up code in the logic
+-----------------------------
+The pull-up ran at the pull-down's code, because the logic had no search for
+it.  Fix: ``zq_cal`` runs a third 5-bit search after the pull-down and the odt
+trim, straight then swapped, on the pull-up calibration's own comparator
+(``pu_cmp``), with the same time-out when the comparator never changes.  One
+``zq_swap`` output serves whichever search runs, since the searches never
+overlap.  ``pu_code`` leaves ``dataslice_logic`` for every predriver, is read
+in register ``PU_CODE`` and is kept through idle and rate changes; a time-out
+shows in ``zq_timeout``.  The logic bench's normal cases find it within one
+step of the model's decision at every corner's table, and a stuck pull-up
+comparator times out with the pull-down and trim codes still right.  The
+model bench at typical found 17, as the transistor search did (``signoff sim``
+of ``model`` at typical, schematic decks).
+
+9.10 Monitor ring on in mission mode
+------------------------------------
+The ring's enable was the receiver's enable, so the monitor slicer ran through
+the strobe sweep and mission and kicked the amplifier outputs that the data
+slicers share.  Fix: a registered enable in ``slice_ctrl``, high only in the
+Vref step while a sweep runs, one core cycle behind the sweep.  The logic
+bench's ``ring_enable`` case counts cycles of ring without a sweep and of
+sweep without the ring; with the old assignment put back in a scratch copy it
+failed with 10,529 cycles of ring without a sweep.
+
+9.11 Logic bench CPU
+--------------------
+The logic bench built its own copy of the model harness (about 50
+CPU-seconds), and pytest reran the bench's normal case and the reset run.
+Fix: the bench uses the harness that ``make verilate`` builds, and pytest tests
+only the bench's reading of results, the checks on fake harness output and
+the planted faults.  The bench printed 250.4 CPU-seconds against 328.0 before
+(``signoff sim`` of ``logic``); the figure moved between 250 and 306 with the
+machine's load.  An unoptimised Verilator build saved 64 s of compilation and
+cost about 100 s of simulation, and was dropped.
+
+9.12 Vref reference phase and budget terms
+------------------------------------------
+The vref bench's full sweep sampled at the model's eye centre at the trained
+Vref, which the bench did not state, with one threshold for both slicers.
+Fix: the sweep samples at the centre of the error-free window that a strobe
+sweep finds at the trained code, each slicer at its own threshold, and the
+bench says so in its output; ``tests/test_sweep.py`` holds the phase against a
+brute-force strobe sweep on known edges.  The bench prints the budget terms
+beside the error: both roundings (2.9 to 3.2 mV sigma), the histogram
+estimate (the spread of the trained code over fixed seeds of the monitor
+draw: 3.4 mV at typical, 0 at slow and fast, where every seed gave the same
+code), the slicer offsets over the measured DC gain (1.0 to 1.1 mV), their
+3 sigma root-sum-square, and the isolated-bit asymmetry as a bias.  Before
+the write path's repair the asymmetry was -42, -80 and -27 mV of Vref at
+typical, slow and fast, and the error 29.5, 63.0 and 3.9 mV (``vref`` at the
+three corners with the calibrated pull-up and the old predriver, model fed by
+schematic decks).
+
+9.13 Lean pulse decks of the vref bench
+---------------------------------------
+The vref bench took 45.5 CPU-minutes against its line of 32.  Fix: the vref
+mode alone runs a lean pulse deck (controller driver's gates held off, pad,
+odt, attenuator, and the amplifier loaded by the three slicers in reset;
+aggressor 2's clock held; device bypass; steps up to 14 ps on the 10 ps
+grid; only the pad and att saved).  Against the full deck at typical its
+settled levels at att agree within 0.27 mV, its isolated extremes within
+0.89 mV and the model's two level means within 0.65 mV, at 101 to 105 against
+152 to 156 CPU-seconds a deck.  Leaving the slicers out moved the upper level
+by 1.7 mV at 60 ohm, and 20 ps steps put the isolated one's top 2.7 mV low at
+40 ohm; both were dropped.  Bypass and 20 ps steps on the threshold deck moved
+the thresholds by 0.3 to 0.9 mV and were dropped too.  The bench fell from
+485 to 538 to 347 to 417 CPU-seconds a corner.

@@ -88,6 +88,11 @@ at the address offset i.
      - read, write
      - 8
      - [7:0] words after the capture restarts at a strobe code before checking
+   * - 0x0B
+     - PU_CODE
+     - read
+     - 0x0010
+     - [4:0] pull-up code
    * - 0x10 + i
      - VREF_i
      - read
@@ -183,7 +188,8 @@ STATUS holds the following bits.
      - Training ended well and the slices are in mission or idle
    * - 2
      - zq_timeout
-     - ZQ found no change of the comparator, or its step timed out
+     - The pull-down or the pull-up search found no change of its
+       comparator, or the ZQ step timed out
    * - 3
      - vref_timeout
      - A slice found no two valid histogram peaks, or the Vref step timed out
@@ -209,7 +215,7 @@ STATUS holds the following bits.
 
 The DRAM must send PRBS7 in the strobe sweep and in mission, and the training
 word 0x1357, bit 0 first, in every word it launches while train_pattern is high
-(section 6).  The 16 rotations of the training word are distinct.
+(section 7).  The 16 rotations of the training word are distinct.
 
 4. Strobe training
 ==================
@@ -282,12 +288,32 @@ train_pattern high and finds the training word, and when its start differs by
 for as long as half speed lasts.  The half order odd_first at half speed is
 measured at each restart, because full speed does not show it.
 
-5. Idle and rate change
+5. ZQ calibration
+=================
+
+The ZQ step runs three searches in turn, each over the codes from 0 up with
+ZQ_DWELL core cycles at every code before the comparator is read.  The
+pull-down search steps pd_code against the zq pin's resistor, once with the
+comparator inputs straight and once swapped (zq_swap high), and takes the
+floor of the mean of the two first codes at which the leg beats the
+resistor, which cancels the comparator's offset.  The termination trim then
+steps odt_trim from 0 until trim_cmp is high, at the new pull-down code.
+Last, the pull-up search steps pu_code against pull-down replicas at that
+code on its own comparator (pu_cmp), straight and swapped as for the
+pull-down, and sets pu_code the same way.  zq_swap swaps the inputs of the
+comparator being searched.  A search in which the comparator never changes
+over its 32 codes, straight or swapped, sets zq_timeout, and training stops.
+
+pd_code and pu_code go to the predriver of every slice, and odt_trim to the
+terminations.  Idle and rate changes keep all three codes, as they keep the
+Vref and strobe codes.
+
+6. Idle and rate change
 =======================
 
 Idle first stops the capture and the transmit path in every slice, then turns
-off the receiver, strobe path, ring oscillator and termination (odt_en_b all
-ones) and keeps every code.  On exit the analog parts are turned on, the logic
+off the receiver, strobe path and termination (odt_en_b all ones) and keeps
+every code.  On exit the analog parts are turned on, the logic
 waits IDLE_SETTLE core cycles, restarts the capture at a word tick and sets
 data_valid six words later, after clearing the checkers.  A rate change stops
 and restarts the same way, with the half_speed output changed while stopped.
@@ -299,7 +325,13 @@ The strobe path (strobe_en) stays off through ZQ and the Vref sweeps, which
 need only the receiver, termination and ring oscillator.  It is turned on at
 the strobe sweep, which starts IDLE_SETTLE core cycles later.
 
-6. Ports to the DRAM side
+The ring oscillator (ring_en) runs only while the histogram sweeps of the
+Vref step count, coarse and fine, and follows them one core cycle late.  Its
+slicer kicks the amplifier outputs that the data slicers share, so it is off
+in reset, in ZQ, in the strobe sweep and the word offset search, in mission,
+in idle and at half speed.  The dither output runs with it.
+
+7. Ports to the DRAM side
 =========================
 
 Two outputs of the top tell the DRAM side how to answer.  They are listed

@@ -21,7 +21,9 @@ module dataslice_logic (
   input  logic [7:0]    mon,
   input  logic          zq_cmp,
   input  logic          trim_cmp,
+  input  logic          pu_cmp,
   output logic [4:0]    pd_code,
+  output logic [4:0]    pu_code,
   output logic          zq_swap,
   output logic [3:0]    odt_trim,
   output logic [23:0]   odt_en_b,
@@ -114,6 +116,7 @@ module dataslice_logic (
     .dqs_settle     (dqs_settle),
     .status         (status),
     .pd_code        (pd_code),
+    .pu_code        (pu_code),
     .odt_trim       (odt_trim),
     .vref_code      (vref_code),
     .odt_sel        (odt_sel),
@@ -157,6 +160,7 @@ module dataslice_logic (
   logic       control_clear;
   logic       analog_on;
   logic       strobe_on;
+  logic       ring_on;
   logic       busy;
   logic       done;
   logic       data_valid;
@@ -201,6 +205,7 @@ module dataslice_logic (
     .oe                 (oe),
     .analog_on          (analog_on),
     .strobe_on          (strobe_on),
+    .ring_on            (ring_on),
     .train_pattern      (train_pattern),
     .zq_clk_en          (zq_clk_en),
     .half_speed         (half_speed),
@@ -221,7 +226,7 @@ module dataslice_logic (
   // the strobe path is not needed for the Vref sweeps
   assign rx_en     = analog_on;
   assign strobe_en = strobe_on;
-  assign ring_en   = analog_on;
+  assign ring_en   = ring_on;
   assign word_tick = tick;
 
   // slices at the same read latency agree; a majority keeps one odd slice out
@@ -241,8 +246,10 @@ module dataslice_logic (
     .start    (zq_start),
     .cmp      (zq_cmp),
     .trim_cmp (trim_cmp),
+    .pu_cmp   (pu_cmp),
     .dwell    (zq_dwell),
     .pd_code  (pd_code),
+    .pu_code  (pu_code),
     .swap     (zq_swap),
     .odt_trim (odt_trim),
     .busy     (zq_busy),

@@ -26,6 +26,7 @@ module regs (
   output logic [7:0]   dqs_settle,
   input  logic [15:0]  status,
   input  logic [4:0]   pd_code,
+  input  logic [4:0]   pu_code,
   input  logic [3:0]   odt_trim,
   input  logic [55:0]  vref_code,
   input  logic [15:0]  odt_sel,
@@ -58,6 +59,7 @@ module regs (
   localparam logic [7:0] ZQ_CODES       = 8'h08;
   localparam logic [7:0] TIMEOUT        = 8'h09;
   localparam logic [7:0] DQS_SETTLE     = 8'h0A;
+  localparam logic [7:0] PU_CODE        = 8'h0B;
   localparam logic [4:0] VREF_BASE      = 5'h02;   // 0x10 to 0x17
   localparam logic [4:0] DQS_BASE       = 5'h03;   // 0x18 to 0x1F
   localparam logic [4:0] ERRORS_BASE    = 5'h04;   // 0x20 to 0x27
@@ -140,6 +142,7 @@ module regs (
       ZQ_CODES:       read_value = {4'b0, odt_trim, 3'b0, pd_code};
       TIMEOUT:        read_value = timeout;
       DQS_SETTLE:     read_value = {8'b0, dqs_settle};
+      PU_CODE:        read_value = {11'b0, pu_code};
       default:
         case (group)
           VREF_BASE:    read_value = {3'b0, vref_timeout[slice], 2'b0,

@@ -38,6 +38,7 @@ module slice_ctrl (
   output logic        oe,
   output logic        analog_on,
   output logic        strobe_on,
+  output logic        ring_on,
   output logic        train_pattern,
   output logic        zq_clk_en,
   output logic        half_speed,
@@ -128,7 +129,12 @@ module slice_ctrl (
       vref_failed     <= 1'b0;
       word_failed     <= 1'b0;
       word_timeout    <= '0;
+      ring_on         <= 1'b0;
     end else begin
+      // The ring's slicer kicks the amplifier outputs that the data slicers
+      // share, so it runs only while a histogram sweep counts.
+      ring_on <= state == VREF && vref_busy != 8'd0;
+
       zq_start        <= 1'b0;
       vref_start      <= 1'b0;
       vref_cancel     <= 1'b0;

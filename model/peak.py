@@ -32,6 +32,16 @@ lane bench states, because the data slicers look through the same amplifier
 and StrongARM design.  The stated random jitter is 1 ps rms, for the strobe
 path's 30 or so gates at about 0.2 ps rms each.  The bounded strobe jitter
 of the timing budget stays a line of its own.
+
+The slicers' thresholds that the benches measure are those of the nominal
+slicers at the corner.  Mismatch adds an offset of 4.27 mV rms at a slicer's
+input (20 mismatch samples of the StrongARM at the slow corner), 0.85 mV rms
+at att through the amplifier's least DC gain of 5.  The timing margin takes
+3 sigma of it at both rails on top of the noise, for the worst chip in about
+a thousand.  An error probability is that of one chip at the offsets it is
+given, unless the spread is given too, which it then takes as Gaussian over
+chips and adds to the noise.  A mismatch sample, whose thresholds already
+hold its own offsets, counts the spread twice.
 """
 
 import math
@@ -46,6 +56,12 @@ Q_BER     = 7.034                # 0.5 erfc(Q / sqrt 2) = 1e-12
 NOISE_ATT = 2.0e-3               # V rms at att
 NOISE_PAD = NOISE_ATT / histogram.ATTEN_GAIN
 JITTER    = 1.0e-12              # s rms
+
+# slicer offset over mismatch
+SLICER_OFFSET_SIGMA = 4.27e-3    # V rms at a slicer's input
+AMP_GAIN_MIN        = 5.0        # the amplifier's least DC gain
+OFFSET_ATT          = SLICER_OFFSET_SIGMA / AMP_GAIN_MIN
+OFFSET_K            = 3.0        # sigmas of offset that a margin holds
 
 # timing budget at the slow corner, s
 QUANTIZATION  = 13e-12           # delay step
@@ -305,12 +321,13 @@ class TimingBudget:
     skew:          float
     strobe_jitter: float
     aperture:      float
+    offset:        float = 0.0  # width lost to OFFSET_K * sigma_offset beyond the noise
 
     @property
     def margin(self) -> float:
         """Both sides together, in seconds."""
-        return (self.eye_width - self.noise - self.random_jitter - self.quantization
-                - self.skew - self.strobe_jitter - self.aperture)
+        return (self.eye_width - self.noise - self.offset - self.random_jitter
+                - self.quantization - self.skew - self.strobe_jitter - self.aperture)
 
     @property
     def margin_ui(self) -> float:
@@ -319,21 +336,26 @@ class TimingBudget:
 
 def timing_budget(edges: Edges, vth: float, noise: float = 0.0, jitter: float = 0.0,
                   quantization: float = QUANTIZATION, skew: float = SKEW,
-                  strobe_jitter: float = STROBE_JITTER,
-                  aperture: float = APERTURE) -> TimingBudget:
-    """Eye width at vth less the timing items; noise and jitter are rms at the node.
+                  strobe_jitter: float = STROBE_JITTER, aperture: float = APERTURE,
+                  offset_sigma: float = OFFSET_ATT) -> TimingBudget:
+    """Eye width at vth less the timing items; noise, jitter and the slicers'
+    offset spread are rms at the node.
 
-    With noise and jitter at zero this is the budget table.  With the stated
-    noise and jitter, margin_ui is the timing margin at an error rate of 1e-12.
+    With noise, jitter and offset at zero this is the budget table.  With the
+    stated noise and jitter, margin_ui is the timing margin at an error rate
+    of 1e-12 of a chip whose slicer sits OFFSET_K sigma off.
     """
     _check_sigma("noise", noise)
     _check_sigma("jitter", jitter)
     for name, value in (("quantization", quantization), ("skew", skew),
-                        ("strobe_jitter", strobe_jitter), ("aperture", aperture)):
+                        ("strobe_jitter", strobe_jitter), ("aperture", aperture),
+                        ("offset_sigma", offset_sigma)):
         _check_sigma(name, value)
     width = eye_width(edges, vth)
-    return TimingBudget(edges.ui, width, width - eye_width(edges, vth, Q_BER * noise),
-                        2 * Q_BER * jitter, quantization, skew, strobe_jitter, aperture)
+    noisy = eye_width(edges, vth, Q_BER * noise)
+    offset = noisy - eye_width(edges, vth, Q_BER * noise + OFFSET_K * offset_sigma)
+    return TimingBudget(edges.ui, width, width - noisy, 2 * Q_BER * jitter, quantization, skew,
+                        strobe_jitter, aperture, offset)
 
 
 def _check_sigma(name: str, value: float) -> None:
@@ -358,7 +380,8 @@ def gaussian_tail(x) -> np.ndarray:
 
 def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
                       jitter: float = 0.0, offsets=(0.0, 0.0), aggressor1=None,
-                      aggressor2=None, points: int = HERMITE) -> np.ndarray:
+                      aggressor2=None, points: int = HERMITE,
+                      offset_sigma: float = 0.0) -> np.ndarray:
     """Mean error probability per bit with the bits sampled at each delay.
 
     The bit sequences repeat, so every bit sees the neighbours the pattern
@@ -366,9 +389,13 @@ def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
     k*ui + delay + jitter and decides one where v > vth + offsets[k % len(offsets)],
     so with margin m[k] = (v - vth - offset) for a one and the negative for a zero
 
-        P = mean over k of E_jitter[ Q(m[k] / noise) ]
+        P = mean over k of E_jitter[ Q(m[k] / sqrt(noise^2 + offset_sigma^2)) ]
 
-    with the mean over Gaussian jitter taken by a Gauss-Hermite rule.
+    with the mean over Gaussian jitter taken by a Gauss-Hermite rule.  With
+    offset_sigma at 0, P is that of one chip whose slicers sit at the given
+    offsets, as the sampler's tables draw it.  With offset_sigma at
+    OFFSET_ATT and the nominal slicers' thresholds as offsets, P is the mean
+    over chips.
     """
     victim = waveform.check_bits("victim", victim)
     count = victim.size
@@ -380,6 +407,8 @@ def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
         sequences.append(bits)
     _check_sigma("noise", noise)
     _check_sigma("jitter", jitter)
+    _check_sigma("offset_sigma", offset_sigma)
+    spread = math.hypot(noise, offset_sigma)
     offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
     if offsets.ndim != 1 or offsets.size == 0 or not np.isfinite(offsets).all():
         raise ValueError("offsets must be a non-empty list of numbers")
@@ -414,8 +443,8 @@ def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
     sign = 2.0 * victim - 1.0
     threshold = vth + offsets[np.arange(count) % offsets.size]
     margin = (np.interp(times, grid, wave) - threshold) * sign
-    if noise > 0:
-        wrong = gaussian_tail(margin / noise)
+    if spread > 0:
+        wrong = gaussian_tail(margin / spread)
     else:
         wrong = (margin < 0) + 0.5 * (margin == 0)
     probability = np.tensordot(weights, wrong, axes=([0], [1])).mean(axis=1)

@@ -33,10 +33,12 @@ which leave with the even bits, so it decides the bits of the offset's
 parity.  Half speed is the same waveform model with every bit sent twice,
 so its UI is 1250 ps and no edge takes a short response.
 
-zq.hex holds 80 lines of 1 digit, 0 or 1.  Lines 0 to 31 are the ZQ
+zq.hex holds 144 lines of 1 digit, 0 or 1.  Lines 0 to 31 are the ZQ
 comparator's decisions at codes 0 to 31 in the straight search, lines 32
 to 63 in the swapped search, and lines 64 to 79 the odt trim comparison's
-decisions at trim codes 0 to 15.
+decisions at trim codes 0 to 15.  Lines 80 to 111 and 112 to 143 are the
+pull-up comparator's decisions at pull-up codes 0 to 31, straight and
+swapped, taken with the pull-down replicas at the ZQ code.
 """
 
 import os
@@ -60,7 +62,7 @@ LATENCY_BITS = 4                # read latency of the DRAM side, full-speed bits
 FILES = {
     "monitor": ("monitor.hex", len(ODT_SELECT) * histogram.CODES, 4),
     "strobe":  ("strobe.hex",  2 * STROBE_CODES,                  10),
-    "zq":      ("zq.hex",      2 * ZQ_CODES + TRIM_CODES,         1),
+    "zq":      ("zq.hex",      4 * ZQ_CODES + TRIM_CODES,         1),
 }
 
 
@@ -158,11 +160,15 @@ def strobe_fields(words) -> tuple[np.ndarray, np.ndarray]:
 
 # ---------------------------------------------------------------- ZQ
 
-def zq_table(straight: Sequence[int], swapped: Sequence[int], trim: Sequence[int]) -> np.ndarray:
-    """Comparator decisions: straight and swapped ZQ search, then the odt trim."""
+def zq_table(straight: Sequence[int], swapped: Sequence[int], trim: Sequence[int],
+             pull_up_straight: Sequence[int], pull_up_swapped: Sequence[int]) -> np.ndarray:
+    """Comparator decisions: straight and swapped ZQ search, the odt trim, then
+    the straight and swapped pull-up search."""
     parts = []
     for name, decisions, count in (("straight", straight, ZQ_CODES), ("swapped", swapped, ZQ_CODES),
-                                   ("trim", trim, TRIM_CODES)):
+                                   ("trim", trim, TRIM_CODES),
+                                   ("pull-up straight", pull_up_straight, ZQ_CODES),
+                                   ("pull-up swapped", pull_up_swapped, ZQ_CODES)):
         decisions = waveform.check_bits(name, decisions)
         if decisions.size != count:
             raise ValueError(f"{name} holds {decisions.size} decisions, {count} are needed")
@@ -189,7 +195,7 @@ def write_tables(folder: str, monitor, strobe, zq) -> dict:
 
 
 def read_tables(folder: str) -> dict:
-    """The three files of folder: monitor (3, 128), strobe (2, 256) and zq (80,)."""
+    """The three files of folder: monitor (3, 128), strobe (2, 256) and zq (144,)."""
     shapes = {"monitor": (len(ODT_SELECT), histogram.CODES), "strobe": (2, STROBE_CODES),
               "zq": (FILES["zq"][1],)}
     tables = {}

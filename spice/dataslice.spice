@@ -41,6 +41,7 @@ xzq_cmp  cmp_p cmp_n clk low low_b vdd vss strongarm
 
 .subckt dq_front dq tx_even tx_odd tx_clk tx_clk_b oe
 + pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++ pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
 + odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 + vref sclk sclk_b ring_clk rx_even rx_odd mon vdd vss
 * The DQ pin and the receive path from the attenuator to the three slicers,
@@ -51,6 +52,7 @@ xzq_cmp  cmp_p cmp_n clk low low_b vdd vss strongarm
 * Released (oe low) during a read, so its junctions load the pad.
 xser    tx_even tx_odd tx_clk tx_clk_b tx_din vdd vss ser2
 xpre    tx_din oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++       pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
 +       pd_g[5] pd_g[4] pd_g[3] pd_g[2] pd_g[1] pd_g[0]
 +       pu_g[5] pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] vdd vss predriver
 xdrv    dq pd_g[5] pd_g[4] pd_g[3] pd_g[2] pd_g[1] pd_g[0]
@@ -70,10 +72,12 @@ xmon    ampp ampn ring_clk mon mon_b vdd vss strongarm
 
 .subckt dq_path dq tx_even tx_odd tx_clk tx_clk_b oe
 + pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++ pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
 + odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 + vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
 + sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss
 xfront  dq tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++       pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
 +       odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 +       vref sclk sclk_b ring_clk rx_even rx_odd mon vdd vss dq_front
 xdac    vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
@@ -83,12 +87,14 @@ xring   ring_en dither ring_clk vdd vss ring_osc
 
 .subckt dataslice dq dqs_t dqs_c zq
 + tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++ pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
 + odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 + vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
 + dqs_code[7] dqs_code[6] dqs_code[5] dqs_code[4] dqs_code[3] dqs_code[2] dqs_code[1] dqs_code[0]
 + ring_en dither zq_g[5] zq_g[4] zq_g[3] zq_g[2] zq_g[1] zq_g[0] zq_clk zq_swap
 + rx_even rx_odd mon zq_low vdd vss
 xdq     dq tx_even tx_odd tx_clk tx_clk_b oe pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0]
++       pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
 +       odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] rx_en
 +       vref_code[6] vref_code[5] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
 +       sclk sclk_b ring_en dither rx_even rx_odd mon vdd vss dq_path

@@ -75,7 +75,8 @@ def test_bench_prints_loss(inputs, run, tmp_path):
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["loss_db", "loss_pin_db", "cpu_seconds"]
+    assert [line.split(" = ")[0] for line in lines] == ["loss_db", "loss_pin_db", "cpu_seconds",
+                                                         "wall_seconds"]
     assert float(lines[1].split(" = ")[1]) > float(lines[0].split(" = ")[1])
     value = lines[0].split(" = ")[1]
 

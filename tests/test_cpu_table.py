@@ -35,3 +35,11 @@ def test_fault_runs_are_kept_apart(tmp_path):
 def test_no_runs_fail(tmp_path):
     with pytest.raises(SystemExit):
         cpu_table.main(["cpu_table.py", str(tmp_path)])
+
+
+def test_longest_wall_time_by_bench(tmp_path):
+    log(tmp_path, ["dataslice", "spec", "dqs", "typical"], "cpu_seconds = 480\nwall_seconds = 150.5\n")
+    log(tmp_path, ["dataslice", "spec", "dqs", "slow"], "cpu_seconds = 500\nwall_seconds = 310\n")
+    log(tmp_path, ["dataslice", "spec", "dqs", "fast"], "cpu_seconds = 400\nwall_seconds = 120\n")
+    rows = cpu_table.table_with_wall(str(tmp_path))
+    assert rows["dqs"] == (3, pytest.approx(1380.0), 0, pytest.approx(310.0))

@@ -367,3 +367,101 @@ def test_switching_points_place_a_chattering_switch_by_its_count():
         return list((ideal | np.isclose(att, grid(18.5))) & ~np.isclose(att, grid(21.5)))
     up, down = points(*bench(decide))
     assert up == pytest.approx(grid(20), abs=1e-9)
+
+
+# ---------------------------------------------------------------- threshold deck clocks
+
+def clock_edges(points, vdd, rising):
+    t, v = np.array(points).T
+    return front.crossings(t, v, vdd / 2, rising)
+
+
+def test_clock_points_edges_and_held_levels():
+    points = front.clock_points(VDD, 2 * TCLK, 5 * TCLK)
+    rising = clock_edges(points, VDD, True)
+    falling = clock_edges(points, VDD, False)
+    expected = np.arange(2, 6) * TCLK + front.EDGE / 2
+    assert rising == pytest.approx(expected, abs=1e-15)
+    assert falling == pytest.approx(expected + TCLK / 2, abs=1e-15)
+    assert points[0] == (0.0, 0.0) and points[-1][1] == 0.0
+
+
+def test_inverted_clock_points_fall_where_the_clock_rises_and_hold_high():
+    points = front.clock_points(VDD, 2 * TCLK, 5 * TCLK, inverted=True)
+    falling = clock_edges(points, VDD, False)
+    assert falling == pytest.approx(np.arange(2, 6) * TCLK + front.EDGE / 2, abs=1e-15)
+    assert points[0] == (0.0, VDD) and points[-1][1] == VDD
+
+
+def test_ramps_do_not_overlap_and_clocks_change_over_between_them():
+    data_start, data_turn, data_end = front.ramp_window(0)
+    monitor_start, monitor_turn, monitor_end = front.ramp_window(1)
+    assert data_turn - data_start == pytest.approx(front.RAMP_CYCLES * TCLK)
+    assert data_end - data_turn == pytest.approx(front.RAMP_CYCLES * TCLK)
+    assert monitor_start - data_end == pytest.approx(front.RAMP_GAP)
+    assert monitor_end - monitor_start == pytest.approx(data_end - data_start)
+    assert monitor_start > data_end
+
+
+def test_threshold_deck_clocks_one_set_of_slicers_on_each_ramp():
+    deck = front.threshold_deck(VDD, "header.spice", "cells.spice", 1.2, 1.0, "data.txt")
+    sources = {line.split()[0]: line for line in deck if line.startswith("V")}
+
+    def edges(name, rising):
+        text = sources[name].split("PWL(")[1].rstrip(")").split()
+        pairs = np.array(text, dtype=float).reshape(-1, 2)
+        return front.crossings(pairs[:, 0], pairs[:, 1], VDD / 2, rising)
+    data_start, _, data_end = front.ramp_window(0)
+    monitor_start, _, monitor_end = front.ramp_window(1)
+    for name, rising in (("Vclk", True), ("Vclkb", False)):
+        found = edges(name, rising)
+        assert found.min() < data_start and found.max() > data_end
+        assert found.max() < monitor_start
+    monitor = edges("Vmclk", True)
+    assert monitor.min() > data_end and monitor.min() < monitor_start
+    assert monitor.max() > monitor_end
+
+
+# ---------------------------------------------------------------- amplifier gain
+
+def gain_bench(gain, kick=0.0):
+    """An amplifier of known gain on the ramp, with a kick after each falling
+    clock edge whose sign follows the decision, as a slicer's reset gives."""
+    t, att, edges = ramp()
+    vref = LOW + 20 * STEP
+    after = (t - (np.floor(t / TCLK) * TCLK + 0.5 * TCLK + front.EDGE / 2))
+    amp = gain * (att - vref) + kick * np.sign(att - vref) * ((after > 0) & (after < TCLK / 4))
+    return t, att, amp, square(t, edges, VDD)
+
+
+def test_amplifier_gain_of_a_known_slope():
+    t, att, amp, clock = gain_bench(5.3)
+    assert front.amplifier_gain(t, att, amp, clock, VDD, START, STOP) == pytest.approx(5.3, rel=1e-6)
+    t, att, amp, clock = gain_bench(2.65)
+    assert front.amplifier_gain(t, att, amp, clock, VDD, START, STOP) == pytest.approx(2.65, rel=1e-6)
+
+
+def test_amplifier_gain_ignores_a_kick_after_the_edges():
+    t, att, amp, clock = gain_bench(5.3, kick=0.05)
+    assert front.amplifier_gain(t, att, amp, clock, VDD, START, STOP) == pytest.approx(5.3, rel=1e-6)
+
+
+def test_amplifier_gain_refuses_swapped_outputs():
+    t, att, amp, clock = gain_bench(5.3)
+    with pytest.raises(ValueError, match="not positive"):
+        front.amplifier_gain(t, att, -amp, clock, VDD, START, STOP)
+
+
+def test_amplifier_gain_refuses_a_stopped_clock_or_a_flat_input():
+    t, att, amp, clock = gain_bench(5.3)
+    with pytest.raises(ValueError, match="too few clock edges"):
+        front.amplifier_gain(t, att, amp, np.zeros_like(t), VDD, START, STOP)
+    with pytest.raises(ValueError, match="does not move"):
+        front.amplifier_gain(t, np.full_like(att, LOW), amp, clock, VDD, START, STOP)
+
+
+def test_amplifier_gain_refuses_nan():
+    t, att, amp, clock = gain_bench(5.3)
+    amp[t > MIDDLE] = np.nan
+    with pytest.raises(ValueError):
+        front.amplifier_gain(t, att, amp, clock, VDD, START, STOP)

@@ -59,11 +59,9 @@ def test_missing_logic_fails(tmp_path):
     assert "unknown_outputs" not in result.stdout
 
 
-# ---------------------------------------------------------------- runs
+# ---------------------------------------------------------------- planted fault
 
-def test_design(tmp_path):
-    assert unknown(bench("--build", str(tmp_path / "build"))) >= 0
-
+# The design's own run is the sign-off's logic bench, so it is not repeated here.
 
 def test_planted_register_without_reset(tmp_path):
     if shutil.which("patch") is None:

@@ -17,7 +17,7 @@ UNITS = {
     "prbs_gen":   3,
     "prbs_check": 7,
     "hist_train": 7,
-    "zq_cal":     6,
+    "zq_cal":     8,
 }
 
 

@@ -294,7 +294,8 @@ def test_timing_budget_items_and_the_table_defaults():
 def test_noise_and_jitter_shrink_the_first_order_window():
     tau, noise, jitter = UI / 2, 5e-3, 2e-12
     budget = peak.timing_budget(edges(first_order(tau, tau)), MID, noise=noise, jitter=jitter,
-                                quantization=0, skew=0, strobe_jitter=0, aperture=0)
+                                quantization=0, skew=0, strobe_jitter=0, aperture=0,
+                                offset_sigma=0)
     # open while S/2 - S exp(-d/tau) > Q noise and S exp(-d/tau)(exp(ui/tau) - 1) - S/2 > Q noise
     share = 7.034 * noise / SWING
     width = tau * math.log(math.exp(UI / tau) - 1)
@@ -308,6 +309,43 @@ def test_noise_and_jitter_shrink_the_first_order_window():
 def test_budget_fails_on_a_negative_item():
     with pytest.raises(ValueError):
         peak.timing_budget(edges(pure_delay()), MID, aperture=-1e-12)
+    with pytest.raises(ValueError):
+        peak.timing_budget(edges(pure_delay()), MID, offset_sigma=-1e-3)
+    with pytest.raises(ValueError):
+        peak.timing_budget(edges(pure_delay()), MID, offset_sigma=np.nan)
+
+
+def test_stated_offset_spread_at_att():
+    # 4.27 mV rms at the slicer through a gain of 5
+    assert peak.OFFSET_ATT == pytest.approx(0.854e-3)
+    assert peak.OFFSET_K == 3
+
+
+def first_order_width(tau, margin):
+    """Window of first-order edges where both rails clear MID by margin."""
+    share = margin / SWING
+    return tau * math.log((math.exp(UI / tau) - 1) * (0.5 - share) / (0.5 + share))
+
+
+def test_offset_spread_shrinks_the_window_beyond_the_noise():
+    tau, noise, sigma = UI / 2, 5e-3, 4e-3
+    budget = peak.timing_budget(edges(first_order(tau, tau)), MID, noise=noise,
+                                quantization=0, skew=0, strobe_jitter=0, aperture=0,
+                                offset_sigma=sigma)
+    noisy = first_order_width(tau, 7.034 * noise)
+    worst = first_order_width(tau, 7.034 * noise + 3 * sigma)
+    assert budget.noise == pytest.approx(first_order_width(tau, 0) - noisy, abs=0.1e-12)
+    assert budget.offset == pytest.approx(noisy - worst, abs=0.1e-12)
+    assert budget.margin == pytest.approx(worst, abs=0.1e-12)
+
+
+def test_timing_budget_takes_the_stated_offset_spread_by_default():
+    tau = UI / 2
+    model = edges(first_order(tau, tau))
+    stated = peak.timing_budget(model, MID, noise=2e-3)
+    given = peak.timing_budget(model, MID, noise=2e-3, offset_sigma=peak.OFFSET_ATT)
+    assert stated.offset == given.offset > 0
+    assert peak.timing_budget(model, MID, noise=2e-3, offset_sigma=0).offset == 0.0
 
 
 # ---------------------------------------------------------------- error probability
@@ -451,3 +489,24 @@ def test_half_speed_samples_mid_bit_where_full_speed_reads_the_next():
     delay = 202e-12 + 1.2 * UI
     assert peak.error_probability(model, victim, delay, MID, 0.0) == 1.0
     assert peak.error_probability(peak.half_speed(model), victim, delay, MID, 0.0) == 0.0
+
+
+def test_error_probability_adds_the_offset_spread_to_the_noise():
+    # 3 mV of noise and 4 mV of offset spread act as 5 mV of noise
+    tau = UI / 2
+    model = edges(first_order(tau, tau))
+    victim = [1, 0, 0, 1, 1, 0, 1, 0] * 4
+    spread = peak.error_probability(model, victim, 0.3 * UI, MID, 3e-3, offset_sigma=4e-3)
+    wider = peak.error_probability(model, victim, 0.3 * UI, MID, 5e-3)
+    assert spread == pytest.approx(wider, rel=1e-9)
+    assert spread > peak.error_probability(model, victim, 0.3 * UI, MID, 3e-3)
+    assert peak.error_probability(model, victim, 0.3 * UI, MID, 0.0, offset_sigma=5e-3) == \
+        pytest.approx(wider, rel=1e-9)
+
+
+def test_error_probability_refuses_a_bad_offset_spread():
+    model = edges(pure_delay())
+    with pytest.raises(ValueError):
+        peak.error_probability(model, [1, 0] * 8, 100e-12, MID, 1e-3, offset_sigma=-1e-3)
+    with pytest.raises(ValueError):
+        peak.error_probability(model, [1, 0] * 8, 100e-12, MID, 1e-3, offset_sigma=np.inf)

@@ -176,14 +176,31 @@ def test_zq_table_order():
     straight = [1] * 12 + [0] * 20
     swapped = [0] * 13 + [1] * 19
     trim = [1] * 5 + [0] * 11
-    table = tables.zq_table(straight, swapped, trim)
-    assert list(table) == straight + swapped + trim
+    up_straight = [0] * 9 + [1] * 23
+    up_swapped = [1] * 21 + [0] * 11
+    table = tables.zq_table(straight, swapped, trim, up_straight, up_swapped)
+    assert list(table) == straight + swapped + trim + up_straight + up_swapped
+    assert table.size == tables.FILES["zq"][1] == 144
+
+    # the sampler's lines of the pull-up decisions, straight and swapped
+    assert table[80 + 8] == 0 and table[80 + 9] == 1
+    assert table[112 + 20] == 1 and table[112 + 21] == 0
 
 
-@pytest.mark.parametrize("straight", [[1] * 31, [1] * 31 + [2]])
-def test_zq_table_fails_on_a_wrong_list(straight):
+@pytest.mark.parametrize("lists", [
+    ([1] * 31, [0] * 32, [0] * 16, [0] * 32, [0] * 32),          # short pull-down list
+    ([1] * 31 + [2], [0] * 32, [0] * 16, [0] * 32, [0] * 32),    # not a decision
+    ([1] * 32, [0] * 32, [0] * 16, [0] * 33, [0] * 32),          # long pull-up list
+    ([1] * 32, [0] * 32, [0] * 16, [0] * 32, [0] * 31 + [3]),    # pull-up not a decision
+])
+def test_zq_table_fails_on_a_wrong_list(lists):
     with pytest.raises(ValueError):
-        tables.zq_table(straight, [0] * 32, [0] * 16)
+        tables.zq_table(*lists)
+
+
+def test_zq_table_needs_the_pull_up_decisions():
+    with pytest.raises(TypeError):
+        tables.zq_table([1] * 32, [0] * 32, [0] * 16)
 
 
 # ---------------------------------------------------------------- files
@@ -191,7 +208,7 @@ def test_zq_table_fails_on_a_wrong_list(straight):
 def sample_tables():
     monitor = np.arange(384, dtype=np.int64) * 170
     strobe = (np.arange(512, dtype=np.int64) % 7 << 32) | (np.arange(512, dtype=np.int64) * 8388617)
-    zq = np.array([1, 0] * 40, dtype=np.int64)
+    zq = np.array([1, 0] * 72, dtype=np.int64)
     return monitor.reshape(3, 128), strobe.reshape(2, 256), zq
 
 
@@ -204,7 +221,7 @@ def test_files_hold_fixed_width_lower_case_lines(tmp_path):
     assert len(lines) == 513 and lines[-1] == ""
     assert lines[1] == "0100800009"
     assert open(paths["monitor"]).read().startswith("0000\n00aa\n")
-    assert open(paths["zq"]).read() == "1\n0\n" * 40
+    assert open(paths["zq"]).read() == "1\n0\n" * 72
 
 
 def test_files_read_back(tmp_path):

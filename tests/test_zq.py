@@ -168,3 +168,95 @@ def test_read_columns(tmp_path):
 def test_corner_needs_signoff():
     with pytest.raises(SystemExit):
         zq.Corner({"SIGNOFF_CORNER": "typical"})
+
+
+# ---------------------------------------------------------------- pull-up
+
+def test_pullup_ohm():
+    # 0.36 V across at 9 mA is 40 ohm
+    assert zq.pullup_ohm(1.8, 1.44, 9e-3) == pytest.approx(40.0)
+    assert zq.pullup_ohm(1.8, 0.9, 18e-3) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        zq.pullup_ohm(1.8, 1.44, -9e-3)
+    with pytest.raises(ValueError):
+        zq.pullup_ohm(1.8, 1.8, 9e-3)
+    with pytest.raises(ValueError):
+        zq.pullup_ohm(1.8, float("nan"), 9e-3)
+
+
+def test_held_bits():
+    assert zq.held_bits([0, 1, 1], [0, 1, 1]) == [0, 1, 1]
+    with pytest.raises(ValueError):
+        zq.held_bits([0, 1, 1], [0, 0, 1])
+    with pytest.raises(ValueError):
+        zq.held_bits([0, 1, 1], [0, 1])
+
+
+def test_pullup_search_deck_gates():
+    lines = zq.pullup_search_deck(1.8, "h.spice", "n.spice", 6, "data.txt")
+    text = "\n".join(lines)
+    assert "pu_cal.spice" in text and "pu_cal" in text
+    # pull-down replica at code 6 (bits 1 and 2), base on
+    assert "Vg0 g0s 0 1.8" in text
+    assert "Vg1 g1s 0 0.0" in text and "Vg2 g2s 0 1.8" in text and "Vg3 g3s 0 1.8" in text
+    assert "Vg4 g4s 0 0.0" in text and "Vg5 g5s 0 0.0" in text
+    # pull-up base on (low); the LSB gate is high at code 0 and low from code 1
+    assert "Vu0 u0s 0 0" in text
+    lsb = next(line for line in lines if line.startswith("Vu1 "))
+    assert lsb.startswith("Vu1 u1s 0 PWL(0.0000e+00 1.8 2.5000e-09 1.8 2.5500e-09 0 ")
+
+
+def write_search(path, straight_first, swapped_first, spoil=None):
+    """A pull-up search's data file: each slot's decision held over the whole
+    slot, straight outp rising at straight_first, swapped outp falling at
+    swapped_first."""
+    vdd = 1.8
+    bits = [int(code >= straight_first) for code in range(zq.CODES)]
+    bits += [int(code < swapped_first) for code in range(zq.CODES)]
+    rows = []
+    for slot, bit in enumerate(bits):
+        for offset in np.arange(0, zq.SLOT, 0.05e-9):
+            t = slot * zq.SLOT + offset
+            high, low = (vdd, 0.0) if bit else (0.0, vdd)
+            if spoil == "unresolved" and slot == 20:
+                high = low = 0.9
+            if spoil == "late" and slot == 20 and offset > zq.CLOCK_FALL + 0.1e-9:
+                high, low = low, high
+            rows.append(f"{t:.6e} {high} {low} 1.46 1.46")
+    with open(path, "w") as handle:
+        handle.write(" time v(high) v(xpu.high_b) v(xpu.mid) v(xpu.vref)\n" + "\n".join(rows) + "\n")
+    return bits
+
+
+def fake_search(monkeypatch, tmp_path, straight_first, swapped_first, spoil=None):
+    written = {}
+
+    def run_deck(folder, name, lines, bench):
+        os.makedirs(os.path.join(folder, name), exist_ok=True)
+        written["bits"] = write_search(os.path.join(folder, name, "data.txt"),
+                                       straight_first, swapped_first, spoil)
+    monkeypatch.setattr(zq, "run_deck", run_deck)
+    return written
+
+
+def test_find_pullup_code_known_answer(monkeypatch, tmp_path):
+    written = fake_search(monkeypatch, tmp_path, 16, 19)
+    result = zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)
+    assert (result["code"], result["straight"], result["swapped"]) == (17, 16, 19)
+    assert result["decisions"] == written["bits"] and len(result["decisions"]) == 64
+    written = fake_search(monkeypatch, tmp_path, 19, 16)
+    result = zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)
+    assert (result["code"], result["straight"], result["swapped"]) == (17, 19, 16)
+
+
+@pytest.mark.parametrize("spoil", ["unresolved", "late"])
+def test_find_pullup_code_rejects_undecided(monkeypatch, tmp_path, spoil):
+    fake_search(monkeypatch, tmp_path, 16, 19, spoil)
+    with pytest.raises(SystemExit):
+        zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)
+
+
+def test_find_pullup_code_needs_data(monkeypatch, tmp_path):
+    monkeypatch.setattr(zq, "run_deck", lambda folder, name, lines, bench: None)
+    with pytest.raises(SystemExit):
+        zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)

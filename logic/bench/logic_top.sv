@@ -34,7 +34,9 @@ module logic_top;
   logic [7:0]         mon;
   logic               zq_cmp;
   logic               trim_cmp;
+  logic               pu_cmp;
   logic [4:0]         pd_code;
+  logic [4:0]         pu_code;
   logic               zq_swap;
   logic [3:0]         odt_trim;
   logic [23:0]        odt_en_b;
@@ -77,7 +79,9 @@ module logic_top;
     .mon           (mon),
     .zq_cmp        (zq_cmp),
     .trim_cmp      (trim_cmp),
+    .pu_cmp        (pu_cmp),
     .pd_code       (pd_code),
+    .pu_code       (pu_code),
     .zq_swap       (zq_swap),
     .odt_trim      (odt_trim),
     .odt_en_b      (odt_en_b),
@@ -110,6 +114,7 @@ module logic_top;
     .word_tick      (word_tick),
     .half_phase     (half_phase),
     .pd_code        (pd_code),
+    .pu_code        (pu_code),
     .zq_swap        (zq_swap),
     .odt_trim       (odt_trim),
     .odt_en_b       (odt_en_b),
@@ -127,6 +132,7 @@ module logic_top;
     .mon            (mon),
     .zq_cmp         (zq_cmp),
     .trim_cmp       (trim_cmp),
+    .pu_cmp         (pu_cmp),
     .sent_word      (sent_word),
     .sent_launch    (sent_launch),
     .sent_half      (sent_half),
@@ -150,6 +156,63 @@ module logic_top;
         sweep_counts[512 * i + 128 * (data_logic.slices[i].vref.fine ? 3 :
                      int'(data_logic.slices[i].vref.pass)) +
                      int'(data_logic.slices[i].vref.vref_code)] <= data_logic.slices[i].vref.count;
+  end
+
+  // ---------------------------------------------------------------- ring enable
+
+  // ring_en follows the sweeps a cycle late, as it is registered.  Cycles
+  // with the ring on are counted by status step, in reset and at half speed,
+  // and every cycle that differs from the sweeps of the cycle before.  The
+  // cycles of each step and at half speed show which states were visited.
+  logic [31:0] step_cycles [8];
+  int          half_cycles;
+  logic [31:0] ring_steps [8];
+  int          ring_reset;
+  int          ring_half;
+  int          ring_coarse;
+  int          ring_fine;
+  int          ring_stray;
+  int          ring_missing;
+  logic        swept;
+
+  initial begin
+    for (int i = 0; i < 8; i++) begin
+      step_cycles[i] = '0;
+      ring_steps[i]  = '0;
+    end
+    half_cycles  = 0;
+    ring_reset   = 0;
+    ring_half    = 0;
+    ring_coarse  = 0;
+    ring_fine    = 0;
+    ring_stray   = 0;
+    ring_missing = 0;
+    swept        = 1'b0;
+  end
+
+  always @(negedge clk) begin
+    if (!rst_n) begin
+      if (ring_en !== 1'b0)
+        ring_reset++;
+    end else begin
+      step_cycles[data_logic.step]++;
+      if (half_speed)
+        half_cycles++;
+      if (ring_en === 1'b1) begin
+        ring_steps[data_logic.step]++;
+        if (half_speed)
+          ring_half++;
+        if (data_logic.slices[0].vref.fine)
+          ring_fine++;
+        else
+          ring_coarse++;
+        if (!swept)
+          ring_stray++;
+      end else if (ring_en !== 1'b0 || swept) begin
+        ring_missing++;
+      end
+    end
+    swept = rst_n && data_logic.vref_busy != '0;
   end
 
   initial begin

@@ -21,6 +21,7 @@ module model_top;
   localparam logic [7:0] IDLE_SETTLE    = 8'h07;
   localparam logic [7:0] ZQ_CODES       = 8'h08;
   localparam logic [7:0] DQS_SETTLE     = 8'h0A;
+  localparam logic [7:0] PU_CODE        = 8'h0B;
   localparam logic [7:0] VREF_BASE      = 8'h10;
   localparam logic [7:0] DQS_BASE       = 8'h18;
 
@@ -69,7 +70,9 @@ module model_top;
   logic [7:0]         mon;
   logic               zq_cmp;
   logic               trim_cmp;
+  logic               pu_cmp;
   logic [4:0]         pd_code;
+  logic [4:0]         pu_code;
   logic               zq_swap;
   logic [3:0]         odt_trim;
   logic [23:0]        odt_en_b;
@@ -112,7 +115,9 @@ module model_top;
     .mon           (mon),
     .zq_cmp        (zq_cmp),
     .trim_cmp      (trim_cmp),
+    .pu_cmp        (pu_cmp),
     .pd_code       (pd_code),
+    .pu_code       (pu_code),
     .zq_swap       (zq_swap),
     .odt_trim      (odt_trim),
     .odt_en_b      (odt_en_b),
@@ -145,6 +150,7 @@ module model_top;
     .word_tick      (word_tick),
     .half_phase     (half_phase),
     .pd_code        (pd_code),
+    .pu_code        (pu_code),
     .zq_swap        (zq_swap),
     .odt_trim       (odt_trim),
     .odt_en_b       (odt_en_b),
@@ -162,6 +168,7 @@ module model_top;
     .mon            (mon),
     .zq_cmp         (zq_cmp),
     .trim_cmp       (trim_cmp),
+    .pu_cmp         (pu_cmp),
     .sent_word      (sent_word),
     .sent_launch    (sent_launch),
     .sent_half      (sent_half),
@@ -347,8 +354,11 @@ module model_top;
   longint      checked;
 
   task automatic print_codes();
+    logic [15:0] pull_up;
     read(ZQ_CODES, value);
+    read(PU_CODE, pull_up);
     $display("zq_code = %0d", value[4:0]);
+    $display("pu_code = %0d", pull_up[4:0]);
     $display("odt_trim_code = %0d", value[11:8]);
     for (int i = 0; i < 8; i++) begin
       read(VREF_BASE + 8'(i), value);

@@ -7,7 +7,7 @@ module reset_bench;
 
   localparam int RESET_CYCLES = 20;
   localparam int CHECK_CYCLES = 2000;
-  localparam int WIDTH        = 16 + 1 + 128 + 1 + 5 + 1 + 4 + 24 + 56 + 64 + 6 + 8 + 8 + 1 + 2;
+  localparam int WIDTH        = 16 + 1 + 128 + 1 + 5 + 5 + 1 + 4 + 24 + 56 + 64 + 6 + 8 + 8 + 1 + 2;
 
   logic          clk = 1'b0;
   logic          rst_n = 1'b0;
@@ -26,7 +26,9 @@ module reset_bench;
   logic [7:0]    mon = '0;
   logic          zq_cmp = 1'b0;
   logic          trim_cmp = 1'b0;
+  logic          pu_cmp = 1'b0;
   logic [4:0]    pd_code;
+  logic [4:0]    pu_code;
   logic          zq_swap;
   logic [3:0]    odt_trim;
   logic [23:0]   odt_en_b;
@@ -72,6 +74,7 @@ module reset_bench;
     mon      = lfsr[23:16];
     zq_cmp   = lfsr[24];
     trim_cmp = lfsr[25];
+    pu_cmp   = lfsr[26];
   end
 
   always @(posedge clk)
@@ -83,9 +86,9 @@ module reset_bench;
   logic [WIDTH-1:0] unknown = '0;
   int               count;
 
-  assign outputs = {reg_rdata, tx_ready, rx_word, rx_valid, pd_code, zq_swap, odt_trim,
-                    odt_en_b, vref_code, dqs_code, oe, rx_en, strobe_en, ring_en, dither,
-                    zq_clk_en, tx_even, tx_odd, half_speed, train_pattern, word_tick};
+  assign outputs = {reg_rdata, tx_ready, rx_word, rx_valid, pd_code, pu_code, zq_swap,
+                    odt_trim, odt_en_b, vref_code, dqs_code, oe, rx_en, strobe_en, ring_en,
+                    dither, zq_clk_en, tx_even, tx_odd, half_speed, train_pattern, word_tick};
 
   initial begin
     repeat (RESET_CYCLES) @(posedge clk);

@@ -34,6 +34,7 @@ module slice_model #(
 
   // from the logic
   input  logic [4:0]           pd_code,
+  input  logic [4:0]           pu_code,
   input  logic                 zq_swap,
   input  logic [3:0]           odt_trim,
   input  logic [3*SLICES-1:0]  odt_en_b,
@@ -53,6 +54,7 @@ module slice_model #(
   output logic [SLICES-1:0]    mon,
   output logic                 zq_cmp,
   output logic                 trim_cmp,
+  output logic                 pu_cmp,
 
   // DRAM words and transmit bits, for the bench's checks
   output logic [15:0]          sent_word,
@@ -80,18 +82,18 @@ module slice_model #(
 
   logic [15:0] monitor_table [384];
   logic [39:0] strobe_table  [512];
-  logic [0:0]  zq_table      [80];
+  logic [0:0]  zq_table      [144];
   string       folder;
   int          loads;
 
   task automatic read_tables();
     monitor_table[383] = 'x;
     strobe_table[511]  = 'x;
-    zq_table[79]       = 'x;
+    zq_table[143]      = 'x;
     $readmemh({folder, "/monitor.hex"}, monitor_table);
     $readmemh({folder, "/strobe.hex"}, strobe_table);
     $readmemh({folder, "/zq.hex"}, zq_table);
-    if ($isunknown(monitor_table[383]) || $isunknown(strobe_table[511]) || $isunknown(zq_table[79]))
+    if ($isunknown(monitor_table[383]) || $isunknown(strobe_table[511]) || $isunknown(zq_table[143]))
       $fatal(1, "slice_model: the tables in %s are missing or short", folder);
 
     loads++;
@@ -263,13 +265,16 @@ module slice_model #(
 
   logic [1:0] zq_delay;
   logic [1:0] trim_delay;
+  logic [1:0] pu_delay;
 
   initial begin
     mon        = '0;
     zq_delay   = '0;
     trim_delay = '0;
+    pu_delay   = '0;
     zq_cmp     = 1'b0;
     trim_cmp   = 1'b0;
+    pu_cmp     = 1'b0;
   end
 
   // a new monitor draw for every core cycle, half a cycle ahead of its use
@@ -284,11 +289,15 @@ module slice_model #(
         mon[i] = 1'b0;
     end
 
-    // comparators settle two core cycles after a code change
+    // Comparators settle two core cycles after a code change.  zq.hex holds
+    // the pull-down decisions straight and swapped, the trim's, then the
+    // pull-up's straight and swapped.
     zq_delay   = {zq_delay[0], zq_table[(zq_swap ? 32 : 0) + int'(pd_code)][0]};
     trim_delay = {trim_delay[0], zq_table[64 + int'(odt_trim)][0]};
+    pu_delay   = {pu_delay[0], zq_table[(zq_swap ? 112 : 80) + int'(pu_code)][0]};
     zq_cmp     = zq_delay[1];
     trim_cmp   = trim_delay[1];
+    pu_cmp     = pu_delay[1];
   end
 
   // ---------------------------------------------------------------- strobes and slicers

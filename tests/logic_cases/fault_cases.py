@@ -37,6 +37,7 @@ async def zq_fails(dut, name):
     check(status & harness.ZQ_FAILED and not status & harness.DONE,
           f"status {status:#06x}: ZQ calibration did not time out")
     check((status >> 8) & 7 == 0, f"status {status:#06x}: the sequence went on past ZQ")
+    return bench
 
 
 async def cut_and_stuck(dut) -> dict:
@@ -85,6 +86,16 @@ async def zq_open(dut):
 async def zq_short(dut):
     """A shorted ZQ pin: the comparator never changes and ZQ times out."""
     await zq_fails(dut, "zq_short")
+
+
+@cocotb.test()
+async def pull_up_stuck(dut):
+    """A pull-up comparator held low: the pull-up search times out after a good pull-down."""
+    bench = await zq_fails(dut, "pu_stuck")
+    codes = await bench.codes()
+    pd_code, trim, _ = harness.make_tables.zq_codes(harness.read_set("pu_stuck")["zq"])
+    check((codes["pd_code"], codes["odt_trim"]) == (pd_code, trim),
+          f"ZQ {codes['pd_code']}, trim {codes['odt_trim']}; the model's {pd_code}, {trim}")
 
 
 @cocotb.test()

@@ -34,6 +34,7 @@ DQS_WINDOW     = 0x06
 IDLE_SETTLE    = 0x07
 ZQ_CODES       = 0x08
 DQS_SETTLE     = 0x0A
+PU_CODE        = 0x0B
 VREF_BASE      = 0x10
 DQS_BASE       = 0x18
 
@@ -153,7 +154,9 @@ class Bench:
     async def codes(self) -> dict:
         """Codes and flags as the registers give them."""
         zq = await self.read(ZQ_CODES)
-        found = {"pd_code": zq & 0x1F, "odt_trim": (zq >> 8) & 0xF, "slices": []}
+        pull_up = await self.read(PU_CODE)
+        found = {"pd_code": zq & 0x1F, "odt_trim": (zq >> 8) & 0xF, "pu_code": pull_up & 0x1F,
+                 "slices": []}
         for index in range(SLICES):
             vref = await self.read(VREF_BASE + index)
             dqs = await self.read(DQS_BASE + index)
@@ -193,6 +196,18 @@ class Bench:
                   f"status {self.status():#06x} did not reach {mask:#x}={wanted} in {limit} cycles")
             await FallingEdge(self.dut.clk)
         return self.cycle() - start
+
+
+# ---------------------------------------------------------------- ring enable
+
+def ring_counts(dut) -> dict:
+    """The ring-enable counts of logic_top since the simulation began."""
+    counts = {name: int(getattr(dut, f"ring_{name}").value)
+              for name in ("reset", "half", "coarse", "fine", "stray", "missing")}
+    counts["steps"] = [int(dut.ring_steps[step].value) for step in range(8)]
+    counts["visited"] = [int(dut.step_cycles[step].value) for step in range(8)]
+    counts["half_cycles"] = int(dut.half_cycles.value)
+    return counts
 
 
 # ---------------------------------------------------------------- word checks
@@ -266,10 +281,12 @@ def training_problems(bench, name, codes) -> list:
     """What differs from the model: ZQ, Vref on the drawn counts and the strobe code."""
     found = read_set(name)
     problems = []
-    pd_code, trim = make_tables.zq_codes(found["zq"])
+    pd_code, trim, pu_code = make_tables.zq_codes(found["zq"])
     if (codes["pd_code"], codes["odt_trim"]) != (pd_code, trim):
         problems.append(f"ZQ {codes['pd_code']}, trim {codes['odt_trim']}; the model's "
                         f"{pd_code}, {trim}")
+    if abs(codes["pu_code"] - pu_code) > 1:
+        problems.append(f"pull-up {codes['pu_code']}; the model's {pu_code}")
     coarse, fine = bench.settings[SAMPLES_COARSE], bench.settings[SAMPLES_FINE]
     strobe = expected_dqs(name, bench.settings[DQS_WINDOW])
     for index, code in enumerate(codes["slices"]):

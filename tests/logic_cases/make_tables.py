@@ -7,7 +7,9 @@
 The inputs are synthetic: a two-level attenuated distribution for each
 termination from PRBS7 with a few ISI cursors and two crosstalk aggressors,
 an edge model at att, a monotonic delay table of 256 codes and ZQ decision
-lists that switch at a code.  The typical, slow and fast sets differ in
+lists that switch at a code.  No transistor search gives the pull-up
+comparator's decisions yet, so they stand in as the pull-down's lists moved
+PULL_UP_SHIFT codes up.  The typical, slow and fast sets differ in
 driver strength, ISI, monitor offset, edge speed and delay step.  The other
 sets take the typical tables and replace one of them.
 
@@ -44,6 +46,11 @@ SEED   = 5
 # the pass rule of the expected strobe runs: errors expected in a window
 CLEAN_ERRORS  = 0.05
 DIRTY_ERRORS  = 3.0
+
+# Stand-in for the pull-up search until the transistor decisions exist: the
+# pull-up's first beating codes are the pull-down's, this many codes up,
+# because a pull-up at the pull-down's code is weak (52.6 against 40 ohm).
+PULL_UP_SHIFT = 4
 
 
 # ---------------------------------------------------------------- corners
@@ -185,28 +192,49 @@ def model_dqs_code(corner: Corner, found: Strobe) -> int:
 
 # ---------------------------------------------------------------- ZQ
 
-def zq(straight: int, swapped: int, trim: int) -> np.ndarray:
-    """The leg beats 240 ohm from a code on: cmp 1 straight, 0 swapped; trim from its code."""
+def search(straight: int, swapped: int) -> tuple[np.ndarray, np.ndarray]:
+    """A leg that beats its reference from a code on: cmp 1 straight, 0 swapped."""
     codes = np.arange(tables.ZQ_CODES)
-    return tables.zq_table((codes >= straight).astype(int), (codes < swapped).astype(int),
-                           (np.arange(tables.TRIM_CODES) >= trim).astype(int))
+    return (codes >= straight).astype(int), (codes < swapped).astype(int)
 
 
-def zq_codes(decisions) -> tuple[int, int]:
-    """pd_code and odt_trim of the searches in zq_cal on a decision list."""
+def pull_up_stand_in(straight: int, swapped: int) -> tuple[int, int]:
+    """First beating codes of the pull-up, from the pull-down's."""
+    return (min(straight + PULL_UP_SHIFT, tables.ZQ_CODES - 1),
+            min(swapped + PULL_UP_SHIFT, tables.ZQ_CODES - 1))
+
+
+def zq(straight: int, swapped: int, trim: int) -> np.ndarray:
+    """Pull-down, trim from its code, and the pull-up's stand-in."""
+    return tables.zq_table(*search(straight, swapped),
+                           (np.arange(tables.TRIM_CODES) >= trim).astype(int),
+                           *search(*pull_up_stand_in(straight, swapped)))
+
+
+def first_beats(straight, swapped) -> tuple[int, int]:
+    """First codes at which the leg beats, 31 when it never does, as zq_cal takes them."""
+    beat_straight = [code for code in range(32) if straight[code] == 1]
+    beat_swapped = [code for code in range(32) if swapped[code] == 0]
+    return (beat_straight[0] if beat_straight else 31, beat_swapped[0] if beat_swapped else 31)
+
+
+def zq_codes(decisions) -> tuple[int, int, int]:
+    """pd_code, odt_trim and pu_code of the searches in zq_cal on a decision list.
+
+    Each code is the floor of the mean of the two first beating codes, the
+    model's own decision.
+    """
     decisions = np.asarray(decisions)
-    beat_straight = [code for code in range(32) if decisions[code] == 1]
-    beat_swapped = [code for code in range(32) if decisions[32 + code] == 0]
-    straight = beat_straight[0] if beat_straight else 31
-    swapped = beat_swapped[0] if beat_swapped else 31
-    pd_code = (straight + swapped) >> 1
+    pd_code = sum(first_beats(decisions[:32], decisions[32:64])) >> 1
     trims = [code for code in range(16) if decisions[64 + code] == 1]
-    return pd_code, trims[0] if trims else 15
+    pu_code = sum(first_beats(decisions[80:112], decisions[112:144])) >> 1
+    return pd_code, trims[0] if trims else 15, pu_code
 
 
 def zq_times_out(decisions) -> bool:
+    """A search whose comparator never changes, pull-down or pull-up."""
     decisions = np.asarray(decisions)
-    return len(set(decisions[:32])) == 1 or len(set(decisions[32:64])) == 1
+    return any(len(set(decisions[first:first + 32])) == 1 for first in (0, 32, 80, 112))
 
 
 # ---------------------------------------------------------------- expected codes
@@ -290,6 +318,16 @@ def garbled_monitor() -> np.ndarray:
     return monitor(CORNERS["typical"])[:, order]
 
 
+def zq_with(decisions, **lists) -> np.ndarray:
+    """A ZQ table with some of its decision lists replaced."""
+    decisions = np.asarray(decisions)
+    parts = {"straight": decisions[:32], "swapped": decisions[32:64], "trim": decisions[64:80],
+             "up_straight": decisions[80:112], "up_swapped": decisions[112:144]}
+    parts.update(lists)
+    return tables.zq_table(parts["straight"], parts["swapped"], parts["trim"],
+                           parts["up_straight"], parts["up_swapped"])
+
+
 def build_sets() -> dict:
     sets = {name: corner_set(name) for name in CORNERS}
     typical = sets["typical"]
@@ -297,8 +335,11 @@ def build_sets() -> dict:
         "flat":     {"monitor": flat_monitor()},
         "random":   {"monitor": random_monitor()},
         "garbled":  {"monitor": garbled_monitor()},
-        "zq_open":  {"zq": tables.zq_table([0] * 32, [1] * 32, [0] * 16)},
-        "zq_short": {"zq": tables.zq_table([1] * 32, [0] * 32, [1] * 16)},
+        "zq_open":  {"zq": zq_with(typical["zq"], straight=[0] * 32, swapped=[1] * 32,
+                                   trim=[0] * 16)},
+        "zq_short": {"zq": zq_with(typical["zq"], straight=[1] * 32, swapped=[0] * 32,
+                                   trim=[1] * 16)},
+        "pu_stuck": {"zq": zq_with(typical["zq"], up_straight=[0] * 32, up_swapped=[0] * 32)},
         "cut":      {"monitor": sets[CUT_CORNER]["monitor"], "strobe": cut_strobe(),
                      "zq": sets[CUT_CORNER]["zq"]},
     }
@@ -307,7 +348,7 @@ def build_sets() -> dict:
     return sets
 
 
-README = """\
+README = f"""\
 Logic bench table sets
 ======================
 
@@ -320,8 +361,16 @@ never the files.
 Each folder holds one set of ``monitor.hex``, ``strobe.hex`` and ``zq.hex``.
 The typical, slow and fast sets are corners of the synthetic inputs.  The
 sets flat, random and garbled replace the typical monitor table, zq_open and
-zq_short its ZQ decisions, and cut holds a short delay range whose windows
+zq_short its pull-down and trim decisions, pu_stuck its pull-up decisions
+with a comparator held low, and cut holds a short delay range whose windows
 are both cut by an end of the range.
+
+The pull-up decisions are a stand-in derived from the pull-down's table.
+No transistor search gave them when these files were written, so the
+pull-up lists of each corner set are its pull-down lists moved
+{PULL_UP_SHIFT} codes up (``PULL_UP_SHIFT`` in the generator), and the other
+sets keep those of their corner.  They are to be regenerated once the
+pull-up search gives its own first beating codes.
 """
 
 

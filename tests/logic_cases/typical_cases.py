@@ -21,6 +21,8 @@ IDLE_CYCLES = 2000
 WORDS       = 160            # core cycles of words recorded for a comparison
 TX_WORDS    = 200
 TX_ENABLE   = 8
+RING_CYCLES = 200            # core cycles of mission at half speed
+IDLE_STEP   = 6              # status step in idle
 
 trained = {}
 
@@ -43,7 +45,8 @@ async def ensure_trained(dut) -> Bench:
 def same_codes(before, after):
     for index, (old, new) in enumerate(zip(before["slices"], after["slices"])):
         check(old == new, f"slice {index} codes changed: {old} then {new}")
-    check((before["pd_code"], before["odt_trim"]) == (after["pd_code"], after["odt_trim"]),
+    zq_codes = ("pd_code", "odt_trim", "pu_code")
+    check([before[name] for name in zq_codes] == [after[name] for name in zq_codes],
           "ZQ codes changed")
 
 
@@ -209,3 +212,37 @@ async def half_speed_words_off_tick(dut):
     await bench.wait_status(harness.DATA_VALID, False)
     await bench.wait_status(harness.DATA_VALID, True)
     await compare(bench, trained["latency"] + harness.HALF_EXTRA, "half speed, words off the tick")
+
+
+@cocotb.test()
+async def ring_enable(dut):
+    """The ring runs only while the Vref sweeps count (T13).
+
+    It is off in reset, ZQ, the strobe sweep, the word offset search,
+    mission, idle and at half speed, and follows the coarse and fine sweeps
+    a cycle late.  The counts run from the start of the simulation, so idle
+    and half speed are entered here only when no case before did.
+    """
+    bench = await ensure_trained(dut)
+    check(trained["status"] & harness.DONE, f"training failed, status {trained['status']:#06x}")
+    if not harness.ring_counts(dut)["visited"][IDLE_STEP]:
+        await idle_and_back(bench, 0)
+    if not harness.ring_counts(dut)["half_cycles"]:
+        await bench.write(harness.CTRL, harness.HALF_SPEED)
+        await bench.wait_status(harness.DATA_VALID, False)
+        await bench.wait_status(harness.DATA_VALID, True)
+        await bench.cycles(RING_CYCLES)
+
+    ring = harness.ring_counts(dut)
+    dut._log.info("ring enable counts %s", ring)
+    unvisited = [step for step in range(1, 7) if not ring["visited"][step]]
+    check(not unvisited and ring["half_cycles"], f"steps {unvisited} or half speed not run: {ring}")
+    check(ring["coarse"] > 0 and ring["fine"] > 0,
+          f"the ring did not run through both sweeps: {ring}")
+    check(ring["stray"] == 0 and ring["missing"] == 0,
+          f"the ring differs from the sweeps in {ring['stray']} cycles on and "
+          f"{ring['missing']} off")
+    outside = {step: count for step, count in enumerate(ring["steps"]) if step != 2 and count}
+    check(not outside, f"the ring ran outside the Vref step, cycles by step {outside}")
+    check(ring["reset"] == 0 and ring["half"] == 0,
+          f"the ring ran {ring['reset']} cycles in reset and {ring['half']} at half speed")
