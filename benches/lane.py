@@ -265,18 +265,25 @@ def dram_sources(corner, victim, aggressor1, aggressor2):
     ]
 
 
-def dq_lines(zq, pu, termination, odt_trim=ODT_TRIM):
-    """DRAM-end DQ write paths, the coupled lines and the aggressors' far ends."""
+def channel_ends(termination, odt_trim):
+    """The coupled lines and the aggressors' far ends."""
     odt = TERMINATIONS[termination]
     return [
-        "xdram a1_d v_d a2_d v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b",
-        f"+ {write_codes(zq, pu, 'vdd_v')} vdd_v vdd_a 0 dram_dq",
         "xch a1_d v_d a2_d a1_c dq a2_c dq_channel",
         "* aggressors end in their own slices' pads and termination",
         "xa1pad a1_c vdd_a 0 pad",
         f"xa1odt a1_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
         "xa2pad a2_c vdd_a 0 pad",
         f"xa2odt a2_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
+    ]
+
+
+def dq_lines(zq, pu, termination, odt_trim=ODT_TRIM):
+    """DRAM-end DQ write paths, the coupled lines and the aggressors' far ends."""
+    return [
+        "xdram a1_d v_d a2_d v_even v_odd a1_even a1_odd a2_even a2_odd clk clk_b",
+        f"+ {write_codes(zq, pu, 'vdd_v')} vdd_v vdd_a 0 dram_dq",
+        *channel_ends(termination, odt_trim),
     ]
 
 
@@ -417,12 +424,7 @@ def pulse_lean(corner, zq, pu, termination, odt_trim=ODT_TRIM):
         f"xvictim v_even v_odd clk clk_b v_d {dram} vdd_v 0 write_lane",
         f"xagg1 a1_even a1_odd clk clk_b a1_d {dram} vdd_a 0 write_lane",
         f"xagg2 a2_even a2_odd 0 vdd_a a2_d {dram} vdd_a 0 write_lane",
-        "xch a1_d v_d a2_d a1_c dq a2_c dq_channel",
-        "* aggressors end in their own slices' pads and termination",
-        "xa1pad a1_c vdd_a 0 pad",
-        f"xa1odt a1_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
-        "xa2pad a2_c vdd_a 0 pad",
-        f"xa2odt a2_c {tie(odt, 'vdd_a')} {tie(bits_of(odt_trim, 4), 'vdd_a')} vdd_a 0 odt",
+        *channel_ends(termination, odt_trim),
         f"Vref vref_s 0 {histogram.dac_vref(64, vdd):.4f}",
         f"Rref vref_s vref {VREF_OHM}",
         "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4",

@@ -362,20 +362,14 @@ def driver_deck(vdd, header, netlist, code, pullup_code):
         f".include {netlist}",
         f"Vdd vdd 0 {vdd}",
     ]
-    for ohm, level in LEVELS.items():
-        gates = " ".join(f"pd{ohm}_{bit}" for bit in range(5, -1, -1))
-        pull_ups = " ".join(f"pu{ohm}_{bit}" for bit in range(5, -1, -1))
-        lines += [
-            f"xpre{ohm} 0 vdd {tie} {pullup_tie} {gates} {pull_ups} vdd 0 predriver",
-            f"xdrv{ohm} pad{ohm} {gates} {pull_ups} vdd 0 driver",
-            f"Vpad{ohm} pad{ohm} 0 {level * vdd:.6g}",
-        ]
-    # din high, pad held at the launch level and at mid-rail
-    for name, level in (("launch", LAUNCH), ("mid", MID)):
+    # din low at each output low level; din high at the launch level and mid-rail
+    held_pads = [(ohm, "0", level) for ohm, level in LEVELS.items()]
+    held_pads += [("launch", "vdd", LAUNCH), ("mid", "vdd", MID)]
+    for name, din, level in held_pads:
         gates = " ".join(f"pd{name}_{bit}" for bit in range(5, -1, -1))
         pull_ups = " ".join(f"pu{name}_{bit}" for bit in range(5, -1, -1))
         lines += [
-            f"xpre{name} vdd vdd {tie} {pullup_tie} {gates} {pull_ups} vdd 0 predriver",
+            f"xpre{name} {din} vdd {tie} {pullup_tie} {gates} {pull_ups} vdd 0 predriver",
             f"xdrv{name} pad{name} {gates} {pull_ups} vdd 0 driver",
             f"Vpad{name} pad{name} 0 {level * vdd:.6g}",
         ]

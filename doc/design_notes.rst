@@ -141,6 +141,68 @@ about 43.4 and 37.7 ohm, outside 5 %; no row holds those crossings yet.
 Runs: ``zq`` at the three corners and five typical samples, ``pin`` at the
 three corners, ``driver`` block at typical (schematic).
 
+1.11 Dead time on the falling edge
+----------------------------------
+The pull-up's command was din AND din_late, so it let go about 229 ps after
+din fell, while the pull-down waited for din_late and the pull-up gate
+(489 ps).  For 260 ps at typical and 366 ps at slow neither device drove the
+line, and an isolated one lost about I times Z0: at the far-end pad at 120 ohm
+it reached 68.7 % of the swing against 84.8 % for an isolated zero, which put
+the trained Vref 40.5, 73.5 and 19.4 mV above the full sweep's centre (note
+9.6).  The proposal of note 9.6 (the pull-up released at din_late too, the
+interlock kept) moved the fall 245 ps after the rise and was not taken.  Fix:
+both sides switch on din with no interlock and no delay line.  The pull-up
+side is NAND2(din, oe), an inverter and one NAND2 a gate line with pu_code;
+the pull-down side is its dual, NOR2(din, oe_b), an inverter and one NOR2 a
+gate line with the inverted pd_code.  Sizing alone puts the turning-off
+side's mid-supply crossing 0 to 20 ps after the turning-on side's at both pad
+edges.  A first sizing with the switching input next to each final stage's
+output moved the pull-down's turn-off by 16 ps between code 31 and code 14,
+because a disabled line's input device has a floating source; the switching
+inputs now sit at the supply end.  Overlap is 0.6 to 16.4 ps at the seven
+corners at codes 31 and 11 (``predriver`` block bench), and the ``edge`` bench
+gives 6.2, 4.4 and 15.8 ps at typical, slow and fast with far-end skew of 3.5,
+2.1 and 7.9 ps.  The vref bench then put the trained Vref on the full sweep's
+centre at all three corners (0 mV).  Runs: ``predriver`` block bench at seven
+corners, ``edge`` and ``vref`` at three (schematic, and model fed by
+schematic decks).
+
+1.12 Isolated one taller and wider than the isolated zero
+----------------------------------------------------------
+With the dead time gone and the pull-up calibrated, the isolated one at the
+far-end pad is still 0.9 to 1.7 % of the swing taller than the isolated zero
+and up to 29 ps wider, against 0.8 % and 10 ps, and the difference grows as
+the termination falls: at typical 0.93, 1.57 and 1.26 % and 3.6, 21.5 and
+29.4 ps at 120, 60 and 40 ohm.  At 60 and 40 ohm the rise comes 11 to 15 ps
+earlier against the fall than at 120 ohm.  Attempt 1 is the overlap-only
+predriver of note 1.11 (1.57 % and 29.4 ps at typical).  Attempt 2 added
+10 ps of overlap on the rise (17 ps in the edge bench): 0.82, 1.48 and 1.23 %
+and 0.4, 17.8 and 25.1 ps, about 4 ps better at 40 ohm.  Attempt 3 set the pull-up code two
+steps weaker by hand (15 instead of 17 at typical): 0.25 % and -0.9 ps at
+120 ohm, but 1.39 to 1.48 % and 19.5 to 29.8 ps at 60 and 40 ohm.  Neither
+the timing nor the pull-up's strength at one point removes the part that
+depends on the termination, which points to the pull-up leg's resistance
+over the launch at the higher low levels (its linearity), not to the
+predriver.  The rows ``edge_isolated_amplitude`` and ``edge_isolated_width``
+stay pending with these figures.  The termination that training picks is
+120 ohm at every corner, where the vref bench's asymmetry term is 1.3 to
+3.2 mV of Vref.  Runs: ``edge`` at the three corners and scratch decks at
+typical (schematic).
+
+1.13 Switched capacitance of the predriver
+------------------------------------------
+The new predriver switches 1.52 to 1.72 pF an edge at code 31 over the seven
+corners (1.15 to 1.31 pF at code 11), against 1 pF and against 1.05 to
+1.18 pF before.  About 700 fF of it is the driver's own gate load since the
+pull-up base grew from 21.3 to 32 um (note 1.10), measured with ideal gate
+drive at typical.  A shared front with a NAND2 and inverter a pull-down gate
+line switched about 1.30 pF but let the rise overlap reach 15 to 28 ps at
+fast; one three-stage path a gate line switched about 1.13 pF but its
+minimum-size trims drifted 20 to 50 ps from the base lines over the corners.
+The energy per edge at code 11 is 1.99 pJ at typical against 1.33 pJ before.
+The budget stays on the pending list.  Runs: ``predriver`` block bench at
+seven corners and scratch decks at typical (schematic).
+
 2. Pad, termination and channel
 ===============================
 

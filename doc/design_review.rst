@@ -265,3 +265,174 @@ repaired.  No requirement or limit was eased.
      - Lean decks and a CPU budget per bench.
      - ``.ci/run`` prints the CPU-minutes of every bench from its own
        ``cpu_seconds`` figure, and the README keeps the table.
+
+
+4. Findings on the trained slice
+================================
+
+The slice that trains itself on the model was read with its netlists, its
+benches and short decks of its write, receive and strobe paths, and its logic
+was synthesized onto sky130_fd_sc_hd and timed with OpenSTA at ss_100C_1v60 and
+ff_n40C_1v95 with a 5 % derate.  The plan was fixed as below.  No requirement
+or limit was eased.  Rows T5, T6, T9 and T17 belong to the logic timing work
+and rows T10 to T12 and T14 to the receive and strobe paths' preparation for
+layout; until those land they say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The pull-up's command was din AND din_late and the pull-down waited for
+       din_late and the pull-up gate, so on a falling edge the line was
+       undriven for 260 ps at typical and 366 ps at slow.  An isolated one
+       reached 68.7 % of the swing against 84.8 % for an isolated zero at the
+       far-end pad at 120 ohm, which put the data eye's centre 51 to 91 mV of
+       Vref below the histogram's midpoint.
+     - high
+     - Both sides switch on din with no interlock and no delay line.  The
+       pull-down side is the dual of the pull-up side, sized so that both
+       gates are on for 0 to 20 ps at either edge.
+     - The ``edge`` bench's rows ``edge_overlap``,
+       ``edge_isolated_amplitude`` and ``edge_isolated_width`` at every
+       corner, and the rows vref_training and vref_training_mismatch.
+   * - T2
+     - The fix proposed in design note 9.6 (the pull-up released at din_late
+       too, the interlock kept) moved the fall 245 ps after the rise and the
+       Vref error to +37.5 mV.
+     - high
+     - Not taken.  The overlap-only predriver of T1 replaces it.
+     - The ``edge`` bench at every corner (``edge_skew`` and
+       ``edge_overlap``).
+   * - T3
+     - The pull-up legs ran at the pull-down's code and measured 52.6 ohm, so
+       a rise launched about 5.6 % less than a fall.
+     - high
+     - The pull-up has its own PMOS base, five binary trims and a 5-bit code,
+       searched by zq_cal straight and swapped against a pull-down replica at
+       the ZQ code.
+     - The row ``zq_pullup`` (``zq`` bench, three corners and five mismatch
+       samples) and ``edge_isolated_amplitude``.
+   * - T4
+     - The edge bench measured edges after long runs only (0.30 ps at typical)
+       while the isolated one and zero differed by 74 ps in width and 16
+       points of swing.
+     - medium
+     - Rows on the isolated bits at the far-end pad, at every termination,
+       with the whole pin at the far end.
+     - ``edge_isolated_amplitude`` (at most 0.8 % of the swing) and
+       ``edge_isolated_width`` (at most 10 ps) at every corner.
+   * - T5
+     - The 800 MHz gearboxes miss setup at ss_100C_1v60 by 1.00 ns (strobe)
+       and 1.82 ns (transmit): a mux between reset flops.
+     - high
+     - Plain-flop shift registers at 800 MHz, loads in a divided domain.
+     - Taken by the logic timing work, not built yet.
+   * - T6
+     - The PRBS checker threads lock and state through 16 bits and misses
+       100 MHz by 25 ns.
+     - high
+     - A parallel check of the word.
+     - Taken by the logic timing work, not built yet.
+   * - T7
+     - The planted predriver slip could not be caught while its row missed,
+       and costs a vref bench at three corners.
+     - medium
+     - The slip stays on vref_training, the one row of the model that a
+       circuit fault must move.
+     - ``tests/faults/predriver_pullup_gate.patch``, the base pull-up gate's
+       NMOS entered at a tenth of its width, turns vref_training from 0 mV to
+       22.1, 28.0 and 15.5 mV at typical, slow and fast.
+   * - T8
+     - The vref bench's reference did not say at which phase it samples.
+     - medium
+     - The phase is the centre of the window that a strobe sweep finds at the
+       trained Vref.  The bench says so in its output.
+     - ``tests/test_sweep.py`` holds the sweep's phase against a brute-force
+       strobe sweep on known edges; the vref bench prints the definition.
+   * - T9
+     - The reset test saw only the idle state.
+     - medium
+     - Start, idle and restart with every output checked.
+     - Taken by the logic timing work, not built yet.
+   * - T10
+     - The StrongARM's resolve time has no room for its own wiring (309 ps
+       at slow with 5 fF on each internal node).
+     - high
+     - Wire estimates on every internal node, outside the cell.
+     - Taken by the receive path's preparation for layout, not built yet.
+   * - T11
+     - The StrongARM cell holds two ideal capacitors.
+     - high
+     - Every wire estimate outside the cell.
+     - Taken by the receive path's preparation for layout, not built yet.
+   * - T12
+     - Three sizes stand in the way of a symmetric layout.
+     - medium
+     - Even input-pair fingers, a common unit finger in the amplifier's
+       mirror, two fingers for the latch pairs.
+     - Taken by the receive path's preparation for layout, not built yet.
+   * - T13
+     - The monitor's ring ran in mission mode and kicked the data slicers'
+       inputs, and the threshold deck clocked the monitor a quarter period
+       after the data clocks.
+     - medium
+     - The ring runs only while a histogram sweep runs and the lane holds it
+       off.  The data slicers' thresholds are measured with the monitor's
+       clock held, and the model takes the slicers' offset spread.
+     - The logic bench's ``ring_enable`` case, ``kick_three`` at slow
+       (0.00006 mV at the data slicers' instants with the ring gated, 17.3 mV
+       with it running), and the vref rows.
+   * - T14
+     - At slow transistors and -40 C the odd slicer samples about 70 ps late.
+     - medium
+     - A duty row of the dqs bench there.
+     - Taken by the strobe path's preparation for layout, not built yet.
+   * - T15
+     - A pull-up calibrated at 0.5 VDDQ reads 35.5 to 37.1 ohm where it
+       launches an isolated one.
+     - high
+     - Four replica pull-up legs pull against one pull-down replica at the ZQ
+       code on a node of their own, balanced near 0.8 VDDQ, with a reference
+       that takes out the pull-down replica's chord ratio there.
+     - The row ``zq_pullup`` and ``edge_isolated_amplitude``.
+   * - T16
+     - A dead time makes an edge's timing depend on the termination.
+     - medium
+     - Overlap only, 0 to 20 ps at every corner.  The energy table carries
+       1.4 pJ/bit of overlap.
+     - ``edge_isolated_width`` at 120, 60 and 40 ohm, ``edge_overlap``, and
+       the energy row of the typical lane.
+   * - T17
+     - A Johnson counter of plain flops has no defined phase.
+     - high
+     - One gate in its feedback holds it at phase 0 while capture is stopped.
+     - Taken by the logic timing work, not built yet.
+   * - T18
+     - ``make test`` does not fit a 2-core machine.
+     - medium
+     - Lean pulse decks in the vref bench, the logic bench on the Verilator
+       harness that ``make verilate`` builds, and no rerun of sign-off work
+       in pytest.
+     - ``.ci/run`` prints each bench's CPU-minutes and its longest run on
+       the clock; ``budget-cpu`` in ``signoff/pending`` holds what is still
+       over its line.
+   * - T19
+     - The Vref budget's margin came from root-sum-squaring a bound.
+     - medium
+     - Roundings at their true sigma, isolated bits within 0.8 %, amplifier
+       DC gain of at least 5.
+     - The vref bench prints each budget term beside its error at every
+       corner and sample.
+   * - T20
+     - The dqs bench had signoff's default time-out and did not finish at
+       typical on a busy machine.
+     - medium
+     - Every bench that runs more than a few minutes sets ``minutes`` from
+       its CPU with a 2-core machine in mind.
+     - The clean-clone run of ``.ci/run``.

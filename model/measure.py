@@ -139,15 +139,7 @@ def eye_window(t, v, bits, ui: float, t_first: float, vth: float, step: float,
     samples = np.interp(times, t, v)
     margin = np.minimum(samples[:, bits].min(axis=1) - vth, vth - samples[:, ~bits].max(axis=1))
 
-    best, start = (0, None), None
-    for index, is_open in enumerate(list(margin > 0) + [False]):
-        if is_open and start is None:
-            start = index
-        if not is_open and start is not None:
-            if index - start > best[0]:
-                best = (index - start, start)
-            start = None
-    length, first = best
+    length, first = widest_run(margin)
     if length == 0:
         raise ValueError(f"the eye is closed at {vth:.4g} V for every delay")
     last = first + length - 1
@@ -155,6 +147,19 @@ def eye_window(t, v, bits, ui: float, t_first: float, vth: float, step: float,
         raise ValueError("the open eye reaches an end of the delay scan, widen the span "
                          "or move t_first")
     return _crossing(delays, margin, first - 1), _crossing(delays, margin, last)
+
+
+def widest_run(margin) -> tuple[int, int]:
+    """Length and first index of the longest run of positive values (0, 0 if none)."""
+    best, start = (0, 0), None
+    for index, is_open in enumerate(list(np.asarray(margin) > 0) + [False]):
+        if is_open and start is None:
+            start = index
+        if not is_open and start is not None:
+            if index - start > best[0]:
+                best = (index - start, start)
+            start = None
+    return best
 
 
 def _open_width(delays: np.ndarray, margin: np.ndarray, centre: int) -> float:

@@ -50,7 +50,7 @@ from typing import Mapping
 
 import numpy as np
 
-from model import histogram, waveform
+from model import histogram, measure, waveform
 
 Q_BER     = 7.034                # 0.5 erfc(Q / sqrt 2) = 1e-12
 NOISE_ATT = 2.0e-3               # V rms at att
@@ -257,15 +257,7 @@ def eye_window(edges: Edges, vth: float, margin: float = 0.0) -> tuple[float, fl
     one, zero = worst_levels(edges, delays)
     clear = np.minimum(one - vth, vth - zero) - margin
 
-    best, start = (0, 0), None
-    for index, is_open in enumerate(list(clear > 0) + [False]):
-        if is_open and start is None:
-            start = index
-        if not is_open and start is not None:
-            if index - start > best[0]:
-                best = (index - start, start)
-            start = None
-    length, first = best
+    length, first = measure.widest_run(clear)
     if length == 0:
         return None
     last = first + length - 1

@@ -20,7 +20,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import histogram, waveform
+from model import histogram, measure, waveform
 
 ROUNDING_SIGMA = math.sqrt(2 / 12)   # codes, trained code and centre each rounded
 
@@ -115,15 +115,7 @@ def strobe_window(wave, victim, ui: float, step: float, settle: int, vref: float
     the first settle bits (an even count) are left out while it fills.
     """
     delays, margin = _margins(wave, victim, ui, step, settle, vref, threshold_even, threshold_odd)
-    best, start = (0, 0), None
-    for index, is_open in enumerate(list(margin > 0) + [False]):
-        if is_open and start is None:
-            start = index
-        if not is_open and start is not None:
-            if index - start > best[0]:
-                best = (index - start, start)
-            start = None
-    length, first = best
+    length, first = measure.widest_run(margin)
     if length == 0:
         raise ValueError(f"no sampling delay is error-free at {vref:.4g} V")
     last = first + length - 1

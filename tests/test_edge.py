@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_edge.py: far-end edge timing of the edge bench
+# test_edge.py: edges, isolated bits and overlap of the edge bench
 # ---------------------------------------------------------------------------
 
 import os
@@ -143,3 +143,168 @@ def test_odt_with_unknown_ports_fails(tmp_path, monkeypatch, ports):
     netlist_with_odt(tmp_path, monkeypatch, ports)
     with pytest.raises(SystemExit):
         edge.odt_line("xodt", "dq", "vdd_c", 8)
+
+
+# ---------------------------------------------------------------- isolated bits
+
+ZERO_LAUNCH = 6.5e-9
+ONE_LAUNCH = 12.75e-9
+
+
+def isolated(one_pct, zero_pct, one_width, zero_width, delay=1150e-12, ramp=150e-12,
+             high=HIGH, low=LOW, step=5e-12):
+    """A long high, an isolated zero, ones, a long low, an isolated one, zeros.
+
+    Each isolated bit is a trapezoid that reaches its excursion in % of the
+    swing and is width wide at the midpoint of high and low.
+    """
+    swing = high - low
+    t = np.arange(0.0, 17e-9, step)
+    points = [(0.0, high)]
+    for launch, pct, width, base, sign in ((ZERO_LAUNCH, zero_pct, zero_width, high, -1),
+                                           (ONE_LAUNCH, one_pct, one_width, low, 1)):
+        if launch == ONE_LAUNCH:
+            # the long low run, settled well before the isolated one
+            points += [(ONE_LAUNCH - 4e-9, high), (ONE_LAUNCH - 4e-9 + ramp, low)]
+        extreme = base + sign * swing * pct / 100
+        middle = 0.5 * (high + low)
+        # a straight ramp from base to extreme crosses the midpoint part-way along it
+        to_middle = ramp * (middle - base) / (extreme - base)
+        start = launch + delay - to_middle
+        end = start + to_middle + width
+        points += [(start, base), (start + ramp, extreme),
+                   (end + to_middle - ramp, extreme), (end + to_middle, base)]
+    times, values = zip(*points)
+    return t, np.interp(t, times, values)
+
+
+def test_isolated_known_excursions_and_widths():
+    t, v = isolated(one_pct=85.0, zero_pct=90.0, one_width=560e-12, zero_width=600e-12)
+    found = edge.isolated_bits(t, v, ZERO_LAUNCH, ONE_LAUNCH)
+    assert found["one_pct"] == pytest.approx(85.0, abs=0.05)
+    assert found["zero_pct"] == pytest.approx(90.0, abs=0.05)
+    assert found["amplitude_pct"] == pytest.approx(-5.0, abs=0.1)
+    assert found["one_width_ps"] == pytest.approx(560.0, abs=0.5)
+    assert found["zero_width_ps"] == pytest.approx(600.0, abs=0.5)
+    assert found["width_ps"] == pytest.approx(-40.0, abs=1.0)
+    assert found["rise_ps"] == pytest.approx(1150.0, abs=0.5)
+    assert found["fall_ps"] == pytest.approx(1150.0, abs=0.5)
+
+
+def test_isolated_one_and_zero_are_not_swapped():
+    t, v = isolated(one_pct=90.0, zero_pct=85.0, one_width=600e-12, zero_width=560e-12)
+    found = edge.isolated_bits(t, v, ZERO_LAUNCH, ONE_LAUNCH)
+    assert found["amplitude_pct"] == pytest.approx(5.0, abs=0.1)
+    assert found["width_ps"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_excursion_is_a_share_of_the_long_run_swing():
+    # with the 40 ohm low level, a share of VDD would read 0.9 / 1.8 of the truth
+    t, v = isolated(one_pct=80.0, zero_pct=80.0, one_width=600e-12, zero_width=600e-12, low=0.9)
+    found = edge.isolated_bits(t, v, ZERO_LAUNCH, ONE_LAUNCH)
+    assert found["one_pct"] == pytest.approx(80.0, abs=0.05)
+    assert found["low_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_isolated_one_that_never_comes_back_fails():
+    t, v = isolated(one_pct=85.0, zero_pct=85.0, one_width=600e-12, zero_width=600e-12)
+    stuck = np.where(t > ONE_LAUNCH + 1.3e-9, HIGH, v)
+    with pytest.raises(ValueError, match="does not come back"):
+        edge.isolated_bits(t, stuck, ZERO_LAUNCH, ONE_LAUNCH)
+
+
+def test_isolated_one_below_the_midpoint_fails():
+    t, v = isolated(one_pct=40.0, zero_pct=85.0, one_width=600e-12, zero_width=600e-12)
+    with pytest.raises(ValueError, match="no rise"):
+        edge.isolated_bits(t, v, ZERO_LAUNCH, ONE_LAUNCH)
+
+
+def test_isolated_bits_need_the_tail():
+    t, v = isolated(one_pct=85.0, zero_pct=85.0, one_width=600e-12, zero_width=600e-12)
+    keep = t < ONE_LAUNCH + 2e-9
+    with pytest.raises(ValueError):
+        edge.isolated_bits(t[keep], v[keep], ZERO_LAUNCH, ONE_LAUNCH)
+
+
+# ---------------------------------------------------------------- overlap
+
+VDD = 1.8
+PAD_RISE = 2e-9
+PAD_FALL = 4e-9
+
+
+def gate(fall_at, rise_at, edge_time=90e-12, step=1e-12):
+    """A gate line that falls through mid-supply at fall_at and rises at rise_at."""
+    t = np.arange(0.0, 6e-9, step)
+    times = [0.0, fall_at - edge_time / 2, fall_at + edge_time / 2,
+             rise_at - edge_time / 2, rise_at + edge_time / 2, 6e-9]
+    return t, np.interp(t, times, [VDD, VDD, 0.0, 0.0, VDD, VDD])
+
+
+def test_known_overlaps_and_dead_time():
+    # rising pad edge: pull-up on at +230 ps, pull-down off at +242 ps (12 ps of overlap);
+    # falling pad edge: pull-down on at +260 ps, pull-up off at +230 ps (30 ps dead)
+    t, pu = gate(PAD_RISE + 230e-12, PAD_FALL + 230e-12)
+    _, pd_inverse = gate(PAD_RISE + 242e-12, PAD_FALL + 260e-12)
+    rise, fall = edge.overlaps(t, [pd_inverse], [pu], VDD, [PAD_RISE], [PAD_FALL])
+    assert rise == pytest.approx(12.0, abs=0.05)
+    assert fall == pytest.approx(-30.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late_first", [False, True])
+def test_trim_gates_that_cross_later_set_the_overlap(late_first):
+    t, pu = gate(PAD_RISE + 230e-12, PAD_FALL + 240e-12)
+    _, base = gate(PAD_RISE + 240e-12, PAD_FALL + 230e-12)
+    _, trim = gate(PAD_RISE + 255e-12, PAD_FALL + 230e-12)
+    pull_down = [trim, base] if late_first else [base, trim]
+    rise, fall = edge.overlaps(t, pull_down, [pu], VDD, [PAD_RISE], [PAD_FALL])
+    assert rise == pytest.approx(25.0, abs=0.05)
+    assert fall == pytest.approx(10.0, abs=0.05)
+
+
+def line(crossings, edge_time=90e-12, step=1e-12):
+    """A gate line from VDD that toggles through mid-supply at each crossing."""
+    t = np.arange(0.0, 6e-9, step)
+    times, values, level = [0.0], [VDD], VDD
+    for at in crossings:
+        times += [at - edge_time / 2, at + edge_time / 2]
+        values += [level, VDD - level]
+        level = VDD - level
+    times.append(6e-9)
+    values.append(level)
+    return t, np.interp(t, times, values)
+
+
+def test_every_launch_is_judged():
+    # the second rising pad edge lets the pull-down go 50 ps after the pull-up is on
+    t, pu = line([1.23e-9, 2.24e-9, 3.23e-9, 4.24e-9])
+    _, pd_inverse = line([1.24e-9, 2.23e-9, 3.28e-9, 4.23e-9])
+    rise, fall = edge.overlaps(t, [pd_inverse], [pu], VDD, [1e-9, 3e-9], [2e-9, 4e-9])
+    assert rise == pytest.approx(50.0, abs=0.05)
+    assert fall == pytest.approx(10.0, abs=0.05)
+
+
+def test_a_gate_that_never_switches_fails():
+    t, pu = gate(PAD_RISE + 230e-12, PAD_FALL + 240e-12)
+    with pytest.raises(ValueError, match="does not fall"):
+        edge.overlaps(t, [np.full_like(t, VDD)], [pu], VDD, [PAD_RISE], [PAD_FALL])
+    with pytest.raises(ValueError, match="no gate lines"):
+        edge.overlaps(t, [], [pu], VDD, [PAD_RISE], [PAD_FALL])
+
+
+@pytest.mark.parametrize("values, expected", [([5.0, 25.0], 25.0), ([25.0, 5.0], 25.0),
+                                              ([-8.0, 25.0], -8.0), ([25.0, -8.0], -8.0),
+                                              ([3.0, 12.0], 3.0), ([12.0, 3.0], 3.0)])
+def test_worst_is_farthest_outside_the_window(values, expected):
+    assert edge.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        edge.worst([])
+
+
+def test_gate_probes_follow_the_codes():
+    down, up = edge.gate_probes(0b01011, 0b10000)
+    assert down == ['"xwrite.pd_g[0]"', '"xwrite.pd_g[1]"', '"xwrite.pd_g[2]"', '"xwrite.pd_g[4]"']
+    assert up == ['"xwrite.pu_g[0]"', '"xwrite.pu_g[5]"']

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from model import measure
 from model.measure import compare_bits, energy_pj_per_bit, eye, eye_window, sample_decisions
 from model.prbs import prbs
 
@@ -224,3 +225,13 @@ def test_eye_window_swapped_bits_close_the_eye():
     t, v, bits = triangle_eye()
     with pytest.raises(ValueError):
         eye_window(t, v, 1 - bits[1:-1], 1.0, 1.0, 0.0, 0.001, 0.9)
+
+
+def test_widest_run_takes_the_longer_run_in_either_order():
+    assert measure.widest_run([1, 1, -1, 1, 1, 1, 0]) == (3, 3)
+    assert measure.widest_run([1, 1, 1, -1, 1, 1, 0]) == (3, 0)
+
+
+def test_widest_run_of_nothing_open_is_empty():
+    assert measure.widest_run([0, -1, 0]) == (0, 0)
+    assert measure.widest_run([]) == (0, 0)

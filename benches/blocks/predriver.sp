@@ -1,29 +1,32 @@
-predriver gate edges, overlap and break-before-make, switched charge and output enable
+predriver gate edges, pull-up and pull-down overlap, switched charge and output enable
 * ---------------------------------------------------------------------------
-* predriver.sp: gate edges, edge overlaps and oe into the driver
+* predriver.sp: gate edges, overlaps and oe into the driver
 * ---------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
 
 V1 vdd 0 {vdd}
 
-* data source, 50 ohm with 50 ps edges into a CMOS inverter, UI 625 ps
+* data source, 50 ohm with 50 ps edges into two CMOS inverters, the last one
+* the size of the serializer's output stage, UI 625 ps
 * din = 0 0 1 1 0 1 0 0 1 0 1 1 1 0 0 0
-Vsrc src 0 pwl(0 {vdd} 1225p {vdd} 1275p 0 2475p 0 2525p {vdd} 3100p {vdd} 3150p 0
-+ 3725p 0 3775p {vdd} 4975p {vdd} 5025p 0 5600p 0 5650p {vdd} 6225p {vdd} 6275p 0
-+ 8100p 0 8150p {vdd} 10n {vdd})
+Vsrc src 0 pwl(0 0 1225p 0 1275p {vdd} 2475p {vdd} 2525p 0 3100p 0 3150p {vdd}
++ 3725p {vdd} 3775p 0 4975p 0 5025p {vdd} 5600p {vdd} 5650p 0 6225p 0 6275p {vdd}
++ 8100p {vdd} 8150p 0 10n 0)
 Rsrc src src_r 50
 
-.subckt source_inv in out vdd
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMN out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+.subckt source_drive in din vdd
+XMP mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMN mid in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2 din mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2 din mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0.107 nrs=0.107 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
 * ---------------------------------------------------------------- code 31
-* edges of every gate line, break-before-make, charge at the full code
-Xia src_r din_a vdd source_inv
+* edges and overlap of every gate line, charge at the full code
+Xia src_r din_a vdd source_drive
 Vpre_a vpre_a 0 {vdd}
-Xpa din_a vdd vdd vdd vdd vdd vdd a_pd5 a_pd4 a_pd3 a_pd2 a_pd1 a_pd0 a_pu5 a_pu4 a_pu3 a_pu2 a_pu1 a_pu0
+Xpa din_a vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd a_pd5 a_pd4 a_pd3 a_pd2 a_pd1 a_pd0 a_pu5 a_pu4 a_pu3 a_pu2 a_pu1 a_pu0
 + vpre_a 0 predriver
 Xda pad_a a_pd5 a_pd4 a_pd3 a_pd2 a_pd1 a_pd0 a_pu5 a_pu4 a_pu3 a_pu2 a_pu1 a_pu0 vdd 0 driver
 * pad estimate on every copy: the 200 fF of the pad cell, whose ESD diode
@@ -33,18 +36,18 @@ Cpad_a pad_a 0 200f
 Rta pad_a vdd 40
 
 * ---------------------------------------------------------------- code 11
-* the typical ZQ code, for the switched charge and the pad delays
-Xib src_r din_b vdd source_inv
+* a mid code near the typical ZQ code, for the switched charge and the pad delays
+Xib src_r din_b vdd source_drive
 Vpre_b vpre_b 0 {vdd}
-Xpb din_b vdd 0 vdd 0 vdd vdd b_pd5 b_pd4 b_pd3 b_pd2 b_pd1 b_pd0 b_pu5 b_pu4 b_pu3 b_pu2 b_pu1 b_pu0
+Xpb din_b vdd 0 vdd 0 vdd vdd 0 vdd 0 vdd vdd b_pd5 b_pd4 b_pd3 b_pd2 b_pd1 b_pd0 b_pu5 b_pu4 b_pu3 b_pu2 b_pu1 b_pu0
 + vpre_b 0 predriver
 Xdb pad_b b_pd5 b_pd4 b_pd3 b_pd2 b_pd1 b_pd0 b_pu5 b_pu4 b_pu3 b_pu2 b_pu1 b_pu0 vdd 0 driver
 Cpad_b pad_b 0 200f
 Rtb pad_b vdd 40
 
 * ---------------------------------------------------------------- oe low
-Xic src_r din_c vdd source_inv
-Xpc din_c 0 vdd vdd vdd vdd vdd c_pd5 c_pd4 c_pd3 c_pd2 c_pd1 c_pd0 c_pu5 c_pu4 c_pu3 c_pu2 c_pu1 c_pu0
+Xic src_r din_c vdd source_drive
+Xpc din_c 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd c_pd5 c_pd4 c_pd3 c_pd2 c_pd1 c_pd0 c_pu5 c_pu4 c_pu3 c_pu2 c_pu1 c_pu0
 + vdd 0 predriver
 Xdc pad_c c_pd5 c_pd4 c_pd3 c_pd2 c_pd1 c_pd0 c_pu5 c_pu4 c_pu3 c_pu2 c_pu1 c_pu0 vdd 0 driver
 Cpad_c pad_c 0 200f
@@ -94,27 +97,110 @@ let edge_max_ps = edge_max * 1e12
 echo "edge_min_ps = $&edge_min_ps"
 echo "edge_max_ps = $&edge_max_ps"
 
-* din rises at 1.25 ns: the pull-up turns on no later than the pull-down
-* turns off, so each pu_g falls through mid-supply before its pd_g does
-meas tran pd0_off when v(a_pd0)=$&half fall=1 td=1.25n
-meas tran pu0_on when v(a_pu0)=$&half fall=1 td=1.25n
-meas tran pd5_off when v(a_pd5)=$&half fall=1 td=1.25n
-meas tran pu5_on when v(a_pu5)=$&half fall=1 td=1.25n
-let overlap_rise_base_ps = (pd0_off - pu0_on) * 1e12
-let overlap_rise_trim_ps = (pd5_off - pu5_on) * 1e12
-echo "overlap_pad_rise_base_ps = $&overlap_rise_base_ps"
-echo "overlap_pad_rise_trim_ps = $&overlap_rise_trim_ps"
+* Overlap at mid-supply, positive while both devices are on: on the pad rise
+* (din up at 1.25 ns) the pull-down lets go after the pull-up is on, on the
+* pad fall (din down at 2.5 ns) the pull-up lets go after the pull-down is on.
+* Each figure pairs the latest gate line to let go with the earliest to turn
+* on (max) and the earliest with the latest (min).
+let off_first = 1
+let off_last = 0
+let on_first = 1
+let on_last = 0
+foreach bit 0 1 2 3 4 5
+  meas tran t_off when v(a_pd$bit)=$&half fall=1 td=1.25n
+  meas tran t_on when v(a_pu$bit)=$&half fall=1 td=1.25n
+  if t_off < off_first
+    let off_first = t_off
+  end
+  if t_off > off_last
+    let off_last = t_off
+  end
+  if t_on < on_first
+    let on_first = t_on
+  end
+  if t_on > on_last
+    let on_last = t_on
+  end
+end
+let overlap_max = (off_last - on_first) * 1e12
+let overlap_min = (off_first - on_last) * 1e12
+echo "overlap_rise_a_max_ps = $&overlap_max"
+echo "overlap_rise_a_min_ps = $&overlap_min"
 
-* din falls at 2.5 ns: break-before-make, pull-up off (90 %) before
-* pull-down on (10 %)
-meas tran pu0_off when v(a_pu0)=$&high rise=1 td=2.5n
-meas tran pd0_on when v(a_pd0)=$&low rise=1 td=2.5n
-meas tran pu5_off when v(a_pu5)=$&high rise=1 td=2.5n
-meas tran pd5_on when v(a_pd5)=$&low rise=1 td=2.5n
-let bbm_fall_base_ps = (pd0_on - pu0_off) * 1e12
-let bbm_fall_trim_ps = (pd5_on - pu5_off) * 1e12
-echo "bbm_pad_fall_base_ps = $&bbm_fall_base_ps"
-echo "bbm_pad_fall_trim_ps = $&bbm_fall_trim_ps"
+let off_first = 1
+let off_last = 0
+let on_first = 1
+let on_last = 0
+foreach bit 0 1 2 3 4 5
+  meas tran t_off when v(a_pu$bit)=$&half rise=1 td=2.5n
+  meas tran t_on when v(a_pd$bit)=$&half rise=1 td=2.5n
+  if t_off < off_first
+    let off_first = t_off
+  end
+  if t_off > off_last
+    let off_last = t_off
+  end
+  if t_on < on_first
+    let on_first = t_on
+  end
+  if t_on > on_last
+    let on_last = t_on
+  end
+end
+let overlap_max = (off_last - on_first) * 1e12
+let overlap_min = (off_first - on_last) * 1e12
+echo "overlap_fall_a_max_ps = $&overlap_max"
+echo "overlap_fall_a_min_ps = $&overlap_min"
+
+let off_first = 1
+let off_last = 0
+let on_first = 1
+let on_last = 0
+foreach bit 0 1 2 4
+  meas tran t_off when v(b_pd$bit)=$&half fall=1 td=1.25n
+  meas tran t_on when v(b_pu$bit)=$&half fall=1 td=1.25n
+  if t_off < off_first
+    let off_first = t_off
+  end
+  if t_off > off_last
+    let off_last = t_off
+  end
+  if t_on < on_first
+    let on_first = t_on
+  end
+  if t_on > on_last
+    let on_last = t_on
+  end
+end
+let overlap_max = (off_last - on_first) * 1e12
+let overlap_min = (off_first - on_last) * 1e12
+echo "overlap_rise_b_max_ps = $&overlap_max"
+echo "overlap_rise_b_min_ps = $&overlap_min"
+
+let off_first = 1
+let off_last = 0
+let on_first = 1
+let on_last = 0
+foreach bit 0 1 2 4
+  meas tran t_off when v(b_pu$bit)=$&half rise=1 td=2.5n
+  meas tran t_on when v(b_pd$bit)=$&half rise=1 td=2.5n
+  if t_off < off_first
+    let off_first = t_off
+  end
+  if t_off > off_last
+    let off_last = t_off
+  end
+  if t_on < on_first
+    let on_first = t_on
+  end
+  if t_on > on_last
+    let on_last = t_on
+  end
+end
+let overlap_max = (off_last - on_first) * 1e12
+let overlap_min = (off_first - on_last) * 1e12
+echo "overlap_fall_b_max_ps = $&overlap_max"
+echo "overlap_fall_b_min_ps = $&overlap_min"
 
 * pad delays at code 11, din 50 % to pad 75 % of the supply
 meas tran din_up when v(din_b)=$&half rise=1 td=1.2n

@@ -7,9 +7,8 @@
 The inputs are synthetic: a two-level attenuated distribution for each
 termination from PRBS7 with a few ISI cursors and two crosstalk aggressors,
 an edge model at att, a monotonic delay table of 256 codes and ZQ decision
-lists that switch at a code.  No transistor search gives the pull-up
-comparator's decisions yet, so they stand in as the pull-down's lists moved
-PULL_UP_SHIFT codes up.  The typical, slow and fast sets differ in
+lists that switch at a code, for the pull-down, the odt trim and the
+pull-up.  The typical, slow and fast sets differ in
 driver strength, ISI, monitor offset, edge speed and delay step.  The other
 sets take the typical tables and replace one of them.
 
@@ -47,11 +46,6 @@ SEED   = 5
 CLEAN_ERRORS  = 0.05
 DIRTY_ERRORS  = 3.0
 
-# Stand-in for the pull-up search until the transistor decisions exist: the
-# pull-up's first beating codes are the pull-down's, this many codes up,
-# because a pull-up at the pull-down's code is weak (52.6 against 40 ohm).
-PULL_UP_SHIFT = 4
-
 
 # ---------------------------------------------------------------- corners
 
@@ -73,6 +67,7 @@ class Corner:
     pad_offset: float              # DQS pad crossing less the launch, s
     slicers:    tuple              # even and odd slicer offsets at att, V
     zq:         tuple              # first beating code straight, swapped; trim code
+    pull_up:    tuple              # pull-up's first beating code straight, swapped
 
 
 CORNERS = {
@@ -82,21 +77,21 @@ CORNERS = {
                  40: (0.01, (0.03, 0.01))},
         tau=220e-12, tail=900e-12, share=0.35, rise_slow=0.15, aggressor=0.05,
         start=320e-12, step=20e-12, fine_error=0.15, data_delay=60e-12, pad_offset=150e-12,
-        slicers=(0.002, -0.003), zq=(14, 16, 7)),
+        slicers=(0.002, -0.003), zq=(14, 16, 7), pull_up=(17, 18)),
     "slow": Corner(
         driver=48.0, offset=-0.004, crosstalk=0.012,
         cursors={120: (0.03, (0.14, 0.06, 0.03)), 60: (0.012, (0.03, 0.01)),
                  40: (0.03, (0.12, 0.05, 0.02))},
         tau=250e-12, tail=1000e-12, share=0.38, rise_slow=0.2, aggressor=0.055,
         start=380e-12, step=23e-12, fine_error=0.2, data_delay=80e-12, pad_offset=170e-12,
-        slicers=(-0.004, 0.003), zq=(20, 23, 11)),
+        slicers=(-0.004, 0.003), zq=(20, 23, 11), pull_up=(22, 25)),
     "fast": Corner(
         driver=34.0, offset=0.005, crosstalk=0.008,
         cursors={120: (0.008, (0.025, 0.01)), 60: (0.02, (0.08, 0.03)),
                  40: (0.02, (0.07, 0.03))},
         tau=190e-12, tail=800e-12, share=0.3, rise_slow=0.1, aggressor=0.045,
         start=280e-12, step=17e-12, fine_error=0.12, data_delay=45e-12, pad_offset=130e-12,
-        slicers=(0.003, 0.001), zq=(8, 11, 4)),
+        slicers=(0.003, 0.001), zq=(8, 11, 4), pull_up=(13, 15)),
 }
 
 
@@ -198,17 +193,11 @@ def search(straight: int, swapped: int) -> tuple[np.ndarray, np.ndarray]:
     return (codes >= straight).astype(int), (codes < swapped).astype(int)
 
 
-def pull_up_stand_in(straight: int, swapped: int) -> tuple[int, int]:
-    """First beating codes of the pull-up, from the pull-down's."""
-    return (min(straight + PULL_UP_SHIFT, tables.ZQ_CODES - 1),
-            min(swapped + PULL_UP_SHIFT, tables.ZQ_CODES - 1))
-
-
-def zq(straight: int, swapped: int, trim: int) -> np.ndarray:
-    """Pull-down, trim from its code, and the pull-up's stand-in."""
+def zq(straight: int, swapped: int, trim: int, pull_up: tuple) -> np.ndarray:
+    """Pull-down, trim from its code, and pull-up decision lists."""
     return tables.zq_table(*search(straight, swapped),
                            (np.arange(tables.TRIM_CODES) >= trim).astype(int),
-                           *search(*pull_up_stand_in(straight, swapped)))
+                           *search(*pull_up))
 
 
 def first_beats(straight, swapped) -> tuple[int, int]:
@@ -290,7 +279,7 @@ def corner_set(name: str) -> dict:
     if result.timed_out:
         raise ValueError(f"the model's training times out on the {name} tables")
     return {"monitor": found, "strobe": strobe(corner, result.termination, result.vref_code).table,
-            "zq": zq(*corner.zq)}
+            "zq": zq(*corner.zq, corner.pull_up)}
 
 
 def cut_strobe() -> np.ndarray:
@@ -365,12 +354,9 @@ zq_short its pull-down and trim decisions, pu_stuck its pull-up decisions
 with a comparator held low, and cut holds a short delay range whose windows
 are both cut by an end of the range.
 
-The pull-up decisions are a stand-in derived from the pull-down's table.
-No transistor search gave them when these files were written, so the
-pull-up lists of each corner set are its pull-down lists moved
-{PULL_UP_SHIFT} codes up (``PULL_UP_SHIFT`` in the generator), and the other
-sets keep those of their corner.  They are to be regenerated once the
-pull-up search gives its own first beating codes.
+The pull-up's first beating codes of each corner set sit 2 to 5 codes above
+the pull-down's, as the transistor searches of the zq bench found them at
+the three corners.
 """
 
 
