@@ -26,11 +26,18 @@ from the slice's own write path.
                                                             vref_dac -> rx_amp ref
  zq pin: zq_leg, zq_swap and strongarm against the bench's 240 ohm and a divider
  odt_cal: one odt leg against two zq_legs at the ZQ code, for the odt trim
+ pu_cal: four zq_pu_legs against one zq_leg at the ZQ code near 0.8 VDDQ, for the pull-up code
 ```
+
+The predriver switches the pull-up and the pull-down from the same data edge,
+sized so that both are on for 0 to 20 ps at either edge and the line is never
+left undriven. The pull-up has its own 5-bit code, calibrated where it
+launches an isolated one, so isolated ones and zeros at the far-end pad come
+out alike and the histogram's midpoint sits on the data eye's centre.
 
 ## 2. Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 4cc3468
+Every figure below is from one `.ci/run` on a clean clone of commit 2058ef7
 (`signoff run` of `signoff/dataslice.toml`, the bench named in the last
 column), at typical (tt, 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and
 capacitors high) and fast (ff, 1.89 V, -40 C, low). The last column also says
@@ -38,26 +45,28 @@ where a figure comes from: the schematic netlists with the kit's models, or
 the model fed by schematic decks of the same run. Nothing is drawn or extracted
 yet. A lane run compares 127 PRBS7 bits, which proves no low error rate. The
 model's idle and half-speed counts are estimates of the logic on the model with
-2 mV rms of Gaussian noise at att and 1 ps rms of random jitter.
+2 mV rms of Gaussian noise at att and 1 ps rms of random jitter, and its timing
+margin also holds the slicers' offset spread (4.27 mV sigma at the slicer,
+from 20 mismatch samples at slow) at 3 sigma.
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
 | prbs_errors, PRBS7 with aggressors switching | 0 in 127 bits | 0 | 0 | 0 | lane, schematic |
 | prbs_bits | at least 127 | 127 | 127 | 127 | lane, schematic |
-| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.744 | 0.692 | 0.761 | lane, schematic |
-| energy, termination included | at most 40 pJ/bit at typical | 31.0 | 27.6 | 33.8 | lane, schematic |
-| eye_height at the pad (stretch) | at least 300 mV | 591 | 485 | 683 | lane, schematic |
-| model_agreement, pad eye height of the model against the lane | within 20 % | +0.86 % | +0.28 % | +1.19 % | lane, model against schematic |
-| the model's pad eye height, same bits | | 595.8 mV | 486.2 mV | 691.6 mV | lane, model |
-| the model's pad eye width, same bits | | 0.736 UI | 0.682 UI | 0.756 UI | lane, model |
-| vref_training, trained Vref against the full sweep's centre | at most 15 mV | 40.5 | 73.5 | 19.4 | vref, model (not met) |
-| vref_training_mismatch, five samples at typical | at most 15 mV | 33.2 to 40.5 | | | vref, model (not met) |
+| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.842 | 0.850 | 0.858 | lane, schematic |
+| energy, termination included | at most 40 pJ/bit at typical | 33.69 | 30.71 | 36.47 | lane, schematic |
+| eye_height at the pad (stretch) | at least 300 mV | 895.6 | 849.8 | 944.8 | lane, schematic |
+| model_agreement, pad eye height of the model against the lane | within 20 % | -0.11 % | -0.42 % | -0.04 % | lane, model against schematic |
+| the model's pad eye height, same bits | | 894.6 mV | 846.3 mV | 944.4 mV | lane, model |
+| the model's pad eye width, same bits | | 0.847 UI | 0.843 UI | 0.855 UI | lane, model |
+| vref_training, trained Vref against the full sweep's centre | at most 15 mV | 0 | 0 | 0 | vref, model |
+| vref_training_mismatch, five samples at typical | at most 15 mV | 0 to 3.69 | | | vref, model |
 | idle_errors in idle_bits after idle | 0 in at least 10^6 | 0 in 1,000,192 | 0 in 1,000,192 | 0 in 1,000,192 | model, logic on the model |
 | half_speed_errors in half_speed_bits at 0.8 Gb/s | 0 in at least 10^6 | 0 in 1,000,064 | 0 in 1,000,064 | 0 in 1,000,064 | model, logic on the model |
-| timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.512 | 0.468 | 0.520 | model |
-| logic_failures, logic_cases, logic_unknown | 0, at least 6, 0 | 0, 19, 0 | | | logic (cocotb and Icarus) |
+| timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.641 | 0.643 | 0.645 | model |
+| logic_failures, logic_cases, logic_unknown | 0, at least 6, 0 | 0, 21, 0 | | | logic (cocotb and Icarus) |
 | zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq, schematic |
-| zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.93 to 41.33 | | | zq, schematic |
+| zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.97 to 41.22 | | | zq, schematic |
 | dqs_monotonic | 1 | 1 | 1 | 1 | dqs, schematic |
 | dqs_step | at most 25 ps | 20.8 | 23.4 | 19.1 | dqs, schematic |
 | dqs_range | at least 700 ps | 3,371 | 4,387 | 2,738 | dqs, schematic |
@@ -65,23 +74,32 @@ model's idle and half-speed counts are estimates of the logic on the model with
 | vref_high, Vref at code 127 | at least 1.6 V | 1.693 | 1.608 | 1.778 | dac, schematic |
 | vref_monotonic | 1 | 1 | 1 | 1 | dac, schematic |
 | channel_loss at 0.8 GHz, pads included | 4.75 to 5.25 dB | 5.04 | | | channel |
-| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 0.3 | 6.4 | 2.9 | edge, schematic |
-| pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 526 | 565 | 486 | pin, schematic |
+| zq_pullup at its launch point, pad at 0.8 VDDQ (project row) | 38 to 42 ohm | 40.15 | 39.87 | 40.29 | zq, schematic |
+| zq_pullup_mismatch, five samples at typical (project row) | 38 to 42 ohm | 39.44 to 41.10 | | | zq, schematic |
+| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 3.5 | 2.1 | 7.9 | edge, schematic |
+| edge_overlap, both gates on at either edge (project row) | 0 to 20 ps | 6.2 | 4.4 | 15.8 | edge, schematic |
+| edge_isolated_amplitude, isolated one against zero (project row) | at most 0.8 % of the swing | 1.57 | 1.66 | 1.37 | edge, schematic (not met) |
+| edge_isolated_width, isolated one against zero (project row) | at most 10 ps | 29.4 | 26.1 | 26.2 | edge, schematic (not met) |
+| pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 551.9 | 592.5 | 509.6 | pin, schematic |
 | odt_error after trim (project row) | -10 to 10 % | -5.3 | -1.9 | -3.1 | odt, schematic |
 | ring_frequency, dither off (project row) | 150 to 400 MHz | 255 | 170 | 392 | ring, schematic |
 | zq_pulldown_slow_cold, slow at -40 C (project row) | 36 to 44 ohm | | 40.66 | | zq, schematic |
 | ring_frequency_slow_cold, dither on, slow at -40 C (project row) | 150 to 400 MHz | | 153.9 | | ring, schematic |
 
-In that run the edge bench stopped on an import that commit 44e89d2 mends;
-its row is from the run of commit e68e38f, and `signoff sim` of commit
-44e89d2 gave the same 0.30 ps at typical. The block rows' figures equal those
-of the run of commit e68e38f. The Vref rows are not met. The model now draws an isolated one about 30 % of
-the swing short of the high level at typical, as the lane shows, so the centre
-of the data eye sits below the midpoint of the two levels that the histogram
-finds (design note 9.6). The flow rows and the layout are not built yet, and
-each stands in `signoff/pending` with the block budgets still missed. The pad
-eyes of the typical and slow lanes of the run of commit 077df9f (the same lane
-figures at typical) are drawn in `doc/lane_eye_typical.png` and
+The vref bench prints the Vref budget beside its error, in mV of Vref: the two
+roundings (2.9 to 3.2 mV sigma), the histogram estimate (1.3 mV sigma at
+typical, 0 at slow and fast), the slicers' offsets over the amplifier's DC gain
+(1.0 to 1.1 mV sigma), their 3-sigma root-sum-square (9.2 to 10.3 mV), and the
+isolated-bit asymmetry as a bias (1.8, 1.3 and 3.2 mV at typical, slow and
+fast), for totals of 12.1, 10.5 and 13.2 mV against 15.
+
+Two project rows are not met: the isolated one at the far-end pad is still
+taller and wider than the isolated zero, most at 60 and 40 ohm (design note
+1.12, three recorded attempts). At 120 ohm, the termination that training
+picks at every corner, the difference is 0.9 to 1.2 % and -7 to 12 ps. The
+flow rows and the layout are not built yet, and each stands in
+`signoff/pending` with the block budgets still missed. The pad eyes of the
+typical and slow lanes are drawn in `doc/lane_eye_typical.png` and
 `doc/lane_eye_slow.png`.
 
 ## 3. Codes
@@ -95,9 +113,10 @@ training (Python, the same integer arithmetic) stands beside it.
 |---|---|---|---|---|
 | ZQ | 14 | 26 | 4 | zq_cal on the replica leg's decisions, straight and swapped, codes averaged |
 | odt trim | 8 | 13 | 3 | zq_cal on one odt leg against two zq_legs at the ZQ code |
+| pull-up | 17 | 28 | 9 | zq_cal on four replica pull-up legs against a zq_leg at the ZQ code, straight and swapped, codes averaged |
 | termination | 120 ohm | 120 ohm | 120 ohm | hist_train, coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
-| Vref, logic (model) | 66 (66) | 65 (65) | 65 (65) | hist_train, fine step at 65,535 samples a code |
-| DQS delay, logic (model) | 23 (23) | 4 (3) | 44 (43) | dqs_train on the model's error probability per code; the model's own code is the centre of its eye |
+| Vref, logic (model) | 65 (65) | 65 (66) | 66 (66) | hist_train, fine step at 65,535 samples a code |
+| DQS delay, logic (model) | 25 (26) | 7 (7) | 45 (46) | dqs_train on the model's error probability per code; the model's own code is the centre of its eye |
 
 Both histogram levels of every termination sit at least 12.8 codes inside the
 DAC at every corner, from the driver and odt as measured there.
@@ -105,30 +124,29 @@ DAC at every corner, from the driver and odt as measured there.
 ## 4. CPU
 
 Each bench prints its own CPU time (`cpu_seconds`, its process and every
-ngspice, Verilator or Icarus run it waited for), and `.ci/run` sums them by
-bench. The figures below are from the clean-clone `.ci/run` of section 2 on an
-8-core machine, where `make test` took 36.8 minutes on the clock and 225.1
-CPU-minutes (user and system).
+ngspice, Verilator or Icarus run it waited for) and its time on the clock
+(`wall_seconds`), and `.ci/run` sums the CPU by bench and gives the longest
+run of each on the clock. The figures below are from the clean-clone `.ci/run`
+of section 2 on an 8-core machine, where `make test` took 52.7 minutes on the
+clock and 319 CPU-minutes (user and system). For its first 20 minutes that run
+shared the machine with lane and model runs of the same tree, and the dqs
+bench, whose circuits did not change, took 41.4 CPU-minutes against 24.6
+before, so every figure here is likely high by a similar share.
 
-| bench | runs in `make test` | CPU-minutes | architecture's budget |
-|---|---|---|---|
-| lane | 3 | 75.0 | 50 |
-| model | 3 | 38.7 | 30 |
-| vref | 3 + 5 samples | 45.5 | 32 |
-| dqs | 3 | 24.6 | 18 |
-| logic (cocotb cases and the Icarus reset test) | 1 | 4.5 | 5 |
-| zq | 3 + 5 samples + slow at -40 C | 2.8 | 4 |
-| dac, channel | 4 | 3.0 | 4 |
-| edge, pin, odt | 9 | 2.6 | |
-| ring | 3 + slow at -40 C | 0.6 | |
-| faults: zq row, vref row (three corners each) and logic row | 7 | 24.4 | 20 for four faults |
-| total | | 221.6 | 203 with the flow and layout not built yet |
+| bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
+|---|---|---|---|---|
+| lane | 3 | 106.0 | 43.2 | 45 |
+| model | 3 | 57.5 | 15.4 | 30 |
+| vref | 3 + 5 samples | 52.9 | 4.5 | 32 |
+| dqs | 3 | 41.4 | 24.4 | 22 |
+| logic (cocotb cases and the Icarus reset test) | 1 | 5.3 | 8.5 | 5 |
+| zq, dac, channel, edge, pin, odt, ring | 26 | 24.1 | 4.3 | 11 |
+| faults: zq row, vref row (three corners each) and logic row | 7 | 27.3 | 5.5 | 25 |
+| total | | 314.4 | | 225 with the flow and layout |
 
-The lane bench still exceeds its line, and the vref bench exceeds its own,
-because the pulse decks now carry isolated bits (design note 9.5). On a
-2-core machine the whole `make test` would take about 115 minutes if
-its CPU time stayed as here. `budget-cpu` in `signoff/pending` holds these
-lines.
+The lane, model, vref and dqs benches are over their lines, and `budget-cpu`
+in `signoff/pending` holds them. On a 2-core machine this `make test` would
+take about 160 minutes, past the 120 that CI allows.
 
 ## 5. Use
 
@@ -154,18 +172,20 @@ last `make lane CORNER=slow` (it needs matplotlib).
 `signoff` is a tool this project needs. It judges the benches of
 `signoff/dataslice.toml` against the specification's limits, which the project
 keeps as an exact copy in `signoff/dataslice.limits.toml`, and against the
-project's own rows (edge skew, pin capacitance, odt error, ring frequency,
-and the ZQ pull-down and ring frequency at the slow corner at -40 C, the
-crossings where those blocks once failed). Only a last line `SIGNOFF PASS` is
-signed off. Today `signoff run` ends `SIGNOFF OPEN`, because every row and part
-in `signoff/pending` is still unmet or not built.
+project's own rows (edge skew, the isolated one against the isolated zero in
+height and width, the predriver's overlap, the calibrated pull-up, pin
+capacitance, odt error, ring frequency, and the ZQ pull-down and ring
+frequency at the slow corner at -40 C, the crossings where those blocks once
+failed). Only a last line `SIGNOFF PASS` is signed off. Today `signoff run`
+ends `SIGNOFF OPEN`, because every row and part in `signoff/pending` is still
+unmet or not built.
 
 Three planted faults stand, each a patch that the run applies to a copy:
 
 | fault | slip | row it must fail |
 |---|---|---|
 | `zq_crossed_trim` | two driver trim gates crossed | zq_pulldown |
-| `predriver_pullup_gate` | the base pull-up leg's gate pull-down entered at 1.55 um for 15.5 um | vref_training (pending: the row misses without it) |
+| `predriver_pullup_gate` | the NMOS that pulls the base pull-up leg's gate low entered at 2.067 um for 20.67 um | vref_training |
 | `logic_word_counter` | the deserializer's word slot keeps counting while capture is stopped | logic_failures |
 
 The model, vref and lane benches check three things that the configuration's
