@@ -186,7 +186,7 @@ def tie(bits, high, low="0"):
 
 # ---------------------------------------------------------------- ngspice
 
-def run_deck(corner, name, body, tstop, tstep, probes, bypass=False):
+def run_deck(corner, name, body, tstop, tstep, probes, bypass=False, max_step=None):
     """Write, run and read back one deck; fail loudly on any ngspice error.
 
     With bypass, spicerun.run_bypassed finds the operating point without it
@@ -215,7 +215,7 @@ def run_deck(corner, name, body, tstop, tstep, probes, bypass=False):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {tstep:.3e} {tstop:.4e}",
+        f"tran {tstep:.3e} {tstop:.4e}" + (f" 0 {max_step:.3e}" if max_step else ""),
         "linearize",
         f"wrdata {data} {' '.join(probes)}",
         "quit",
@@ -432,33 +432,8 @@ def pulse_lean(corner, zq, pu, termination, odt_trim=ODT_TRIM):
         f"xs dq {tie(odt, 'vdd_c')} {tie(bits_of(odt_trim, 4), 'vdd_c')} vref vdd_c 0 dq_pin",
     ]
     tstop = T_FIRST + PULSE_DECK.bits * UI
-    name = f"pulse_lean_{termination}"
-    data = os.path.join(corner.folder, name, "data.txt")
-    probes = ["v(dq)", "v(xs.att)"]
-    deck = [
-        f"* {name} at {corner.name}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/spice/dataslice.spice",
-        f".include {ROOT}/spice/dram_end.spice",
-        f".include {CHANNEL}",
-        *body,
-        ".options method=trap trtol=14 reltol=1e-3 klu bypass=1",
-        ".save " + " ".join(probes),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {STEP:.3e} {tstop:.4e} 0 {LEAN_STEP:.3e}",
-        "linearize",
-        f"wrdata {data} {' '.join(probes)}",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    run_bypassed(corner.folder, name, deck, "lane.py", FAILED_ON_ERROR)
-    return read_columns(data, probes)
+    return run_deck(corner, f"pulse_lean_{termination}", body, tstop, STEP, ["v(dq)", "v(xs.att)"],
+                    bypass=True, max_step=LEAN_STEP)
 
 
 def pulse_responses(columns, step):

@@ -91,7 +91,9 @@ roundings (2.9 to 3.2 mV sigma), the histogram estimate (1.3 mV sigma at
 typical, 0 at slow and fast), the slicers' offsets over the amplifier's DC gain
 (1.0 to 1.1 mV sigma), their 3-sigma root-sum-square (9.2 to 10.3 mV), and the
 isolated-bit asymmetry as a bias (1.8, 1.3 and 3.2 mV at typical, slow and
-fast), for totals of 12.1, 10.5 and 13.2 mV against 15.
+fast), for totals of 12.1, 10.5 and 13.2 mV against 15. In two of the five
+mismatch samples the histogram term is 3.5 and 3.7 mV and the total 17.3 and
+16.9 mV, while the error those samples measured is 3.69 mV.
 
 Two project rows are not met: the isolated one at the far-end pad is still
 taller and wider than the isolated zero, most at 60 and 40 ohm (design note
@@ -126,27 +128,28 @@ DAC at every corner, from the driver and odt as measured there.
 Each bench prints its own CPU time (`cpu_seconds`, its process and every
 ngspice, Verilator or Icarus run it waited for) and its time on the clock
 (`wall_seconds`), and `.ci/run` sums the CPU by bench and gives the longest
-run of each on the clock. The figures below are from the clean-clone `.ci/run`
-of section 2 on an 8-core machine, where `make test` took 52.7 minutes on the
-clock and 319 CPU-minutes (user and system). For its first 20 minutes that run
-shared the machine with lane and model runs of the same tree, and the dqs
-bench, whose circuits did not change, took 41.4 CPU-minutes against 24.6
-before, so every figure here is likely high by a similar share.
+run of each on the clock. The figures below are from a second clean-clone
+`.ci/run`, of commit 3397a34 (the design of section 2, whose figures it gave
+again to the last digit), on an 8-core machine with nothing else running,
+where `make test` took 48.7 minutes on the clock and 315 CPU-minutes (user and
+system). The dqs bench, whose circuits did not change, took 41.4 CPU-minutes
+against 24.6 in the run before this work, so part of every rise below is the
+machine's.
 
 | bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
 |---|---|---|---|---|
-| lane | 3 | 106.0 | 43.2 | 45 |
-| model | 3 | 57.5 | 15.4 | 30 |
-| vref | 3 + 5 samples | 52.9 | 4.5 | 32 |
-| dqs | 3 | 41.4 | 24.4 | 22 |
-| logic (cocotb cases and the Icarus reset test) | 1 | 5.3 | 8.5 | 5 |
-| zq, dac, channel, edge, pin, odt, ring | 26 | 24.1 | 4.3 | 11 |
-| faults: zq row, vref row (three corners each) and logic row | 7 | 27.3 | 5.5 | 25 |
-| total | | 314.4 | | 225 with the flow and layout |
+| lane | 3 | 104.1 | 40.3 | 45 |
+| model | 3 | 59.1 | 15.7 | 30 |
+| vref | 3 + 5 samples | 53.6 | 4.1 | 32 |
+| dqs | 3 | 41.4 | 22.9 | 22 |
+| logic (cocotb cases and the Icarus reset test) | 1 | 5.5 | 8.9 | 5 |
+| zq, dac, channel, edge, pin, odt, ring | 26 | 23.8 | 3.5 | 11 |
+| faults: zq row, vref row (three corners each) and logic row | 7 | 23.0 | 5.0 | 25 |
+| total | | 310.4 | | 225 with the flow and layout |
 
 The lane, model, vref and dqs benches are over their lines, and `budget-cpu`
 in `signoff/pending` holds them. On a 2-core machine this `make test` would
-take about 160 minutes, past the 120 that CI allows.
+take about 155 minutes, past the 120 that CI allows.
 
 ## 5. Use
 
