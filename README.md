@@ -147,8 +147,11 @@ machine's.
 | faults: zq row, vref row (three corners each) and logic row | 7 | 23.0 | 5.0 | 25 |
 | total | | 310.4 | | 225 with the flow and layout |
 
-The lane, model, vref and dqs benches are over their lines, and `budget-cpu`
-in `signoff/pending` holds them. On a 2-core machine this `make test` would
+A run's time-out is on the clock, so every bench that runs more than a few
+minutes sets `minutes` in `signoff/dataslice.toml` from its longest run here,
+with a 2-core machine in mind: lane 150, dqs 90, model 60, vref 40 and logic
+20. The lane, model, vref and dqs benches are over their lines, and
+`budget-cpu` in `signoff/pending` holds them. On a 2-core machine this `make test` would
 take about 155 minutes, past the 120 that CI allows.
 
 ## 5. Use
