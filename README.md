@@ -102,7 +102,9 @@ picks at every corner, the difference is 0.9 to 1.2 % and -7 to 12 ps. The
 flow rows and the layout are not built yet, and each stands in
 `signoff/pending` with the block budgets still missed. The pad eyes of the
 typical and slow lanes are drawn in `doc/lane_eye_typical.png` and
-`doc/lane_eye_slow.png`.
+`doc/lane_eye_slow.png` by `benches/plot_eye.py`, from `signoff sim` lane runs
+of the design of commit 2058ef7 (schematic), whose eye heights and widths
+equal those in the table.
 
 ## 3. Codes
 
