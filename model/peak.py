@@ -39,9 +39,7 @@ input (20 mismatch samples of the StrongARM at the slow corner), 0.85 mV rms
 at att through the amplifier's least DC gain of 5.  The timing margin takes
 3 sigma of it at both rails on top of the noise, for the worst chip in about
 a thousand.  An error probability is that of one chip at the offsets it is
-given, unless the spread is given too, which it then takes as Gaussian over
-chips and adds to the noise.  A mismatch sample, whose thresholds already
-hold its own offsets, counts the spread twice.
+given, because the logic on the model runs one chip.
 """
 
 import math
@@ -372,8 +370,7 @@ def gaussian_tail(x) -> np.ndarray:
 
 def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
                       jitter: float = 0.0, offsets=(0.0, 0.0), aggressor1=None,
-                      aggressor2=None, points: int = HERMITE,
-                      offset_sigma: float = 0.0) -> np.ndarray:
+                      aggressor2=None, points: int = HERMITE) -> np.ndarray:
     """Mean error probability per bit with the bits sampled at each delay.
 
     The bit sequences repeat, so every bit sees the neighbours the pattern
@@ -381,13 +378,11 @@ def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
     k*ui + delay + jitter and decides one where v > vth + offsets[k % len(offsets)],
     so with margin m[k] = (v - vth - offset) for a one and the negative for a zero
 
-        P = mean over k of E_jitter[ Q(m[k] / sqrt(noise^2 + offset_sigma^2)) ]
+        P = mean over k of E_jitter[ Q(m[k] / noise) ]
 
-    with the mean over Gaussian jitter taken by a Gauss-Hermite rule.  With
-    offset_sigma at 0, P is that of one chip whose slicers sit at the given
-    offsets, as the sampler's tables draw it.  With offset_sigma at
-    OFFSET_ATT and the nominal slicers' thresholds as offsets, P is the mean
-    over chips.
+    with the mean over Gaussian jitter taken by a Gauss-Hermite rule.  P is
+    that of one chip whose slicers sit at the given offsets, as the sampler's
+    tables draw it.
     """
     victim = waveform.check_bits("victim", victim)
     count = victim.size
@@ -399,8 +394,6 @@ def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
         sequences.append(bits)
     _check_sigma("noise", noise)
     _check_sigma("jitter", jitter)
-    _check_sigma("offset_sigma", offset_sigma)
-    spread = math.hypot(noise, offset_sigma)
     offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
     if offsets.ndim != 1 or offsets.size == 0 or not np.isfinite(offsets).all():
         raise ValueError("offsets must be a non-empty list of numbers")
@@ -435,8 +428,8 @@ def error_probability(edges: Edges, victim, delays, vth: float, noise: float,
     sign = 2.0 * victim - 1.0
     threshold = vth + offsets[np.arange(count) % offsets.size]
     margin = (np.interp(times, grid, wave) - threshold) * sign
-    if spread > 0:
-        wrong = gaussian_tail(margin / spread)
+    if noise > 0:
+        wrong = gaussian_tail(margin / noise)
     else:
         wrong = (margin < 0) + 0.5 * (margin == 0)
     probability = np.tensordot(weights, wrong, axes=([0], [1])).mean(axis=1)

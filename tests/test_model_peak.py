@@ -490,23 +490,3 @@ def test_half_speed_samples_mid_bit_where_full_speed_reads_the_next():
     assert peak.error_probability(model, victim, delay, MID, 0.0) == 1.0
     assert peak.error_probability(peak.half_speed(model), victim, delay, MID, 0.0) == 0.0
 
-
-def test_error_probability_adds_the_offset_spread_to_the_noise():
-    # 3 mV of noise and 4 mV of offset spread act as 5 mV of noise
-    tau = UI / 2
-    model = edges(first_order(tau, tau))
-    victim = [1, 0, 0, 1, 1, 0, 1, 0] * 4
-    spread = peak.error_probability(model, victim, 0.3 * UI, MID, 3e-3, offset_sigma=4e-3)
-    wider = peak.error_probability(model, victim, 0.3 * UI, MID, 5e-3)
-    assert spread == pytest.approx(wider, rel=1e-9)
-    assert spread > peak.error_probability(model, victim, 0.3 * UI, MID, 3e-3)
-    assert peak.error_probability(model, victim, 0.3 * UI, MID, 0.0, offset_sigma=5e-3) == \
-        pytest.approx(wider, rel=1e-9)
-
-
-def test_error_probability_refuses_a_bad_offset_spread():
-    model = edges(pure_delay())
-    with pytest.raises(ValueError):
-        peak.error_probability(model, [1, 0] * 8, 100e-12, MID, 1e-3, offset_sigma=-1e-3)
-    with pytest.raises(ValueError):
-        peak.error_probability(model, [1, 0] * 8, 100e-12, MID, 1e-3, offset_sigma=np.inf)
