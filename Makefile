@@ -9,7 +9,7 @@ SCHEMS    = $(wildcard cells/*.sch)
 NETLISTS  = $(SCHEMS:.sch=.spice)
 XHOME     = build/xschem-home
 
-.PHONY: all deps netlist verilate lane test block plots clean FORCE
+.PHONY: all deps netlist verilate lane test block plots sta clean FORCE
 
 all: netlist verilate
 
@@ -59,6 +59,30 @@ block: netlist
 plots:
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py build/signoff/dataslice.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
+
+# ---------------------------------------------------------------- timing of the logic
+
+# Synthesis onto sky130_fd_sc_hd, then OpenSTA in OpenROAD, after the resizer
+# has buffered the large fanouts, at ss_100C_1v60 for setup and at
+# ff_n40C_1v95 for hold; "make -j2 sta" runs the two corners side by side.
+STA_BUILD   = build/sta
+STA_CPU     = /usr/bin/time -f '%U %S' -o
+STA_SOURCES = $(wildcard logic/*.sv)
+
+sta: $(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt
+	$(PYTHON) flow/sta_report.py $(STA_BUILD)
+
+$(STA_BUILD)/dataslice_logic.v: $(STA_SOURCES) flow/synth.tcl flow/clock_cells.v
+	@mkdir -p $(STA_BUILD)
+	rm -f $@ $(STA_BUILD)/synth_stat.txt $(STA_BUILD)/synth.cpu
+	STA_BUILD=$(STA_BUILD) $(STA_CPU) $(STA_BUILD)/synth.cpu \
+	    yosys -q -l $(STA_BUILD)/synth.log -c flow/synth.tcl || { rm -f $@; exit 1; }
+
+$(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt: $(STA_BUILD)/%.rpt: $(STA_BUILD)/dataslice_logic.v flow/sta.tcl flow/dataslice_logic.sdc
+	rm -f $@ $(STA_BUILD)/checks_$*.rpt $(STA_BUILD)/worst_$*.rpt $(STA_BUILD)/sta_$*.cpu
+	STA_BUILD=$(STA_BUILD) STA_CHECK=$* $(STA_CPU) $(STA_BUILD)/sta_$*.cpu \
+	    openroad -no_init -no_splash -exit flow/sta.tcl > $(STA_BUILD)/sta_$*.log 2>&1 \
+	    || { cat $(STA_BUILD)/sta_$*.log; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- tests
 

@@ -4,23 +4,33 @@
 # ---------------------------------------------------------------------------
 """Icarus run of the reset bench; prints unknown_outputs = N.
 
-The bench holds reset for 20 core cycles with every clock running and the
-analog inputs toggling, then marks each output bit that is X or Z at any
-falling core clock edge of the next 2,000 cycles.  A compile or run that
-fails, or a report that is missing or malformed, exits non-zero.
+The bench holds reset for 20 core cycles, then trains on the sampler with
+the typical tables and short sweeps, stays in mission, goes to idle and
+leaves it for mission again.  Every output bit that is X or Z at a falling
+core clock edge after reset, or for tx_even and tx_odd at a falling transmit
+clock edge, is counted.  A compile or run that fails, a sequence that misses
+a state, no word moved, or a report that is missing or malformed exits
+non-zero.
 """
 
 import argparse
 import glob
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CYCLES = 2000
-FIGURE = re.compile(r"^(cycles_checked|output_bits|unknown_outputs) = (\d+)$")
+TABLES = os.path.join(ROOT, "tests", "cases", "logic", "typical")
+SEED = 1
+STATES = 3                                   # mission, idle, mission again
+
+NAMES = ("cycles_checked", "tx_edges_checked", "output_bits", "unknown_outputs", "inputs_forced",
+         "states_reached", "words_received", "words_sent")
+FIGURE = re.compile(r"^(\w+) = (\d+)$")
+UNKNOWN = re.compile(r"^unknown output (\w+) from cycle (\d+) to cycle (\d+)$")
 
 
 def fail(message):
@@ -30,18 +40,22 @@ def fail(message):
 
 def sources(logic):
     files = sorted(glob.glob(os.path.join(logic, "*.sv")))
-    bench = os.path.join(logic, "bench", "reset_bench.sv")
+    bench = [os.path.join(logic, "bench", name) for name in ("slice_model.sv", "reset_bench.sv")]
     if not any(os.path.basename(name) == "dataslice_logic.sv" for name in files):
         fail(f"no dataslice_logic.sv in {logic}")
-    if not os.path.isfile(bench):
-        fail(f"no reset bench at {bench}")
-    return files + [bench]
+    for name in bench:
+        if not os.path.isfile(name):
+            fail(f"no {os.path.basename(name)} in {os.path.dirname(name)}")
+    return files + bench
 
 
 def run(logic, build):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
+    for name in ("monitor.hex", "strobe.hex", "zq.hex"):
+        if not os.path.isfile(os.path.join(TABLES, name)):
+            fail(f"no {name} in {TABLES}")
     os.makedirs(build, exist_ok=True)
     image = os.path.join(build, "reset_bench.vvp")
     if os.path.exists(image):
@@ -53,7 +67,10 @@ def run(logic, build):
         sys.stderr.write(compiled.stdout + compiled.stderr)
         fail(f"iverilog exited {compiled.returncode}")
 
-    simulated = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=build)
+    simulated = subprocess.run(["vvp", "-n", image, f"+tables={TABLES}", f"+seed={SEED}"],
+                               capture_output=True, text=True, cwd=build)
+    with open(os.path.join(build, "run.log"), "w") as log:
+        log.write(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         sys.stderr.write(simulated.stdout + simulated.stderr)
         fail(f"vvp exited {simulated.returncode}")
@@ -61,37 +78,76 @@ def run(logic, build):
 
 
 def figures(text):
-    """The three figures of the bench, each exactly once."""
+    """The bench's figures, each exactly once, and the outputs seen unknown.
+
+    The sequence must have reached every state and moved words both ways,
+    or the count covers only part of the logic.
+    """
     found = {}
+    unknown = {}
     for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
+        line = line.strip()
+        match = FIGURE.match(line)
+        named = UNKNOWN.match(line)
+        if match and match.group(1) in NAMES:
             if match.group(1) in found:
                 raise ValueError(f"{match.group(1)} is reported twice")
             found[match.group(1)] = int(match.group(2))
-        elif re.search(r"unknown_outputs|cycles_checked|output_bits", line):
-            raise ValueError(f"unparsed line: {line.strip()}")
-    missing = {"cycles_checked", "output_bits", "unknown_outputs"} - set(found)
+        elif named:
+            if int(named.group(2)) > int(named.group(3)):
+                raise ValueError(f"unknown output {named.group(1)} ends before it starts")
+            unknown[named.group(1)] = (int(named.group(2)), int(named.group(3)))
+        elif any(name in line for name in NAMES) or line.startswith("unknown output"):
+            raise ValueError(f"unparsed line: {line}")
+    missing = [name for name in NAMES if name not in found]
     if missing:
-        raise ValueError(f"the bench did not report {', '.join(sorted(missing))}")
-    if found["cycles_checked"] != CYCLES:
-        raise ValueError(f"{found['cycles_checked']} cycles checked, not {CYCLES}")
-    if not 0 <= found["unknown_outputs"] <= found["output_bits"]:
+        raise ValueError(f"the bench did not report {', '.join(missing)}")
+    # A sequence that stops short is a failing figure, judged by its own row,
+    # so that a planted logic slip fails rows rather than crashing the bench.
+    if not 0 <= found["states_reached"] <= STATES:
+        raise ValueError(f"{found['states_reached']} states reached, of {STATES}")
+    for name in ("cycles_checked", "tx_edges_checked", "output_bits"):
+        if found[name] == 0:
+            raise ValueError(f"{name} is 0")
+    if found["states_reached"] == STATES:
+        for name in ("words_received", "words_sent"):
+            if found[name] == 0:
+                raise ValueError(f"{name} is 0 after mission was reached")
+    if found["unknown_outputs"] > found["output_bits"]:
         raise ValueError(f"{found['unknown_outputs']} unknown of {found['output_bits']} output bits")
-    return found
+    if bool(unknown) != (found["unknown_outputs"] > 0):
+        raise ValueError(f"{found['unknown_outputs']} unknown output bits, but outputs named: "
+                         f"{', '.join(unknown) or 'none'}")
+    return found, unknown
+
+
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--logic", default=os.path.join(ROOT, "logic"), help="folder of the RTL")
-    parser.add_argument("--build", default=os.path.join(ROOT, "build", "logic_reset"), help="work folder")
+    parser.add_argument("--build", default=None, help="work folder")
     arguments = parser.parse_args()
 
+    build = arguments.build
+    if build is None:
+        signoff = os.environ.get("SIGNOFF_DIR")
+        build = os.path.join(signoff or os.path.join(ROOT, "build"), "logic_reset")
+
+    build = os.path.abspath(build)
     try:
-        found = figures(run(os.path.abspath(arguments.logic), os.path.abspath(arguments.build)))
+        found, unknown = figures(run(os.path.abspath(arguments.logic), build))
     except ValueError as error:
-        fail(str(error))
-    print(f"unknown_outputs = {found['unknown_outputs']}")
+        fail(f"{error}; the run's output is in {os.path.join(build, 'run.log')}")
+    for name, (first, last) in unknown.items():
+        print(f"unknown output {name} from cycle {first} to cycle {last}")
+    for name in NAMES:
+        print(f"{name} = {found[name]}")
+    print(f"reset_cpu_seconds = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -679,6 +679,39 @@ termination at 1.71, 1.80 and 1.89 V), while a random monitor's drop is
 random-monitor case in ``tests/test_histogram.py`` now passes, and the logic's
 cocotb bench has a random and a garbled monitor that never lock.
 
+6.4 Training logic missed the core clock
+----------------------------------------
+The eight-slice logic missed 10 ns by 21.2 ns at ss_100C_1v60 with the 5 %
+derate, inside hist_train; alone it missed by 18.54 ns on 44 cells and held
+3,143 generic cells, because each code and half was judged in one cycle of
+wide arithmetic.  Fix: a code is evaluated in 10 cycles during the next
+code's dwell.  The eight-code history turns past fixed taps, and one
+registered two-cycle subtractor forms the differences, both shift-and-add
+products (the peak rule's largest x 315 and the FoM's separation x count)
+and the FoM comparison.  A dwell under 10 cycles (38 after code 67) holds
+the code until the evaluation is done, and a sweep ends 71 cycles after its
+last code, so a training at the model harness's settings takes 280 cycles
+more of 10.0 million.  hist_train alone: +1.76 ns at ss_100C_1v60 and +0.19 ns
+hold at ff_n40C_1v95, 1,879 generic cells (60 % of before: half was the aim,
+and attempts with one stage a cycle, a carry-select subtractor and a
+bit-serial FoM comparison were larger or slower) and 458 flops against 375.
+An Icarus run of the old and the new module on 360 trainings with draws that
+do not depend on timing (settle 0 to 5, sample counts 0 to 24, three monitor
+patterns) gave no difference in codes, terminations, time-outs, FoMs or
+peaks; the unit bench (9 cases) and the logic bench (21) pass.  The model
+harness's sampler draws a monitor value every core cycle, so the longer
+sweep ends move later draws: at its seed 1 one slice's Vref code moved by
+one; at seed 11, which the model benches use, every code stayed the same.
+
+6.5 Adders mapped as ripples
+----------------------------
+ABC maps an adder as a ripple of majority cells (0.9 ns each at
+ss_100C_1v60) whenever its estimate fits 10 ns, so a 17-bit difference
+behind a select missed by about 1 ns, and a decoded select with 67 loads
+took 6.2 ns.  A carry-select form was folded back into a ripple by an
+unrelated change (+0.74 ns became -0.60 ns).  Fix: no carry chain longer than
+9 bits in a cycle, and wide enables and selects come from their own flops.
+
 7. Strobe path
 ==============
 
@@ -996,3 +1029,147 @@ by 1.7 mV at 60 ohm, and 20 ps steps put the isolated one's top 2.7 mV low at
 40 ohm; both were dropped.  Bypass and 20 ps steps on the threshold deck moved
 the thresholds by 0.3 to 0.9 mV and were dropped too.  The bench fell from
 485 to 538 to 347 to 417 CPU-seconds a corner.
+
+10. Logic timing
+================
+
+The figures in this section come from ``make sta``: a Yosys synthesis of the
+eight-slice logic onto sky130_fd_sc_hd, the resizer's buffering and sizing for
+the kit's slew, load and fanout limits before placement, and OpenSTA at
+ss_100C_1v60 for setup and ff_n40C_1v95 for hold with a 5 % derate and
+propagated clocks (a divided clock's latency is its divider's own).  No wire
+and no clock tree: the flow's rows judge the routed logic.
+
+10.1 Gearboxes at 800 MHz
+-------------------------
+The strobe side missed setup by 1.00 ns (a reset flop through a mux into a
+reset flop) and the transmit side by 1.82 ns (a read flop with a fanout of
+34, a mux, an output flop); a reset flop's clock to output (0.82 to 1.04 ns)
+and set-up (0.30 ns) leave no room for a gate at ss_100C_1v60.  Fix: each
+half of the deserializer shifts its bit into plain flops on its data edge;
+on the opposite edge a two-flop run synchronizer and a Johnson counter of
+plain flops, whose feedback gate holds it at phase 0 while run is low, make
+a word clock through one clock inverter, and the FIFO entries and pointer
+load on it half a strobe period after the last bit.  The transmit side keeps
+a go flag in the core, two plain flops take it to the transmit clock, and in
+each lane a counter of plain flops and its complement, registered one-hot
+phases and four serializer stages of one two-input gate each; the word
+registers load in two halves on the word clock's two edges and are read
+four transmit periods after each load, which the constraints state as a
+multicycle path.  Only the word clocks' pointers and registers and the
+transmit output flops carry a reset.  Three traps on the way: synthesis
+merged the eight lanes' equal start flops into one that could not drive
+eight counters (-0.19 ns), and merged the copy of the counter's last bit
+that drives the clock with the bit itself, so the blocks are marked
+``keep``; and a decode ``j3 & j0`` as an AND gate missed by 0.02 ns, so the
+complement counter makes every phase a NOR.  Before placement the strobe
+clocks close with +0.07 ns (the order probe's bound at half speed), the
+transmit clock with +0.03 ns, the receive word clocks with +0.17 and
++0.30 ns and the transmit word clocks with +2.41 ns; hold is +0.17 to
++0.38 ns (``make sta``).
+
+10.2 Word boundary one bit earlier
+----------------------------------
+With its run synchronizer on the control edge, each half's first word holds
+the bits taken from the first data edge after the second control edge that
+sees run, one bit earlier than before and with the order of the halves
+swapped.  The full-speed offset is trained, but the half-speed start, worked
+out from the full-speed one, came out one bit off in three of the eight
+gearbox cases.  Fix: the first bit is decided on the third strobe edge after
+the restart edge, so the half-speed start is 1 + ((full start + 1 - (k mod
+2)) >> 1); the order probe samples the odd half's run flag on the even half's
+control edge.  The gearbox cases pass at all eight phases.
+
+10.3 Stop writes a part word
+----------------------------
+When run falls mid-word, the counter runs out its cycle with zeros and the
+word clock writes one more, part word.  The core side drains every written
+entry while run is low, and the sequencer keeps the strobe on for 15 core
+cycles after run falls, so the pointers meet before the next start.  The
+counter's last bit drives the clock alone, so no decode can glitch while the
+counter shifts zeros.
+
+10.4 Decisions deeper than a core cycle
+---------------------------------------
+Beside the checker (note 10.5) and the Vref trainer, three core paths missed
+10 ns: the words' delay across the slices (-14.8 ns, a chain of eight
+comparisons of rotations fed by the half-speed mux), the time-out's compare
+of a 24-bit count (-4.5 ns, then gating the count's own increment) and the
+strobe sweep's decision (-0.45 ns, a run's length subtracted and compared in
+one cycle).  Fixes: the rotations are registered and reduced by a tree over
+two cycles; the time-out counts down in units of 256 cycles from each
+launch, so it is a compare with zero; the sweep keeps the lengths of the open
+run up to the code and up to its end in registers while the code is
+measured.  Splitting the sweep's decision over two cycles instead made the
+``window_cut`` case find 191 against 189 +- 1 in one slice: the extra cycle
+moved which of the window edge's flickering draws each code saw.  That
+version was dropped.
+
+10.5 PRBS checker a word at a time
+----------------------------------
+The checker threaded lock, run count and state through 16 bits: 46 cells deep
+and -25.2 ns alone at ss_100C_1v60.  Fix: the 16 predicted bits as XOR terms
+of the seven reference bits, lock when one whole word follows from the
+previous word's last seven bits and that history is not all zero, and
+``word_errors`` registered before a separate counter adds it a cycle later
+with the high part's increment taken from the register.  The checker alone
+gives +0.68 ns with its counter and +1.87 ns without, in 306 and 165 cells
+against 706 (OpenSTA on the checker alone).  ``clear`` also empties the
+history, so a lock needs the second word after it.  Each slice keeps one
+counter, of the order in use, instead of one in each of its two checkers.
+
+10.6 Reset test through the whole sequence
+------------------------------------------
+The reset bench never wrote start.  Fix: it trains on the sampler with short
+sweeps, reaches mission, idle and mission again (checked in the status
+register) and reads every register in each state, and counts each output bit
+that is X or Z at any falling core clock edge, and ``tx_even`` and ``tx_odd``
+at every falling transmit clock edge too.  Reset now falls after time 0: with
+it low from time 0 the strobe reset synchronizers never reset in simulation.
+With the plain transmit flops, the outputs stayed unknown until the transmit
+clock first ran (16 bits); the output flops now carry the run reset.  The run
+gives 0 unknown bits on the logic and 128 (``rx_word``) with the planted
+fault, in 26,496 core cycles (``logic_reset.py``).
+
+10.7 Planted logic fault re-made
+--------------------------------
+The planted logic slip kept the old deserializer's word slot counting while
+capture was stopped; that slot is gone.  Two slips of the new deserializer
+were tried first: its odd half's counter without the hold gate left the ring
+unknown in the four-state cases, which then waited out their cycle limits
+(over 20 minutes of the bench), and its odd half's clock taken from the
+counter's third bit was absorbed by training, which found the other order of
+the halves and a rotation that made whole words.  The fault now turns the
+half-speed order probe's sense round: the logic bench reports 3 failed
+cases of 21 (both half-speed cases and the read-latency sweep) in
+400 CPU-seconds, reset run included.
+
+10.8 Size of the logic
+----------------------
+The first logic gave 55,446 cells and 8,221 flops on sky130_fd_sc_hd (58,326
+generic cells), of which the eight Vref trainers were 25,000 generic cells.
+One trainer serving the slices in turn gave 37,177 generic cells and 6,197
+flops, but made the Vref step eight trainings long (0.1 s to 0.8 s at
+100 MHz at the model harness's registers) and a harness training 130 to 851
+CPU-seconds, which the model, vref and lane benches pay at every corner; it
+was dropped and the slices train in parallel.  What was taken out instead:
+the multiplexed history and one-cycle arithmetic of each trainer (note 6.4),
+the bit-serial checkers and one of each slice's two error counters (note
+10.5).  The logic now gives 36,885 cells and 8,459 flops (``make sta``);
+the flops grew by the trainers' pipeline registers.  Training stays
+10.0 million core cycles at the model harness's registers, 0.10 s at
+100 MHz, the budget this slice states for it.
+
+10.9 Timing before placement
+----------------------------
+``make sta`` on the logic of this issue (130 CPU-seconds): setup at
+ss_100C_1v60 +1.284 ns on the core clock, +0.027 ns on the transmit clock,
++0.070 ns on every strobe clock (the order probe's bound of half a
+half-speed period), +0.171 and +0.302 ns on the receive word clocks and
++2.414 ns on the transmit word clocks; hold at ff_n40C_1v95 +0.173 to
++0.376 ns; every bounded crossing met (+0.78 ns or more), recovery and
+removal met with the resizer's buffer trees.  Without those buffer trees the
+core reset's fanout put recovery at -97 ns, and with them the gain buffers
+on the counters' fanout took 0.2 ns from the 800 MHz paths, which the clock
+copy and the complement counter of note 10.1 gave back.  These are figures
+before placement: the flow's slack rows judge the routed logic.

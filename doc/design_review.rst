@@ -57,8 +57,8 @@ budget or margin is wrong.
    * - R4
      - The self-synchronizing checker passes an all-zero stream.
      - medium
-     - The checker locks on 16 error-free bits, then runs free, and never
-       locks on an all-zero history.
+     - The checker locks on 16 error-free bits (a whole word since finding
+       T6), then runs free, and never locks on an all-zero history.
      - ``tests/test_logic_units.py`` (stuck inputs show errors after lock) and
        the logic bench's stuck-slicer case, which ends in "no window".
    * - R5
@@ -274,9 +274,8 @@ The slice that trains itself on the model was read with its netlists, its
 benches and short decks of its write, receive and strobe paths, and its logic
 was synthesized onto sky130_fd_sc_hd and timed with OpenSTA at ss_100C_1v60 and
 ff_n40C_1v95 with a 5 % derate.  The plan was fixed as below.  No requirement
-or limit was eased.  Rows T5, T6, T9 and T17 belong to the logic timing work
-and rows T10 to T12 and T14 to the receive and strobe paths' preparation for
-layout; until those land they say so.
+or limit was eased.  Rows T10 to T12 and T14 belong to the receive and
+strobe paths' preparation for layout; until that lands they say so.
 
 .. list-table::
    :header-rows: 1
@@ -332,13 +331,16 @@ layout; until those land they say so.
        and 1.82 ns (transmit): a mux between reset flops.
      - high
      - Plain-flop shift registers at 800 MHz, loads in a divided domain.
-     - Taken by the logic timing work, not built yet.
+     - ``make sta`` (setup at ss_100C_1v60, hold at ff_n40C_1v95, 5 %
+       derate, design notes 10.1), the gearbox cases and the one-gate
+       check in ``tests/test_logic_gearbox.py``, then the flow's slack rows.
    * - T6
      - The PRBS checker threads lock and state through 16 bits and misses
        100 MHz by 25 ns.
      - high
      - A parallel check of the word.
-     - Taken by the logic timing work, not built yet.
+     - ``make sta`` (design notes 10.5), the checker's unit cases and the
+       logic bench's ``stuck_slicer`` case.
    * - T7
      - The planted predriver slip could not be caught while its row missed,
        and costs a vref bench at three corners.
@@ -359,7 +361,9 @@ layout; until those land they say so.
      - The reset test saw only the idle state.
      - medium
      - Start, idle and restart with every output checked.
-     - Taken by the logic timing work, not built yet.
+     - ``logic_unknown`` and the project row ``logic_reset_states`` (the
+       ``logic`` bench's reset run), and ``tests/test_logic_reset.py``,
+       which asserts 0 for the design and 128 for the planted fault.
    * - T10
      - The StrongARM's resolve time has no room for its own wiring (309 ps
        at slow with 5 fF on each internal node).
@@ -412,7 +416,9 @@ layout; until those land they say so.
      - A Johnson counter of plain flops has no defined phase.
      - high
      - One gate in its feedback holds it at phase 0 while capture is stopped.
-     - Taken by the logic timing work, not built yet.
+     - The reset run (no unknown output after reset), the gearbox cases
+       with edges lost, added and stopped, the logic bench's idle-edge
+       cases, and the idle and half-speed rows.
    * - T18
      - ``make test`` does not fit a 2-core machine.
      - medium

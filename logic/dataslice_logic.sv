@@ -308,8 +308,6 @@ module dataslice_logic (
     logic        odd_first_locked;
     logic [4:0]  even_first_errors;
     logic [4:0]  odd_first_errors;
-    logic [31:0] even_first_count;
-    logic [31:0] odd_first_count;
 
     // Vref and termination
     hist_train vref (
@@ -362,30 +360,39 @@ module dataslice_logic (
     // one checker for each half order, so the sweep needs no order
     assign checker_clear = dqs_clear || control_clear || register_clear;
 
-    prbs_check even_first_check (
+    prbs_check #(.COUNT(0)) even_first_check (
       .clk         (clk),
       .rst_n       (core_rst_n),
       .en          (popped[i]),
       .word        (even_first_word),
       .locked      (even_first_locked),
       .word_errors (even_first_errors),
-      .error_count (even_first_count),
+      .error_count (),
       .clear       (checker_clear)
     );
 
-    prbs_check odd_first_check (
+    prbs_check #(.COUNT(0)) odd_first_check (
       .clk         (clk),
       .rst_n       (core_rst_n),
       .en          (popped[i]),
       .word        (odd_first_word),
       .locked      (odd_first_locked),
       .word_errors (odd_first_errors),
-      .error_count (odd_first_count),
+      .error_count (),
       .clear       (checker_clear)
     );
 
-    assign error_count[32 * i +: 32] = odd_first[i] ? odd_first_count : even_first_count;
-    assign locked[i]                 = odd_first[i] ? odd_first_locked : even_first_locked;
+    // one count, of the order in use
+    error_counter count (
+      .clk         (clk),
+      .rst_n       (core_rst_n),
+      .clear       (checker_clear),
+      .en          (popped[i]),
+      .word_errors (odd_first[i] ? odd_first_errors : even_first_errors),
+      .error_count (error_count[32 * i +: 32])
+    );
+
+    assign locked[i] = odd_first[i] ? odd_first_locked : even_first_locked;
 
     // strobe delay and word offset
     dqs_train strobe (
@@ -430,28 +437,44 @@ module dataslice_logic (
   // Slices restart within a few bits of each other.  When their rotations
   // straddle the word edge at full speed, the slices just past it are a word
   // ahead and wait one word.  The delays of full speed are kept for the
-  // half-speed starts.
-  logic [3:0] rotation_low;
-  logic [3:0] rotation_high;
+  // half-speed starts.  The rotations are registered, their extremes taken
+  // by a tree over two cycles and the delays in the next, a few cycles that
+  // every restart waits out.
+  logic [31:0] rotation_held;
+  logic [7:0]  lows;
+  logic [7:0]  highs;
+  logic [3:0]  rotation_low;
+  logic [3:0]  rotation_high;
 
-  always_comb begin
-    rotation_low  = 4'd15;
-    rotation_high = 4'd0;
-    for (int i = 0; i < 8; i++) begin
-      if (rotation[4 * i +: 4] < rotation_low)
-        rotation_low = rotation[4 * i +: 4];
-      if (rotation[4 * i +: 4] > rotation_high)
-        rotation_high = rotation[4 * i +: 4];
-    end
-  end
+  function automatic logic [3:0] lower(input logic [3:0] a, input logic [3:0] b);
+    return a < b ? a : b;
+  endfunction
+
+  function automatic logic [3:0] higher(input logic [3:0] a, input logic [3:0] b);
+    return a > b ? a : b;
+  endfunction
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
-      word_delay <= '0;
-      full_delay <= '0;
+      rotation_held <= '0;
+      lows          <= '0;
+      highs         <= '0;
+      rotation_low  <= '0;
+      rotation_high <= '0;
+      word_delay    <= '0;
+      full_delay    <= '0;
     end else begin
+      rotation_held <= rotation;
+      for (int i = 0; i < 2; i++) begin
+        lows[4 * i +: 4]  <= lower(lower(rotation_held[16 * i +: 4], rotation_held[16 * i + 4 +: 4]),
+                                   lower(rotation_held[16 * i + 8 +: 4], rotation_held[16 * i + 12 +: 4]));
+        highs[4 * i +: 4] <= higher(higher(rotation_held[16 * i +: 4], rotation_held[16 * i + 4 +: 4]),
+                                    higher(rotation_held[16 * i + 8 +: 4], rotation_held[16 * i + 12 +: 4]));
+      end
+      rotation_low  <= lower(lows[3:0], lows[7:4]);
+      rotation_high <= higher(highs[3:0], highs[7:4]);
       for (int i = 0; i < 8; i++)
-        word_delay[i] <= rotation_high - rotation_low > 4'd8 && rotation[4 * i +: 4] < 4'd8;
+        word_delay[i] <= rotation_high - rotation_low > 4'd8 && rotation_held[4 * i +: 4] < 4'd8;
       if (!half_speed)
         full_delay <= word_delay;
     end

@@ -3,16 +3,27 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-// Every flop takes at most one gate from another flop, so the memory write
-// enables and the first pointer bit are prepared a cycle ahead.  The word
-// slot is held at the first bit while run is low, and the pointer is never
-// cleared by run, so the core side sees only whole words.
+// Three clocks.  The data edge (falling when FALLING is set) shifts the slicer
+// bit into plain flops with no reset and no mux.  The other edge, the control
+// edge, synchronizes run and steps a Johnson counter, all plain flops; the
+// counter's feedback gate holds it at phase 0 while capture is stopped, which
+// also clears the illegal cycle of a twisted ring and an unknown start.  Only
+// the word clock's pointer carries a reset.  The word
+// clock, the counter's last bit inverted, rises as the counter comes back to
+// phase 0, eight control edges after it left, and writes the shift register
+// into a FIFO entry half a strobe period after the last bit came in.
+//
+// Released on the second control edge that sees run, the counter's first word
+// holds the eight bits taken from the next data edge on, so a strobe that
+// lost or added edges while run was low comes back on the same bit.  A stop
+// lets the counter run out its cycle with zeros, which writes one more, part
+// word; the core side drains it with the rest.
 
 module deserializer #(
   parameter logic FALLING = 1'b0
 ) (
   input  logic        sclk,
-  input  logic        rst_n,
+  input  logic        rst_n,              // of the pointer, synchronized to the control edge
   input  logic        run,
   input  logic        data,
   output logic        running,
@@ -20,72 +31,69 @@ module deserializer #(
   output logic [31:0] entries
 );
 
-  localparam int WIDTH = 64;
+  logic       arming;
+  logic [3:0] johnson;
+  logic       clock_bit;
+  logic [7:0] shift;
+  logic       word_clock;
 
-  // arming, running, slot, shift, store, enable, select, pointer, lead, entries
-  localparam logic [WIDTH-1:0] RESET_STATE = {
-    1'b0, 1'b0, 8'b0000_0001, 8'b0, 1'b0, 4'b0, 4'b0001, 4'b0, 1'b1, 32'b0
-  };
-
-  logic [WIDTH-1:0] state;
-  logic [WIDTH-1:0] state_next;
-
-  logic        arming,       arming_next;
-  logic        running_next;
-  logic [7:0]  slot,         slot_next;
-  logic [7:0]  shift,        shift_next;
-  logic        store,        store_next;
-  logic [3:0]  enable,       enable_next;
-  logic [3:0]  select,       select_next;
-  logic [3:0]  pointer_next;
-  logic        lead,         lead_next;
-  logic [31:0] entries_next;
-
-  assign {arming, running, slot, shift, store, enable, select, pointer, lead, entries} = state;
-  assign state_next = {arming_next, running_next, slot_next, shift_next, store_next,
-                       enable_next, select_next, pointer_next, lead_next, entries_next};
-
-  // ---------------------------------------------------------------- next state
-
-  // run synchronizer
-  assign arming_next  = run;
-  assign running_next = arming;
-
-  // word slot, held at the first bit while stopped
-  assign slot_next = {slot[6:0] & {7{running}}, slot[7] | !running};
+  // ---------------------------------------------------------------- data edge
 
   // newest bit in at the top, so bit 0 is the first in time
-  assign shift_next = {data, shift[7:1]};
-
-  // memory write one edge after the eighth bit
-  assign store_next  = slot[7];
-  assign enable_next = select & {4{slot[7]}};
-  assign select_next = store ? {select[2:0], select[3]} : select;
-
-  for (genvar i = 0; i < 4; i++) begin : entry
-    assign entries_next[8 * i +: 8] = enable[i] ? shift : entries[8 * i +: 8];
+  if (FALLING) begin : falling_data
+    always_ff @(negedge sclk)
+      shift <= {data, shift[7:1]};
+  end else begin : rising_data
+    always_ff @(posedge sclk)
+      shift <= {data, shift[7:1]};
   end
 
-  // Johnson code of words written, lead holds its next first bit
-  assign lead_next    = !pointer[3];
-  assign pointer_next = store ? {pointer[2:0], lead} : pointer;
+  // ---------------------------------------------------------------- control edge
 
-  // ---------------------------------------------------------------- registers
+  if (FALLING) begin : rising_control
+    (* keep *)
+    always_ff @(posedge sclk) begin
+      arming    <= run;
+      running   <= arming;
+      johnson   <= {johnson[2:0], !johnson[3] && running};
+      clock_bit <= johnson[2];
+    end
+  end else begin : falling_control
+    (* keep *)
+    always_ff @(negedge sclk) begin
+      arming    <= run;
+      running   <= arming;
+      johnson   <= {johnson[2:0], !johnson[3] && running};
+      clock_bit <= johnson[2];
+    end
+  end
 
-  if (FALLING) begin : falling
-    always_ff @(negedge sclk or negedge rst_n) begin
-      if (!rst_n)
-        state <= RESET_STATE;
-      else
-        state <= state_next;
-    end
-  end else begin : rising
-    always_ff @(posedge sclk or negedge rst_n) begin
-      if (!rst_n)
-        state <= RESET_STATE;
-      else
-        state <= state_next;
-    end
+  // ---------------------------------------------------------------- word clock
+
+  // A copy of the counter's last bit drives the clock, so that the counter's
+  // feedback carries no clock load; both are kept from being merged.
+  clock_inverter word_clock_driver (
+    .a (clock_bit),
+    .y (word_clock)
+  );
+
+  // entry of a Johnson code, its count modulo four
+  function automatic logic [1:0] slot(input logic [3:0] code);
+    return {code[1] ^ code[3], ^code};
+  endfunction
+
+  // Johnson code of words written; the core side reads it through a synchronizer
+  always_ff @(posedge word_clock or negedge rst_n) begin
+    if (!rst_n)
+      pointer <= '0;
+    else
+      pointer <= {pointer[2:0], !pointer[3]};
+  end
+
+  for (genvar i = 0; i < 4; i++) begin : slots
+    always_ff @(posedge word_clock)
+      if (slot(pointer) == 2'(i))
+        entries[8 * i +: 8] <= shift;
   end
 
 endmodule

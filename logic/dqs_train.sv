@@ -60,6 +60,8 @@ module dqs_train (
   logic [7:0]  close_start;
   logic [7:0]  close_end;
   logic [8:0]  close_length;
+  logic [8:0]  span_to_code;
+  logic [8:0]  span_to_end;
   logic        close_low;
   logic        close_high;
   logic        had_low;
@@ -116,20 +118,20 @@ module dqs_train (
 
   // A word's start is counted in bits back from the first bit captured after
   // a restart, 16 more in a slice that waits a word.  That first bit is
-  // decided on the fourth strobe edge after the restart edge, so it is set by
+  // decided on the third strobe edge after the restart edge, so it is set by
   // time, and the strobe delay shows only as k mod 2 (k the whole bits the
   // strobe lands late), which is offset[0] ^ odd_first.  At half speed the
-  // fourth edge comes three or four full-speed bits later and the strobe
-  // lands k >> 1 bits late, so a word that keeps its latency plus three core
+  // third edge comes two or three full-speed bits later and the strobe lands
+  // k >> 1 bits late, so a word that keeps its latency plus three core
   // cycles starts at
-  //   half start = 2 + ((full start - (k mod 2)) >> 1), from 2 to 17.
+  //   half start = 1 + ((full start + 1 - (k mod 2)) >> 1), from 1 to 17.
   // Which of the two core cycles a half-speed word begins on is set by the
   // DRAM's read latency at that rate, so it is measured.  The training word
   // at half speed shows the start modulo 16 after a restart on a word tick,
   // and a start 8 bits from the rule asks for the restart a core cycle later.
   assign full_start    = 5'({word_delay, 4'(full_offset - {3'b0, odd_first})}) + {4'b0, odd_first};
   assign full_late_bit = full_offset[0] ^ odd_first;
-  assign half_start    = 5'd2 + ((full_start - {4'b0, full_late_bit}) >> 1);
+  assign half_start    = 5'((6'd1 + {1'b0, full_start} - {5'b0, full_late_bit}) >> 1) + 5'd1;
   assign half_later    = 4'(found_start - half_start[3:0] + 4'd4) >= 4'd8;
 
   assign offset    = half_speed ? half_start[3:0] : full_offset;
@@ -143,12 +145,14 @@ module dqs_train (
   // its width back from the true end of the run cut by code 0, or else its
   // own centre.  Both measure one window, so noise on a far edge and errors
   // of a period taken several times never reach the code.  When every run
-  // is cut by an end of the range the centre of the widest is taken.
+  // is cut by an end of the range the centre of the widest is taken.  A run
+  // that a failing code closes ends at run_end; one that a passing code
+  // closes ends at that code.
   assign pass         = even_pass || odd_pass;
   assign closing      = (in_run && !pass && gap == GAP_CODES) || ((in_run || pass) && code == 8'd255);
   assign close_start  = in_run ? run_start : code;
   assign close_end    = pass ? code : run_end;
-  assign close_length = 9'(close_end - close_start) + 9'd1;
+  assign close_length = !pass ? span_to_end : in_run ? span_to_code : 9'd1;
   assign close_low    = close_start == 8'd0;
   assign close_high   = close_end == 8'd255;
   assign best_centre  = best_start + 8'((best_length - 9'd1) >> 1);
@@ -167,6 +171,8 @@ module dqs_train (
       code         <= '0;
       in_run       <= 1'b0;
       run_start    <= '0;
+      span_to_code <= '0;
+      span_to_end  <= '0;
       run_end      <= '0;
       gap          <= '0;
       had_low      <= 1'b0;
@@ -194,6 +200,11 @@ module dqs_train (
       checked   <= popped;
       clear     <= 1'b0;
       last_word <= window == 16'd0 ? 16'd0 : window - 16'd1;
+
+      // lengths of the run up to this code and up to its end, ready for the
+      // decision, since neither moves while a code is measured
+      span_to_code <= 9'(code - run_start) + 9'd1;
+      span_to_end  <= 9'(run_end - run_start) + 9'd1;
 
       if (cancel) begin
         state <= IDLE;

@@ -1,9 +1,11 @@
 // ---------------------------------------------------------------------------
-// prbs_check.sv: PRBS7 checker with lock and free-running reference
+// prbs_check.sv: PRBS7 word checker with lock and free-running reference
 // ---------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-module prbs_check (
+module prbs_check #(
+  parameter int COUNT = 1
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        en,
@@ -14,75 +16,93 @@ module prbs_check (
   input  logic        clear
 );
 
-  localparam logic [4:0] LOCK_BITS = 5'd16;
-
-  typedef struct packed {
-    logic [6:0] state;
-    logic [4:0] run;
-    logic       locked;
-    logic [4:0] errors;
-  } check_t;
-
   logic [6:0]  reference;
-  logic [4:0]  run;
-  logic [32:0] total;
-  check_t      next;
+  logic [15:0] predicted;
+  logic [15:0] error;
+  logic        clean;
+  logic [4:0]  errors;
 
-  // bit by bit, so lock can fall inside a word
-  function automatic check_t check(input logic [6:0] state, input logic [4:0] run_in,
-                                   input logic locked_in, input logic [15:0] bits);
-    check_t result;
-    logic   predicted;
-    logic   error;
-    result.state  = state;
-    result.run    = run_in;
-    result.locked = locked_in;
-    result.errors = '0;
-    for (int i = 0; i < 16; i++) begin
-      predicted = result.state[5] ^ result.state[6];
-      error     = bits[i] ^ predicted;
-      if (result.locked) begin
-        result.errors = result.errors + {4'b0, error};
-        result.state  = {result.state[5:0], predicted};
-      end else begin
-        // An all-zero history restarts the run, because it is a fixed point of
-        // the recurrence that a stuck-low input would otherwise lock onto.
-        if (error || result.state == 7'd0)
-          result.run = '0;
-        else
-          result.run = result.run + 5'd1;
-        result.state = {result.state[5:0], bits[i]};
-        if (result.run == LOCK_BITS)
-          result.locked = 1'b1;
-      end
-    end
-    return result;
+  // ---------------------------------------------------------------- predicted word
+
+  // x[n] = x[n-6] ^ x[n-7], reference bit 0 holds x[n-1], word bit 0 goes first
+  assign predicted[0]  = reference[5] ^ reference[6];
+  assign predicted[1]  = reference[4] ^ reference[5];
+  assign predicted[2]  = reference[3] ^ reference[4];
+  assign predicted[3]  = reference[2] ^ reference[3];
+  assign predicted[4]  = reference[1] ^ reference[2];
+  assign predicted[5]  = reference[0] ^ reference[1];
+  assign predicted[6]  = reference[0] ^ reference[5] ^ reference[6];
+  assign predicted[7]  = reference[4] ^ reference[6];
+  assign predicted[8]  = reference[3] ^ reference[5];
+  assign predicted[9]  = reference[2] ^ reference[4];
+  assign predicted[10] = reference[1] ^ reference[3];
+  assign predicted[11] = reference[0] ^ reference[2];
+  assign predicted[12] = reference[1] ^ reference[5] ^ reference[6];
+  assign predicted[13] = reference[0] ^ reference[4] ^ reference[5];
+  assign predicted[14] = reference[3] ^ reference[4] ^ reference[5] ^ reference[6];
+  assign predicted[15] = reference[2] ^ reference[3] ^ reference[4] ^ reference[5];
+
+  // ---------------------------------------------------------------- word check
+
+  // An all-zero history never locks, because it is a fixed point of the
+  // recurrence that a stuck-low input would otherwise lock onto.
+  assign error = word ^ predicted;
+  assign clean = error == 16'd0 && reference != 7'd0;
+
+  // adder tree
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int i = 0; i < 8; i++)
+      pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 4; i++)
+      quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++)
+      octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
 
-  assign next = check(reference, run, locked, word);
+  assign errors = ones(error);
 
-  // saturating count
-  assign total = {1'b0, error_count} + {28'b0, next.errors};
-
+  // Before lock the reference takes the last seven bits received, after it
+  // the predicted ones.  Clear empties the history, so the first word after
+  // it can only set the history and a lock needs the word after.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reference   <= '0;
-      run         <= '0;
       locked      <= 1'b0;
       word_errors <= '0;
-      error_count <= '0;
     end else if (clear) begin
-      run         <= '0;
+      reference   <= '0;
       locked      <= 1'b0;
       word_errors <= '0;
-      error_count <= '0;
     end else if (en) begin
-      reference   <= next.state;
-      run         <= next.run;
-      locked      <= next.locked;
-      word_errors <= next.errors;
-      error_count <= total[32] ? '1 : total[31:0];
+      locked      <= locked || clean;
+      word_errors <= locked ? errors : 5'd0;
+      if (locked)
+        reference <= {predicted[9], predicted[10], predicted[11], predicted[12],
+                      predicted[13], predicted[14], predicted[15]};
+      else
+        reference <= {word[9], word[10], word[11], word[12],
+                      word[13], word[14], word[15]};
     end
+  end
+
+  // ---------------------------------------------------------------- error count
+
+  // word_errors holds until the next word, so the count sees it a cycle late
+  if (COUNT != 0) begin : counter
+    error_counter count (
+      .clk         (clk),
+      .rst_n       (rst_n),
+      .clear       (clear),
+      .en          (en),
+      .word_errors (word_errors),
+      .error_count (error_count)
+    );
+  end else begin : no_counter
+    assign error_count = '0;
   end
 
 endmodule

@@ -5,16 +5,15 @@
 
 // Word boundary.  The capture starts on the core clock edge where run_core
 // rises, which the sequencer places at a word tick, or at half speed a core
-// cycle later when the DRAM's words start there.  Each half samples run in
-// its own two-flop synchronizer and takes its first bit on the third edge of
-// its own polarity after that core edge, so a word begins with the bit
-// decided on the fourth strobe edge after the core edge, counting both
-// polarities.  The boundary is a fixed time after the core clock, which holds
-// the DRAM's word, so a strobe that lost or added edges while run was low
-// comes back on the same bit.
-// Which half holds the first bit (odd_first) depends on the strobe phase and
-// is trained.  The halves never exchange data in the strobe domain, because a
-// half-period path does not close at 800 MHz.
+// cycle later when the DRAM's words start there.  Each half samples run in a
+// two-flop synchronizer on its control edge, the strobe edge opposite to the
+// one that takes its bits, and its word holds the eight bits taken from the
+// first data edge after the second control edge that sees run.  The boundary
+// is a fixed time after the core clock, which holds the DRAM's word, so a
+// strobe that lost or added edges while run was low comes back on the same
+// bit.  Which half holds the first bit (odd_first) depends on the strobe
+// phase and is trained.  The halves never exchange data in the strobe domain,
+// because a half-period path does not close at 800 MHz.
 //
 // The core reads on a fixed schedule after the restart, not on the FIFO
 // flags, so the word latency is the same after every restart and in every
@@ -63,7 +62,7 @@ module rx_gearbox (
   // the even slicer decides on the rising edge and is taken on the falling one
   deserializer #(.FALLING(1'b1)) even_half (
     .sclk    (sclk),
-    .rst_n   (fall_rst_n),
+    .rst_n   (rise_rst_n),
     .run     (run_core),
     .data    (rx_even),
     .running (even_running),
@@ -73,7 +72,7 @@ module rx_gearbox (
 
   deserializer #(.FALLING(1'b0)) odd_half (
     .sclk    (sclk),
-    .rst_n   (rise_rst_n),
+    .rst_n   (fall_rst_n),
     .run     (run_core),
     .data    (rx_odd),
     .running (odd_running),
@@ -83,29 +82,31 @@ module rx_gearbox (
 
   // ---------------------------------------------------------------- order probe
 
-  // probe samples the falling half's run flag half a strobe period after it
-  // can change.  That closes at 400 MHz only, so the result is used at half
-  // speed only and the path is false for timing at 800 MHz.
-  logic probe;
-  logic probe_delayed;
+  // The even half's control edge is the rising one.  When its run flag rises,
+  // alone has sampled the odd half's flag half a strobe period after that
+  // can change: the even half started first if the odd one was not yet
+  // running.  That closes at 400 MHz only, so the result is used at half
+  // speed only and the path is bounded for that rate.
+  logic alone;
+  logic alone_delayed;
   logic running_delayed;
   logic rise;
   logic even_first;
 
   always_ff @(posedge sclk or negedge rise_rst_n) begin
     if (!rise_rst_n) begin
-      probe           <= 1'b0;
-      probe_delayed   <= 1'b0;
+      alone           <= 1'b0;
+      alone_delayed   <= 1'b0;
       running_delayed <= 1'b0;
       rise            <= 1'b0;
       even_first      <= 1'b0;
     end else begin
-      probe           <= even_running;
-      probe_delayed   <= probe;
-      running_delayed <= odd_running;
-      rise            <= odd_running & !running_delayed;
+      alone           <= !odd_running;
+      alone_delayed   <= alone;
+      running_delayed <= even_running;
+      rise            <= even_running & !running_delayed;
       if (rise)
-        even_first <= probe_delayed;
+        even_first <= alone_delayed;
     end
   end
 

@@ -64,7 +64,8 @@ module slice_ctrl (
 
   state_t      state;
   logic [2:0]  launch;
-  logic [23:0] elapsed;
+  logic [7:0]  elapsed;                  // core cycles of the time-out unit
+  logic [15:0] remaining;                // time-out units left in the step
   logic        expired;
   logic        launched;
   logic [15:0] settle_count;
@@ -74,7 +75,7 @@ module slice_ctrl (
   logic        late;
 
   assign launched = launch == LAUNCH_CYCLES;
-  assign expired  = timeout != 16'd0 && elapsed[23:8] >= timeout;
+  assign expired  = timeout != 16'd0 && remaining == 16'd0;
   assign late     = half_speed && !search_due && restart_late;
 
   // ---------------------------------------------------------------- outputs of the state
@@ -108,6 +109,7 @@ module slice_ctrl (
       state           <= OFF;
       launch          <= '0;
       elapsed         <= '0;
+      remaining       <= '0;
       settle_count    <= '0;
       stop_count      <= '0;
       fill_count      <= '0;
@@ -152,13 +154,18 @@ module slice_ctrl (
       // steps are launched, then watched until no block is busy
       if (!launched)
         launch <= launch + 3'd1;
-      if (!expired)
-        elapsed <= elapsed + 24'd1;
+      // the time-out counts down in units of 256 cycles from each launch
+      if (!expired) begin
+        elapsed <= elapsed + 8'd1;
+        if (elapsed == 8'hFF)
+          remaining <= remaining - 16'd1;
+      end
 
       if (start && !busy) begin
         state        <= ZQ;
         launch       <= '0;
         elapsed      <= '0;
+        remaining    <= timeout;
         zq_start     <= 1'b1;
         training     <= 1'b0;
         run          <= 1'b0;
@@ -185,6 +192,7 @@ module slice_ctrl (
                 state      <= VREF;
                 launch     <= '0;
                 elapsed    <= '0;
+                remaining  <= timeout;
                 vref_start <= 1'b1;
               end
             end
@@ -213,6 +221,7 @@ module slice_ctrl (
               state     <= DQS;
               launch    <= '0;
               elapsed   <= '0;
+              remaining <= timeout;
               training  <= 1'b1;
               dqs_start <= 1'b1;
             end
@@ -229,6 +238,7 @@ module slice_ctrl (
                 state           <= WORD;
                 launch          <= '0;
                 elapsed         <= '0;
+                remaining       <= timeout;
                 dqs_find_offset <= 1'b1;
               end
             end
@@ -294,6 +304,7 @@ module slice_ctrl (
               fill_count <= '0;
               launch     <= '0;
               elapsed    <= '0;
+              remaining  <= timeout;
             end
 
           LATE: begin

@@ -5,9 +5,20 @@
 
 // The transmit clock side starts reading when it sees the second word
 // written and then reads a word every eight periods, the rate the core
-// writes at, so it needs no read pointer back.  run clears the whole transmit
-// clock side at once, because nothing there outlives a stop.  One start
-// decision serves every lane, so the lanes stay on the same bit.
+// writes at, so it needs no read pointer back.  One start decision serves
+// every lane, so the lanes stay on the same bit.
+//
+// The core raises go with the second word written and drops it with run;
+// two plain flops take it to the transmit clock, and a copy in each lane
+// starts that lane's Johnson counter of plain flops, held at phase 0 by the
+// gate in its feedback until then.  Its last bit, inverted, is the lane's
+// word clock: its falling edge loads the first four bits of each half-rate
+// stream from the FIFO, its rising edge the last four and moves the read
+// pointer, and each half is read from four transmit clock periods after its
+// load on, so those paths have four periods.  The 8:1 serializer is four
+// stages of flops with one two-input gate each: a NAND of each bit and its
+// registered one-hot phase, then NAND, NOR and NAND trees of pairs.  Only the
+// read pointer, the word registers and the output flops carry the run reset.
 
 module tx_gearbox #(
   parameter int LANES = 8
@@ -28,6 +39,7 @@ module tx_gearbox #(
 
   logic                run_core;
   logic [3:0]          written;
+  logic                go;
   logic [16*LANES-1:0] entries [4];
 
   function automatic logic [1:0] entry(input logic [3:0] code);
@@ -36,10 +48,12 @@ module tx_gearbox #(
 
   assign taken = take && run_core;
 
+  // go rises with the second word written and falls with run
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       run_core <= 1'b0;
       written  <= '0;
+      go       <= 1'b0;
       for (int i = 0; i < 4; i++)
         entries[i] <= '0;
     end else begin
@@ -48,6 +62,10 @@ module tx_gearbox #(
         written <= '0;
       else if (taken)
         written <= {written[2:0], !written[3]};
+      if (!run_core)
+        go <= 1'b0;
+      else if (taken && written == 4'b0001)
+        go <= 1'b1;
       if (taken)
         entries[entry(written)] <= word;
     end
@@ -55,9 +73,9 @@ module tx_gearbox #(
 
   // ---------------------------------------------------------------- transmit clock side
 
-  logic       run_rst_n;
-  logic [2:1] written_sync;
-  logic       second;
+  logic run_rst_n;
+  logic go_meta;
+  logic go_sync;
 
   // run is low whenever the domain reset changes, so the AND cannot glitch
   reset_sync run_reset (
@@ -66,69 +84,131 @@ module tx_gearbox #(
     .rst_n  (run_rst_n)
   );
 
-  synchronizer #(.WIDTH(2)) written_to_tx (
-    .clk   (tx_clk),
-    .rst_n (tx_rst_n),
-    .d     (written[2:1]),
-    .q     (written_sync)
-  );
-
-  // Johnson code 0011, two words written
-  always_ff @(posedge tx_clk or negedge run_rst_n) begin
-    if (!run_rst_n)
-      second <= 1'b0;
-    else
-      second <= written_sync[1] & !written_sync[2];
+  // plain flops: go is known from reset on, so these are two edges later
+  always_ff @(posedge tx_clk) begin
+    go_meta <= go;
+    go_sync <= go_meta;
   end
+
+  // one-hot phase of a Johnson state, a NOR of the counter and its complement
+  function automatic logic [7:0] phases(input logic [3:0] code, input logic [3:0] code_b);
+    return {!(code_b[3] | code[2]), !(code_b[2] | code[1]), !(code_b[1] | code[0]),
+            !(code_b[3] | code_b[0]), !(code_b[2] | code[3]), !(code_b[1] | code[2]),
+            !(code_b[0] | code[1]), !(code[3] | code[0])};
+  endfunction
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
     logic        started;
-    logic [7:0]  slot;
-    logic        load;
+    logic [3:0]  johnson;
+    logic [3:0]  johnson_b;
+    logic        clock_bit;
+    logic [7:0]  state;
+    logic [7:0]  phase;
+    logic        word_clock;
     logic [1:0]  read;
-    logic        lead;
-    logic [15:0] low;
-    logic [15:0] high;
     logic [15:0] next;
-    logic [7:0]  even_shift;
-    logic [7:0]  odd_shift;
-    logic [7:0]  next_even;
-    logic [7:0]  next_odd;
+    logic [3:0]  even_low;
+    logic [3:0]  even_high;
+    logic [3:0]  odd_low;
+    logic [3:0]  odd_high;
+    logic [7:0]  even_word;
+    logic [7:0]  odd_word;
+    logic [7:0]  even_taken;
+    logic [7:0]  odd_taken;
+    logic [3:0]  even_pairs;
+    logic [3:0]  odd_pairs;
+    logic [1:0]  even_halves;
+    logic [1:0]  odd_halves;
+    logic        even_bit;
+    logic        odd_bit;
 
-    for (genvar i = 0; i < 8; i++) begin : split
-      assign next_even[i] = next[2 * i];
-      assign next_odd[i]  = next[2 * i + 1];
+    // A start flop of its own in every lane, and a copy of the counter's last
+    // bit for the clock, all kept from being merged: one flop cannot drive
+    // eight lanes' counters at 800 MHz, nor a clock and a counter's feedback.
+    (* keep *)
+    always_ff @(posedge tx_clk) begin
+      started   <= go_sync;
+      johnson   <= {johnson[2:0], !johnson[3] && started};
+      johnson_b <= {johnson_b[2:0], !(johnson_b[3] && started)};
+      clock_bit <= johnson[2];
     end
 
-    // two-bit Johnson read pointer 00, 01, 11, 10 and a two-stage entry select
-    always_ff @(posedge tx_clk or negedge run_rst_n) begin
+    // Bit k of a word is read on the edge k + 7 after the counter leaves
+    // phase 0, the first half four edges after its load and the second half
+    // four edges after its own, so phase k is registered from state 6 + k.
+    always_ff @(posedge tx_clk)
+      phase <= {state[5:0], state[7:6]};
+
+    assign state      = phases(johnson, johnson_b);
+
+    // the word clock is the counter's last bit, inverted
+    clock_inverter word_clock_driver (
+      .a (clock_bit),
+      .y (word_clock)
+    );
+
+    // ------------------------------------------------ word clock
+
+    always_ff @(negedge word_clock or negedge run_rst_n) begin
       if (!run_rst_n) begin
-        started    <= 1'b0;
-        slot       <= 8'b0000_0001;
-        load       <= 1'b0;
-        read       <= '0;
-        lead       <= 1'b1;
-        low        <= '0;
-        high       <= '0;
-        next       <= '0;
-        even_shift <= '0;
-        odd_shift  <= '0;
+        even_low <= '0;
+        odd_low  <= '0;
       end else begin
-        started    <= started | second;
-        slot       <= {slot[6:0] & {7{started}}, slot[7] | !started};
-        load       <= slot[7];
-        lead       <= !read[1];
-        read       <= load ? {read[0], lead} : read;
-        low        <= read[0] ? entries[1][16 * lane +: 16] : entries[0][16 * lane +: 16];
-        high       <= read[0] ? entries[2][16 * lane +: 16] : entries[3][16 * lane +: 16];
-        next       <= read[1] ? high : low;
-        even_shift <= load ? next_even : {1'b0, even_shift[7:1]};
-        odd_shift  <= load ? next_odd : {1'b0, odd_shift[7:1]};
+        for (int i = 0; i < 4; i++) begin
+          even_low[i] <= next[2 * i];
+          odd_low[i]  <= next[2 * i + 1];
+        end
       end
     end
 
-    assign tx_even[lane] = even_shift[0];
-    assign tx_odd[lane]  = odd_shift[0];
+    // two-bit Johnson read pointer 00, 01, 11, 10, moved after the second half
+    always_ff @(posedge word_clock or negedge run_rst_n) begin
+      if (!run_rst_n) begin
+        even_high <= '0;
+        odd_high  <= '0;
+        read      <= '0;
+      end else begin
+        for (int i = 0; i < 4; i++) begin
+          even_high[i] <= next[2 * i + 8];
+          odd_high[i]  <= next[2 * i + 9];
+        end
+        read <= {read[0], !read[1]};
+      end
+    end
+
+    assign even_word = {even_high, even_low};
+    assign odd_word  = {odd_high, odd_low};
+    assign next      = read[1] ? (read[0] ? entries[2][16 * lane +: 16] : entries[3][16 * lane +: 16])
+                               : (read[0] ? entries[1][16 * lane +: 16] : entries[0][16 * lane +: 16]);
+
+    // ------------------------------------------------ 8:1 serializers
+
+    always_ff @(posedge tx_clk) begin
+      even_taken <= ~(even_word & phase);
+      odd_taken  <= ~(odd_word & phase);
+      for (int i = 0; i < 4; i++) begin
+        even_pairs[i] <= !(even_taken[2 * i] & even_taken[2 * i + 1]);
+        odd_pairs[i]  <= !(odd_taken[2 * i] & odd_taken[2 * i + 1]);
+      end
+      for (int i = 0; i < 2; i++) begin
+        even_halves[i] <= !(even_pairs[2 * i] | even_pairs[2 * i + 1]);
+        odd_halves[i]  <= !(odd_pairs[2 * i] | odd_pairs[2 * i + 1]);
+      end
+    end
+
+    // the output flops are known from reset on, with or without a clock
+    always_ff @(posedge tx_clk or negedge run_rst_n) begin
+      if (!run_rst_n) begin
+        even_bit <= 1'b0;
+        odd_bit  <= 1'b0;
+      end else begin
+        even_bit <= !(even_halves[0] & even_halves[1]);
+        odd_bit  <= !(odd_halves[0] & odd_halves[1]);
+      end
+    end
+
+    assign tx_even[lane] = even_bit;
+    assign tx_odd[lane]  = odd_bit;
   end
 
 endmodule

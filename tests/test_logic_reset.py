@@ -18,7 +18,13 @@ import logic_reset  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "logic_reset.py")
 FAULT = os.path.join(ROOT, "tests", "faults", "reset_rx_word.patch")
-REPORT = "cycles_checked = 2000\noutput_bits = 323\nunknown_outputs = {}\n"
+REPORT = ("cycles_checked = 26496\ntx_edges_checked = 62443\noutput_bits = 330\n"
+          "unknown_outputs = {}\ninputs_forced = 0\nstates_reached = 3\n"
+          "words_received = 525\nwords_sent = 547\n")
+NAMED = "unknown output rx_word from cycle 1 to cycle 17941\n"
+
+# rx_word is loaded by the first word of mission only
+RX_WORD_BITS = 128
 
 
 def bench(*arguments):
@@ -26,31 +32,56 @@ def bench(*arguments):
                           env={**os.environ, "PYTHONDONTWRITEBYTECODE": "1"})
 
 
-def unknown(result):
+def printed(result):
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert len(lines) == 1 and re.fullmatch(r"unknown_outputs = \d+", lines[0]), result.stdout
-    return int(lines[0].split("=")[1])
+    found = dict(re.findall(r"^(\w+) = (\d+(?:\.\d+)?)$", result.stdout, re.MULTILINE))
+    unknown = re.findall(r"^unknown output (\w+) from cycle \d+ to cycle \d+$", result.stdout,
+                         re.MULTILINE)
+    assert set(found) == set(logic_reset.NAMES) | {"reset_cpu_seconds"}, result.stdout
+    return {name: float(value) for name, value in found.items()}, unknown
 
 
 # ---------------------------------------------------------------- report
 
 def test_figures_of_a_report():
-    text = "some line\n" + REPORT.format(3) + "reset_bench.sv:104: $finish called\n"
-    assert logic_reset.figures(text)["unknown_outputs"] == 3
+    text = "some line\n" + NAMED + REPORT.format(128) + "reset_bench.sv:354: $finish called\n"
+    found, unknown = logic_reset.figures(text)
+    assert found["unknown_outputs"] == 128 and found["states_reached"] == 3
+    assert unknown == {"rx_word": (1, 17941)}
+
+
+def test_figures_of_a_clean_report():
+    found, unknown = logic_reset.figures(REPORT.format(0))
+    assert found["unknown_outputs"] == 0 and unknown == {}
 
 
 @pytest.mark.parametrize("text", [
-    "",                                                      # nothing
-    REPORT.format(0).replace("unknown_outputs = 0\n", ""),   # no figure
-    REPORT.format(0) + "unknown_outputs = 0\n",              # twice
-    REPORT.format("x"),                                      # not a number
-    REPORT.format(0).replace("2000", "1999"),                # short run
-    REPORT.format(324),                                      # more than the outputs
+    "",                                                              # nothing
+    REPORT.format(0).replace("unknown_outputs = 0\n", ""),           # no figure
+    REPORT.format(0) + "unknown_outputs = 0\n",                      # twice
+    REPORT.format("x"),                                              # not a number
+    REPORT.format(0).replace("states_reached = 3", "states_reached = 4"),   # a state too many
+    REPORT.format(0).replace("cycles_checked = 26496", "cycles_checked = 0"),
+    REPORT.format(0).replace("tx_edges_checked = 62443", "tx_edges_checked = 0"),
+    REPORT.format(0).replace("words_received = 525", "words_received = 0"),
+    REPORT.format(0).replace("words_sent = 547", "words_sent = 0"),
+    NAMED + REPORT.format(331),                                      # more than the outputs
+    REPORT.format(128),                                              # a count with no output named
+    NAMED + REPORT.format(0),                                        # an output named, no count
+    "unknown output rx_word from cycle 1\n" + REPORT.format(128),   # garbled name line
+    NAMED.replace("cycle 1 ", "cycle 17942 ") + REPORT.format(128),  # ends before it starts
 ])
 def test_figures_reject(text):
     with pytest.raises(ValueError):
         logic_reset.figures(text)
+
+
+def test_short_sequence_is_a_figure():
+    """A sequence stopped short is reported, for its row to fail, not a crash."""
+    text = (REPORT.format(0).replace("states_reached = 3", "states_reached = 2")
+            .replace("words_received = 525", "words_received = 0"))
+    found, _ = logic_reset.figures(text)
+    assert found["states_reached"] == 2 and found["words_received"] == 0
 
 
 def test_missing_logic_fails(tmp_path):
@@ -59,9 +90,13 @@ def test_missing_logic_fails(tmp_path):
     assert "unknown_outputs" not in result.stdout
 
 
-# ---------------------------------------------------------------- planted fault
+# ---------------------------------------------------------------- design and planted fault
 
-# The design's own run is the sign-off's logic bench, so it is not repeated here.
+def test_design_leaves_no_unknown_output(tmp_path):
+    found, unknown = printed(bench("--build", str(tmp_path / "build")))
+    assert found["unknown_outputs"] == 0, unknown
+    assert found["states_reached"] == 3
+
 
 def test_planted_register_without_reset(tmp_path):
     if shutil.which("patch") is None:
@@ -71,4 +106,7 @@ def test_planted_register_without_reset(tmp_path):
         applied = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], stdin=patch_file,
                                  capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert unknown(bench("--logic", str(tmp_path / "logic"), "--build", str(tmp_path / "build"))) > 0
+    result = bench("--logic", str(tmp_path / "logic"), "--build", str(tmp_path / "build"))
+    found, unknown = printed(result)
+    assert found["unknown_outputs"] == RX_WORD_BITS
+    assert unknown == ["rx_word"]

@@ -15,17 +15,26 @@ SEED  = 1
 # module and the number of cocotb tests in its bench
 UNITS = {
     "prbs_gen":   3,
-    "prbs_check": 7,
-    "hist_train": 7,
+    "prbs_check": 9,
+    "hist_train": 9,
     "zq_cal":     8,
 }
+
+# modules that a unit instantiates
+PARTS = {
+    "prbs_check": ["error_counter"],
+}
+
+
+def sources(module):
+    return [ROOT / "logic" / f"{name}.sv" for name in [module] + PARTS.get(module, [])]
 
 
 @pytest.mark.parametrize("module", UNITS)
 def test_unit(module, monkeypatch):
     build = BUILD / module
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "logic" / f"{module}.sv"], hdl_toplevel=module,
+    runner.build(sources=sources(module), hdl_toplevel=module,
                  build_dir=build, always=True)
 
     # the runner hands sys.path to the simulator's Python
@@ -36,3 +45,17 @@ def test_unit(module, monkeypatch):
 
     # a bench that ran fewer tests than it holds fails too
     assert get_results(results) == (UNITS[module], 0)
+
+
+def test_checker_without_count(monkeypatch):
+    build = BUILD / "prbs_check_no_count"
+    runner = get_runner("icarus")
+    runner.build(sources=sources("prbs_check"), hdl_toplevel="prbs_check",
+                 build_dir=build, always=True, parameters={"COUNT": 0})
+
+    # the same bench, whose cases expect a count of zero without the counter
+    monkeypatch.syspath_prepend(str(ROOT))
+    monkeypatch.syspath_prepend(str(BENCH))
+    results = runner.test(test_module="prbs_check_cocotb", hdl_toplevel="prbs_check",
+                          build_dir=build, seed=SEED)
+    assert get_results(results) == (UNITS["prbs_check"], 0)

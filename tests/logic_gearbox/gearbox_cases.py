@@ -355,10 +355,11 @@ class Transmit:
         cocotb.start_soon(Clock(dut.clk, CORE_PS, "ps").start())
         await Timer(3170, "ps")
         self.rate(FULL_UI)
-        cocotb.start_soon(self.serial())
         for _ in range(4):
             await RisingEdge(dut.clk)
         dut.rst_n.value = 1
+        # the serializers' plain flops are known a few periods into reset
+        cocotb.start_soon(self.serial())
 
     def rate(self, ui):
         if self.clock is not None:

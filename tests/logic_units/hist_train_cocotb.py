@@ -6,9 +6,11 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer, with_timeout
+from cocotb.utils import get_sim_time
 
 from model.histogram import (
-    CODES, analyse, attenuate, dac_vref, monitor_counts, pod_levels, train,
+    CODES, analyse, attenuate, dac_vref, monitor_counts, monitor_probability, pod_levels,
+    train,
 )
 
 PERIOD       = 10                   # ns
@@ -22,9 +24,17 @@ MID_CODE     = 64
 FOM_MAX      = 65535
 SEED         = 1
 
-# hist_train states
+# hist_train states and evaluation stages
 STEP   = 2
 FINISH = 3
+READY  = 0
+
+# Evaluation cycles after a code ends: the next code ends CODE_STAGES cycles
+# later at the soonest, HALF_STAGES after code 67, and a sweep's result is
+# ranked EVALUATION cycles after its last code.
+CODE_STAGES = 10
+HALF_STAGES = 38
+EVALUATION  = 71
 
 
 # ---------------------------------------------------------------- inputs
@@ -66,6 +76,14 @@ class Recorder:
         return counts
 
 
+def sweep_cycles(settle, samples):
+    """Core cycles of one sweep, from its first dwell to the next sweep's."""
+    dwell = settle + max(samples, 1)
+    codes = sum(max(dwell, HALF_STAGES if code - 1 == 67 else CODE_STAGES) + 1
+                for code in range(1, CODES))
+    return dwell + codes + EVALUATION + 1
+
+
 # ---------------------------------------------------------------- bench
 
 async def reset(dut):
@@ -97,7 +115,7 @@ def check_sweep(dut, sweep, where):
         "lower code":  int(dut.low_code.value),
         "upper code":  int(dut.best.value),
         "lower valid": bool(int(dut.low_valid.value)),
-        "upper valid": bool(int(dut.half_valid.value)),
+        "upper valid": bool(int(dut.high_valid.value)),
         "N_MAX":       dut.low_narrow.value.to_signed(),
         "upper diff":  dut.largest.value.to_signed(),
         "fom":         int(dut.fom.value),
@@ -141,17 +159,25 @@ async def drive(dut, sweeps, settle):
             await falling_edges(dut, ones)
         dut.mon.value = 0
         await falling_edges(dut, samples - ones + 2)
-        assert int(dut.state.value) == STEP and int(dut.count.value) == ones, \
-            f"sweep {index} code {code}"
+        held = int(dut.state.value) == STEP or int(dut.holding.value)
+        assert held and int(dut.count.value) == ones, f"sweep {index} code {code}"
 
+        # the sweep's result once its last code is evaluated, after the
+        # previous code's evaluation at a short dwell
         if code == CODES - 1:
-            await FallingEdge(dut.clk)
-            assert int(dut.state.value) == FINISH
+            for _ in range(CODE_STAGES + EVALUATION + 2):
+                await FallingEdge(dut.clk)
+                if int(dut.state.value) == FINISH and int(dut.stage.value) == READY:
+                    break
+            assert int(dut.state.value) == FINISH and int(dut.stage.value) == READY
             check_sweep(dut, sweep, f"sweep {index} at {termination} ohm")
 
 
 async def run(dut, draw, coarse=COARSE, fine=FINE, settle=SETTLE):
-    """Train the model and the logic on the same draws and compare them."""
+    """Train the model and the logic on the same draws and compare them.
+
+    Returns the model's training and the core cycles from start to done.
+    """
     assert settle >= 2
     recorder = Recorder(draw)
     result = train(recorder, TERMINATIONS, coarse, fine)
@@ -163,11 +189,13 @@ async def run(dut, draw, coarse=COARSE, fine=FINE, settle=SETTLE):
     dut.start.value = 1
     await FallingEdge(dut.clk)
     dut.start.value = 0
+    started = get_sim_time("ns") - PERIOD / 2
     assert int(dut.busy.value) == 1
 
-    # four sweeps at most, each code settle, samples and one step
-    limit = CODES * (3 * (settle + coarse + 1) + settle + fine + 1) + 16
+    # four sweeps at most
+    limit = 3 * sweep_cycles(settle, coarse) + sweep_cycles(settle, fine) + 16
     await with_timeout(RisingEdge(dut.done), PERIOD * limit, "ns")
+    cycles = round((get_sim_time("ns") - started) / PERIOD)
     await FallingEdge(dut.clk)
     assert await driver == len(recorder.sweeps)
 
@@ -189,7 +217,7 @@ async def run(dut, draw, coarse=COARSE, fine=FINE, settle=SETTLE):
         "busy":      0,
     }
     assert logic == model
-    return result
+    return result, cycles
 
 
 # ---------------------------------------------------------------- cases
@@ -200,7 +228,7 @@ async def gaussian_inputs_match_model(dut):
     rng = np.random.default_rng(SEED)
     for cases, best in [({120: (0.320, 0.010), 60: (0.200, 0.020), 40: (0.120, 0.040)}, 120),
                         ({120: (0.120, 0.040), 60: (0.200, 0.020), 40: (0.320, 0.010)}, 40)]:
-        result = await run(dut, gaussian(cases, rng))
+        result, _ = await run(dut, gaussian(cases, rng))
         assert not result.timed_out and result.termination == best
         assert abs(dac_vref(result.vref_code, VDD) - CENTRE) <= 0.015
 
@@ -213,19 +241,19 @@ async def pod_levels_match_model(dut):
 
     def draw(termination, samples):
         return monitor_counts(levels[termination], VDD, samples, rng, noise_sigma=0.02)
-    result = await run(dut, draw)
+    result, _ = await run(dut, draw)
     assert not result.timed_out
 
 
 @cocotb.test()
 async def flat_input_times_out(dut):
     await reset(dut)
-    result = await run(dut, flat())
+    result, _ = await run(dut, flat())
     assert result.timed_out and set(result.fom.values()) == {0}
 
     # Binomial noise of a flat input passes the 1.6 rule at 64 samples a code,
     # so the noisy case runs at the coarse count of the registers' reset.
-    result = await run(dut, flat(np.random.default_rng(SEED)), coarse=4096)
+    result, _ = await run(dut, flat(np.random.default_rng(SEED)), coarse=4096)
     assert result.timed_out and set(result.fom.values()) == {0}
 
 
@@ -234,7 +262,7 @@ async def random_monitor_times_out(dut):
     await reset(dut)
     rng = np.random.default_rng(SEED)
     for _ in range(2):
-        result = await run(dut, random_monitor(rng))
+        result, _ = await run(dut, random_monitor(rng))
         assert result.timed_out and set(result.fom.values()) == {0}
 
 
@@ -247,7 +275,7 @@ async def fine_sweep_without_peaks_times_out(dut):
         if samples == FINE:
             return np.full(CODES, samples // 2)
         return good(termination, samples)
-    result = await run(dut, draw)
+    result, _ = await run(dut, draw)
     assert result.termination is not None and result.timed_out
 
 
@@ -261,7 +289,7 @@ async def saturated_fom_keeps_full_order(dut):
 
     def draw(termination, samples):
         return monitor_counts(levels, VDD, samples, rng, noise_sigma=noise[termination])
-    result = await run(dut, draw, coarse=3072)
+    result, _ = await run(dut, draw, coarse=3072)
     assert all(fom > FOM_MAX for fom in result.fom.values())
     assert result.termination == 60 and not result.timed_out
 
@@ -282,5 +310,41 @@ async def abort_stops_training(dut):
         assert int(dut.busy.value) == 0 and int(dut.done.value) == 0
 
     # a new start runs a whole training
-    result = await run(dut, flat())
+    result, _ = await run(dut, flat())
     assert result.timed_out
+
+
+@cocotb.test()
+async def shortest_dwell_waits_for_evaluation(dut):
+    """Dwells of 4 and 6 cycles, shorter than a code's evaluation, hold each code."""
+    await reset(dut)
+
+    def draw(termination, samples):
+        probability = monitor_probability(two_levels(0.200), VDD, noise_sigma=0.020)
+        return np.rint(probability * samples).astype(int)
+    result, cycles = await run(dut, draw, coarse=4, fine=2, settle=2)
+    assert not result.timed_out and result.termination == 120
+    assert cycles == 3 * sweep_cycles(2, 4) + sweep_cycles(2, 2)
+
+    # a monitor at random still times out
+    rng = np.random.default_rng(SEED)
+    result, cycles = await run(dut, random_monitor(rng), coarse=4, fine=2, settle=2)
+    assert result.timed_out
+    assert cycles == 3 * sweep_cycles(2, 4)
+
+
+@cocotb.test()
+async def evaluation_adds_under_a_cycle_a_code(dut):
+    """At the logic bench's settings the evaluation adds under a cycle a code."""
+    await reset(dut)
+
+    def draw(termination, samples):
+        probability = monitor_probability(two_levels(0.200), VDD, noise_sigma=0.010)
+        return np.rint(probability * samples).astype(int)
+    result, cycles = await run(dut, draw, coarse=16, fine=64, settle=4)
+    assert not result.timed_out
+    assert cycles == sum(sweep_cycles(4, samples) for samples in (16, 16, 16, 64))
+
+    # without evaluation cycles: a dwell and a step a code, one cycle a sweep
+    old = sum(CODES * (4 + samples + 1) + 1 for samples in (16, 16, 16, 64))
+    assert old < cycles < old + 4 * CODES

@@ -173,7 +173,13 @@ CPU-minutes of every bench and the pending list. Other targets: `make block
 NAME=strongarm CORNER=slow` runs one block testbench (also at the crossed
 corners slow_cold, fast_hot_low, slow_rc_low and fast_rc_high), and `make plots
 CORNER=slow` redraws the channel plot and that corner's pad eye in `doc/` from the
-last `make lane CORNER=slow` (it needs matplotlib).
+last `make lane CORNER=slow` (it needs matplotlib). `make sta` times the logic
+before placement: a Yosys synthesis onto sky130_fd_sc_hd, the resizer's
+buffering for the kit's slew, load and fanout limits, and OpenSTA at
+ss_100C_1v60 for setup and ff_n40C_1v95 for hold with a 5 % derate, on the
+constraints that the flow will use (`flow/dataslice_logic.sdc`); it prints the
+worst slack of each clock, the cell and flop counts and its CPU, and is
+recorded in the design notes (section 10), not judged as a row.
 
 ## 6. Sign-off
 
@@ -194,7 +200,7 @@ Three planted faults stand, each a patch that the run applies to a copy:
 |---|---|---|
 | `zq_crossed_trim` | two driver trim gates crossed | zq_pulldown |
 | `predriver_pullup_gate` | the NMOS that pulls the base pull-up leg's gate low entered at 2.067 um for 20.67 um | vref_training |
-| `logic_word_counter` | the deserializer's word slot keeps counting while capture is stopped | logic_failures |
+| `logic_order_probe` | the half-speed order probe records the halves the wrong way round | logic_failures |
 
 The model, vref and lane benches check three things that the configuration's
 kind does not: that the header of the run holds the corner's process,
@@ -213,4 +219,5 @@ the same bench (a missing vector, an unparsed line or a failed run stops it).
 | `model/` | PRBS, histogram training, the edge model with peak distortion, the sampler's tables, the full Vref sweep and the lane measurements in Python |
 | `tests/` | pytest; inputs the project writes go in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `flow/` | synthesis, constraints and the pre-placement timing run of the logic (`make sta`) |
 | `doc/` | design review, design notes and plots |
