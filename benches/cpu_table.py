@@ -16,6 +16,10 @@ import re
 import sys
 
 FIGURE = re.compile(r"^cpu_seconds\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
+
+# The logic bench's command runs the reset test before the cases, and the
+# reset test prints its own CPU under this name.
+RESET = re.compile(r"^reset_cpu_seconds\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
 WALL = re.compile(r"^wall_seconds\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
@@ -44,12 +48,13 @@ def table_with_wall(folder):
             continue
         with open(path, errors="replace") as handle:
             text = handle.read()
-        found, wall = FIGURE.findall(text), WALL.findall(text)
+        found, wall, reset = FIGURE.findall(text), WALL.findall(text), RESET.findall(text)
         runs, seconds, missing, longest = rows.get(bench, (0, 0.0, 0, 0.0))
         if wall:
             longest = max(longest, float(wall[-1]))
         if found:
-            rows[bench] = (runs + 1, seconds + float(found[-1]), missing, longest)
+            spent = float(found[-1]) + (float(reset[-1]) if reset else 0.0)
+            rows[bench] = (runs + 1, seconds + spent, missing, longest)
         else:
             rows[bench] = (runs + 1, seconds, missing + 1, longest)
     return rows

@@ -27,6 +27,12 @@ def test_sums_by_bench_and_counts_missing(tmp_path):
     assert rows["zq"] == (1, 0.0, 1)
 
 
+def test_reset_test_counts_with_the_logic_cases(tmp_path):
+    log(tmp_path, ["dataslice", "spec", "logic"],
+        "unknown_outputs = 0\nreset_cpu_seconds = 70.5\nfailures = 0\ncpu_seconds = 250.0\n")
+    assert cpu_table.table(str(tmp_path))["logic"] == (1, pytest.approx(320.5), 0)
+
+
 def test_fault_runs_are_kept_apart(tmp_path):
     log(tmp_path, ["dataslice", "faults", "zq", "spec", "zq", "typical"], "cpu_seconds = 30\n")
     assert cpu_table.table(str(tmp_path)) == {"faults/zq": (1, pytest.approx(30.0), 0)}
