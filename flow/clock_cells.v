@@ -9,6 +9,10 @@ module clock_inverter (
   output y
 );
 
+  // The smallest clock inverter: a word clock should come later than the
+  // strobe edge that makes it, since its registers take the shift register
+  // half a strobe period after its last bit, and the clock tree buffers
+  // after it.  With clkinv_2 the receive entries had -0.011 to +0.012 ns.
   sky130_fd_sc_hd__clkinv_1 inverter (.A(a), .Y(y));
 
 endmodule

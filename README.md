@@ -37,7 +37,7 @@ out alike and the histogram's midpoint sits on the data eye's centre.
 
 ## 2. Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 2058ef7
+Every figure below is from one `.ci/run` on a clean clone of commit a549b0c
 (`signoff run` of `signoff/dataslice.toml`, the bench named in the last
 column), at typical (tt, 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and
 capacitors high) and fast (ff, 1.89 V, -40 C, low). The last column also says
@@ -65,6 +65,7 @@ from 20 mismatch samples at slow) at 3 sigma.
 | half_speed_errors in half_speed_bits at 0.8 Gb/s | 0 in at least 10^6 | 0 in 1,000,064 | 0 in 1,000,064 | 0 in 1,000,064 | model, logic on the model |
 | timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.641 | 0.643 | 0.645 | model |
 | logic_failures, logic_cases, logic_unknown | 0, at least 6, 0 | 0, 21, 0 | | | logic (cocotb and Icarus) |
+| logic_reset_states (project row): mission, idle and mission again reached in the reset test | at least 3 | 3 | | | logic (Icarus) |
 | zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq, schematic |
 | zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.97 to 41.22 | | | zq, schematic |
 | dqs_monotonic | 1 | 1 | 1 | 1 | dqs, schematic |
@@ -128,33 +129,33 @@ DAC at every corner, from the driver and odt as measured there.
 ## 4. CPU
 
 Each bench prints its own CPU time (`cpu_seconds`, its process and every
-ngspice, Verilator or Icarus run it waited for) and its time on the clock
-(`wall_seconds`), and `.ci/run` sums the CPU by bench and gives the longest
-run of each on the clock. The figures below are from a second clean-clone
-`.ci/run`, of commit 3397a34 (the design of section 2, whose figures it gave
-again to the last digit), on an 8-core machine with nothing else running,
-where `make test` took 48.7 minutes on the clock and 315 CPU-minutes (user and
-system). The dqs bench, whose circuits did not change, took 41.4 CPU-minutes
-against 24.6 in the run before this work, so part of every rise below is the
-machine's.
+ngspice, Verilator or Icarus run it waited for; the logic bench adds its reset
+test's) and its time on the clock (`wall_seconds`), and `.ci/run` sums the CPU
+by bench and gives the longest run of each on the clock. The figures below are
+from the clean-clone `.ci/run` of commit a549b0c on an 8-core machine with
+nothing else running, where `make test` took 56.8 minutes on the clock and
+334 CPU-minutes (user and system). Its sign-off figures were those of the
+runs of commits 2058ef7 and 3397a34 to the last digit, and its logic the
+restructured logic of design notes section 10.
 
 | bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
 |---|---|---|---|---|
-| lane | 3 | 104.1 | 40.3 | 45 |
-| model | 3 | 59.1 | 15.7 | 30 |
-| vref | 3 + 5 samples | 53.6 | 4.1 | 32 |
-| dqs | 3 | 41.4 | 22.9 | 22 |
-| logic (cocotb cases and the Icarus reset test) | 1 | 5.5 | 8.9 | 5 |
-| zq, dac, channel, edge, pin, odt, ring | 26 | 23.8 | 3.5 | 11 |
-| faults: zq row, vref row (three corners each) and logic row | 7 | 23.0 | 5.0 | 25 |
-| total | | 310.4 | | 225 with the flow and layout |
+| lane | 3 | 109.0 | 42.2 | 45 |
+| model | 3 | 53.8 | 13.9 | 30 |
+| vref | 3 + 5 samples | 56.2 | 3.9 | 32 |
+| dqs | 3 | 44.7 | 25.0 | 22 |
+| logic (cocotb cases and the Icarus reset test) | 1 | 8.3 | 7.5 | 5 |
+| zq, dac, channel, edge, pin, odt, ring | 26 | 24.5 | 4.4 | 11 |
+| faults: zq row, vref row (three corners each) and logic row | 7 | 33.7 | 6.6 | 25 |
+| total | | 330.1 | | 225 with the flow and layout |
 
 A run's time-out is on the clock, so every bench that runs more than a few
-minutes sets `minutes` in `signoff/dataslice.toml` from its longest run here,
-with a 2-core machine in mind: lane 150, dqs 90, model 60, vref 40 and logic
-20. The lane, model, vref and dqs benches are over their lines, and
-`budget-cpu` in `signoff/pending` holds them. On a 2-core machine this `make test` would
-take about 155 minutes, past the 120 that CI allows.
+minutes sets `minutes` in `signoff/dataslice.toml` from its longest run, with
+a 2-core machine in mind: lane 150, dqs 90, model 60, vref 40 and logic 20.
+The lane, model, vref, dqs and logic benches are over their lines, and
+`budget-cpu` in `signoff/pending` holds them. On a 2-core machine this `make
+test` would take about 167 minutes, past the 120 that CI allows. `make sta`
+(130 CPU-seconds) is not part of `make test`.
 
 ## 5. Use
 
