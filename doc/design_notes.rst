@@ -1129,7 +1129,11 @@ it low from time 0 the strobe reset synchronizers never reset in simulation.
 With the plain transmit flops, the outputs stayed unknown until the transmit
 clock first ran (16 bits); the output flops now carry the run reset.  The run
 gives 0 unknown bits on the logic and 128 (``rx_word``) with the planted
-fault, in 26,496 core cycles (``logic_reset.py``).
+fault, in about 26,500 core cycles (runs of ``logic_reset.py`` by hand;
+``tests/test_logic_reset.py`` asserts both counts, and passed in the
+clean-clone run of commit a549b0c).  A sequence that stops short is a figure
+judged by the project row ``logic_reset_states``, not a crash of the bench,
+so that a planted logic slip fails rows (note 10.7).
 
 10.7 Planted logic fault re-made
 --------------------------------
@@ -1173,3 +1177,22 @@ core reset's fanout put recovery at -97 ns, and with them the gain buffers
 on the counters' fanout took 0.2 ns from the 800 MHz paths, which the clock
 copy and the complement counter of note 10.1 gave back.  These are figures
 before placement: the flow's slack rows judge the routed logic.
+
+10.10 Constraints chosen on the way
+-----------------------------------
+The first constraint file bounded every asynchronous crossing at one strobe
+period, 1.25 ns.  A reset flop's clock to output (0.93 to 1.04 ns under load)
+and a plain flop's set-up (0.30 to 0.46 ns) missed it by up to 0.18 ns on
+paths with no gate at all: the run flag into the strobe side's synchronizer
+and the Johnson pointer bits into the core's.  The bound was taken from the
+read schedule instead: a synchronizer input may take two strobe periods
+(2.5 ns), which moves the capture's first edge by at most one strobe period
+inside the schedule's 1.5 words of margin, and a pointer steps once a word
+(10 ns), so its bits are never two steps apart.  The FIFO entry paths keep
+their 5 ns bound against the 15 ns between a write and its read.  Two
+exceptions are stated in the constraint file with their reasons: the order
+probe's flops are timed at the half-speed period, the only rate that uses
+them, and recovery and removal into the word clocks' flops are false paths,
+because a word clock stands still while its reset changes (the receive
+counters are held at phase 0 until run, the transmit counters until go).
+Figures: ``make sta``, note 10.9.
