@@ -40,9 +40,9 @@ HARNESS_SOURCES = $(wildcard logic/*.sv) logic/bench/slice_model.sv logic/bench/
 
 verilate: build/verilator/model_top/Vmodel_top
 
-build/verilator/model_top/Vmodel_top: $(HARNESS_SOURCES)
+build/verilator/model_top/Vmodel_top: $(HARNESS_SOURCES) logic/bench/register_map.svh
 	@mkdir -p build/verilator/model_top
-	verilator --binary --timing -O2 -j 2 --top-module model_top \
+	verilator --binary --timing -O2 -j 2 --top-module model_top -Ilogic/bench \
 	    -Mdir build/verilator/model_top -o Vmodel_top $(HARNESS_SOURCES)
 
 # ---------------------------------------------------------------- benches

@@ -61,7 +61,8 @@ def run(logic, build):
     if os.path.exists(image):
         os.remove(image)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "reset_bench"] + sources(logic),
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(logic, "bench"), "-o", image,
+                               "-s", "reset_bench"] + sources(logic),
                               capture_output=True, text=True)
     if compiled.returncode != 0 or not os.path.isfile(image):
         sys.stderr.write(compiled.stdout + compiled.stderr)

@@ -11,31 +11,7 @@ module model_top;
 
   // ---------------------------------------------------------------- registers
 
-  localparam logic [7:0] CTRL           = 8'h00;
-  localparam logic [7:0] STATUS         = 8'h01;
-  localparam logic [7:0] SAMPLES_COARSE = 8'h02;
-  localparam logic [7:0] SAMPLES_FINE   = 8'h03;
-  localparam logic [7:0] VREF_SETTLE    = 8'h04;
-  localparam logic [7:0] ZQ_DWELL       = 8'h05;
-  localparam logic [7:0] DQS_WINDOW     = 8'h06;
-  localparam logic [7:0] IDLE_SETTLE    = 8'h07;
-  localparam logic [7:0] ZQ_CODES       = 8'h08;
-  localparam logic [7:0] DQS_SETTLE     = 8'h0A;
-  localparam logic [7:0] PU_CODE        = 8'h0B;
-  localparam logic [7:0] VREF_BASE      = 8'h10;
-  localparam logic [7:0] DQS_BASE       = 8'h18;
-
-  // CTRL and STATUS bits
-  localparam int START      = 0;
-  localparam int HALF_SPEED = 1;
-  localparam int IDLE       = 2;
-  localparam int BUSY       = 0;
-  localparam int DONE       = 1;
-  localparam int ZQ_FAILED  = 2;
-  localparam int VREF_FAIL  = 3;
-  localparam int NO_WINDOW  = 4;
-  localparam int DATA_VALID = 6;
-  localparam int WORD_FAIL  = 7;
+  `include "register_map.svh"
 
   localparam int LATENCY_MAX   = 64;             // core cycles searched
   localparam int LATENCY_WORDS = 32;             // words that must all match

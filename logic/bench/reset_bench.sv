@@ -11,23 +11,7 @@ module reset_bench;
 
   // ---------------------------------------------------------------- registers
 
-  localparam logic [7:0] CTRL           = 8'h00;
-  localparam logic [7:0] STATUS         = 8'h01;
-  localparam logic [7:0] SAMPLES_COARSE = 8'h02;
-  localparam logic [7:0] SAMPLES_FINE   = 8'h03;
-  localparam logic [7:0] VREF_SETTLE    = 8'h04;
-  localparam logic [7:0] ZQ_DWELL       = 8'h05;
-  localparam logic [7:0] DQS_WINDOW     = 8'h06;
-  localparam logic [7:0] IDLE_SETTLE    = 8'h07;
-  localparam logic [7:0] DQS_SETTLE     = 8'h0A;
-
-  // CTRL and STATUS bits
-  localparam int START      = 0;
-  localparam int IDLE       = 2;
-  localparam int TX_ENABLE  = 3;
-  localparam int DITHER     = 4;
-  localparam int IDLE_ON    = 5;
-  localparam int DATA_VALID = 6;
+  `include "register_map.svh"
 
   // ---------------------------------------------------------------- run length
 
