@@ -423,7 +423,7 @@ def main():
     corner = lane.Corner()
     corner.check_header()
     count = lane.check_transistors(corner.netlist, [os.path.join(ROOT, "spice", name)
-                                                    for name in ("dataslice.spice", "dram_end.spice",
+                                                    for name in ("dataslice.spice", "slicer.spice", "dram_end.spice",
                                                                  "odt_cal.spice", "pu_cal.spice")])
     print(f"transistor_cells = {count}")
     MODES[sys.argv[1]](corner)

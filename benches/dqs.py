@@ -40,6 +40,7 @@ CODES = 256
 ODT_TRIM = 8                  # mid-range odt trim code
 CELLS = ["pad", "odt", "dqs_rx", "dqs_delay", "strongarm"]
 DATASLICE = os.path.join(ROOT, "spice", "dataslice.spice")
+SLICER = os.path.join(ROOT, "spice", "slicer.spice")
 
 
 # ---------------------------------------------------------------- corner
@@ -164,6 +165,7 @@ def deck_text(corner, slots, data):
         f"* dqs delay table at {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
+        f".include {SLICER}",
         f".include {DATASLICE}",
         f"Vdd vdd 0 {vdd}",
         *strobe,
@@ -172,8 +174,8 @@ def deck_text(corner, slots, data):
         "* slicer clock loads, inputs held at the amplifier's common mode",
         f"Vbias bias_s 0 {0.75 * vdd}",
         "Rbias bias_s bias 1k",
-        "xeven bias bias sclk even even_b vdd 0 strongarm",
-        "xodd bias bias sclk_b odd odd_b vdd 0 strongarm",
+        "xeven bias bias sclk even even_b vdd 0 slicer",
+        "xodd bias bias sclk_b odd odd_b vdd 0 slicer",
         "* Device bypass moved no delay by more than 0.14 ps on four taps at each",
         "* corner and took 26 to 35 % less CPU, because taps past the selected one",
         "* and the tap decoder are static; delay_table finds the operating point",

@@ -20,6 +20,8 @@ import numpy as np
 
 from spicerun import FAILED, crossings, pwl, run_deck
 
+SLICER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "slicer.spice")
+
 UI = 625e-12
 TCLK = 2 * UI
 EDGE = 50e-12
@@ -85,6 +87,7 @@ def threshold_deck(vdd, header, netlist, vref, pad_centre, data):
         "* slicer thresholds through the receive path",
         f".include {header}",
         f".include {netlist}",
+        f".include {SLICER}",
         f"Vdd vdd 0 {vdd}",
         f"Vpad pad_s 0 {pwl(pad)}",
         "Rpad pad_s pad 22",
@@ -100,9 +103,9 @@ def threshold_deck(vdd, header, netlist, vref, pad_centre, data):
         f"Rclkb clkb_s clk_b {SOURCE_OHM}",
         f"Vmclk mclk_s 0 {fine_pwl(clock_points(vdd, *monitor_clock))}",
         f"Rmclk mclk_s mclk {SOURCE_OHM}",
-        "xeven ampp ampn clk even even_b vdd 0 strongarm",
-        "xodd ampp ampn clk_b odd odd_b vdd 0 strongarm",
-        "xmon ampp ampn mclk monitor monitor_b vdd 0 strongarm",
+        "xeven ampp ampn clk even even_b vdd 0 slicer",
+        "xodd ampp ampn clk_b odd odd_b vdd 0 slicer",
+        "xmon ampp ampn mclk monitor monitor_b vdd 0 slicer",
         ".options method=trap trtol=14 reltol=1e-3 klu",
         ".save " + " ".join(THRESHOLD_PROBES),
         ".control",
@@ -232,6 +235,7 @@ def idle_deck(vdd, header, netlist, root, vref, data):
         "* receive and strobe paths leaving idle",
         f".include {header}",
         f".include {netlist}",
+        f".include {root}/spice/slicer.spice",
         f".include {root}/spice/dataslice.spice",
         f"Vdd vdd 0 {vdd}",
         f"Ven en_s 0 PWL(0 0 {IDLE_EN_AT:.4e} 0 {IDLE_EN_AT + EDGE:.4e} {vdd})",

@@ -200,6 +200,7 @@ def run_deck(corner, name, body, tstop, tstep, probes, bypass=False, max_step=No
         f"* {name} at {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
+        f".include {ROOT}/spice/slicer.spice",
         f".include {ROOT}/spice/dataslice.spice",
         f".include {ROOT}/spice/dram_end.spice",
         f".include {CHANNEL}",
@@ -392,9 +393,9 @@ LEAN_PIN = [
     "+       odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vdd vss odt",
     "xatt    dq vdd att vdd vss rx_atten",
     "xamp    att vref vdd ampp ampn vdd vss rx_amp",
-    "xeven   ampp ampn vss even even_b vdd vss strongarm",
-    "xodd    ampp ampn vss odd odd_b vdd vss strongarm",
-    "xmon    ampp ampn vss mon mon_b vdd vss strongarm",
+    "xeven   ampp ampn vss even even_b vdd vss slicer",
+    "xodd    ampp ampn vss odd odd_b vdd vss slicer",
+    "xmon    ampp ampn vss mon mon_b vdd vss slicer",
     ".ends dq_pin",
 ]
 
@@ -494,8 +495,8 @@ def dqs_table(corner, zq, pu, odt_trim=ODT_TRIM):
         "* slicer clock loads, inputs held at the amplifier's common mode",
         f"Vbias bias_s 0 {0.75 * vdd}",
         "Rbias bias_s bias 1k",
-        "xle bias bias sclk le le_b vdd 0 strongarm",
-        "xlo bias bias sclk_b lo lo_b vdd 0 strongarm",
+        "xle bias bias sclk le le_b vdd 0 slicer",
+        "xlo bias bias sclk_b lo lo_b vdd 0 slicer",
     ]
     for bit in range(8):
         values = [(code >> bit) & 1 for code in codes]

@@ -95,6 +95,7 @@ def search_deck(vdd, header, netlist, zq, data):
         "* odt trim search",
         f".include {header}",
         f".include {netlist}",
+        f".include {ROOT}/spice/slicer.spice",
         f".include {ROOT}/spice/odt_cal.spice",
         f"Vdd vdd 0 {vdd}",
         "xcal t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 clk strong vdd 0 odt_cal",

@@ -29,7 +29,13 @@ def cells_netlist() -> str:
             parts.append(handle.read())
     if not parts:
         raise SystemExit("run_block.py: no netlisted cells in cells/")
-    return "\n".join(parts)
+    return "\n".join(parts + [slicer_level()])
+
+
+def slicer_level() -> str:
+    """The slicer, the strongarm cell with its wire estimates."""
+    with open(os.path.join(ROOT, "spice", "slicer.spice")) as handle:
+        return handle.read()
 
 
 def run(name: str, corner: str) -> int:
@@ -45,7 +51,10 @@ def run(name: str, corner: str) -> int:
         folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
         os.makedirs(folder, exist_ok=True)
         shutil.copy(os.environ["SIGNOFF_HEADER"], os.path.join(folder, "header.spice"))
-        shutil.copy(os.environ["SIGNOFF_NETLIST"], os.path.join(folder, "cells.spice"))
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            cells = handle.read()
+        with open(os.path.join(folder, "cells.spice"), "w") as handle:
+            handle.write(cells + "\n" + slicer_level())
     else:
         folder = os.path.join(ROOT, "build", "blocks", name, corner)
         shutil.rmtree(folder, ignore_errors=True)

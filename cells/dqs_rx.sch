@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-dqs_rx.sch: differential strobe receiver to CMOS clock
+dqs_rx.sch: differential strobe receiver, two CMOS clocks
 ------------------------------------------------------------} -400 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -500 0 0 {name=p1 lab=dqs_t}
 C {devices/ipin.sym} -400 -460 0 0 {name=p2 lab=dqs_c}
 C {devices/ipin.sym} -400 -420 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -300 -500 0 0 {name=p4 lab=clk}
+C {devices/opin.sym} -300 -460 0 0 {name=p7 lab=clk_b}
 C {devices/iopin.sym} -200 -500 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 -460 0 0 {name=p6 lab=vss}
 T {------------------------------------------------------------
@@ -110,7 +111,8 @@ C {devices/lab_pin.sym} 980 250 0 0 {name=l_mnsense_off_g lab=en_b}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l_mnsense_off_d lab=sense}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l_mnsense_off_s lab=vss}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l_mnsense_off_b lab=vss}
-T {idle: sense low, so clk rests low} 1060 250 0 0 0.2 0.2 {}
+T {idle: sense low, so clk rests low;
+MNsense2_off holds clk_b low alike} 1060 250 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 output buffer
 ------------------------------------------------------------} 0 500 0 0 0.25 0.25 {}
@@ -136,3 +138,58 @@ C {devices/lab_pin.sym} 420 720 0 0 {name=l_mnbuf2_d lab=clk}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l_mnbuf2_s lab=vss}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l_mnbuf2_b lab=vss}
 T {W=4/2: 40 ps edge into the delay line input, about 15 fF} 460 700 0 0 0.2 0.2 {}
+
+T {------------------------------------------------------------
+second branch: the first mirrored, dqs_c for dqs_t, so clk_b rises at the
+falling crossing through the same devices that raise clk at the rising one
+------------------------------------------------------------} 0 900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPmir2_c W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l_mpmir2_c_g lab=load_c}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l_mpmir2_c_s lab=vdd}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l_mpmir2_c_d lab=sense2}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=l_mpmir2_c_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MPmir2_t W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l_mpmir2_t_g lab=load_t}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l_mpmir2_t_s lab=vdd}
+C {devices/lab_pin.sym} 820 1130 0 0 {name=l_mpmir2_t_d lab=mirror2}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l_mpmir2_t_b lab=vdd}
+T {as MPmir_t and MPmir_c, inputs exchanged} 660 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1250 0 0 {name=MNmir2_d W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=l_mnmir2_d_g lab=mirror2}
+C {devices/lab_pin.sym} 820 1220 0 0 {name=l_mnmir2_d_d lab=mirror2}
+C {devices/lab_pin.sym} 820 1280 0 0 {name=l_mnmir2_d_s lab=vss}
+C {devices/lab_pin.sym} 820 1250 0 0 {name=l_mnmir2_d_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MNmir2_o W=2.4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1250 0 0 {name=l_mnmir2_o_g lab=mirror2}
+C {devices/lab_pin.sym} 620 1220 0 0 {name=l_mnmir2_o_d lab=sense2}
+C {devices/lab_pin.sym} 620 1280 0 0 {name=l_mnmir2_o_s lab=vss}
+C {devices/lab_pin.sym} 620 1250 0 0 {name=l_mnmir2_o_b lab=vss}
+T {as MNmir_d and MNmir_o} 480 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=MNsense2_off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1250 0 0 {name=l_mnsense2_off_g lab=en_b}
+C {devices/lab_pin.sym} 1020 1220 0 0 {name=l_mnsense2_off_d lab=sense2}
+C {devices/lab_pin.sym} 1020 1280 0 0 {name=l_mnsense2_off_s lab=vss}
+C {devices/lab_pin.sym} 1020 1250 0 0 {name=l_mnsense2_off_b lab=vss}
+T {as MNsense_off} 1060 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1450 0 0 {name=MPbuf1_b W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 1450 0 0 {name=l_mpbuf1_b_g lab=sense2}
+C {devices/lab_pin.sym} 120 1420 0 0 {name=l_mpbuf1_b_s lab=vdd}
+C {devices/lab_pin.sym} 120 1480 0 0 {name=l_mpbuf1_b_d lab=sense2_b}
+C {devices/lab_pin.sym} 120 1450 0 0 {name=l_mpbuf1_b_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1550 0 0 {name=MNbuf1_b W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 1550 0 0 {name=l_mnbuf1_b_g lab=sense2}
+C {devices/lab_pin.sym} 120 1520 0 0 {name=l_mnbuf1_b_d lab=sense2_b}
+C {devices/lab_pin.sym} 120 1580 0 0 {name=l_mnbuf1_b_s lab=vss}
+C {devices/lab_pin.sym} 120 1550 0 0 {name=l_mnbuf1_b_b lab=vss}
+T {as MPbuf1 and MNbuf1} 160 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1450 0 0 {name=MPbuf2_b W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1450 0 0 {name=l_mpbuf2_b_g lab=sense2_b}
+C {devices/lab_pin.sym} 420 1420 0 0 {name=l_mpbuf2_b_s lab=vdd}
+C {devices/lab_pin.sym} 420 1480 0 0 {name=l_mpbuf2_b_d lab=clk_b}
+C {devices/lab_pin.sym} 420 1450 0 0 {name=l_mpbuf2_b_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1550 0 0 {name=MNbuf2_b W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1550 0 0 {name=l_mnbuf2_b_g lab=sense2_b}
+C {devices/lab_pin.sym} 420 1520 0 0 {name=l_mnbuf2_b_d lab=clk_b}
+C {devices/lab_pin.sym} 420 1580 0 0 {name=l_mnbuf2_b_s lab=vss}
+C {devices/lab_pin.sym} 420 1550 0 0 {name=l_mnbuf2_b_b lab=vss}
+T {as MPbuf2 and MNbuf2} 460 1500 0 0 0.2 0.2 {}

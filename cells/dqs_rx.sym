@@ -17,8 +17,10 @@ B 5 -82.5 -2.5 -77.5 2.5 {name=dqs_c dir=in}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=en dir=in}
 L 4 -80 30 -60 30 {}
-B 5 77.5 -2.5 82.5 2.5 {name=clk dir=out}
-L 4 60 0 80 0 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=clk dir=out}
+L 4 60 -20 80 -20 {}
+B 5 77.5 17.5 82.5 22.5 {name=clk_b dir=out}
+L 4 60 20 80 20 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 L 4 0 -80 0 -60 {}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
@@ -26,6 +28,7 @@ L 4 0 60 0 80 {}
 T {dqs_t} -55 -37 0 0 0.15 0.15 {}
 T {dqs_c} -55 -7 0 0 0.15 0.15 {}
 T {en} -55 23 0 0 0.15 0.15 {}
-T {clk} 35 -7 0 0 0.15 0.15 {}
+T {clk} 35 -27 0 0 0.15 0.15 {}
+T {clk_b} 25 13 0 0 0.15 0.15 {}
 T {@symname} -40 -50 0 0 0.2 0.2 {}
 T {@name} -40 65 0 0 0.2 0.2 {}

@@ -18,18 +18,18 @@ C {devices/iopin.sym} -100 -40 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -100 0 0 0 {name=p7 lab=vss}
 
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=RL1
-L=4.3
+L=4.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {1.3 k: 0.45 V drop at 0.36 mA a side,
-pole near 2 GHz with three slicers} -40 60 0 0 0.2 0.2 {}
+T {1.2 k: 0.41 V drop at 0.34 mA a side,
+outputs at 1.26 V or more for the slicers} -40 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_1p41.sym} 150 0 0 0 {name=RL2
-L=4.3
+L=4.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 130 0 0 0 {name=l6 lab=vss}
 T {matches RL1} 110 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1
-W=56
-L=0.15
+W=58
+L=0.17
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,12 +56,13 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l10 lab=vss}
-T {W=56: moderate inversion for gm/Id
-near 11, low Vgs at 0.42 vdd} 260 60 0 0 0.2 0.2 {}
+T {W=58: moderate inversion, low Vgs at 0.42 vdd;
+L=0.17 for output resistance, so the gain
+holds 4 at ff, 1.71 V and 105 C} 260 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 0 0 0 {name=M2
-W=56
-L=0.15
+W=58
+L=0.17
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,9 +81,9 @@ C {devices/lab_pin.sym} 470 0 0 0 {name=l14 lab=vss}
 T {matches M1} 410 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3
-W=160
+W=256
 L=0.3
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,8 +98,9 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l16 lab=bias}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l18 lab=vss}
-T {W=160: Vdsat near 0.1 V, so the tail
-holds its current down to 0.42 vdd} 560 60 0 0 0.2 0.2 {}
+T {W=256: 32 fingers of 8 um, Vdsat under
+0.1 V, so the tail holds its current
+down to 0.42 vdd} 560 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MB
 W=16
@@ -118,17 +120,18 @@ C {devices/lab_pin.sym} 770 -30 0 0 {name=l19 lab=bias}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l20 lab=bias}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l22 lab=vss}
-T {W=16: 1:10 mirror of M3} 710 60 0 0 0.2 0.2 {}
+T {W=16: two 8 um fingers in the middle
+of M3's row, 1:16 mirror} 710 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=RB
-L=12.3
+L=21.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l23 lab=bias_top}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l24 lab=bias}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l25 lab=vss}
-T {14 k: 77 uA reference, same
+T {21.8 k: 46 uA reference, same
 material as the loads} 860 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1050 0 0 0 {name=MS

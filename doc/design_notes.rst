@@ -383,6 +383,425 @@ first ramp also gives the amplifier's DC gain at the corner: 5.18, 4.84 and
 4.89, below the floor of 5 at slow and fast.  Runs: ``vref`` at the three
 corners (schematic decks).
 
+3.14 StrongARM sizes that a symmetric layout cannot draw
+--------------------------------------------------------
+The input pair had six fingers a side, so no one-row common centroid existed,
+and the latch pairs were single fingers.  Fix: the pair keeps W = 12 um and
+L = 0.25 um in four fingers a side, drawn as two-finger units in one ABBA row
+around the shared tail sources, so its gate area and offset are unchanged.
+Both latch pairs get two fingers that share the drain, which halves the
+diffusion on the latch nodes.  The NAND pull-up PMOS and the first inverters'
+PMOS get two fingers as well, which keeps the logic rows short.  The tail goes
+to W = 9 um in four fingers for the resolve time, the buffers' restoring PMOS
+to W = 0.5 um and the output pull-downs to W = 1.5 um, which lightens the set
+and reset nodes.  Run: ``strongarm`` at the four corners below.
+
+The input and clock loads stay within 10 % of the former cell.  The table
+gives the ``strongarm_kick`` figures at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Before
+     - After
+   * - input, clock low (fF)
+     - 10.49
+     - 10.40
+   * - input, clock high (fF)
+     - 27.29
+     - 27.28
+   * - clk pin (fF)
+     - 19.72
+     - 21.00
+   * - input pair gate area, each side (um²)
+     - 3.00
+     - 3.00
+   * - clk gate area, tail and four precharge devices (um²)
+     - 2.40
+     - 2.55
+
+The offset over 20 mismatch samples of ``strongarm_offset`` is given in the
+next table.  No sample left the ramp's range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20 20
+
+   * - Corner
+     - Sigma before (mV)
+     - Sigma after (mV)
+     - Hysteresis before (mV)
+     - Hysteresis after (mV)
+   * - typical
+     - 3.95
+     - 3.83
+     - 1.23
+     - 1.30
+   * - slow
+     - 4.27
+     - 4.14
+     - 1.62
+     - 1.45
+
+3.15 StrongARM wire estimates from the planned floorplan
+--------------------------------------------------------
+The review's figures (250 ps at the slow corner on the schematic, 275 ps with
+2 fF on each inner node) left no room for the cell's own wiring, and the only
+estimates sat inside the cell on the outputs, where LVS of the drawn cell
+would fail on them.  Fix: the cell brings its inner nodes out as ports, after
+its seven signal and supply ports, in the order set_b, reset_b, set, reset,
+set_buf_b, reset_buf_b, drain_p, drain_n and tail.  The slicer level holds one
+estimate (Cw_NODE) on each of them and on the outputs, and the cell holds kit
+devices only.  Benches probe the inner nodes as nets of the slicer
+(``v(xdut.set_b)``).
+
+The cell is planned as six rows, mirrored about a vertical axis, about 11.5 um
+wide and 23 um tall.  From the bottom they are the tail (four 2.25 um
+fingers), the input pair (ABBA, the inp units outside, a dummy gate at each
+end), the latch NMOS with the first inverters' NMOS at the row ends, the core
+PMOS (drain precharge, first-inverter PMOS, latch-node precharge sharing its
+diffusion with the latch PMOS), the logic PMOS (buffer and NAND PMOS) in the
+same n-well, and the logic NMOS (buffer, NAND stack and output pull-down)
+under the vss rail, where the output pins are.  The set side lies left of the
+axis and the reset side right of it.  Local wiring is on m1, and every
+crossing of the axis is on m2 with a grounded m2 wire between the set-side
+and the reset-side crossing, because the two move in opposite directions in a
+decision and would double their coupling.
+
+The per-micrometre figures come from the maximum-corner capacitances of the
+kit's Magic extraction rules, because the slow corner runs with capacitors
+high.  The nominal figures are about a quarter lower.  A wire counts its area
+and both fringes to substrate, and a wire 0.28 um beside a quiet one adds the
+sidewall term, sidewall / (spacing + offset).  The next table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Wire
+     - Arithmetic (aF/um)
+     - Per um (aF)
+   * - m1, 0.14 um, alone
+     - 35.7 x 0.14 + 2 x 49.59
+     - 104.2
+   * - m1, 0.30 um, alone
+     - 35.7 x 0.30 + 2 x 49.59
+     - 109.9
+   * - m2, 0.14 um, alone
+     - 23.5 x 0.14 + 2 x 46.03
+     - 95.4
+   * - m2, 0.14 um, beside a shield
+     - 95.4 + 40.2 / (0.28 + 0.14)
+     - 191.1
+   * - poly, 0.15 um, over field
+     - 155.0 x 0.15 + 2 x 64.82
+     - 152.9
+
+Each estimate is the sum of its route's lengths times these figures, plus a
+fifth for contacts, via landings and crossings, rounded up to 0.1 fF.  The
+reset side mirrors the set side.  The table gives the route of each node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 28 12
+
+   * - Node
+     - Route
+     - Arithmetic (fF)
+     - Estimate (fF)
+   * - set_b, reset_b
+     - drain of the latch NMOS up to the two PMOS drains (m1 4.3 um with the
+       strap and the stub to the first inverter's gate), m2 crossing to the
+       far latch gates (3.6 um beside the shield), poly of the far latch
+       gates and the inverter gate through the row gap (3.6 um)
+     - 1.2 x (4.3 x 0.1042 + 3.6 x 0.1911 + 3.6 x 0.1529) = 2.02
+     - 2.1
+   * - set, reset
+     - inverter drains joined through the row gap (m1 2.6 um with the stub to
+       the pull-down gate), m2 up to the buffer gates in the logic rows
+       (7.0 um), buffer and pull-down gate poly (1.5 um)
+     - 1.2 x (2.6 x 0.1042 + 7.0 x 0.0954 + 1.5 x 0.1529) = 1.40
+     - 1.5
+   * - set_buf_b, reset_buf_b
+     - buffer drains joined across the logic rows (m1 4.8 um), NAND gate
+       poly through the row gap (1.8 um)
+     - 1.2 x (4.8 x 0.1042 + 1.8 x 0.1529) = 0.93
+     - 1.0
+   * - drain_p, drain_n
+     - m2 strap over the pair row, both 3.6 um long so that they match
+       (beside each other), m2 up to the latch sources and the drain
+       precharge (5.4 um), m1 drops and the latch source strap (3.7 um)
+     - 1.2 x (3.6 x 0.1911 + 5.4 x 0.0954 + 3.7 x 0.1042) = 1.91
+     - 2.0
+   * - tail
+     - 0.30 um m1 strap over the pair's five sources (4.8 um), over the tail
+       drains (1.2 um) and two drops between the rows (2.0 um)
+     - 1.2 x 8.0 x 0.1099 = 1.06
+     - 1.1
+   * - outp, outn
+     - NAND drains joined across the logic rows (m1 5.6 um with the stubs on
+       the far side), m2 crossing to the far NAND and pull-down (5.5 um
+       beside the shield), pin stub (m2 1.5 um), far hold-gate poly (1.2 um)
+     - 1.2 x (5.6 x 0.1042 + 5.5 x 0.1911 + 1.5 x 0.0954 + 1.2 x 0.1529)
+       = 2.35
+     - 2.4
+
+The latch nodes stay under the review's 3 fF a node, which is the limit for
+the drawn cell.
+
+With these estimates, 5 mV at 1.26 V resolves in 256 ps at the slow corner,
+against 270 ps for a 10 % margin on the 300 ps row, and in 232 ps with the
+estimates set to zero.  The table gives the decision time of a 5 mV input in
+ps, the later output crossing half the supply (``strongarm``, schematic with
+the estimates unless noted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 24
+
+   * - Corner
+     - 0.86 V
+     - 0.95 V
+     - 1.1 V
+     - 1.26 V
+     - 1.5 V
+     - 1.26 V, estimates at 0
+   * - typical
+     - 408
+     - 300
+     - 234
+     - 208
+     - 193
+     - 187
+   * - slow
+     - 447
+     - 347
+     - 282
+     - 256
+     - 243
+     - 232
+   * - fast
+     - 373
+     - 263
+     - 196
+     - 170
+     - 155
+     - 153
+   * - slow_cold
+     - 559
+     - 369
+     - 281
+     - 255
+     - 245
+     - 233
+
+At 1.26 V the hold bump is 123, 107, 134 and 100 mV and the energy 377, 360,
+398 and 329 fJ a decision (typical, slow, fast, slow_cold).  A scratch copy of
+the former cell gave 120 and 134 mV at typical and fast, and 357 fJ at
+typical.  At 0.8 V, below both uses of the cell, the four 1 mV decisions now
+run past the 600 ps window at typical, slow and fast (595 ps at slow before),
+and at slow_cold none of the 11 timed decisions resolve, as before.
+
+3.16 First inverter threshold in the latch nodes' dip
+-----------------------------------------------------
+Widening the first inverters' PMOS from 2.5 to 3.5 um took about 7 ps off the
+slow decision, but raised the inverter's threshold into the common-mode dip
+of the latch nodes.  The losing side's inverter then switched part way at
+every decision, its output pull-down bit into the held output, and the hold
+bump at the fast corner rose from 134 to 193 mV at 1.26 V and to 243 mV at
+1.5 V.  Fix: the PMOS stays at 2.5 um (two fingers), and the time came from
+the tail and from lighter set and reset nodes (134 and 138 mV at fast).  A
+latch-node precharge of 1 um, tried for its lighter load, left the last
+decision in the nodes, and 1 mV inputs were missed at the slow corner; it
+stays at 2 um.  Runs: ``strongarm`` at fast, and scratch decks of the cell at
+slow (not committed).
+
+3.17 Tail mirror on two finger widths
+--------------------------------------
+The tail device had 10 um fingers (W = 160 um, nf = 16) and its reference
+8 um fingers (W = 16 um, nf = 2), so the two could not be interleaved in one
+row (finding T12).  Fix: both on one unit finger of 8 um at L = 0.3 um, with
+the ratio set by the finger count and the reference fingers in the middle of
+the tail's row.  At 20 and 2 fingers the tail current moved by 0.2 to 0.6 %,
+for example 651 against 653 uA at typical, 537 against 539 uA at slow and
+800 against 802 uA at fast, with both inputs at 0.6 VDD.  The resized
+amplifier of note 3.19 keeps the unit finger at 32 and 2 fingers.  Runs:
+``rx_amp`` at the seven corners, and the same deck with the 20 and 2 finger
+netlist (schematic).
+
+3.18 Amplifier output wiring
+----------------------------
+The amplifier's outputs reach the three slicers over wire that the block
+bench carries as a capacitor on each output.  The estimate comes from a
+floorplan with the amplifier (about 32 x 30 um) beside a column of the three
+slicers (about 15 x 12 um each), their inputs facing it.  Each output leaves
+the amplifier at the height of the middle slicer and runs on metal 2 beside
+its partner, 1 um apart, along a 3 um channel to the inputs of the top and
+bottom slicers.  A metal 1 stub in each slicer reaches the input pair and a
+local interconnect strap joins its gates.  The clocks enter the slicers from
+the far side, so no clock line crosses the pair.  The capacitance per um is
+the kit's extraction rule (magic, nominal), read from extracted test lines of
+the same width and spacing.  The coupling to the partner counts twice,
+because the two outputs move in antiphase.
+
+The table gives the estimate for one output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 22 10 18 12
+
+   * - Segment
+     - Layer
+     - Width and spacing (um)
+     - Length (um)
+     - C per um (aF)
+     - C (fF)
+   * - amplifier drains to its edge
+     - metal 2
+     - 0.14, partner at 1.0
+     - 8
+     - 48.4 + 2 x 38.5 = 125.4
+     - 1.00
+   * - channel and trunk
+     - metal 2
+     - 0.14, partner at 1.0
+     - 3 + 24 = 27
+     - 125.4
+     - 3.39
+   * - stubs into the slicers
+     - metal 1
+     - 0.14, cell wiring at 0.5 each side
+     - 3 x 5 = 15
+     - 16.8 + 2 x 58.7 = 134.2
+     - 2.01
+   * - gate straps
+     - local interconnect
+     - 0.17, alone
+     - 3 x 2 = 6
+     - 87.8
+     - 0.53
+   * - total
+     -
+     -
+     - 56
+     -
+     - 6.93
+
+The bench carries 8 fF on each output, the total with about 15 % for vias and
+contacts.  The drawn wiring may add at most 40 fF an output, and the bench
+measures every point at both values.
+
+3.19 Gain at 0.8 GHz at fast process, hot and low supply
+--------------------------------------------------------
+The differential gain at 0.8 GHz, worst over 0.45 to 0.90 VDD, was 3.28 at
+fast_hot_low with the estimated wire and 3.15 with 40 fF an output, against
+3.3.  With 40 fF it was 4.12, 3.41 and 4.24 at typical, slow and fast, so the
+slow corner kept only 3 %.  The worst point is 0.45 VDD at every corner.  The
+load drop is held near 0.43 V, so the DC gain follows gm/Id times that drop,
+and the output resistance of the L = 0.15 um pair lowered it further where
+gm/Id is lowest (note 3.11).  Fix: the pair at W = 58 um and
+L = 0.17 um, 1.2 kohm loads (L = 4.0 um), and a tail of 32 unit fingers
+(W = 256 um) mirrored 16:1 from the 2-finger reference, with RB at
+21.8 kohm (L = 21.0 um).  The wider tail holds the gain at 0.42 VDD, where
+the tail node sits at 50 to 180 mV.  The tail current rises by 1 to 7 %
+while the reference falls from 70 to 46 uA at typical, so the supply current
+moves by less than 1.5 % at the three corners.  The lowest output common mode
+at slow is 1.263 V (1.261 V before).
+
+The table gives the block bench's figures before and after the change, each
+cell as before / after.  The gain at 0.8 GHz is at 0.45 VDD, the DC gain and
+the bandwidth (with 8 fF) are the worst over 0.42 to 0.94 VDD, and the tail
+current is at 0.6 VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 14 14 14
+
+   * - Corner
+     - 0.8 GHz, 8 fF
+     - 0.8 GHz, 40 fF
+     - DC gain
+     - Bandwidth (GHz)
+     - Tail (uA)
+   * - typical
+     - 4.34 / 4.61
+     - 4.12 / 4.33
+     - 4.72 / 5.05
+     - 1.79 / 1.61
+     - 653 / 677
+   * - slow
+     - 3.71 / 3.83
+     - 3.41 / 3.51
+     - 4.15 / 4.30
+     - 1.32 / 1.29
+     - 539 / 565
+   * - fast
+     - 4.36 / 5.19
+     - 4.24 / 4.99
+     - 4.56 / 5.55
+     - 2.74 / 2.11
+     - 802 / 822
+   * - fast_hot_low
+     - 3.28 / 3.77
+     - 3.15 / 3.58
+     - 3.49 / 4.08
+     - 2.15 / 1.81
+     - 693 / 721
+   * - slow_cold
+     - 4.49 / 4.58
+     - 4.17 / 4.24
+     - 4.64 / 4.67
+     - 1.45 / 1.39
+     - 502 / 522
+   * - slow_rc_low
+     - 3.58 / 3.73
+     - 3.38 / 3.52
+     - 3.74 / 3.88
+     - 1.70 / 1.67
+     - 670 / 715
+   * - fast_rc_high
+     - 4.48 / 5.31
+     - 4.31 / 5.00
+     - 4.79 / 5.89
+     - 2.17 / 1.65
+     - 634 / 639
+
+Over 0.42 to 0.94 VDD the gain at 0.8 GHz with 40 fF is 4.19, 3.32, 4.90 and
+3.49 at typical, slow, fast and fast_hot_low, each at 0.42 VDD.  The longer
+pair trades bandwidth for gain at every corner, and the least bandwidth is
+1.29 GHz at slow.  The amplifier's DC gain on the vref bench's first
+threshold ramp rose from 5.18, 4.84 and 4.89 to 5.69, 5.09 and 6.05 at
+typical, slow and fast, and the even slicer's threshold from -0.25, -0.21
+and -0.70 mV to -0.54, -0.24 and -1.27 mV.  The kick of an input edge on
+vref rose from 5.28, 4.47 and 6.09 mV to 5.43, 4.51 and 6.48 mV.  Runs:
+``rx_amp`` at the seven corners, ``vref_dac`` at the three corners, and the
+threshold deck of the vref bench run alone at the three corners with the DAC
+at code 64 (schematic).
+
+3.20 Wider input pair loaded the pin
+------------------------------------
+A first resize (pair W = 64 um, L = 0.17 um, 6 % more tail current) met the
+gain at 0.8 GHz with more margin, 3.51 at slow and 3.59 at fast_hot_low with
+40 fF.  Its input added 5.4 fF at the pad through the attenuator at typical,
+and put the pin at 597.5 fF at slow.  The attenuator's compensating capacitor
+is sized for the old input, so the receive path from pad to amplifier outputs
+gained nothing at 0.8 GHz at slow (2.23 against 2.24).  Fix: the narrower pair
+of note 3.19, with the wider tail for the headroom at 0.42 VDD.  The pin is
+595.2, 554.4 and 512.3 fF at slow, typical and fast (592.5 fF at slow in note
+1.10).  From pad to amplifier outputs the gain at 0.8 GHz rose by 4.1 to 4.6 %
+at typical and 1.2 to 1.6 % at slow.  The path's bandwidth fell from 1.83 to
+1.41 GHz at typical and from 1.53 to 1.33 GHz at slow.  Part of the fall is
+the amplifier's own bandwidth (1.79 to 1.61 GHz at typical).  The rest is the
+attenuator, whose compensating capacitor no longer matches the amplifier's
+input, so the path loses more between DC and 0.8 GHz than the amplifier alone
+does.  The attenuator with the amplifier's input still reaches 32.4 GHz and
+stays flat within 1.3 dB to 8 GHz.  No fix yet: the compensating capacitor is
+to be sized again for the new input.  Runs: ``pin`` and ``rx_atten`` at the
+three corners, ``rx_front`` at typical, and its AC sweep alone at slow
+(schematic).
+
 4. ZQ comparator
 ================
 
@@ -411,6 +830,39 @@ were near off at slow_cold, and the comparator input lagged the stepped zq pin
 by 57 mV, which gave a 34.89 ohm pull-down.  Fix: lvt gates of W = 8 um, which
 lag by under 0.7 mV (pull-down 40.66 ohm).  Run: ``zq`` at slow_cold
 (schematic).
+
+4.4 ZQ comparator within its evaluation window
+----------------------------------------------
+The ZQ comparator is the same cell at 0.86 to 0.95 V common mode, with a
+650 ps evaluation window.  In the block bench, whose clock is high for
+625 ps, 5 mV at 0.86 V resolves in 447 ps at slow and 559 ps at slow_cold,
+while 1 mV runs past its 600 ps window at slow_cold.  A scratch deck with a
+1.2 ns clock high (not committed) gave 1 mV at 0.86 V in 488 ps at slow and
+619 ps at slow_cold, and at 0.95 V in 384 and 424 ps, so every decision falls
+inside the 650 ps window.  The ZQ bench met all its rows.  The next table
+gives its figures (``zq``, slow, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15 15
+
+   * - Temperature
+     - Pull-down (ohm)
+     - Pull-up (ohm)
+     - ZQ code
+     - Pull-up code
+   * - 105 C
+     - 39.29
+     - 39.87
+     - 26
+     - 28
+   * - -40 C
+     - 40.66
+     - 40.20
+     - 16
+     - 23
+
+The straight and swapped searches gave the same code at both temperatures.
 
 5. Simulation
 =============
@@ -646,6 +1098,19 @@ Runs: the three-corner ``signoff sim`` lane and dqs runs of note 5.11, the zq
 bench at slow and -40 C, and the clean-clone ``.ci/run`` of commit d60b799
 (schematic).
 
+5.13 Netlist ports follow the symbol
+------------------------------------
+With the new pins in the schematic and the old symbol, ``make netlist`` stopped
+with xschem's exit code 10 and wrote the subcircuit with the symbol's seven
+ports.  Fix: the symbol carries the same nine added pins in the same order.
+
+5.14 Comparison in a control block
+----------------------------------
+The amplifier deck picked its wire case with ``let j = $wire > 20e-15``.
+ngspice read the ``>`` as a redirection, wrote a file named ``20e-15`` and
+left ``j`` at the wire's value, so the 8 fF case printed under the 40 fF
+names.  Fix: ``gt``.  Run: ``rx_amp`` at typical.
+
 6. Histogram training
 =====================
 
@@ -765,9 +1230,9 @@ device bypass, schematic).  The same runs with bypass gave the same figures
 within 0.1 ps.  The rising-edge step across every second tap is the smallest and
 the falling-edge one the largest, because the taps alternate by about 5 ps with
 the edge direction.  At the fast corner that step fell to 0.6 ps once, so
-monotonicity holds there with little margin.  The clk and clk_b duty error is
-11.8 ps at slow, inside its 15 ps budget, and 35 and 53 ps at typical and fast,
-where the budget sets none.
+monotonicity holds there with little margin.  The clk and clk_b duty error was
+11.8 ps at slow and 35 and 53 ps at typical and fast with one line and a split
+stage; note 7.7 gives the figures with a line for each slicer.
 
 7.5 Strobe path at the crossed corners
 --------------------------------------
@@ -777,6 +1242,214 @@ slow_cold.  ``dqs_rx`` held 2 % of the period except at slow_cold (27.5, 26.7
 and 31.6 ps at low, high and full input swing).  No fix yet: the case stays on
 the pending list, and the strobe path's duty at slow_cold was not run in the
 ``dqs`` bench.
+
+7.6 Where the strobe's duty error came from
+-------------------------------------------
+One delay line carried the strobe, and a split stage made sclk and its
+complement sclk_b, so every stage's duty distortion moved the odd slicer's
+sample.  A deck of the strobe path (pads, odt, ``dqs_rx``, ``dqs_delay``, both
+slicers) held at seven static codes gave the high time, less half a period,
+after each stage.  The table gives it over codes 0, 7, 8, 26, 64, 128 and
+255, as a range where the codes differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - After
+     - typical (ps)
+     - slow, -40 C (ps)
+   * - ``dqs_rx``
+     - +17.5
+     - +29.8
+   * - early edge buffers
+     - +39.4 to +39.6
+     - +59.8 to +60.9
+   * - interpolator (``f[0]``)
+     - +29.6 to +35.4
+     - +65.3 to +75.2
+   * - coarse line (``r[0]``)
+     - +22.7 to +31.7
+     - +55.8 to +71.0
+   * - split (sclk)
+     - +32.4 to +41.2
+     - +78.8 to +94.2
+   * - sclk to sclk_b, less half a period
+     - +23.8 to +32.7
+     - +64.7 to +80.2
+
+The receiver, the interpolator's buffers and the split each add a part, the
+coarse line takes back 4 to 10 ps depending on the tap, and each part grows
+at -40 C.  No single stage holds most of it, so resizing one stage could not
+hold 15 ps at every corner and at -40 C.  Runs: the static-code deck at
+typical and slow_cold, not committed (schematic).  The same deck at fast
+stopped on the singular-matrix warning of its operating point (note 5.12),
+so the fast figure is the ``dqs`` bench's 53.2 ps.
+
+7.7 The odd slicer's edge on a line of its own
+----------------------------------------------
+Both slicers now clock on a rising edge that travelled through identical
+circuits.  ``dqs_rx`` has a second mirror branch, the first mirrored with
+dqs_t and dqs_c exchanged, so clk rises at the rising crossing and clk_b at
+the falling crossing through the same devices.  ``dqs_delay`` holds two
+matched lines (replica tap, interpolator, coarse line and output buffer each)
+that share the code complements, the tap predecode and the thermometer, and
+the split stage is gone.  The duty of either clock no longer sets a sample
+time.  The new ports are given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Block
+     - Ports
+   * - dqs_rx
+     - dqs_t dqs_c en clk clk_b vdd vss
+   * - dqs_delay
+     - clk_in clk_in_b code[7:0] clk clk_b vdd vss
+
+With the second line running in antiphase, the rising-edge step across a tap
+fell by about 6 ps at slow (16.2 and 10.5 ps to 9.9 and 4.4 ps at taps 1 and
+2, ``dqs_delay_short``), while the fine steps inside a tap grew in sum by
+5.4 ps.  Holding the odd line's input low gave back 15.3 and 10.1 ps, so the
+cause is the odd line's switching, coupled through the nets that the two
+lines share (code complements, pass and ge).  The ``dqs`` bench at fast then
+read a step of -5.3 ps, not monotonic.  Fix: the replica tap's NANDs go
+from W = 1 to 1.2 um on both lines, which shortens the fine span by 8 % at
+fast (a static-code deck there read the steps into taps 1, 2 and 3 as 5.6, 3.2 and 5.8 ps at
+W = 1 and 12.0, 9.7 and 12.9 ps at W = 1.2).  Only the rising edge of each
+line now matters, so the replica no longer has to serve both edges.
+Removing the replica's load gate instead added only 2.7 ps at fast.
+``dqs_delay_short`` at slow then read steps of 13.63 to 19.76 ps on both
+slicer clocks and a duty error of 4.68 ps.  Runs: ``dqs_delay_short`` at
+slow with both inputs, with clk_in_b held low and with the final replica,
+the ``dqs`` bench at the three corners, and a static-code deck at fast, not
+committed (schematic).
+
+The ``dqs`` bench was run before and after at the three corners and at slow
+with -40 C.  The table gives its figures (before / after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 18
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow, -40 C
+   * - duty error (ps)
+     - 35.13 / 3.05
+     - 12.05 / 3.92
+     - 53.15 / 6.50
+     - 88.12 / 6.44
+   * - monotonic
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - largest step (ps)
+     - 20.83 / 19.00
+     - 23.42 / 22.78
+     - 19.06 / 20.28
+     - 31.29 / 27.27
+   * - smallest step (ps)
+     - 4.03 / 6.22
+     - 7.96 / 10.46
+     - 0.59 / 1.44
+     - 4.99 / 7.22
+   * - range (ps)
+     - 3,371 / 3,362
+     - 4,387 / 4,380
+     - 2,738 / 2,730
+     - 4,384 / 4,376
+   * - code 0 delay (ps)
+     - 657.6 / 586.5
+     - 881.3 / 781.3
+     - 510.8 / 458.0
+     - 821.2 / 734.4
+
+The duty error is 3.05 to 6.50 ps against 15.  Code 0 is 50 to 100 ps
+faster, because the two output inverters replace the split's pass gate and
+keepers.  At slow with -40 C the largest step is 27.27 ps, against 31.29 ps
+with one line.  It is a step across a tap into an odd tap (26.4 ps
+on the rising edge at code 120): the wider replica raised the steps across
+taps by about 12 ps there, against about 6 ps at fast.  The step row is set
+for the slow corner, where 22.78 ps is met.  A replica at W = 1.1 um would
+give about half the shift, which by the two runs at fast (-5.32 ps at W = 1,
+1.44 ps at W = 1.2) leaves the fast corner's smallest step near -2 ps, so
+the step at -40 C stays open.  Runs: ``dqs`` at typical, slow and fast and at slow with ``--at temp=-40``,
+before and after (schematic).
+
+The second line costs CPU.  The table gives the ``dqs`` bench's CPU seconds
+a run (one corner, three or four runs side by side on the machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Corner
+     - Before
+     - After
+   * - typical
+     - 815
+     - 1,225
+   * - slow
+     - 797
+     - 1,208
+   * - fast
+     - 911
+     - 1,446
+   * - slow, -40 C
+     - 783
+     - 1,212
+
+Device bypass stays on and taps past the selected one stay static on both
+lines, so the cost is that of the second fine stage and of the taps in use.
+No measurement was cut.  The lane's strobe table and the idle-exit deck
+instantiate ``strobe_path`` and carry the second line too.  Both still run at
+typical with the new cells: the strobe table (``lane.dqs_table`` with ZQ
+and pull-up codes 16) read 64 codes, code 0 at 598.6 ps and code 63 at
+1,423.3 ps, and the idle exit (``front.idle_exit``, code 26) settled the
+strobe 2.96 ns after rx_en with no edge lost.  In idle both slicer clocks
+now rest low, where sclk_b rested high before.
+
+7.8 Strobe receiver at slow_cold
+--------------------------------
+``dqs_rx`` (block bench, three strobe swings with 200 ps edges) now also
+reads the spacing, the clk_b rise less the clk rise less the spacing of the
+strobe crossings, which is what reaches the odd slicer.  The table gives the
+slow_cold figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Swing
+     - duty before (ps)
+     - duty after (ps)
+     - spacing after (ps)
+   * - low common mode
+     - 27.5
+     - 22.3
+     - 0.0
+   * - high common mode
+     - 26.7
+     - 26.2
+     - 0.0
+   * - full swing
+     - 31.6
+     - 28.0
+     - 0.0
+
+Each clock's duty no longer moves a sample: both slicers clock on rising
+edges made by mirrored branches, so the bench's symmetric strobe gives the
+same delay to both and the spacing is zero in the schematic.  The budget's
+2 % of the period should now bound the spacing, which mismatch between the
+two branches and the two lines sets in silicon, not the duty.  The
+second branch draws mirror currents of its own: the receiver takes 437,
+1,055 and 730 uA at low, high and full swing at slow_cold, against 289, 679
+and 483 uA with one branch.  Run: ``dqs_rx`` at slow_cold (schematic).
 
 8. Crossed corners
 ==================
@@ -809,16 +1482,21 @@ at all four (schematic).
    * - rx_amp
      - fast_hot_low, slow_rc_low
      - gain 3.49 and 3.74 against 4
-     - listed (note 3.11, ``budget-rx_amp-crossed``)
+     - fast_hot_low mended (note 3.19), 4.08; slow_rc_low 3.88 at 0.42 VDD,
+       listed (note 3.11, ``budget-rx_amp-crossed``)
    * - dqs_rx
      - slow_cold
-     - duty distortion 27.5 to 31.6 ps against 25 ps
-     - listed (note 7.5, ``budget-dqs_rx-crossed``)
+     - duty distortion 22.3 to 28.0 ps against 25 ps; clk_b to clk spacing
+       0.0 ps, since each slicer clocks on its own rising edge
+     - listed (note 7.8, ``budget-dqs_rx-crossed``); the budget belongs on
+       the spacing
    * - strongarm
      - slow_cold
-     - 11 decisions past 600 ps at 0.8 V common mode, outside the range the
-       amplifier drives (met from 1.1 to 1.5 V)
-     - listed (``budget-strongarm-cm``)
+     - at 0.8 V, below both uses, none of 11 decisions resolve; 5 mV at
+       1.26 V in 255 ps, and 1 mV at 0.86 V in 619 ps against the ZQ step's
+       650 ps
+     - met where the cell is used (notes 3.15 and 4.4); the ZQ rows hold at
+       slow_cold
    * - predriver
      - all four
      - switched capacitance 1,049 to 1,177 fF at code 31 against 1 pF, as at

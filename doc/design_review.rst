@@ -274,8 +274,8 @@ The slice that trains itself on the model was read with its netlists, its
 benches and short decks of its write, receive and strobe paths, and its logic
 was synthesized onto sky130_fd_sc_hd and timed with OpenSTA at ss_100C_1v60 and
 ff_n40C_1v95 with a 5 % derate.  The plan was fixed as below.  No requirement
-or limit was eased.  Rows T10 to T12 and T14 belong to the receive and
-strobe paths' preparation for layout; until that lands they say so.
+or limit was eased.  Rows T10 to T12 name the schematic runs that cover them
+now; the extracted cells of the layout cover them again.
 
 .. list-table::
    :header-rows: 1
@@ -369,18 +369,27 @@ strobe paths' preparation for layout; until that lands they say so.
        at slow with 5 fF on each internal node).
      - high
      - Wire estimates on every internal node, outside the cell.
-     - Taken by the receive path's preparation for layout, not built yet.
+     - ``strongarm`` block bench at slow with the estimates of the slicer
+       level: 5 mV at 1.26 V in 256 ps against 270 ps for a 10 % margin
+       (design notes, note 3.15).  The strongarm row of the analog
+       configuration takes the extracted cell with the layout.
    * - T11
      - The StrongARM cell holds two ideal capacitors.
      - high
      - Every wire estimate outside the cell.
-     - Taken by the receive path's preparation for layout, not built yet.
+     - The cell holds kit devices only, and the lane's transistor check
+       refuses any other element in it.  LVS of the drawn cell follows with
+       the layout.
    * - T12
      - Three sizes stand in the way of a symmetric layout.
      - medium
      - Even input-pair fingers, a common unit finger in the amplifier's
        mirror, two fingers for the latch pairs.
-     - Taken by the receive path's preparation for layout, not built yet.
+     - The netlists: input pair in four fingers a side, latch pairs in two,
+       amplifier tail and reference in 32 and 2 fingers of 8 um (notes 3.14
+       and 3.17).  ``strongarm_offset`` gives 3.83 and 4.14 mV sigma at
+       typical and slow.  DRC, LVS and the offset bench on the extracted cell
+       follow with the layout.
    * - T13
      - The monitor's ring ran in mission mode and kicked the data slicers'
        inputs, and the threshold deck clocked the monitor a quarter period
@@ -395,8 +404,12 @@ strobe paths' preparation for layout; until that lands they say so.
    * - T14
      - At slow transistors and -40 C the odd slicer samples about 70 ps late.
      - medium
-     - A duty row of the dqs bench there.
-     - Taken by the strobe path's preparation for layout, not built yet.
+     - Each slicer clocks on a rising edge of its own receiver branch and
+       delay line (design notes, note 7.7), judged by a duty row of the dqs
+       bench there.
+     - Rows ``dqs_duty`` and ``dqs_duty_slow_cold``: 3.05, 3.92 and 6.50 ps at
+       typical, slow and fast and 6.44 ps at slow, -40 C, against 15 ps
+       (``dqs`` bench, schematic).
    * - T15
      - A pull-up calibrated at 0.5 VDDQ reads 35.5 to 37.1 ohm where it
        launches an isolated one.

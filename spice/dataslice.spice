@@ -12,8 +12,10 @@ xdqst_pad dqs_t vdd vss pad
 xdqsc_pad dqs_c vdd vss pad
 xdqst_odt dqs_t vdd vdd vss odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vdd vss odt
 xdqsc_odt dqs_c vdd vdd vss odt_trim[3] odt_trim[2] odt_trim[1] odt_trim[0] vdd vss odt
-xdqs_rx dqs_t dqs_c en dqs_clk vdd vss dqs_rx
-xdly    dqs_clk code[7] code[6] code[5] code[4] code[3] code[2]
+* sclk and sclk_b each rise on their own line, so neither clock's duty sets
+* the odd slicer's sample.
+xdqs_rx dqs_t dqs_c en dqs_clk dqs_clk_b vdd vss dqs_rx
+xdly    dqs_clk dqs_clk_b code[7] code[6] code[5] code[4] code[3] code[2]
 +       code[1] code[0] sclk sclk_b vdd vss dqs_delay
 .ends strobe_path
 
@@ -36,7 +38,7 @@ xcdec    vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 xzq_swap vref zq swap cmp_p cmp_n vdd vss zq_swap
 xcmp_p   cmp_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
 xcmp_n   cmp_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
-xzq_cmp  cmp_p cmp_n clk low low_b vdd vss strongarm
+xzq_cmp  cmp_p cmp_n clk low low_b vdd vss slicer
 .ends zq_cal
 
 .subckt dq_front dq tx_even tx_odd tx_clk tx_clk_b oe
@@ -65,9 +67,13 @@ xdq_odt dq odt_en_b[2] odt_en_b[1] odt_en_b[0] odt_trim[3] odt_trim[2] odt_trim[
 * ---------------------------------------------------------------- receive path
 xatt    dq rx_en att vdd vss rx_atten
 xamp    att vref rx_en ampp ampn vdd vss rx_amp
-xeven   ampp ampn sclk rx_even rx_even_b vdd vss strongarm
-xodd    ampp ampn sclk_b rx_odd rx_odd_b vdd vss strongarm
-xmon    ampp ampn ring_clk mon mon_b vdd vss strongarm
+xeven   ampp ampn sclk rx_even rx_even_b vdd vss slicer
+xodd    ampp ampn sclk_b rx_odd rx_odd_b vdd vss slicer
+xmon    ampp ampn ring_clk mon mon_b vdd vss slicer
+* amplifier outputs to the three slicers, 56 um of paired m2, m1 and li each
+* (design notes, note 3.18)
+Cw_ampp ampp vss 8f
+Cw_ampn ampn vss 8f
 .ends dq_front
 
 .subckt dq_path dq tx_even tx_odd tx_clk tx_clk_b oe

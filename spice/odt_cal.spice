@@ -22,5 +22,5 @@ xrtop   vdd vref vss sky130_fd_pr__res_high_po w=2 l=35.17 mult=1
 xrbot   vref vss vss sky130_fd_pr__res_high_po w=2 l=36 mult=1
 xcdec   vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 xcmid   mid vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
-xcmp    mid vref clk strong strong_b vdd vss strongarm
+xcmp    mid vref clk strong strong_b vdd vss slicer
 .ends odt_cal

@@ -29,5 +29,5 @@ xcdec    vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 xpu_swap mid vref swap cmp_p cmp_n vdd vss zq_swap
 xcmp_p   cmp_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
 xcmp_n   cmp_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
-xpu_cmp  cmp_p cmp_n clk high high_b vdd vss strongarm
+xpu_cmp  cmp_p cmp_n clk high high_b vdd vss slicer
 .ends pu_cal

@@ -23,8 +23,12 @@ dqs_delay short code sweep
 V1 vdd 0 {vdd}
 
 * ---------------------------------------------------------------- strobe in
+* clk_in_b is the complement, as dqs_rx drives it: the odd line rests high
+* between windows and rises at the falling edge of clk_in.
 Vstrobe strobe_src 0 pulse(0 {vdd} {gap} 80p 80p {period/2-80p} {window})
 Rstrobe strobe_src clk_in 200
+Vstrobe_b strobe_src_b 0 pulse({vdd} 0 {gap} 80p 80p {period/2-80p} {window})
+Rstrobe_b strobe_src_b clk_in_b 200
 
 * ---------------------------------------------------------------- code
 * Bit b toggles every 2^b windows, so window k holds code k.
@@ -38,13 +42,13 @@ Vcode6 code6 0 pulse(0 {vdd} {64*window}  100p 100p {64*window-100p}  {128*windo
 Vcode7 code7 0 pulse(0 {vdd} {128*window} 100p 100p {128*window-100p} {256*window})
 
 * ---------------------------------------------------------------- device
-Xdelay clk_in code7 code6 code5 code4 code3 code2 code1 code0 clk clk_b vdd 0 dqs_delay
+Xdelay clk_in clk_in_b code7 code6 code5 code4 code3 code2 code1 code0 clk clk_b vdd 0 dqs_delay
 
 * ---------------------------------------------------------------- slicer loads
 Vinp inp 0 0.91
 Vinn inn 0 0.90
-Xeven inp inn clk even_p even_n vdd 0 strongarm
-Xodd inp inn clk_b odd_p odd_n vdd 0 strongarm
+Xeven inp inn clk even_p even_n vdd 0 slicer
+Xodd inp inn clk_b odd_p odd_n vdd 0 slicer
 Cw_clk clk 0 5f
 Cw_clk_b clk_b 0 5f
 
@@ -62,6 +66,8 @@ tran 10p $&tstop
 let vh = 0.5*v(vdd)[0]
 
 * ---------------------------------------------------------------- edges per code
+* Each slicer clock is timed by its rising edge: clk from the rise of
+* clk_in, clk_b from the fall of clk_in, which is the rise of clk_in_b.
 let delay_r = vector(n)
 let delay_f = vector(n)
 let duty = vector(n)
@@ -72,18 +78,16 @@ while k < n
   let tin_r = -1
   let tin_f = -1
   let tr = -1
-  let tf = -1
   let tbr = -1
   meas tran tin_r when v(clk_in)=$&vh rise=1 td=$&tk
   meas tran tin_f when v(clk_in)=$&vh fall=1 td=$&tk
   meas tran tr when v(clk)=$&vh rise=1 td=$&tin_r
-  meas tran tf when v(clk)=$&vh fall=1 td=$&tin_f
   meas tran tbr when v(clk_b)=$&vh rise=1 td=$&tin_f
-  if (tin_r < 0) | (tin_f < 0) | (tr < tin_r) | (tf < tin_f) | (tbr < tin_f)
+  if (tin_r < 0) | (tin_f < 0) | (tr < tin_r) | (tbr < tin_f)
     let missing = missing + 1
   end
   let delay_r[k] = tr - tin_r
-  let delay_f[k] = tf - tin_f
+  let delay_f[k] = tbr - tin_f
   let duty[k] = (tbr - tr) - (tin_f - tin_r)
   let k = k + 1
 end
@@ -120,7 +124,6 @@ let range_ps = (delay_r[n-1] - delay_r[0])*1e12
 let range_fall_ps = (delay_f[n-1] - delay_f[0])*1e12
 let delay0_ps = delay_r[0]*1e12
 let duty_error_ps = vecmax(abs(duty))*1e12
-let rise_fall_skew_ps = vecmax(abs(delay_f - delay_r))*1e12
 echo "missing_edges = $&missing"
 echo "monotonic = $&monotonic"
 echo "max_step_ps = $&max_step_ps"
@@ -129,7 +132,6 @@ echo "range_ps = $&range_ps"
 echo "range_fall_ps = $&range_fall_ps"
 echo "delay0_ps = $&delay0_ps"
 echo "duty_error_ps = $&duty_error_ps"
-echo "rise_fall_skew_ps = $&rise_fall_skew_ps"
 
 * ---------------------------------------------------------------- code table
 let k = 0

@@ -18,7 +18,7 @@ Rdither  dither_src dither 1k
 X1       en       dither   clk      vdd      0        ring_osc
 
 * monitor slicer clock input as the load, inputs parked
-Xload    in_p     in_n     clk      out_p    out_n    vdd_sa   0        strongarm
+Xload    in_p     in_n     clk      out_p    out_n    vdd_sa   0        slicer
 Vin_p    in_p     0        {0.6*vdd}
 Vin_n    in_n     0        {0.6*vdd}
 

@@ -27,73 +27,127 @@ Xamp in ref en outp outn vdd_amp 0 rx_amp
 * monitor is held high as its clock is free-running.
 Vclk   clk   0 {vdd}
 Vclk_b clk_b 0 0
-Xeven    outp outn clk   even_p even_n vdd 0 strongarm
-Xodd     outp outn clk_b odd_p  odd_n  vdd 0 strongarm
-Xmonitor outp outn clk   mon_p  mon_n  vdd 0 strongarm
-Cw_outp outp 0 10f
-Cw_outn outn 0 10f
+Xeven    outp outn clk   even_p even_n vdd 0 slicer
+Xodd     outp outn clk_b odd_p  odd_n  vdd 0 slicer
+Xmonitor outp outn clk   mon_p  mon_n  vdd 0 slicer
+
+* wire to the three slicers, the floorplan estimate in section 3 of the
+* design notes.  Each point is run again at 40 fF, the bound for the drawn
+* wiring.
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
 
 .control
 set num_threads=1
 
-* gain and bandwidth across the common mode
-set gain_low = 1e9
-set bw_low = 1e30
-set cm_low = 10
-set cm_high = 0
-foreach c 0.42 0.5 0.6 0.7 0.8 0.9 0.94
+* worst figures, index 0 with the estimated wire and 1 at 40 fF.  They sit
+* in the const plot, which every later analysis can still update.
+setplot const
+let gain_low = 1e9
+let ocm_low = 10
+let ocm_high = 0
+let bw_low = 0*vector(2) + 1e30
+let g800_low = 0*vector(2) + 1e9
+let g800_cm = vector(2)
+let g800_wide_low = 0*vector(2) + 1e9
+
+* gain, bandwidth and gain at 0.8 GHz across the common mode
+foreach c 0.42 0.45 0.5 0.6 0.7 0.8 0.9 0.94
   alterparam cmf = $c
   reset
   op
   let ocm = (v(outp)+v(outn))/2
-  let itail = -i(vdd_amp)
+  let isupply = -i(vdd_amp)
+  let itail = @m.xamp.xm3.msky130_fd_pr__nfet_01v8[id]
   let vtail = v(xamp.tail)
-  set ocmv = "$&ocm"
-  set itv = "$&itail"
-  set vtv = "$&vtail"
-  ac dec 40 1e6 2e10
-  let g = mag(v(outp)-v(outn))
-  let g0 = g[0]
-  let n = length(g)
-  let k = 1
-  let fcut = real(frequency[n-1])
-  let done = 0
-  while k < n
-    if done = 0
-      if g[k] < g0/sqrt(2)
-        let f1 = real(frequency[k-1])
-        let f2 = real(frequency[k])
-        let a1 = g[k-1]
-        let a2 = g[k]
-        let fcut = f1*exp(ln(f2/f1)*(a1-g0/sqrt(2))/(a1-a2))
-        let done = 1
-      end
-    end
-    let k = k + 1
-  end
   echo cm = $c
-  echo gain = $&g0
-  echo bw_hz = $&fcut
-  echo out_cm = $ocmv
-  echo supply_a = $itv
-  echo tail_v = $vtv
-  if g0 < $gain_low
-    set gain_low = "$&g0"
+  echo out_cm = $&ocm
+  echo supply_a = $&isupply
+  echo tail_a = $&itail
+  echo tail_v = $&vtail
+  if ocm < ocm_low
+    let ocm_low[0] = ocm
   end
-  if fcut < $bw_low
-    set bw_low = "$&fcut"
+  if ocm > ocm_high
+    let ocm_high[0] = ocm
   end
-  if $ocmv < $cm_low
-    set cm_low = $ocmv
-  end
-  if $ocmv > $cm_high
-    set cm_high = $ocmv
+
+  foreach wire 8e-15 40e-15
+    alter cw_outp = $wire
+    alter cw_outn = $wire
+    ac dec 40 1e6 2e10
+
+    * gt, because > would redirect the output to a file
+    let j = $wire gt 20e-15
+    let g = mag(v(outp)-v(outn))
+    let g0 = g[0]
+    let n = length(g)
+    let k = 1
+    let fcut = real(frequency[n-1])
+    let done = 0
+    while k < n
+      if done = 0
+        if g[k] < g0/sqrt(2)
+          let f1 = real(frequency[k-1])
+          let f2 = real(frequency[k])
+          let a1 = g[k-1]
+          let a2 = g[k]
+          let fcut = f1*exp(ln(f2/f1)*(a1-g0/sqrt(2))/(a1-a2))
+          let done = 1
+        end
+      end
+      let k = k + 1
+    end
+
+    * 0.8 GHz lies between two points of the 40-a-decade sweep
+    let k = floor(40*log10(800))
+    let g800 = g[k] + (g[k+1]-g[k])*(40*log10(800)-k)
+    if j = 0
+      echo gain = $&g0
+      echo bw_hz = $&fcut
+      echo gain_800mhz = $&g800
+    else
+      echo bw_40f_hz = $&fcut
+      echo gain_800mhz_40f = $&g800
+    end
+
+    if g0 < gain_low
+      let gain_low[0] = g0
+    end
+    if fcut < bw_low[j]
+      let bw_low[j] = fcut
+    end
+    if g800 < g800_wide_low[j]
+      let g800_wide_low[j] = g800
+    end
+    if $c ge 0.45 and $c le 0.9 and g800 lt g800_low[j]
+      let g800_low[j] = g800
+      let g800_cm[j] = $c
+    end
   end
 end
-echo gain_min = $gain_low
-echo bw_min_hz = $bw_low
-echo out_cm_min = $cm_low
-echo out_cm_max = $cm_high
+
+* worst over the common mode, 0.45 to 0.90 VDD, and wide, 0.42 to 0.94 VDD
+setplot const
+let bw_min = bw_low[0]
+let bw_min_40f = bw_low[1]
+let g800_min = g800_low[0]
+let g800_min_cm = g800_cm[0]
+let g800_min_40f = g800_low[1]
+let g800_min_40f_cm = g800_cm[1]
+let g800_wide_min = g800_wide_low[0]
+let g800_wide_min_40f = g800_wide_low[1]
+echo gain_min = $&gain_low
+echo bw_min_hz = $&bw_min
+echo bw_min_40f_hz = $&bw_min_40f
+echo gain_800mhz_min = $&g800_min
+echo gain_800mhz_min_cm = $&g800_min_cm
+echo gain_800mhz_min_40f = $&g800_min_40f
+echo gain_800mhz_min_40f_cm = $&g800_min_40f_cm
+echo gain_800mhz_min_wide = $&g800_wide_min
+echo gain_800mhz_min_wide_40f = $&g800_wide_min_40f
+echo out_cm_min = $&ocm_low
+echo out_cm_max = $&ocm_high
 
 * disabled
 alterparam enable = 0

@@ -22,17 +22,17 @@ Vsense   pad pad_att 0
 Xatt pad_att en out vdd_att 0 rx_atten
 
 * next stage: the amplifier, ref from the DAC (about 1 k and 2 pF) at mid-eye
-Vref     ref_src 0 dc {(0.6*padf+0.3)*vdd}
+Vref     ref_src 0 dc {(0.549*padf+0.337)*vdd}
 Rref     ref_src ref 1k
 Cref     ref 0 2p
 Xamp out ref en outp outn vdd 0 rx_amp
 Vclk   clk   0 {vdd}
 Vclk_b clk_b 0 0
-Xeven    outp outn clk   even_p even_n vdd 0 strongarm
-Xodd     outp outn clk_b odd_p  odd_n  vdd 0 strongarm
-Xmonitor outp outn clk   mon_p  mon_n  vdd 0 strongarm
-Cw_outp outp 0 10f
-Cw_outn outn 0 10f
+Xeven    outp outn clk   even_p even_n vdd 0 slicer
+Xodd     outp outn clk_b odd_p  odd_n  vdd 0 slicer
+Xmonitor outp outn clk   mon_p  mon_n  vdd 0 slicer
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ rx_front testbench
 
 * POD levels with 40 ohm termination, ref at mid-eye in the attenuated domain
 .param hi={vdd} lo={0.5*vdd} ac_mode=0
-.param ref_level={0.6*0.75*vdd+0.3*vdd}
+.param ref_level={(0.549*0.75+0.337)*vdd}
 
 * supplies
 Vdd_att  vdd_att 0 {vdd}
@@ -43,11 +43,11 @@ Vmon   mon_src   0 pulse({ac_mode*vdd} {vdd} 1100p 50p 50p 1617p 3333p)
 Rclk   clk_src   clk   50
 Rclk_b clk_b_src clk_b 50
 Rmon   mon_src   mclk  50
-Xeven    outp outn clk   even_p even_n vdd 0 strongarm
-Xodd     outp outn clk_b odd_p  odd_n  vdd 0 strongarm
-Xmonitor outp outn mclk  mon_p  mon_n  vdd 0 strongarm
-Cw_outp outp 0 10f
-Cw_outn outn 0 10f
+Xeven    outp outn clk   even_p even_n vdd 0 slicer
+Xodd     outp outn clk_b odd_p  odd_n  vdd 0 slicer
+Xmonitor outp outn mclk  mon_p  mon_n  vdd 0 slicer
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
 
 .control
 set num_threads=1
@@ -129,7 +129,7 @@ foreach p 0.5 0.75 1.0
   alterparam ac_mode = 1
   alterparam lo = $p*vdd
   alterparam hi = $p*vdd
-  alterparam ref_level = (0.6*$p+0.3)*vdd
+  alterparam ref_level = (0.549*$p+0.337)*vdd
   reset
   ac dec 40 1e6 2e10
   let g = mag(v(outp)-v(outn))

@@ -33,7 +33,7 @@ Rsource_p inp_src inp 1.5k
 Rsource_n inn_src inn 1.5k
 
 * device under test, loaded by a retiming flip-flop input and its wire (estimate)
-Xdut inp inn clk outp outn vdd 0 strongarm
+Xdut inp inn clk outp outn vdd 0 slicer
 Cload_p outp 0 5f
 Cload_n outn 0 5f
 
@@ -54,7 +54,9 @@ compose high values 1 0 1 0 1 0 1 0 1 0 1 1 1 0 0 0 0
 compose size values 50 50 5 5 1 1 50 5 50 1 1 5 1 50 1 5 1
 let window = 600
 
-foreach cm 0.8 1.1 1.25 1.5
+* common modes: the ZQ comparator's 0.86 and 0.95 V, the amplifier's outputs
+* from 1.26 V (its lowest) up, and 0.8 V below both
+foreach cm 0.8 0.86 0.95 1.1 1.26 1.5
   alter vcm dc = $cm
   tran 1p 21.6n
   linearize
@@ -139,11 +141,17 @@ foreach cm 0.8 1.1 1.25 1.5
   if $cm eq 0.8
     set tag = cm080
   end
+  if $cm eq 0.86
+    set tag = cm086
+  end
+  if $cm eq 0.95
+    set tag = cm095
+  end
   if $cm eq 1.1
     set tag = cm110
   end
-  if $cm eq 1.25
-    set tag = cm125
+  if $cm eq 1.26
+    set tag = cm126
   end
   if $cm eq 1.5
     set tag = cm150

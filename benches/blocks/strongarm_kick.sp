@@ -15,8 +15,8 @@ Vac_low inp_low 0 dc 1.25 ac 1
 Vref_low inn_low 0 1.25
 Vac_high inp_high 0 dc 1.25 ac 1
 Vref_high inn_high 0 1.2475
-Xreset inp_low inn_low clk_low outp_low outn_low vdd 0 strongarm
-Xeval inp_high inn_high clk_high outp_high outn_high vdd 0 strongarm
+Xreset inp_low inn_low clk_low outp_low outn_low vdd 0 slicer
+Xeval inp_high inn_high clk_high outp_high outn_high vdd 0 slicer
 
 * kickback: 800 MHz clock, a steady +2 mV difference through the
 * amplifier's output resistance (estimate), nothing else on the inputs
@@ -26,7 +26,7 @@ Vhalf_p inp_src 0 1.251
 Vhalf_n inn_src 0 1.249
 Rsource_p inp_src inp 1.5k
 Rsource_n inn_src inn 1.5k
-Xdut inp inn clk outp outn vdd 0 strongarm
+Xdut inp inn clk outp outn vdd 0 slicer
 Cload_p outp 0 5f
 Cload_n outn 0 5f
 

@@ -27,102 +27,102 @@ Vramp_n inn_src 0 pwl(0 1.2625 0.9n 1.2625 63.4n 1.2375 125.9n 1.2625)
 * loaded by a retiming flip-flop input (estimate)
 Rp0 inp_src inp0 1.5k
 Rn0 inn_src inn0 1.5k
-Xsample0 inp0 inn0 clk outp0 outn0 vdd 0 strongarm
+Xsample0 inp0 inn0 clk outp0 outn0 vdd 0 slicer
 Cp0 outp0 0 5f
 Cn0 outn0 0 5f
 Rp1 inp_src inp1 1.5k
 Rn1 inn_src inn1 1.5k
-Xsample1 inp1 inn1 clk outp1 outn1 vdd 0 strongarm
+Xsample1 inp1 inn1 clk outp1 outn1 vdd 0 slicer
 Cp1 outp1 0 5f
 Cn1 outn1 0 5f
 Rp2 inp_src inp2 1.5k
 Rn2 inn_src inn2 1.5k
-Xsample2 inp2 inn2 clk outp2 outn2 vdd 0 strongarm
+Xsample2 inp2 inn2 clk outp2 outn2 vdd 0 slicer
 Cp2 outp2 0 5f
 Cn2 outn2 0 5f
 Rp3 inp_src inp3 1.5k
 Rn3 inn_src inn3 1.5k
-Xsample3 inp3 inn3 clk outp3 outn3 vdd 0 strongarm
+Xsample3 inp3 inn3 clk outp3 outn3 vdd 0 slicer
 Cp3 outp3 0 5f
 Cn3 outn3 0 5f
 Rp4 inp_src inp4 1.5k
 Rn4 inn_src inn4 1.5k
-Xsample4 inp4 inn4 clk outp4 outn4 vdd 0 strongarm
+Xsample4 inp4 inn4 clk outp4 outn4 vdd 0 slicer
 Cp4 outp4 0 5f
 Cn4 outn4 0 5f
 Rp5 inp_src inp5 1.5k
 Rn5 inn_src inn5 1.5k
-Xsample5 inp5 inn5 clk outp5 outn5 vdd 0 strongarm
+Xsample5 inp5 inn5 clk outp5 outn5 vdd 0 slicer
 Cp5 outp5 0 5f
 Cn5 outn5 0 5f
 Rp6 inp_src inp6 1.5k
 Rn6 inn_src inn6 1.5k
-Xsample6 inp6 inn6 clk outp6 outn6 vdd 0 strongarm
+Xsample6 inp6 inn6 clk outp6 outn6 vdd 0 slicer
 Cp6 outp6 0 5f
 Cn6 outn6 0 5f
 Rp7 inp_src inp7 1.5k
 Rn7 inn_src inn7 1.5k
-Xsample7 inp7 inn7 clk outp7 outn7 vdd 0 strongarm
+Xsample7 inp7 inn7 clk outp7 outn7 vdd 0 slicer
 Cp7 outp7 0 5f
 Cn7 outn7 0 5f
 Rp8 inp_src inp8 1.5k
 Rn8 inn_src inn8 1.5k
-Xsample8 inp8 inn8 clk outp8 outn8 vdd 0 strongarm
+Xsample8 inp8 inn8 clk outp8 outn8 vdd 0 slicer
 Cp8 outp8 0 5f
 Cn8 outn8 0 5f
 Rp9 inp_src inp9 1.5k
 Rn9 inn_src inn9 1.5k
-Xsample9 inp9 inn9 clk outp9 outn9 vdd 0 strongarm
+Xsample9 inp9 inn9 clk outp9 outn9 vdd 0 slicer
 Cp9 outp9 0 5f
 Cn9 outn9 0 5f
 Rp10 inp_src inp10 1.5k
 Rn10 inn_src inn10 1.5k
-Xsample10 inp10 inn10 clk outp10 outn10 vdd 0 strongarm
+Xsample10 inp10 inn10 clk outp10 outn10 vdd 0 slicer
 Cp10 outp10 0 5f
 Cn10 outn10 0 5f
 Rp11 inp_src inp11 1.5k
 Rn11 inn_src inn11 1.5k
-Xsample11 inp11 inn11 clk outp11 outn11 vdd 0 strongarm
+Xsample11 inp11 inn11 clk outp11 outn11 vdd 0 slicer
 Cp11 outp11 0 5f
 Cn11 outn11 0 5f
 Rp12 inp_src inp12 1.5k
 Rn12 inn_src inn12 1.5k
-Xsample12 inp12 inn12 clk outp12 outn12 vdd 0 strongarm
+Xsample12 inp12 inn12 clk outp12 outn12 vdd 0 slicer
 Cp12 outp12 0 5f
 Cn12 outn12 0 5f
 Rp13 inp_src inp13 1.5k
 Rn13 inn_src inn13 1.5k
-Xsample13 inp13 inn13 clk outp13 outn13 vdd 0 strongarm
+Xsample13 inp13 inn13 clk outp13 outn13 vdd 0 slicer
 Cp13 outp13 0 5f
 Cn13 outn13 0 5f
 Rp14 inp_src inp14 1.5k
 Rn14 inn_src inn14 1.5k
-Xsample14 inp14 inn14 clk outp14 outn14 vdd 0 strongarm
+Xsample14 inp14 inn14 clk outp14 outn14 vdd 0 slicer
 Cp14 outp14 0 5f
 Cn14 outn14 0 5f
 Rp15 inp_src inp15 1.5k
 Rn15 inn_src inn15 1.5k
-Xsample15 inp15 inn15 clk outp15 outn15 vdd 0 strongarm
+Xsample15 inp15 inn15 clk outp15 outn15 vdd 0 slicer
 Cp15 outp15 0 5f
 Cn15 outn15 0 5f
 Rp16 inp_src inp16 1.5k
 Rn16 inn_src inn16 1.5k
-Xsample16 inp16 inn16 clk outp16 outn16 vdd 0 strongarm
+Xsample16 inp16 inn16 clk outp16 outn16 vdd 0 slicer
 Cp16 outp16 0 5f
 Cn16 outn16 0 5f
 Rp17 inp_src inp17 1.5k
 Rn17 inn_src inn17 1.5k
-Xsample17 inp17 inn17 clk outp17 outn17 vdd 0 strongarm
+Xsample17 inp17 inn17 clk outp17 outn17 vdd 0 slicer
 Cp17 outp17 0 5f
 Cn17 outn17 0 5f
 Rp18 inp_src inp18 1.5k
 Rn18 inn_src inn18 1.5k
-Xsample18 inp18 inn18 clk outp18 outn18 vdd 0 strongarm
+Xsample18 inp18 inn18 clk outp18 outn18 vdd 0 slicer
 Cp18 outp18 0 5f
 Cn18 outn18 0 5f
 Rp19 inp_src inp19 1.5k
 Rn19 inn_src inn19 1.5k
-Xsample19 inp19 inn19 clk outp19 outn19 vdd 0 strongarm
+Xsample19 inp19 inn19 clk outp19 outn19 vdd 0 slicer
 Cp19 outp19 0 5f
 Cn19 outn19 0 5f
 
