@@ -15,10 +15,11 @@ output and the slicer clock have reached their steady behaviour.
 """
 
 import os
+import re
 
 import numpy as np
 
-from spicerun import FAILED, crossings, pwl, run_deck
+from spicerun import FAILED, FAILED_ON_ERROR, crossings, pwl, run_deck
 
 SLICER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "slicer.spice")
 
@@ -286,8 +287,15 @@ def idle_exit(vdd, header, netlist, root, folder, vref):
     edges lost (positive) or added (negative) against the DQS pad edges."""
     name = "idle_exit"
     data = os.path.join(folder, name, "data.txt")
-    run_deck(folder, name, idle_deck(vdd, header, netlist, root, vref, data), "front.py",
-             FAILED)
+    # The deck holds the strobe path, whose operating point at the fast corner
+    # can start from an iterate with an isolated delay-line node (spicerun.py).
+    # That warning passes only when gmin stepping then completed.
+    path, text = run_deck(folder, name, idle_deck(vdd, header, netlist, root, vref, data),
+                          "front.py", FAILED_ON_ERROR)
+    if re.search(r"singular matrix", text, re.IGNORECASE) and \
+            not re.search(r"gmin stepping completed", text, re.IGNORECASE):
+        raise SystemExit(f"front.py: singular matrix in {name} with no completed gmin stepping, "
+                         f"see {path}/run.log")
     if not os.path.isfile(data):
         raise SystemExit(f"front.py: ngspice wrote no {data}")
     table = np.loadtxt(data, skiprows=1)

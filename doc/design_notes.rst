@@ -1451,6 +1451,13 @@ second branch draws mirror currents of its own: the receiver takes 437,
 1,055 and 730 uA at low, high and full swing at slow_cold, against 289, 679
 and 483 uA with one branch.  Run: ``dqs_rx`` at slow_cold (schematic).
 
+With the two lines, ``dqs_delay_short`` (codes 0 to 19) stayed monotonic at
+all four crossings, with steps of 9.2 to 20.8 ps and a duty error of 1.5 to
+4.5 ps, and ``dqs_rx`` gave a spacing of 0.0 ps at all four, its duty
+distortion reaching 19.2 ps at fast_rc_high and 28.0 ps at slow_cold.  Runs:
+``dqs_delay_short`` and ``dqs_rx`` at slow_cold, fast_hot_low, slow_rc_low and
+fast_rc_high, outside CI (schematic, commit b59466d's cells).
+
 8. Crossed corners
 ==================
 
