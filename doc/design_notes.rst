@@ -797,10 +797,12 @@ the amplifier's own bandwidth (1.79 to 1.61 GHz at typical).  The rest is the
 attenuator, whose compensating capacitor no longer matches the amplifier's
 input, so the path loses more between DC and 0.8 GHz than the amplifier alone
 does.  The attenuator with the amplifier's input still reaches 32.4 GHz and
-stays flat within 1.3 dB to 8 GHz.  No fix yet: the compensating capacitor is
-to be sized again for the new input.  Runs: ``pin`` and ``rx_atten`` at the
-three corners, ``rx_front`` at typical, and its AC sweep alone at slow
-(schematic).
+stays flat within 1.3 dB to 8 GHz.  The attenuator was left as it is, because
+a larger compensating capacitor would add to a pin already 4.8 fF from its
+limit at slow, and the lane makes 0 errors with pad eyes 0.809, 0.859 and 0.858 UI
+wide (typical, slow, fast; clean-clone run of commit b59466d).  Runs: ``pin``
+and ``rx_atten`` at the three corners, ``rx_front`` at typical, and its AC
+sweep alone at slow (schematic).
 
 4. ZQ comparator
 ================
@@ -1111,6 +1113,18 @@ ngspice read the ``>`` as a redirection, wrote a file named ``20e-15`` and
 left ``j`` at the wire's value, so the 8 fF case printed under the 40 fF
 names.  Fix: ``gt``.  Run: ``rx_amp`` at typical.
 
+5.15 Idle deck stopped on the odd line's operating point
+--------------------------------------------------------
+The clean-clone run of commit b59466d stopped the model bench at the fast
+corner.  Its idle-exit deck holds the strobe path, and with the odd slicer's
+line the operating point's first iterate isolated ``xdly.odd_r[3]``, as it
+isolates ``xdly.r[8]`` in the lane and dqs decks (note 5.12).  ngspice warned
+"singular matrix", gmin stepping converged and the transient ran to its end,
+but the deck was judged with the singular check.  Fix: the idle deck is judged
+as the other strobe decks, and the warning passes only where gmin stepping
+then completed.  Run: ``model`` at fast, ``signoff sim`` of commit 5071a76
+(schematic).
+
 6. Histogram training
 =====================
 
@@ -1413,6 +1427,12 @@ and pull-up codes 16) read 64 codes, code 0 at 598.6 ps and code 63 at
 1,423.3 ps, and the idle exit (``front.idle_exit``, code 26) settled the
 strobe 2.96 ns after rx_en with no edge lost.  In idle both slicer clocks
 now rest low, where sclk_b rested high before.
+
+In the clean-clone run of commit b59466d, with the StrongARM of note 3.14 on
+both clocks, the ``dqs`` bench gave a duty error of 2.98, 4.12 and 7.00 ps at
+typical, slow and fast and 5.58 ps at slow with -40 C, a largest step of
+18.88, 22.79 and 19.77 ps (27.38 ps at -40 C), a smallest step of 6.14, 10.39
+and 1.65 ps, and 1,186, 1,207, 1,386 and 1,021 CPU seconds (schematic).
 
 7.8 Strobe receiver at slow_cold
 --------------------------------

@@ -407,9 +407,9 @@ now; the extracted cells of the layout cover them again.
      - Each slicer clocks on a rising edge of its own receiver branch and
        delay line (design notes, note 7.7), judged by a duty row of the dqs
        bench there.
-     - Rows ``dqs_duty`` and ``dqs_duty_slow_cold``: 3.05, 3.92 and 6.50 ps at
-       typical, slow and fast and 6.44 ps at slow, -40 C, against 15 ps
-       (``dqs`` bench, schematic).
+     - Rows ``dqs_duty`` and ``dqs_duty_slow_cold``: 2.98, 4.12 and 7.00 ps at
+       typical, slow and fast and 5.58 ps at slow, -40 C, against 15 ps
+       (``dqs`` bench, schematic, clean-clone run of commit b59466d).
    * - T15
      - A pull-up calibrated at 0.5 VDDQ reads 35.5 to 37.1 ohm where it
        launches an isolated one.

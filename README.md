@@ -23,6 +23,7 @@ from the slice's own write path.
  aggressor write paths (PRBS9, PRBS11) ===coupled DQ lines===      +- rx_atten -> rx_amp -> strongarm (even) -> rx_even
                                                                                      ^  |-> strongarm (odd)  -> rx_odd
  clock-pattern write paths ======DQS_t, DQS_c====== pads -> dqs_rx -> dqs_delay -----+  '-> strongarm (monitor) <- ring_osc
+                                                   (a receiver branch and a delay line for each slicer's clock)
                                                             vref_dac -> rx_amp ref
  zq pin: zq_leg, zq_swap and strongarm against the bench's 240 ohm and a divider
  odt_cal: one odt leg against two zq_legs at the ZQ code, for the odt trim
@@ -37,9 +38,12 @@ out alike and the histogram's midpoint sits on the data eye's centre.
 
 ## 2. Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit a549b0c
+Every figure below is from one `.ci/run` on a clean clone of commit b59466d
 (`signoff run` of `signoff/dataslice.toml`, the bench named in the last
-column), at typical (tt, 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and
+column), except the model bench's figures at the fast corner, which that run
+did not give (its idle deck stopped on a warning, design note 5.15) and which
+come from `signoff sim` of the model bench at fast on commit 5071a76, the same
+design, at typical (tt, 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and
 capacitors high) and fast (ff, 1.89 V, -40 C, low). The last column also says
 where a figure comes from: the schematic netlists with the kit's models, or
 the model fed by schematic decks of the same run. Nothing is drawn or extracted
@@ -53,14 +57,14 @@ from 20 mismatch samples at slow) at 3 sigma.
 |---|---|---|---|---|---|
 | prbs_errors, PRBS7 with aggressors switching | 0 in 127 bits | 0 | 0 | 0 | lane, schematic |
 | prbs_bits | at least 127 | 127 | 127 | 127 | lane, schematic |
-| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.842 | 0.850 | 0.858 | lane, schematic |
-| energy, termination included | at most 40 pJ/bit at typical | 33.69 | 30.71 | 36.47 | lane, schematic |
-| eye_height at the pad (stretch) | at least 300 mV | 895.6 | 849.8 | 944.8 | lane, schematic |
-| model_agreement, pad eye height of the model against the lane | within 20 % | -0.11 % | -0.42 % | -0.04 % | lane, model against schematic |
-| the model's pad eye height, same bits | | 894.6 mV | 846.3 mV | 944.4 mV | lane, model |
-| the model's pad eye width, same bits | | 0.847 UI | 0.843 UI | 0.855 UI | lane, model |
-| vref_training, trained Vref against the full sweep's centre | at most 15 mV | 0 | 0 | 0 | vref, model |
-| vref_training_mismatch, five samples at typical | at most 15 mV | 0 to 3.69 | | | vref, model |
+| eye_width at the pad, trained threshold | at least 0.55 UI at slow | 0.809 | 0.859 | 0.858 | lane, schematic |
+| energy, termination included | at most 40 pJ/bit at typical | 34.40 | 31.26 | 37.38 | lane, schematic |
+| eye_height at the pad (stretch) | at least 300 mV | 895.2 | 849.2 | 944.1 | lane, schematic |
+| model_agreement, pad eye height of the model against the lane | within 20 % | -0.09 % | -0.37 % | +0.01 % | lane, model against schematic |
+| the model's pad eye height, same bits | | 894.4 mV | 846.1 mV | 944.2 mV | lane, model |
+| the model's pad eye width, same bits | | 0.815 UI | 0.858 UI | 0.855 UI | lane, model |
+| vref_training, trained Vref against the full sweep's centre | at most 15 mV | 3.69 | 0 | 3.87 | vref, model |
+| vref_training_mismatch, five samples at typical | at most 15 mV | 0 to 7.37 | | | vref, model |
 | idle_errors in idle_bits after idle | 0 in at least 10^6 | 0 in 1,000,192 | 0 in 1,000,192 | 0 in 1,000,192 | model, logic on the model |
 | half_speed_errors in half_speed_bits at 0.8 Gb/s | 0 in at least 10^6 | 0 in 1,000,064 | 0 in 1,000,064 | 0 in 1,000,064 | model, logic on the model |
 | timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.641 | 0.643 | 0.645 | model |
@@ -69,43 +73,46 @@ from 20 mismatch samples at slow) at 3 sigma.
 | zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq, schematic |
 | zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 38.97 to 41.22 | | | zq, schematic |
 | dqs_monotonic | 1 | 1 | 1 | 1 | dqs, schematic |
-| dqs_step | at most 25 ps | 20.8 | 23.4 | 19.1 | dqs, schematic |
-| dqs_range | at least 700 ps | 3,371 | 4,387 | 2,738 | dqs, schematic |
+| dqs_step | at most 25 ps | 18.9 | 22.8 | 19.8 | dqs, schematic |
+| dqs_range | at least 700 ps | 3,362 | 4,380 | 2,730 | dqs, schematic |
 | vref_low, Vref at code 0 | at most 0.8 V | 0.756 | 0.718 | 0.794 | dac, schematic |
 | vref_high, Vref at code 127 | at least 1.6 V | 1.693 | 1.608 | 1.778 | dac, schematic |
 | vref_monotonic | 1 | 1 | 1 | 1 | dac, schematic |
 | channel_loss at 0.8 GHz, pads included | 4.75 to 5.25 dB | 5.04 | | | channel |
 | zq_pullup at its launch point, pad at 0.8 VDDQ (project row) | 38 to 42 ohm | 40.15 | 39.87 | 40.29 | zq, schematic |
 | zq_pullup_mismatch, five samples at typical (project row) | 38 to 42 ohm | 39.44 to 41.10 | | | zq, schematic |
-| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 3.5 | 2.1 | 7.9 | edge, schematic |
+| edge_skew, far-end rise against fall at 120 ohm (project row) | at most 10 ps | 3.4 | 2.2 | 7.8 | edge, schematic |
 | edge_overlap, both gates on at either edge (project row) | 0 to 20 ps | 6.2 | 4.4 | 15.8 | edge, schematic |
-| edge_isolated_amplitude, isolated one against zero (project row) | at most 0.8 % of the swing | 1.57 | 1.66 | 1.37 | edge, schematic (not met) |
-| edge_isolated_width, isolated one against zero (project row) | at most 10 ps | 29.4 | 26.1 | 26.2 | edge, schematic (not met) |
-| pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 551.9 | 592.5 | 509.6 | pin, schematic |
+| edge_isolated_amplitude, isolated one against zero (project row) | at most 0.8 % of the swing | 1.57 | 1.59 | 1.37 | edge, schematic (not met) |
+| edge_isolated_width, isolated one against zero (project row) | at most 10 ps | 29.3 | 26.1 | 26.1 | edge, schematic (not met) |
+| pin_capacitance at 0.5 VDDQ (project row) | at most 600 fF | 554.4 | 595.2 | 512.3 | pin, schematic |
 | odt_error after trim (project row) | -10 to 10 % | -5.3 | -1.9 | -3.1 | odt, schematic |
 | ring_frequency, dither off (project row) | 150 to 400 MHz | 255 | 170 | 392 | ring, schematic |
 | zq_pulldown_slow_cold, slow at -40 C (project row) | 36 to 44 ohm | | 40.66 | | zq, schematic |
 | ring_frequency_slow_cold, dither on, slow at -40 C (project row) | 150 to 400 MHz | | 153.9 | | ring, schematic |
+| dqs_duty, odd slicer's clock edge against half a period, worst code (project row) | at most 15 ps | 2.98 | 4.12 | 7.00 | dqs, schematic |
+| dqs_duty_slow_cold, slow at -40 C (project row) | at most 15 ps | | 5.58 | | dqs, schematic |
 
 The vref bench prints the Vref budget beside its error, in mV of Vref: the two
-roundings (2.9 to 3.2 mV sigma), the histogram estimate (1.3 mV sigma at
+roundings (2.9 to 3.2 mV sigma), the histogram estimate (3.7 mV sigma at
 typical, 0 at slow and fast), the slicers' offsets over the amplifier's DC gain
-(1.0 to 1.1 mV sigma), their 3-sigma root-sum-square (9.2 to 10.3 mV), and the
-isolated-bit asymmetry as a bias (1.8, 1.3 and 3.2 mV at typical, slow and
-fast), for totals of 12.1, 10.5 and 13.2 mV against 15. In two of the five
-mismatch samples the histogram term is 3.5 and 3.7 mV and the total 17.3 and
-16.9 mV, while the error those samples measured is 3.69 mV.
+(0.9 to 1.0 mV sigma), their 3-sigma root-sum-square (9.1 to 14.5 mV), and the
+isolated-bit asymmetry as a bias (-0.9, -1.0 and 0.8 mV at typical, slow and
+fast), for totals of 15.4, 10.1 and 10.6 mV against 15. The typical total is
+over by its histogram term (1.3 mV sigma in the run of commit a549b0c), and
+stands in `signoff/pending` as `budget-vref-typical`; the error measured there
+is 3.69 mV. One of the five mismatch samples totals 15.1 mV and measured
+7.37 mV.
 
 Two project rows are not met: the isolated one at the far-end pad is still
 taller and wider than the isolated zero, most at 60 and 40 ohm (design note
 1.12, three recorded attempts). At 120 ohm, the termination that training
-picks at every corner, the difference is 0.9 to 1.2 % and -7 to 12 ps. The
+picks at every corner, the difference is 0.9 to 1.2 % and -7.5 to 12.2 ps. The
 flow rows and the layout are not built yet, and each stands in
 `signoff/pending` with the block budgets still missed. The pad eyes of the
 typical and slow lanes are drawn in `doc/lane_eye_typical.png` and
-`doc/lane_eye_slow.png` by `benches/plot_eye.py`, from `signoff sim` lane runs
-of the design of commit 2058ef7 (schematic), whose eye heights and widths
-equal those in the table.
+`doc/lane_eye_slow.png` by `benches/plot_eye.py`, from the lane runs of the
+clean-clone run of commit b59466d (schematic), the runs of the table.
 
 ## 3. Codes
 
@@ -119,12 +126,17 @@ training (Python, the same integer arithmetic) stands beside it.
 | ZQ | 14 | 26 | 4 | zq_cal on the replica leg's decisions, straight and swapped, codes averaged |
 | odt trim | 8 | 13 | 3 | zq_cal on one odt leg against two zq_legs at the ZQ code |
 | pull-up | 17 | 28 | 9 | zq_cal on four replica pull-up legs against a zq_leg at the ZQ code, straight and swapped, codes averaged |
-| termination | 120 ohm | 120 ohm | 120 ohm | hist_train, coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
-| Vref, logic (model) | 65 (65) | 65 (66) | 66 (66) | hist_train, fine step at 65,535 samples a code |
-| DQS delay, logic (model) | 25 (26) | 7 (7) | 45 (46) | dqs_train on the model's error probability per code; the model's own code is the centre of its eye |
+| termination, logic (model) | 120 ohm (120) | 120 ohm (60) | 120 ohm (120) | hist_train, coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
+| Vref, logic (model) | 63 (63) | 66 (77) | 66 (66) | hist_train, fine step at 65,535 samples a code |
+| DQS delay, logic (model) | 32 (32) | 14 (14) | 53 (54) | dqs_train on the model's error probability per code; the model's own code is the centre of its eye |
 
 Both histogram levels of every termination sit at least 12.8 codes inside the
-DAC at every corner, from the driver and odt as measured there.
+DAC at every corner, from the driver and odt as measured there. At the slow
+corner the model's own training chose 60 ohm and Vref code 77 where the logic
+chose 120 ohm and 66; the lane ran with the logic's codes, and the difference
+stands in `signoff/pending` as `model-training-slow`, not yet investigated.
+The DQS codes are about eight codes higher than before, because code 0 is 50
+to 100 ps faster with the split stage gone (design note 7.7).
 
 ## 4. CPU
 
@@ -189,9 +201,9 @@ recorded in the design notes (section 10), not judged as a row.
 keeps as an exact copy in `signoff/dataslice.limits.toml`, and against the
 project's own rows (edge skew, the isolated one against the isolated zero in
 height and width, the predriver's overlap, the calibrated pull-up, pin
-capacitance, odt error, ring frequency, and the ZQ pull-down and ring
-frequency at the slow corner at -40 C, the crossings where those blocks once
-failed). Only a last line `SIGNOFF PASS` is signed off. Today `signoff run`
+capacitance, odt error, ring frequency, the strobe's duty at the slicers, and
+the ZQ pull-down, ring frequency and strobe duty at the slow corner at -40 C,
+the crossing where those blocks once failed). Only a last line `SIGNOFF PASS` is signed off. Today `signoff run`
 ends `SIGNOFF OPEN`, because every row and part in `signoff/pending` is still
 unmet or not built.
 
