@@ -67,7 +67,7 @@ from 20 mismatch samples at slow) at 3 sigma.
 | vref_training_mismatch, five samples at typical | at most 15 mV | 0 to 7.37 | | | vref, model |
 | idle_errors in idle_bits after idle | 0 in at least 10^6 | 0 in 1,000,192 | 0 in 1,000,192 | 0 in 1,000,192 | model, logic on the model |
 | half_speed_errors in half_speed_bits at 0.8 Gb/s | 0 in at least 10^6 | 0 in 1,000,064 | 0 in 1,000,064 | 0 in 1,000,064 | model, logic on the model |
-| timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.641 | 0.643 | 0.645 | model |
+| timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.622 | 0.621 | 0.633 | model |
 | logic_failures, logic_cases, logic_unknown | 0, at least 6, 0 | 0, 21, 0 | | | logic (cocotb and Icarus) |
 | logic_reset_states (project row): mission, idle and mission again reached in the reset test | at least 3 | 3 | | | logic (Icarus) |
 | zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq, schematic |
@@ -144,29 +144,31 @@ Each bench prints its own CPU time (`cpu_seconds`, its process and every
 ngspice, Verilator or Icarus run it waited for; the logic bench adds its reset
 test's) and its time on the clock (`wall_seconds`), and `.ci/run` sums the CPU
 by bench and gives the longest run of each on the clock. The figures below are
-from the clean-clone `.ci/run` of commit a549b0c on an 8-core machine with
-nothing else running, where `make test` took 56.8 minutes on the clock and
-334 CPU-minutes (user and system). Its sign-off figures were those of the
-runs of commits 2058ef7 and 3397a34 to the last digit, and its logic the
-restructured logic of design notes section 10.
+from the clean-clone `.ci/run` of commit b59466d on an 8-core machine, where
+`make test` took 67.3 minutes on the clock and 358 CPU-minutes (user and
+system) and stopped at the model bench's idle deck at fast (design note 5.15).
+That run's model line holds the 17.9 CPU-minutes the fast run used before it
+stopped; the whole fast run, in `signoff sim` of commit 5071a76, took 21.5. The
+strobe path's second line took the dqs bench from 44.7 to 80.0 CPU-minutes,
+and its run at slow with -40 C is the fourth.
 
 | bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
 |---|---|---|---|---|
-| lane | 3 | 109.0 | 42.2 | 45 |
-| model | 3 | 53.8 | 13.9 | 30 |
-| vref | 3 + 5 samples | 56.2 | 3.9 | 32 |
-| dqs | 3 | 44.7 | 25.0 | 22 |
-| logic (cocotb cases and the Icarus reset test) | 1 | 8.3 | 7.5 | 5 |
-| zq, dac, channel, edge, pin, odt, ring | 26 | 24.5 | 4.4 | 11 |
-| faults: zq row, vref row (three corners each) and logic row | 7 | 33.7 | 6.6 | 25 |
-| total | | 330.1 | | 225 with the flow and layout |
+| lane | 3 | 112.6 | 43.0 | 45 |
+| model | 3 | 52.8 (56.4 with the whole fast run) | 12.3 | 30 |
+| vref | 3 + 5 samples | 51.1 | 3.8 | 32 |
+| dqs | 4 | 80.0 | 32.5 | 22 |
+| logic (cocotb cases and the Icarus reset test) | 1 | 7.3 | 6.6 | 5 |
+| zq, dac, channel, edge, pin, odt, ring | 26 | 21.0 | 4.3 | 11 |
+| faults: zq row, vref row (three corners each) and logic row | 7 | 29.2 | 5.3 | 25 |
+| total | | 354.1 (357.7) | | 225 with the flow and layout |
 
 A run's time-out is on the clock, so every bench that runs more than a few
 minutes sets `minutes` in `signoff/dataslice.toml` from its longest run, with
 a 2-core machine in mind: lane 150, dqs 90, model 60, vref 40 and logic 20.
 The lane, model, vref, dqs and logic benches are over their lines, and
 `budget-cpu` in `signoff/pending` holds them. On a 2-core machine this `make
-test` would take about 167 minutes, past the 120 that CI allows. `make sta`
+test` would take about 180 minutes, past the 120 that CI allows. `make sta`
 (130 CPU-seconds) is not part of `make test`.
 
 ## 5. Use
