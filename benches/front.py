@@ -236,7 +236,7 @@ def idle_deck(vdd, header, netlist, root, vref, data):
         "* receive and strobe paths leaving idle",
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/spice/slicer.spice",
+        f".include {SLICER}",
         f".include {root}/spice/dataslice.spice",
         f"Vdd vdd 0 {vdd}",
         f"Ven en_s 0 PWL(0 0 {IDLE_EN_AT:.4e} 0 {IDLE_EN_AT + EDGE:.4e} {vdd})",
