@@ -9,7 +9,7 @@ SCHEMS    = $(wildcard cells/*.sch)
 NETLISTS  = $(SCHEMS:.sch=.spice)
 XHOME     = build/xschem-home
 
-.PHONY: all deps netlist verilate lane test block plots sta clean FORCE
+.PHONY: all deps netlist verilate layout lane test block plots sta clean FORCE
 
 all: netlist verilate
 
@@ -45,9 +45,27 @@ build/verilator/model_top/Vmodel_top: $(HARNESS_SOURCES) logic/bench/register_ma
 	verilator --binary --timing -O2 -j 2 --top-module model_top -Ilogic/bench \
 	    -Mdir build/verilator/model_top -o Vmodel_top $(HARNESS_SOURCES)
 
+# ---------------------------------------------------------------- layout
+
+# Each script draws one block with the kit's device generators and writes
+# CELL.gds where it runs; Magic runs in a build folder, so its .mag files
+# stay there.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = build/layout/rx_amp.gds build/layout/strongarm.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf $@ build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	    < /dev/null > ../$*.log 2>&1 || { cat ../$*.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; echo "layout/$*.tcl wrote no $*.gds"; exit 1; }
+	mv build/layout/$*/$*.gds $@
+
 # ---------------------------------------------------------------- benches
 
-lane: deps netlist verilate
+lane: deps netlist verilate layout
 	signoff sim signoff/dataslice.toml lane --corner $(CORNER)
 
 block: netlist
@@ -56,8 +74,10 @@ block: netlist
 # ---------------------------------------------------------------- plots
 
 # The eye comes from the last "make lane CORNER=..." run folder.
-plots:
+plots: layout
 	$(PYTHON) benches/plot_channel.py
+	$(PYTHON) benches/plot_layout.py build/layout/rx_amp.gds doc/layout_rx_amp.png
+	$(PYTHON) benches/plot_layout.py build/layout/strongarm.gds doc/layout_strongarm.png
 	$(PYTHON) benches/plot_eye.py build/signoff/dataslice.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
 
 # ---------------------------------------------------------------- timing of the logic
@@ -90,15 +110,18 @@ $(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt: $(STA_BUILD)/%.rpt: $(STA_BUILD)/d
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# The committed netlists must be the ones the schematics give.
-test: deps netlist verilate
+# The committed netlists must be the ones the schematics give.  Each
+# configuration's wall and CPU seconds (user and system, its tools included)
+# land in build/signoff-NAME.time for .ci/run.
+test: deps netlist verilate layout
 	git diff --exit-code --stat -- cells/ || { echo "cells/*.spice differ from their schematics"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    log=build/signoff-$$(basename $$config .toml).log; \
 	    echo "signoff run $$config"; \
-	    status=0; signoff run $$config > $$log 2>&1 || status=$$?; \
+	    status=0; /usr/bin/time -f '%e %U %S' -o build/signoff-$$(basename $$config .toml).time \
+	        signoff run $$config > $$log 2>&1 || status=$$?; \
 	    cat $$log; \
 	    [ $$status -eq 0 ] || { echo "signoff run $$config exited $$status"; exit 1; }; \
 	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "signoff run $$config is neither PASS nor OPEN"; exit 1; }; \

@@ -15,10 +15,11 @@ import sys
 
 import numpy as np
 
+import wire
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 CHANNEL = os.path.join(HERE, "channel", "channel.spice")
 DATASLICE = os.path.join(os.path.dirname(HERE), "spice", "dataslice.spice")
-SLICER = os.path.join(os.path.dirname(HERE), "spice", "slicer.spice")
 
 # ---------------------------------------------------------------- 50 ohm system
 
@@ -61,7 +62,7 @@ def circuit(header: str, netlist: str, pin: bool = False) -> str:
         "channel in a 50 ohm system",
         f".include {os.path.abspath(header)}",
         f".include {os.path.abspath(netlist)}",
-        f".include {SLICER}",
+        *wire.levels(netlist),
         f".include {CHANNEL}",
         *([f".include {DATASLICE}"] if pin else []),
         "",

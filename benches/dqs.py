@@ -18,6 +18,7 @@ import sys
 import numpy as np
 
 from spicerun import FAILED_ON_ERROR, crossings, run_bypassed
+import wire
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -40,7 +41,6 @@ CODES = 256
 ODT_TRIM = 8                  # mid-range odt trim code
 CELLS = ["pad", "odt", "dqs_rx", "dqs_delay", "strongarm"]
 DATASLICE = os.path.join(ROOT, "spice", "dataslice.spice")
-SLICER = os.path.join(ROOT, "spice", "slicer.spice")
 
 
 # ---------------------------------------------------------------- corner
@@ -165,7 +165,7 @@ def deck_text(corner, slots, data):
         f"* dqs delay table at {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {SLICER}",
+        *wire.levels(corner.netlist),
         f".include {DATASLICE}",
         f"Vdd vdd 0 {vdd}",
         *strobe,

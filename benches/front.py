@@ -20,8 +20,8 @@ import re
 import numpy as np
 
 from spicerun import FAILED, FAILED_ON_ERROR, crossings, pwl, run_deck
+import wire
 
-SLICER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "slicer.spice")
 
 UI = 625e-12
 TCLK = 2 * UI
@@ -88,7 +88,7 @@ def threshold_deck(vdd, header, netlist, vref, pad_centre, data):
         "* slicer thresholds through the receive path",
         f".include {header}",
         f".include {netlist}",
-        f".include {SLICER}",
+        *wire.levels(netlist),
         f"Vdd vdd 0 {vdd}",
         f"Vpad pad_s 0 {pwl(pad)}",
         "Rpad pad_s pad 22",
@@ -236,7 +236,7 @@ def idle_deck(vdd, header, netlist, root, vref, data):
         "* receive and strobe paths leaving idle",
         f".include {header}",
         f".include {netlist}",
-        f".include {SLICER}",
+        *wire.levels(netlist),
         f".include {root}/spice/dataslice.spice",
         f"Vdd vdd 0 {vdd}",
         f"Ven en_s 0 PWL(0 0 {IDLE_EN_AT:.4e} 0 {IDLE_EN_AT + EDGE:.4e} {vdd})",

@@ -23,6 +23,7 @@ import header  # noqa: E402
 import zq as zq_bench  # noqa: E402
 from spicerun import FAILED_ON_ERROR, crossings, run_bypassed  # noqa: E402
 from spicerun import run_deck as run_deck_in  # noqa: E402
+import wire  # noqa: E402
 
 # ---------------------------------------------------------------- constants
 
@@ -105,13 +106,20 @@ def ideal_elements(lines):
 
 
 def check_transistors(netlist_path, extra_paths):
-    """Every leaf block is kit devices, with transistors wherever it switches."""
+    """Every leaf block is kit devices, with transistors wherever it switches,
+    and every drawn cell is its layout's extraction."""
     with open(netlist_path) as handle:
-        cells = subcircuits(handle.read())
+        text = handle.read()
+    cells = subcircuits(text)
+    drawn = wire.drawn_cells()
     for name in CELLS:
         if name not in cells:
             raise SystemExit(f"lane.py: cell {name} is not in the netlist")
         lines = cells[name]
+        if name in drawn:
+            if not wire.extracted(text, name):
+                raise SystemExit(f"lane.py: cell {name} is drawn, but the netlist holds its schematic")
+            lines = [line for line in lines if not wire.parasitic(line)]
         devices = [line for line in lines if "sky130_fd_pr__" in line]
         fets = [line for line in devices if re.search(r"sky130_fd_pr__[np]fet", line)]
         ideal = ideal_elements(lines)
@@ -200,7 +208,7 @@ def run_deck(corner, name, body, tstop, tstep, probes, bypass=False, max_step=No
         f"* {name} at {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT}/spice/slicer.spice",
+        *wire.levels(corner.netlist),
         f".include {ROOT}/spice/dataslice.spice",
         f".include {ROOT}/spice/dram_end.spice",
         f".include {CHANNEL}",

@@ -16,6 +16,7 @@ import sys
 import numpy as np
 
 from spicerun import held, pwl, read_echoes, run_deck, slot_clock, transient_control
+import wire
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -95,7 +96,7 @@ def search_deck(vdd, header, netlist, zq, data):
         "* odt trim search",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/spice/slicer.spice",
+        *wire.levels(netlist),
         f".include {ROOT}/spice/odt_cal.spice",
         f"Vdd vdd 0 {vdd}",
         "xcal t3 t2 t1 t0 g5 g4 g3 g2 g1 g0 clk strong vdd 0 odt_cal",

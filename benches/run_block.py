@@ -7,7 +7,8 @@ signoff command bench (corner "signoff") in $SIGNOFF_DIR/NAME.
 
 The deck includes header.spice and cells.spice from its own run folder: the
 corner's header and every netlisted cell, or the copies of $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST.
+$SIGNOFF_NETLIST, each followed by the slicer level and the amplifier-output
+wire of wire.py.
 """
 
 import glob
@@ -20,6 +21,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 from header import header  # noqa: E402
+import wire  # noqa: E402
 
 
 def cells_netlist() -> str:
@@ -29,13 +31,14 @@ def cells_netlist() -> str:
             parts.append(handle.read())
     if not parts:
         raise SystemExit("run_block.py: no netlisted cells in cells/")
-    return "\n".join(parts + [slicer_level()])
+    return "\n".join(parts)
 
 
-def slicer_level() -> str:
-    """The slicer, the strongarm cell with its wire estimates."""
-    with open(os.path.join(ROOT, "spice", "slicer.spice")) as handle:
-        return handle.read()
+def with_levels(path: str) -> None:
+    """Append the slicer level and the amplifier-output wire to a cell netlist."""
+    lines = wire.levels(path)
+    with open(path, "a") as handle:
+        handle.write("\n" + "\n".join(lines) + "\n")
 
 
 def run(name: str, corner: str) -> int:
@@ -51,10 +54,7 @@ def run(name: str, corner: str) -> int:
         folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
         os.makedirs(folder, exist_ok=True)
         shutil.copy(os.environ["SIGNOFF_HEADER"], os.path.join(folder, "header.spice"))
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            cells = handle.read()
-        with open(os.path.join(folder, "cells.spice"), "w") as handle:
-            handle.write(cells + "\n" + slicer_level())
+        shutil.copy(os.environ["SIGNOFF_NETLIST"], os.path.join(folder, "cells.spice"))
     else:
         folder = os.path.join(ROOT, "build", "blocks", name, corner)
         shutil.rmtree(folder, ignore_errors=True)
@@ -63,6 +63,7 @@ def run(name: str, corner: str) -> int:
             handle.write(header(corner, os.environ.get("PDK_ROOT", "")))
         with open(os.path.join(folder, "cells.spice"), "w") as handle:
             handle.write(cells_netlist())
+    with_levels(os.path.join(folder, "cells.spice"))
     with open(deck) as handle:
         lines = handle.read().split("\n")
     # A deck that a signoff bench also runs holds no includes; it gets the

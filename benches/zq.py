@@ -26,6 +26,7 @@ import numpy as np
 
 import header
 from spicerun import held, pwl, read_echoes, run_deck, slot_clock, transient_control
+import wire
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -226,7 +227,7 @@ def search_deck(vdd, header, netlist, data):
         "* ZQ search, straight and swapped, and the comparator offset",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/spice/slicer.spice",
+        *wire.levels(netlist),
         f".include {ROOT}/spice/dataslice.spice",
         f"Vdd vdd 0 {vdd}",
         f"Vfar fars 0 {pwl(held(far_end, 1.0, SLOT, EDGE))}",
@@ -294,7 +295,7 @@ def pullup_search_deck(vdd, header, netlist, zq_code, data):
         "* pull-up search, straight and swapped",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/spice/slicer.spice",
+        *wire.levels(netlist),
         f".include {ROOT}/spice/pu_cal.spice",
         f"Vdd vdd 0 {vdd}",
         "xpu u5 u4 u3 u2 u1 u0 g5 g4 g3 g2 g1 g0 clk swap high vdd 0 pu_cal",
@@ -362,7 +363,7 @@ def driver_deck(vdd, header, netlist, code, pullup_code):
         "* driver pull-down and pull-up after calibration, and released driver",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/spice/slicer.spice",
+        *wire.levels(netlist),
         f"Vdd vdd 0 {vdd}",
     ]
     # din low at each output low level; din high at the launch level and mid-rail

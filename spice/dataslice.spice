@@ -71,9 +71,10 @@ xeven   ampp ampn sclk rx_even rx_even_b vdd vss slicer
 xodd    ampp ampn sclk_b rx_odd rx_odd_b vdd vss slicer
 xmon    ampp ampn ring_clk mon mon_b vdd vss slicer
 * amplifier outputs to the three slicers, 56 um of paired m2, m1 and li each
-* (design notes, note 3.18)
-Cw_ampp ampp vss 8f
-Cw_ampn ampn vss 8f
+* (design notes, note 3.18).  The bench sets amp_out_wire: 8 fF with both
+* cells from their schematics, the 3.9 fF trunk alone once both are drawn.
+Cw_ampp ampp vss {amp_out_wire}
+Cw_ampn ampn vss {amp_out_wire}
 .ends dq_front
 
 .subckt dq_path dq tx_even tx_odd tx_clk tx_clk_b oe

@@ -13,6 +13,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import front  # noqa: E402
 
+# A cell netlist that holds the slicer, which every deck's slicer level needs
+NETLIST = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "strongarm.spice")
+
+
 VDD    = 1.8
 TCLK   = front.TCLK
 UI     = front.UI
@@ -404,7 +408,7 @@ def test_ramps_do_not_overlap_and_clocks_change_over_between_them():
 
 
 def test_threshold_deck_clocks_one_set_of_slicers_on_each_ramp():
-    deck = front.threshold_deck(VDD, "header.spice", "cells.spice", 1.2, 1.0, "data.txt")
+    deck = front.threshold_deck(VDD, "header.spice", NETLIST, 1.2, 1.0, "data.txt")
     sources = {line.split()[0]: line for line in deck if line.startswith("V")}
 
     def edges(name, rising):

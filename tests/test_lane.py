@@ -125,15 +125,42 @@ Cw_a a vss 1f
 """
 
 
-def write_netlist(tmp_path, extra=""):
-    text = "".join(NETLIST.format(name=name) for name in lane.CELLS) + extra
+DRAWN = ["rx_amp", "strongarm"]
+
+
+@pytest.fixture(autouse=True)
+def drawn_cells(monkeypatch):
+    monkeypatch.setattr(lane.wire, "drawn_cells", lambda: list(DRAWN))
+
+
+def write_netlist(tmp_path, extra="", schematic=()):
+    """Every cell, the drawn ones as extractions with a wire capacitor."""
+    text = ""
+    for name in lane.CELLS:
+        cell = NETLIST.format(name=name)
+        if name in DRAWN and name not in schematic:
+            cell = cell.replace("Cw_a a vss 1f", "C0 a vss 0.7f")
+        text += cell
     path = tmp_path / "cells.spice"
-    path.write_text(text)
+    path.write_text(text + extra)
     return str(path)
 
 
 def test_transistor_check_passes_kit_devices(tmp_path):
     assert lane.check_transistors(write_netlist(tmp_path), []) == len(lane.CELLS)
+
+
+def test_transistor_check_fails_a_drawn_cell_from_its_schematic(tmp_path):
+    with pytest.raises(SystemExit, match="strongarm is drawn"):
+        lane.check_transistors(write_netlist(tmp_path, schematic=["strongarm"]), [])
+
+
+def test_transistor_check_fails_an_ideal_capacitor_in_a_schematic_cell(tmp_path):
+    path = write_netlist(tmp_path)
+    text = open(path).read().replace(".subckt odt a b vdd vss\n", ".subckt odt a b vdd vss\nC9 a vss 1p\n", 1)
+    open(path, "w").write(text)
+    with pytest.raises(SystemExit, match="odt"):
+        lane.check_transistors(path, [])
 
 
 def test_transistor_check_fails_a_behavioural_cell(tmp_path):

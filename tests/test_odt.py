@@ -13,6 +13,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import odt_trim  # noqa: E402
 
+# A cell netlist that holds the slicer, which every deck's slicer level needs
+NETLIST = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "strongarm.spice")
+
+
 VDD = 1.8
 
 
@@ -100,7 +104,7 @@ def test_read_echoes():
 
 
 def test_search_deck_steps_codes_and_holds_zq():
-    lines = odt_trim.search_deck(VDD, "header.spice", "cells.spice", 10, "data.txt")
+    lines = odt_trim.search_deck(VDD, "header.spice", NETLIST, 10, "data.txt")
     text = "\n".join(lines)
     assert "odt_cal" in text and "set num_threads=1" in text
     # ZQ code 10: bits 1 and 3 set, g2 and g4 held high

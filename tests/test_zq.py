@@ -13,6 +13,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import zq  # noqa: E402
 
+# A cell netlist that holds the slicer, which every deck's slicer level needs
+NETLIST = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "strongarm.spice")
+
 
 def sweep(first):
     return [0] * first + [1] * (zq.CODES - first)
@@ -193,7 +196,7 @@ def test_held_bits():
 
 
 def test_pullup_search_deck_gates():
-    lines = zq.pullup_search_deck(1.8, "h.spice", "n.spice", 6, "data.txt")
+    lines = zq.pullup_search_deck(1.8, "h.spice", NETLIST, 6, "data.txt")
     text = "\n".join(lines)
     assert "pu_cal.spice" in text and "pu_cal" in text
     # pull-down replica at code 6 (bits 1 and 2), base on
@@ -241,11 +244,11 @@ def fake_search(monkeypatch, tmp_path, straight_first, swapped_first, spoil=None
 
 def test_find_pullup_code_known_answer(monkeypatch, tmp_path):
     written = fake_search(monkeypatch, tmp_path, 16, 19)
-    result = zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)
+    result = zq.find_pullup_code(1.8, "h", NETLIST, str(tmp_path), 14)
     assert (result["code"], result["straight"], result["swapped"]) == (17, 16, 19)
     assert result["decisions"] == written["bits"] and len(result["decisions"]) == 64
     written = fake_search(monkeypatch, tmp_path, 19, 16)
-    result = zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)
+    result = zq.find_pullup_code(1.8, "h", NETLIST, str(tmp_path), 14)
     assert (result["code"], result["straight"], result["swapped"]) == (17, 19, 16)
 
 
@@ -253,10 +256,10 @@ def test_find_pullup_code_known_answer(monkeypatch, tmp_path):
 def test_find_pullup_code_rejects_undecided(monkeypatch, tmp_path, spoil):
     fake_search(monkeypatch, tmp_path, 16, 19, spoil)
     with pytest.raises(SystemExit):
-        zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)
+        zq.find_pullup_code(1.8, "h", NETLIST, str(tmp_path), 14)
 
 
 def test_find_pullup_code_needs_data(monkeypatch, tmp_path):
     monkeypatch.setattr(zq, "run_deck", lambda folder, name, lines, bench: None)
     with pytest.raises(SystemExit):
-        zq.find_pullup_code(1.8, "h", "n", str(tmp_path), 14)
+        zq.find_pullup_code(1.8, "h", NETLIST, str(tmp_path), 14)

@@ -53,8 +53,8 @@ Rheld mon_clk 0 {1 + ring_link * 1e12}
 Xeven ampp ampn clk   even_p even_n vdd 0 slicer
 Xodd  ampp ampn clk_b odd_p  odd_n  vdd 0 slicer
 Xmon  ampp ampn mon_clk mon_p mon_n vdd 0 slicer
-Cw_ampp ampp 0 8f
-Cw_ampn ampn 0 8f
+Cw_ampp ampp 0 {amp_out_wire}
+Cw_ampn ampn 0 {amp_out_wire}
 * retiming flip-flop inputs, estimate
 Cload_even_p even_p 0 5f
 Cload_even_n even_n 0 5f

@@ -31,11 +31,11 @@ Xeven    outp outn clk   even_p even_n vdd 0 slicer
 Xodd     outp outn clk_b odd_p  odd_n  vdd 0 slicer
 Xmonitor outp outn clk   mon_p  mon_n  vdd 0 slicer
 
-* wire to the three slicers, the floorplan estimate in section 3 of the
-* design notes.  Each point is run again at 40 fF, the bound for the drawn
-* wiring.
-Cw_outp outp 0 8f
-Cw_outn outn 0 8f
+* wire to the three slicers, the floorplan estimate of note 3.18 of the
+* design notes less what the extracted cells already hold.  Each point is
+* run again at 40 fF, the bound for the drawn wiring.
+Cw_outp outp 0 {amp_out_wire}
+Cw_outn outn 0 {amp_out_wire}
 
 .control
 set num_threads=1
@@ -43,6 +43,9 @@ set num_threads=1
 * worst figures, index 0 with the estimated wire and 1 at 40 fF.  They sit
 * in the const plot, which every later analysis can still update.
 setplot const
+let wires = vector(2)
+let wires[0] = @cw_outp[capacitance]
+let wires[1] = 40e-15
 let gain_low = 1e9
 let ocm_low = 10
 let ocm_high = 0
@@ -58,13 +61,11 @@ foreach c 0.42 0.45 0.5 0.6 0.7 0.8 0.9 0.94
   op
   let ocm = (v(outp)+v(outn))/2
   let isupply = -i(vdd_amp)
-  let itail = @m.xamp.xm3.msky130_fd_pr__nfet_01v8[id]
   let vtail = v(xamp.tail)
-  echo cm = $c
-  echo out_cm = $&ocm
-  echo supply_a = $&isupply
-  echo tail_a = $&itail
-  echo tail_v = $&vtail
+  echo at_cm = $c
+  echo at_cm_out_cm = $&ocm
+  echo at_cm_supply_a = $&isupply
+  echo at_cm_tail_v = $&vtail
   if ocm < ocm_low
     let ocm_low[0] = ocm
   end
@@ -72,13 +73,12 @@ foreach c 0.42 0.45 0.5 0.6 0.7 0.8 0.9 0.94
     let ocm_high[0] = ocm
   end
 
-  foreach wire 8e-15 40e-15
-    alter cw_outp = $wire
-    alter cw_outn = $wire
+  foreach j 0 1
+    let wire = wires[$j]
+    alter cw_outp = $&wire
+    alter cw_outn = $&wire
     ac dec 40 1e6 2e10
 
-    * gt, because > would redirect the output to a file
-    let j = $wire gt 20e-15
     let g = mag(v(outp)-v(outn))
     let g0 = g[0]
     let n = length(g)
@@ -102,33 +102,34 @@ foreach c 0.42 0.45 0.5 0.6 0.7 0.8 0.9 0.94
     * 0.8 GHz lies between two points of the 40-a-decade sweep
     let k = floor(40*log10(800))
     let g800 = g[k] + (g[k+1]-g[k])*(40*log10(800)-k)
-    if j = 0
-      echo gain = $&g0
-      echo bw_hz = $&fcut
-      echo gain_800mhz = $&g800
+    if $j = 0
+      echo at_cm_gain = $&g0
+      echo at_cm_bw_hz = $&fcut
+      echo at_cm_gain_800mhz = $&g800
     else
-      echo bw_40f_hz = $&fcut
-      echo gain_800mhz_40f = $&g800
+      echo at_cm_bw_40f_hz = $&fcut
+      echo at_cm_gain_800mhz_40f = $&g800
     end
 
     if g0 < gain_low
       let gain_low[0] = g0
     end
-    if fcut < bw_low[j]
-      let bw_low[j] = fcut
+    if fcut < bw_low[$j]
+      let bw_low[$j] = fcut
     end
-    if g800 < g800_wide_low[j]
-      let g800_wide_low[j] = g800
+    if g800 < g800_wide_low[$j]
+      let g800_wide_low[$j] = g800
     end
-    if $c ge 0.45 and $c le 0.9 and g800 lt g800_low[j]
-      let g800_low[j] = g800
-      let g800_cm[j] = $c
+    if $c ge 0.45 and $c le 0.9 and g800 lt g800_low[$j]
+      let g800_low[$j] = g800
+      let g800_cm[$j] = $c
     end
   end
 end
 
 * worst over the common mode, 0.45 to 0.90 VDD, and wide, 0.42 to 0.94 VDD
 setplot const
+let wire_f = wires[0]
 let bw_min = bw_low[0]
 let bw_min_40f = bw_low[1]
 let g800_min = g800_low[0]
@@ -137,15 +138,16 @@ let g800_min_40f = g800_low[1]
 let g800_min_40f_cm = g800_cm[1]
 let g800_wide_min = g800_wide_low[0]
 let g800_wide_min_40f = g800_wide_low[1]
-echo gain_min = $&gain_low
+echo output_wire_f = $&wire_f
+echo dc_gain = $&gain_low
 echo bw_min_hz = $&bw_min
 echo bw_min_40f_hz = $&bw_min_40f
-echo gain_800mhz_min = $&g800_min
-echo gain_800mhz_min_cm = $&g800_min_cm
-echo gain_800mhz_min_40f = $&g800_min_40f
-echo gain_800mhz_min_40f_cm = $&g800_min_40f_cm
-echo gain_800mhz_min_wide = $&g800_wide_min
-echo gain_800mhz_min_wide_40f = $&g800_wide_min_40f
+echo gain_800mhz = $&g800_min
+echo gain_800mhz_cm = $&g800_min_cm
+echo gain_800mhz_40f = $&g800_min_40f
+echo gain_800mhz_40f_cm = $&g800_min_40f_cm
+echo gain_800mhz_wide = $&g800_wide_min
+echo gain_800mhz_wide_40f = $&g800_wide_min_40f
 echo out_cm_min = $&ocm_low
 echo out_cm_max = $&ocm_high
 

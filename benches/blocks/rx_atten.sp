@@ -31,8 +31,8 @@ Vclk_b clk_b 0 0
 Xeven    outp outn clk   even_p even_n vdd 0 slicer
 Xodd     outp outn clk_b odd_p  odd_n  vdd 0 slicer
 Xmonitor outp outn clk   mon_p  mon_n  vdd 0 slicer
-Cw_outp outp 0 8f
-Cw_outn outn 0 8f
+Cw_outp outp 0 {amp_out_wire}
+Cw_outn outn 0 {amp_out_wire}
 
 .control
 set num_threads=1

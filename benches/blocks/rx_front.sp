@@ -46,8 +46,8 @@ Rmon   mon_src   mclk  50
 Xeven    outp outn clk   even_p even_n vdd 0 slicer
 Xodd     outp outn clk_b odd_p  odd_n  vdd 0 slicer
 Xmonitor outp outn mclk  mon_p  mon_n  vdd 0 slicer
-Cw_outp outp 0 8f
-Cw_outn outn 0 8f
+Cw_outp outp 0 {amp_out_wire}
+Cw_outn outn 0 {amp_out_wire}
 
 .control
 set num_threads=1

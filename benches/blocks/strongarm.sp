@@ -143,6 +143,7 @@ foreach cm 0.8 0.86 0.95 1.1 1.26 1.5
   end
   if $cm eq 0.86
     set tag = cm086
+    echo "resolve_zq_ps = $&worst5"
   end
   if $cm eq 0.95
     set tag = cm095
@@ -152,6 +153,7 @@ foreach cm 0.8 0.86 0.95 1.1 1.26 1.5
   end
   if $cm eq 1.26
     set tag = cm126
+    echo "resolve_ps = $&worst5"
   end
   if $cm eq 1.5
     set tag = cm150
