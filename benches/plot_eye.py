@@ -16,6 +16,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import wire  # noqa: E402
+
+
+def netlist_kind(folder):
+    """Whether the run simulated the front end's extraction or its schematics."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        raise SystemExit(f"plot_eye.py: no {path}")
+    with open(path) as handle:
+        text = handle.read()
+    drawn = [wire.extracted(text, name) for name in ("rx_amp", "strongarm")]
+    return "extracted front end" if all(drawn) else "schematic" if not any(drawn) else "partly extracted"
+
 
 def main(folder, output):
     path = os.path.join(folder, "lane_eye.npz")
@@ -38,7 +51,7 @@ def main(folder, output):
     axis.set_xlabel("time (UI, 625 ps)")
     axis.set_ylabel("receiver pad (V)")
     corner = os.path.basename(os.path.normpath(folder))
-    axis.set_title(f"pad eye, lane bench, {corner} corner, schematic, {bits} PRBS7 bits",
+    axis.set_title(f"pad eye, lane bench, {corner} corner, {netlist_kind(folder)}, {bits} PRBS7 bits",
                    fontsize=9)
     axis.legend(loc="lower right", fontsize=8)
     fig.tight_layout()

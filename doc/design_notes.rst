@@ -1901,3 +1901,232 @@ them, and recovery and removal into the word clocks' flops are false paths,
 because a word clock stands still while its reset changes (the receive
 counters are held at phase 0 until run, the transmit counters until go).
 Figures: ``make sta``, note 10.9.
+
+11. Layout
+==========
+
+The amplifier and the StrongARM are drawn by ``layout/rx_amp.tcl`` and
+``layout/strongarm.tcl`` with the kit's Magic device generators, and ``make
+layout`` writes their GDS under ``build/layout``.  Each is signed off alone by
+``signoff/rx_amp.toml`` and ``signoff/strongarm.toml`` (kind analog: the kit's
+KLayout deck and Magic's full rules, an LVS match, and its rows on the
+extraction, capacitance only), and every bench of ``signoff/dataslice.toml``
+simulates both extractions.  The figures of this section are from ``signoff
+run`` and ``signoff sim`` of those configurations on commit dc4c8db unless a
+note says otherwise.
+
+11.1 The generators draw at the origin
+--------------------------------------
+The kit's ``_draw`` procedures reset the box and draw at (0, 0), so every
+device of a first script landed on the others.  Fix: each device is made as
+a cell of its own and placed with ``getcell``.  A generator centres its
+bounding box, so a device with gate contacts on one side only has its gate
+0.155 um (NMOS) or 0.1775 um (PMOS) off the placement point, which is off the
+5 nm grid for the PMOS.  The StrongARM's placement takes the offset back, and
+its PMOS gate contacts sit 0.325 um out (the kit's default is 0.32 um), so
+the offset becomes 0.18 um.
+
+11.2 Generator defaults against a compact row
+---------------------------------------------
+Below L = 0.26 um the generators alternate gate contacts top and bottom,
+which put unlike gates of the amplifier's pair 0.15 um apart and broke poly.2
+and li.3 in the StrongARM.  Every PMOS grew its own n-well over the facing
+NMOS row (diff/tap.9, nwell.2a), and guard rings that share a side in two
+subcells gave two sets of contact cuts (licon.2).  Fix: ``min_allc 0`` with
+the contacts of a unit strapped by poly, li and m1 bars (in at the top and
+ref at the bottom in the amplifier), ``dev_sub_type {}`` on every StrongARM
+PMOS with one n-well drawn for the cell, and the amplifier flattened before
+its ports are made, so a shared ring side becomes one contact.  Smaller
+rules met on the way were generator gate pads under the m1 area rule
+(met1.6, grown), 0.265 um gaps between StrongARM devices whose two fingers
+are 1.25 um wide (widened to 0.285 um), gate landings 45 nm too close to the
+source and drain columns (met1.2), and a shield via too close to the
+crossing vias (met2.2).  A script that loaded its own saved ``.mag`` painted
+over the last run, so the StrongARM script writes only the GDS and ``make
+layout`` starts each block in an empty folder.
+
+11.3 Amplifier outputs coupled to the tail
+------------------------------------------
+The first amplifier carried 14.5 fF on each output, 9.7 fF of it coupling to
+tail through full-height m1 on the interleaved drain and tail contacts of the
+pair.  Fix: m1 over the upper 40 % of the drain contacts and the lower 40 %
+of the tail contacts, which left 9.4 fF (outp) and 9.7 fF (outn), 4.5 fF of
+it to tail.  Shortening that m1 moved the dummies' middle strip up to
+10.215 um, the dummy joint ending at 10.2 um missed it, and LVS found the
+dummy gates floating (four lvt devices against two, tail in two pieces).
+The joint now reaches 10.3 um.  The outputs leave the east edge on m2 1 um
+apart, each about 17 um of m2 inside the cell where note 3.18 planned 8 um,
+because the tail row sets the cell's width and the loads sit east of the
+pair row.  The table gives the amplifier's extracted capacitance on its
+nets, each the sum of the capacitors that touch the net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Net
+     - C (fF)
+     - Largest parts
+   * - in
+     - 4.96
+     - vss 2.10, tail 1.11, outn 1.03
+   * - ref
+     - 5.49
+     - vss 1.75, tail 1.71, outp 0.96
+   * - outp, outn
+     - 9.37, 9.69
+     - tail 4.55 and 4.44, each other 2.29
+   * - tail
+     - 55.08
+     -
+   * - bias
+     - 24.53
+     -
+
+ref carries 0.5 fF more than in, mostly where its m3 passes over the bias
+wire near XMD.  The pair's dummies share diffusion with the pair, so their
+three terminals are on tail, and the loads' two dummy resistors have both
+ends on vss; LVS drops all of them.
+
+11.4 StrongARM offset from an ABBA pair row
+-------------------------------------------
+The first drawn StrongARM passed DRC and LVS, but its extraction had a
+systematic input offset of +5.0 mV at typical (0.006 mV on the schematic),
+so every 5 mV decision at 1.26 V failed and resolve_time read 601 ps, the
+bench's window.  The pair was one ABBA row of two-finger units: drain_p on
+the outer columns and drain_n on the inner ones, the inn fingers on one
+continuous gate bar and drain_n's m2 about 1 um longer.  ABBA is
+common-centroid but is not its own mirror image when p and n are exchanged,
+and the extraction showed drain_p to inp 0.57 fF against drain_n to inn
+0.40 fF and inp to tail 0.84 fF against inn to tail 0.55 fF.  Fix: the pair
+is a cross-coupled quad in two rows (A B over B A), common-centroid and
+mirror-symmetric under the exchange, with every drain and gate route the
+mirror of its partner, and the latch crossing on two tracks 0.4 um apart
+over the latch NMOS.  The offset fell to 0.50 mV with the quad and to
+0.004 mV with the crossing, and no mirrored pair of capacitances on the
+inputs, drains or latch nodes differs by more than 0.05 fF.  The
+configuration's row ``offset_systematic`` (at most 1 mV, nominal cell at
+every corner) holds it.
+
+11.5 StrongARM latch nodes over 3 fF
+------------------------------------
+The first drawing put 4.5 fF on each latch node against the review's
+3 fF, much of it from the generators' full-height m1 on every contact column
+and 0.8 fF of coupling to the drain columns inside the latch NMOS.  Fix: m1
+trimmed on the latch devices and diffusion-contact coverage of 70 % on the
+latch pair and 50 % on the latch-node precharge, which gives 2.97 and
+2.98 fF.  The partial coverage adds some source and drain resistance that a
+capacitance-only extraction does not show.  Partial m1 on the input pair
+would take 0.5 fF from each drain for about 1 ps and was not used, because
+of the li resistance at the pair's sources.  The table gives the
+StrongARM's extracted capacitance on its port nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Net
+     - C (fF)
+     - Schematic estimate (fF)
+   * - inp, inn
+     - 2.18, 2.17
+     -
+   * - set_b, reset_b
+     - 2.97, 2.98
+     - 2.1
+   * - set, reset
+     - 3.16, 3.16
+     - 1.5
+   * - drain_p, drain_n
+     - 5.42, 5.43
+     - 2.0
+   * - outp, outn
+     - 4.02, 4.02
+     - 2.4
+   * - tail
+     - 9.21
+     - 1.1
+   * - clk
+     - 8.17
+     -
+
+The extraction counts coupling on both nets and the li and poly fringe
+inside the devices, which the estimates of note 3.15 left out.  The one
+mirrored pair left above 0.05 fF is outn to vss, 0.76 fF against 0.83 fF
+for outp, because outn's crossing track lies nearer the logic row.
+
+11.6 StrongARM resolve time on its extraction
+---------------------------------------------
+At the slow corner 5 mV at 1.26 V resolves in 282 ps on the extraction,
+against 256 ps on the schematic with its estimates and 300 ps for the row,
+so the margin is 6 % where note 3.15 planned 10 % on the schematic.  Scaled
+copies of the extracted netlist put the levers in this order: halving every
+capacitor gives 258 ps, halving the set and reset wiring saves 10 ps,
+halving set_b and reset_b 9 ps (6 ps of it their mutual 0.73 fF) and
+halving the drains 7 ps.  A more compact logic floorplan with shorter set
+and output routes is the way to the planned margin; moving the drain
+precharge next to the pair was estimated at 2 ps and was not drawn.  The
+cell grew from the planned six rows (about 11.5 x 23 um) to seven rows,
+12.25 x 25.49 um, because the quad takes a second pair row.
+
+11.7 Extraction against the schematic
+-------------------------------------
+The next table sets each drawn block's figures beside its schematic's, at
+typical, slow and fast.  The schematic figures are the block benches with
+the wire estimates of notes 3.15 and 3.18 (8 fF on each amplifier output),
+the extracted ones the analog configurations, where the amplifier outputs
+carry the 3.9 fF trunk alone.  The offset sigma of both rows comes from
+``signoff sim signoff/strongarm.toml offset`` with and without
+``--schematic``, twenty fixed seeds at typical and slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - amplifier gain at 0.8 GHz, worst of 0.45 to 0.90 VDD
+     - 4.61, 3.83, 5.19
+     - 4.55, 3.71, 5.21
+   * - amplifier DC gain, worst of 0.42 to 0.94 VDD
+     - 5.05, 4.30, 5.55
+     - 5.12, 4.32, 5.66
+   * - StrongARM, 5 mV at 1.26 V (ps)
+     - 208, 256, 170
+     - 226, 282, 184
+   * - StrongARM, 5 mV at 0.86 V (ps)
+     - 408, 447, 373
+     - 441, 491, 398
+   * - StrongARM offset sigma, typical and slow (mV)
+     - 5.08, 5.37
+     - 3.21, 3.47
+   * - StrongARM systematic offset (mV)
+     - 0.006
+     - 0.004, 0.004, 0.006
+
+The schematic's offset sigma under signoff's samples is higher than the 3.83
+and 4.14 mV of ``strongarm_offset``, which draws its twenty samples from the
+continuous models in one deck.  The extraction enters each finger of the
+pair as a device of its own, and those draws average, where the schematic's
+four-finger device draws once; that is the likely reason the extracted sigma
+is lower, and it was not checked further.  The extraction also gives each
+end dummy the diffusion area of the whole net it sits on (7.6 um² on the
+StrongARM's tail, 66 um² on the amplifier's), beside the areas of the
+devices on that net, which was read in the netlists and not checked against
+the layout.
+
+11.8 Bench slips with the extraction
+------------------------------------
+Three slips were met on the way to the extracted lane.  The amplifier's block
+deck read the tail current from the schematic device ``xm3``, which the
+extraction renumbers, so the deck failed on every corner of the analog
+configuration; the figure was informative and was dropped.  The first test
+for an extraction took every capacitor named ``Cw`` for a wire estimate,
+while signoff names the extraction's capacitors ``Cw0``, ``Cw1`` and so on,
+so ``signoff sim`` of the amplifier kept 8 fF on each output where 3.9 fF was
+meant (gain at 0.8 GHz 3.67 against 3.71 at slow); estimates are now told by
+their ``Cw_NODE`` names.  The first clean-clone ``.ci/run`` with the drawn
+blocks (commit dc4c8db) passed every configuration and then stopped on its
+closing print, because an awk variable was named ``system``, a built-in
+function; it is renamed and a missing time now fails the run.

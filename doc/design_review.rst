@@ -371,15 +371,17 @@ now; the extracted cells of the layout cover them again.
      - Wire estimates on every internal node, outside the cell.
      - ``strongarm`` block bench at slow with the estimates of the slicer
        level: 5 mV at 1.26 V in 256 ps against 270 ps for a 10 % margin
-       (design notes, note 3.15).  The strongarm row of the analog
-       configuration takes the extracted cell with the layout.
+       (design notes, note 3.15).  On the extracted cell the row
+       ``resolve_time`` of ``signoff/strongarm.toml`` gives 282 ps at slow
+       against 300, with latch nodes of 2.97 and 2.98 fF (notes 11.5 and
+       11.6).
    * - T11
      - The StrongARM cell holds two ideal capacitors.
      - high
      - Every wire estimate outside the cell.
      - The cell holds kit devices only, and the lane's transistor check
-       refuses any other element in it.  LVS of the drawn cell follows with
-       the layout.
+       refuses any other element in it.  LVS of the drawn cell in
+       ``signoff/strongarm.toml`` and ``signoff/rx_amp.toml``.
    * - T12
      - Three sizes stand in the way of a symmetric layout.
      - medium
@@ -388,8 +390,9 @@ now; the extracted cells of the layout cover them again.
      - The netlists: input pair in four fingers a side, latch pairs in two,
        amplifier tail and reference in 32 and 2 fingers of 8 um (notes 3.14
        and 3.17).  ``strongarm_offset`` gives 3.83 and 4.14 mV sigma at
-       typical and slow.  DRC, LVS and the offset bench on the extracted cell
-       follow with the layout.
+       typical and slow.  DRC and LVS of both drawn cells, and the rows
+       ``offset_sigma`` (3.21 and 3.47 mV on the extraction) and
+       ``offset_systematic`` of ``signoff/strongarm.toml``.
    * - T13
      - The monitor's ring ran in mission mode and kicked the data slicers'
        inputs, and the threshold deck clocked the monitor a quarter period
@@ -455,3 +458,85 @@ now; the extracted cells of the layout cover them again.
      - Every bench that runs more than a few minutes sets ``minutes`` from
        its CPU with a 2-core machine in mind.
      - The clean-clone run of ``.ci/run``.
+
+5. Findings before drawing
+==========================
+
+The slice whose Vref training is met was read before the amplifier and the
+slicers were drawn and before the logic went through the stock flow: its
+netlists, the levels above, the constraints and the design notes, with short
+block decks, a Yosys run of the deserializer through the stock flow's
+synthesis steps and a netgen match of a split input pair with end dummies.
+Two more findings came from a trial of the stock flow on the logic.  No
+requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The two strobe lines do not match well enough for one shared code
+       (a largest step of 31.08 ps in one of four mismatch samples at slow,
+       spacing up to 13.5 ps).
+     - high
+     - Project rows of the dqs bench on five fixed-seed samples at slow, on
+       a lean deck around each tap change, and the replica tap, tap gates and
+       receiver branches sized for matching.
+     - Not built yet: the dqs rows run at nominal only.
+   * - V2
+     - The stock flow's synthesis removes the word clocks, so their
+       constraints apply to nothing.
+     - high for the flow
+     - The flow reads the clock-cell netlist, every look-up in the
+       constraints stops the flow when it finds nothing, and the flow prints
+       unclocked and unconstrained pins as violations.
+     - Not built yet: the flow rows.
+   * - V3
+     - End dummies that LVS cannot drop, and nine inner ports that must be
+       labelled.
+     - medium
+     - Every end dummy has drain, gate and source on one net (tail in both
+       pair rows, vss elsewhere), and all sixteen StrongARM ports and the
+       amplifier's seven are labelled on metal in the top cell.
+     - LVS of both cells in ``signoff/strongarm.toml`` and
+       ``signoff/rx_amp.toml`` (matched, the dummies dropped), and the
+       extraction that every bench of ``signoff/dataslice.toml`` includes.
+   * - V4
+     - A drawn slicer would carry its wire twice, once in the extraction and
+       once in the estimates of the slicer level.
+     - medium
+     - ``benches/wire.py`` gives every deck the slicer level without its
+       in-cell estimates when the netlist holds the StrongARM's extraction,
+       and the amplifier-output wire as the 3.9 fF trunk plus the in-cell
+       parts of whichever cell is still a schematic (8 fF with both).
+     - ``tests/test_wire.py`` and the transistor check of the lane, model and
+       vref benches, which refuses a drawn cell simulated from its
+       schematic.  prbs_errors on the extracted front end: the ``lane``
+       bench at typical, slow and fast in the clean-clone run of commit
+       dc4c8db, 0 errors in 127 bits at each corner, eyes 0.809, 0.859 and
+       0.858 UI wide.
+   * - V5
+     - The amplifier's DC gain of 5 holds only at the trained common mode.
+     - medium
+     - The vref bench's budget takes the gain measured where the slicers
+       work, and a pending row gives the block's figures.
+     - ``budget-rx_amp-dc-gain`` in ``signoff/pending`` and the stretch row
+       ``dc_gain`` of ``signoff/rx_amp.toml`` (5.12, 4.32 and 5.66 on the
+       extraction at typical, slow and fast).
+   * - V6
+     - The stock flow's clock tree step stops on the word clocks.
+     - high for the flow
+     - The word-clock inverters stay untouched through the tree step.
+     - Not built yet: the flow rows.
+   * - V7
+     - The transmit outputs miss their port budget once the transmit clock
+       has a tree.
+     - high for the flow
+     - The port budget follows the tree (ser2's clock from the logic's own
+       tree, or the hand-off retimed).
+     - Not built yet: the flow's setup and hold rows.
