@@ -168,8 +168,11 @@ configuration's whole `signoff run` (DRC, LVS and extraction included). The
 figures below are from the clean-clone `.ci/run` of commit dc4c8db on an
 8-core machine, where `make test` took 47.3 minutes on the clock and 268.4
 CPU-minutes (user and system). That run's closing print of each
-configuration's minutes stopped on an awk error in `.ci/run`, which is mended
-since, so the last line is read from the time files that the run wrote.
+configuration's minutes stopped on an awk error in `.ci/run`, so the last line
+is read from the time files that the run wrote. A second clean-clone
+`.ci/run`, of commit 722c621 with the print mended, ended green with every
+figure of section 2 unchanged; its `make test` took 50.6 minutes on the clock
+and 288.1 CPU-minutes, its analog configurations 0.6 and 4.8 CPU-minutes.
 
 | bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
 |---|---|---|---|---|
