@@ -81,24 +81,6 @@ class Corner:
             raise SystemExit(f"lane.py: header of {self.name} has {missing}")
 
 
-def subcircuits(text):
-    """Map each .subckt name to its element lines."""
-    cells, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            name = words[1]
-            cells[name] = []
-        elif key.startswith(".ends"):
-            name = None
-        elif name and not key.startswith(("*", "+", ".")):
-            cells[name].append(line)
-    return cells
-
-
 def ideal_elements(lines):
     """Element lines that are neither a kit device, a subcircuit nor a wire estimate."""
     return [line for line in lines
@@ -110,7 +92,7 @@ def check_transistors(netlist_path, extra_paths):
     and every drawn cell is its layout's extraction."""
     with open(netlist_path) as handle:
         text = handle.read()
-    cells = subcircuits(text)
+    cells = wire.subcircuits(text)
     drawn = wire.drawn_cells()
     for name in CELLS:
         if name not in cells:
@@ -128,7 +110,7 @@ def check_transistors(netlist_path, extra_paths):
                              f"{len(devices)} kit devices, {len(ideal)} ideal elements")
     for path in extra_paths:
         with open(path) as handle:
-            for name, lines in subcircuits(handle.read()).items():
+            for name, lines in wire.subcircuits(handle.read()).items():
                 if ideal_elements(lines):
                     raise SystemExit(f"lane.py: {name} in {path} holds {ideal_elements(lines)[0]}")
     return len(CELLS)

@@ -29,22 +29,28 @@ def drawn_cells():
                   for path in glob.glob(os.path.join(ROOT, "layout", "*.tcl")))
 
 
-def subcircuit(text, name):
-    """Element lines of .subckt name, or None when the netlist lacks it."""
-    lines, inside, found = [], False, False
+def subcircuits(text):
+    """Map each .subckt name to its element lines."""
+    cells, name = {}, None
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         key = words[0].lower()
-        if key == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == name.lower()
-            found = found or inside
+        if key == ".subckt":
+            name = words[1]
+            cells[name] = []
         elif key.startswith(".ends"):
-            inside = False
-        elif inside and not key.startswith(("*", "+", ".")):
-            lines.append(line)
-    return lines if found else None
+            name = None
+        elif name and not key.startswith(("*", "+", ".")):
+            cells[name].append(line)
+    return cells
+
+
+def subcircuit(text, name):
+    """Element lines of .subckt name, or None when the netlist lacks it."""
+    found = {cell.lower(): lines for cell, lines in subcircuits(text).items()}
+    return found.get(name.lower())
 
 
 def parasitic(line):

@@ -1947,7 +1947,8 @@ layout`` starts each block in an empty folder.
 
 11.3 Amplifier outputs coupled to the tail
 ------------------------------------------
-The first amplifier carried 14.5 fF on each output, 9.7 fF of it coupling to
+The first amplifier (a scratch version of the script, not committed)
+carried 14.5 fF on each output, 9.7 fF of it coupling to
 tail through full-height m1 on the interleaved drain and tail contacts of the
 pair.  Fix: m1 over the upper 40 % of the drain contacts and the lower 40 %
 of the tail contacts, which left 9.4 fF (outp) and 9.7 fF (outn), 4.5 fF of
@@ -2003,15 +2004,16 @@ is a cross-coupled quad in two rows (A B over B A), common-centroid and
 mirror-symmetric under the exchange, with every drain and gate route the
 mirror of its partner, and the latch crossing on two tracks 0.4 um apart
 over the latch NMOS.  The offset fell to 0.50 mV with the quad and to
-0.004 mV with the crossing, and no mirrored pair of capacitances on the
+0.004 mV with the crossing (nominal offset deck at typical on scratch
+versions of the script, not committed, then on commit dc4c8db), and no mirrored pair of capacitances on the
 inputs, drains or latch nodes differs by more than 0.05 fF.  The
 configuration's row ``offset_systematic`` (at most 1 mV, nominal cell at
 every corner) holds it.
 
 11.5 StrongARM latch nodes over 3 fF
 ------------------------------------
-The first drawing put 4.5 fF on each latch node against the review's
-3 fF, much of it from the generators' full-height m1 on every contact column
+The first drawing (a scratch version of the script, not committed) put
+4.5 fF on each latch node against the review's 3 fF, much of it from the generators' full-height m1 on every contact column
 and 0.8 fF of coupling to the drain columns inside the latch NMOS.  Fix: m1
 trimmed on the latch devices and diffusion-contact coverage of 70 % on the
 latch pair and 50 % on the latch-node precharge, which gives 2.97 and
@@ -2066,6 +2068,8 @@ halving set_b and reset_b 9 ps (6 ps of it their mutual 0.73 fF) and
 halving the drains 7 ps.  A more compact logic floorplan with shorter set
 and output routes is the way to the planned margin; moving the drain
 precharge next to the pair was estimated at 2 ps and was not drawn.  The
+scaled netlists were scratch runs of the slow ``slicer`` bench and are not
+committed.  The
 cell grew from the planned six rows (about 11.5 x 23 um) to seven rows,
 12.25 x 25.49 um, because the quad takes a second pair row.
 
