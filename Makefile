@@ -9,7 +9,7 @@ SCHEMS    = $(wildcard cells/*.sch)
 NETLISTS  = $(SCHEMS:.sch=.spice)
 XHOME     = build/xschem-home
 
-.PHONY: all deps netlist verilate layout lane test block plots sta clean FORCE
+.PHONY: all deps netlist verilate layout lane test block plots sta flow clean FORCE
 
 all: netlist verilate
 
@@ -82,7 +82,8 @@ plots: layout
 
 # ---------------------------------------------------------------- timing of the logic
 
-# Synthesis onto sky130_fd_sc_hd, then OpenSTA in OpenROAD, after the resizer
+# Synthesis onto sky130_fd_sc_hd (with a short TMPDIR, under which Yosys's abc
+# does not hang), then OpenSTA in OpenROAD, after the resizer
 # has buffered the large fanouts, at ss_100C_1v60 for setup and at
 # ff_n40C_1v95 for hold; "make -j2 sta" runs the two corners side by side.
 STA_BUILD   = build/sta
@@ -95,7 +96,7 @@ sta: $(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt
 $(STA_BUILD)/dataslice_logic.v: $(STA_SOURCES) flow/synth.tcl flow/clock_cells.v
 	@mkdir -p $(STA_BUILD)
 	rm -f $@ $(STA_BUILD)/synth_stat.txt $(STA_BUILD)/synth.cpu
-	STA_BUILD=$(STA_BUILD) $(STA_CPU) $(STA_BUILD)/synth.cpu \
+	STA_BUILD=$(STA_BUILD) TMPDIR=/tmp $(STA_CPU) $(STA_BUILD)/synth.cpu \
 	    yosys -q -l $(STA_BUILD)/synth.log -c flow/synth.tcl || { rm -f $@; exit 1; }
 
 $(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt: $(STA_BUILD)/%.rpt: $(STA_BUILD)/dataslice_logic.v flow/sta.tcl flow/dataslice_logic.sdc
@@ -103,6 +104,40 @@ $(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt: $(STA_BUILD)/%.rpt: $(STA_BUILD)/d
 	STA_BUILD=$(STA_BUILD) STA_CHECK=$* $(STA_CPU) $(STA_BUILD)/sta_$*.cpu \
 	    openroad -no_init -no_splash -exit flow/sta.tcl > $(STA_BUILD)/sta_$*.log 2>&1 \
 	    || { cat $(STA_BUILD)/sta_$*.log; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- the stock flow
+
+# The logic of eight slices through the stock OpenROAD flow on sky130hd, from
+# the netlist of "make sta", to the routed design and its extraction; then
+# each corner timed alone on it (flow/flow_sta.tcl) and the flow bench's
+# figures (flow/flow_report.py).  The flow's own "make lvs" fails as
+# installed and is not used.  Everything built stays in build/flow.
+FLOW_BUILD   = $(CURDIR)/build/flow
+FLOW_RESULTS = $(FLOW_BUILD)/results/sky130hd/dataslice/base
+FLOW_REPORT  = $(FLOW_BUILD)/logs/sky130hd/dataslice/base/6_report.log
+FLOW_MAKE    = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+               DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_BUILD) FLOW_VARIANT=base
+
+flow: $(FLOW_BUILD)/sta/setup_slow.rpt $(FLOW_BUILD)/sta/setup_fast.rpt
+	$(PYTHON) flow/flow_report.py $(FLOW_BUILD)
+
+FLOW_INPUTS  = flow/config.mk flow/dataslice_logic.sdc flow/io_constraints.tcl flow/fastroute.tcl \
+               flow/pre_floorplan.tcl flow/post_global_place.tcl flow/pre_cts.tcl flow/post_cts.tcl
+
+$(FLOW_REPORT): $(STA_BUILD)/dataslice_logic.v $(FLOW_INPUTS)
+	rm -rf $(FLOW_BUILD)
+	mkdir -p $(FLOW_BUILD)
+	cd $(FLOW_BUILD) && TMPDIR=/tmp /usr/bin/time -f '%e %U %S' -o flow.time \
+	    $(FLOW_MAKE) $(FLOW_REPORT) > flow.log 2>&1 \
+	    || { tail -n 40 flow.log; rm -f flow.time; exit 1; }
+
+$(FLOW_BUILD)/sta/setup_slow.rpt $(FLOW_BUILD)/sta/setup_fast.rpt: $(FLOW_BUILD)/sta/setup_%.rpt: $(FLOW_REPORT) flow/flow_sta.tcl flow/dataslice_logic.sdc
+	@mkdir -p $(FLOW_BUILD)/sta
+	rm -f $(FLOW_BUILD)/sta/*_$*.rpt $(FLOW_BUILD)/sta/time_$*.txt
+	FLOW_CORNER=$* FLOW_RESULTS=$(FLOW_RESULTS) FLOW_REPORTS=$(FLOW_BUILD)/sta \
+	    /usr/bin/time -f '%e %U %S' -o $(FLOW_BUILD)/sta/time_$*.txt \
+	    openroad -no_init -no_splash -exit flow/flow_sta.tcl > $(FLOW_BUILD)/sta/sta_$*.log 2>&1 \
+	    || { cat $(FLOW_BUILD)/sta/sta_$*.log; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- tests
 

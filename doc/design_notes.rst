@@ -2134,3 +2134,137 @@ their ``Cw_NODE`` names.  The first clean-clone ``.ci/run`` with the drawn
 blocks (commit dc4c8db) passed every configuration and then stopped on its
 closing print, because an awk variable was named ``system``, a built-in
 function; it is renamed and a missing time now fails the run.
+
+12. Logic through the stock flow
+================================
+
+``make flow`` takes the netlist of ``make sta`` through the stock OpenROAD
+flow on sky130hd (``flow/config.mk`` and its hooks), then times the routed
+design at each corner alone (``flow/flow_sta.tcl``, only that corner's
+Liberty loaded, the flow's own extractor and rules run in the session) and
+prints the flow bench's figures (``flow/flow_report.py``).  The trials below
+are runs of the stock flow in scratch folders on this machine, each named by
+its letter, with two of them side by side on the 8 cores; their CPU is the
+user and system time of the whole run.  Their timing figures come from
+OpenSTA at one corner on the trial's database, with placement or global
+route parasitics where a note says so.  The flow's last run is given in
+note 12.11.
+
+12.1 Constraints and hooks of the flow
+--------------------------------------
+The flow reads the project's netlist (``SYNTH_NETLIST_FILES``), in which each
+word clock, ser2's clock gate, the odd outputs' latches and the
+deserializer's hold delays are kit cells (``flow/clock_cells.v``), and the
+constraint file of ``make sta``, in which every look-up of a net, a register,
+a clock or a pin now stops the run with an error when it finds nothing, and
+counts where the count is known (24 word clocks, 8 transmit word clocks, 24
+transmit output resets).  ``flow/pre_cts.tcl`` keeps the 24 word-clock
+inverters untouched through the tree step (design review, finding V6); the
+first trial also kept ser2's clock gate, and the tree builder then stopped
+with ODB-0370, because it connects a gate's clock pin to its tree, so the
+gate is left free.  The flow bench counts every name that check_setup lists
+at either corner but two, the reset input and ser2's forwarded clock port
+(note 12.2), so that an unclocked pin fails the row (finding V2; the planted
+reports of ``tests/test_flow_report.py`` hold it).
+
+12.2 ser2's clock from the tree
+-------------------------------
+ser2 now takes its clock from a new output, ``tx_clk_out``, driven by a kit
+clock gate held open (``logic/clock_forward.sv``), and the transmit outputs
+are timed against that port's generated clock (finding V7).  The tree
+builder takes the gate for a macro and drives it from the root, a tree's
+latency ahead of the output flops: in trial a at ss_100C_1v60 the outputs
+missed by 0.71 ns after the tree step.  ``flow/post_cts.tcl`` moves the
+gate's clock pin onto the net that drives the leaf buffer of lane 0's even
+output flop, and the gate and its port buffer beside that buffer; the flow's
+own timing repair after the tree step runs in the hook, after the move
+(``SKIP_CTS_REPAIR_TIMING``).  Taken from the leaf itself (trial a, fast
+corner), the forwarded clock came 0.18 ns too late for the even outputs'
+hold, because the gate and a delay cell that the flow had made of its port
+buffer added 0.35 ns.  ser2's even latch closes on its clock's rising edge
+and its odd latch on the falling edge; their set-up is 177 ps at slow and
+93 ps at fast in the ser2 block bench, and their hold -118 and -89 ps, so
+the constraints ask 0.25 ns of set-up (0.07 ns for the skew of ser2's clock
+pair) and no hold.
+
+12.3 The odd output half a period later
+---------------------------------------
+Both serializer outputs left their flops on the rising edge, while ser2's
+odd latch closes on the falling edge, so the odd bit had half a period
+against ser2's clock, and at ss_100C_1v60 a flop's clock to output (0.7 to
+1.0 ns placed) leaves nothing of 0.625 ns.  A flop on the falling edge after
+it misses the same way.  Fix: the odd output passes a kit latch open while
+the transmit clock is low, with the run reset (``logic/output_latch.sv``), so
+it changes half a period after the even one and each has a whole period
+around ser2's edge.  The flop's output reaches the latch while it is open:
+the latch borrows, and at ss_100C_1v60 with a slow input it may borrow only
+about 0.15 ns.  Left to the placer, the latches sat by their pins up to
+350 um from their flops and missed by 0.43 ns (trial c, global route);
+putting each on its flop after global placement moved the long wire into
+the stage before (-0.21 ns, trial e).  ``flow/post_global_place.tcl`` now
+puts each lane's output flops, the odd latch and both port buffers on the
+lane's last serializer stage but one, and the port buffers, which the flow
+makes delay cells, become ``sky130_fd_sc_hd__buf_4`` and are kept with their
+nets, so that each long wire to a pin is driven by a buffer.  The simulation
+benches take the odd output after the latch has closed, at the rising edge
+(``logic/bench/slice_model.sv``, ``tests/logic_gearbox/gearbox_cases.py``),
+and the one-gate check counts a latch on the edge that closes it.
+
+12.4 Two corners in one session
+-------------------------------
+With both corners loaded, the flow gives each word clock the slow corner's
+latency up to its divider at the fast corner too: a path from the odd
+deserializer's shift register into its FIFO entries showed a hold miss of
+0.60 ns at fast in a two-corner session and +0.05 ns at fast alone (trial c,
+global route).  The flow's repair chased such misses and put two buffers
+into an 800 MHz shift path (-0.22 ns at slow, trial c).  Fix: the FIFO
+entries take a copy of the shift register (``logic/deserializer.sv``), so
+each shift flop drives only the next and its copy, and
+``flow/pre_floorplan.tcl`` keeps the shift nets, the copies' nets and their
+hold delays from the flow's repair from the start.  The copy's paths into
+the odd entries then held their data 0.043 ns short at slow with 0.79 ns of
+set-up slack (trial e, after the tree); one kit delay cell after each bit of
+that half's copy holds them (``logic/hold_delay.sv``).  On both halves
+(trial g) the delays took the even half's entries, which held with 0.25 ns
+to spare, to -0.036 ns of set-up at slow, so only the odd half has them.
+The trap is the one that ``signoff help closing`` gives for divided clocks.
+
+12.5 Routing work
+-----------------
+The first detailed-routing pass of trial a (40 % utilisation, placement
+density 0.45, the platform's even 20 % layer adjustment) left 24,897
+violations, 13,399 of them shorts on met1, which carried 677 mm of the
+1,510 mm of wire while met3 and met4 carried 194 mm; the pass took 23.8
+CPU-minutes.  Trial b (30 %, 0.35) left 21,773 in 19.4 CPU-minutes: a sparser
+floorplan changes little, as the architecture's two earlier trials found.
+With 90 % of met1 taken from the global router (``flow/fastroute.tcl``),
+trial c (40 %, 0.60) left 13,183 after the first pass (met1 312 mm, met3
+412 mm), in 14.7 CPU-minutes, and trial d (50 %, 0.65) 13,980; trial c's
+detailed routing reached 0 violations in 111.5 CPU-minutes and 30.2 minutes
+on the clock with 4 threads, of which 13.8 were its pin access and 11.8 the
+re-route after antenna repair.  Trial c took 152.5 CPU-minutes and 51.1
+minutes on the clock in all (global placement 9.1, global routing with its
+repair 20.8, and its own pin access 14 of those).
+
+12.6 Extraction read back
+-------------------------
+The flow's SPEF names the clock tree's cells with escaped brackets
+(``clkbuf_0_sclk\[0\]``) that its database spells plain, so OpenSTA left
+those nets unannotated when it read the file back (183 warnings in trial
+c).  The per-corner timing runs the flow's own extractor and rules in its
+session instead.
+
+12.7 The transmit start and the run reset
+-----------------------------------------
+In trial a the transmit lanes spread over 600 um, and the start flag from
+one synchronizer flop reached the far lanes 0.32 ns late at slow.  With the
+transmit pins and the transmit words at the left end of the bottom edge
+(``flow/io_constraints.tcl``), the miss was 0.074 ns (trial g, after the
+tree, 40 % utilisation) and 0.121 ns (trial h, 45 %).  Each lane now takes
+the flag through a start flop of its own on the way (``logic/tx_gearbox.sv``),
+so the flag has two periods to reach every lane and every lane starts on
+the same edge, one transmit period later than before.
+The run reset's release into the transmit output flops and the odd latches
+missed recovery by up to 0.41 ns (trial a, after the tree); what feeds them
+is 0 until go, two words after the release, so the constraints check
+recovery and removal into them one period later.

@@ -495,7 +495,11 @@ requirement or limit was eased.
      - The flow reads the clock-cell netlist, every look-up in the
        constraints stops the flow when it finds nothing, and the flow prints
        unclocked and unconstrained pins as violations.
-     - Not built yet: the flow rows.
+     - The flow rows: ``flow_violations`` counts the router's DRC and every
+       name that check_setup lists at either corner but the reset input and
+       ser2's forwarded clock port (@@V2@@), and
+       ``tests/test_flow_report.py`` plants an unclocked pin and a missing
+       section.
    * - V3
      - End dummies that LVS cannot drop, and nine inner ports that must be
        labelled.
@@ -531,12 +535,17 @@ requirement or limit was eased.
    * - V6
      - The stock flow's clock tree step stops on the word clocks.
      - high for the flow
-     - The word-clock inverters stay untouched through the tree step.
-     - Not built yet: the flow rows.
+     - The word-clock inverters stay untouched through the tree step
+       (``flow/pre_cts.tcl``; ser2's clock gate is left free, which the tree
+       builder needs).
+     - The flow bench, which fails on a flow that stops (@@V6@@).
    * - V7
      - The transmit outputs miss their port budget once the transmit clock
        has a tree.
      - high for the flow
-     - The port budget follows the tree (ser2's clock from the logic's own
-       tree, or the hand-off retimed).
-     - Not built yet: the flow's setup and hold rows.
+     - ser2's clock leaves the logic from its own transmit tree
+       (``tx_clk_out``, a clock gate moved into the tree after the tree step,
+       ``flow/post_cts.tcl``), the outputs are timed against that port's
+       clock, the odd output is retimed to the falling edge by a latch, and
+       the slicer inputs are timed against the strobe trees.
+     - The flow's setup and hold rows at both corners (@@V7@@).

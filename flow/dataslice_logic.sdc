@@ -10,7 +10,12 @@ set entry_bound     5.00  ;# a FIFO entry is read at least 15 ns after its last 
 set crossing_bound  2.50  ;# into a synchronizer: two strobe periods, see below
 set port_delay      2.00  ;# a fifth of the core period outside
 set slicer_delay    0.30  ;# slicer decision after its strobe edge
-set serial_delay    0.30  ;# ser2 setup at the transmit clock
+# ser2's latches: set-up before the edge that closes them, 0.177 ns at slow
+# in the ser2 block bench (93 and 126 ps at fast and typical), with 0.07 ns
+# for the skew of its clock pair; their hold, -0.118 to -0.089 ns in the
+# same runs, is not taken as credit
+set serial_setup    0.25
+set serial_hold     0.00
 
 # ---------------------------------------------------------------- clocks
 
@@ -33,6 +38,11 @@ foreach clock [all_clocks] {
 
 # ---------------------------------------------------------------- lookup
 
+# Every look-up below stops the run with an error when it finds nothing: a
+# net renamed or folded away by synthesis would otherwise leave its clock,
+# bound or exception on nothing, and its flops untimed (design review,
+# finding V2).
+
 # OpenSTA matches a flattened name with its hierarchy brackets escaped and
 # the bit index of the last bus kept, for example slices\[0\].pointer[3].
 proc sta_net_pattern {name} {
@@ -41,12 +51,11 @@ proc sta_net_pattern {name} {
   return "[string map {[ \\[ ] \\]} $name]$bit"
 }
 
-# output pin of the register driving a flattened net, or "" with a warning
+# output pin of the register driving a flattened net
 proc register_output_pin {net_name} {
   set net [get_nets -quiet [sta_net_pattern $net_name]]
   if {[llength $net] != 1} {
-    puts "Warning: net $net_name is not in the netlist, skipped"
-    return ""
+    error "net $net_name is not in the netlist"
   }
   foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
     set register [get_cells -of_objects $pin]
@@ -54,8 +63,7 @@ proc register_output_pin {net_name} {
       return $pin
     }
   }
-  puts "Warning: net $net_name is not driven by a register, skipped"
-  return ""
+  error "net $net_name is not driven by a register"
 }
 
 # ---------------------------------------------------------------- crossings
@@ -108,14 +116,10 @@ proc bound_entries {pattern read_clock} {
 
   set registers {}
   foreach net [get_nets -quiet $pattern] {
-    set pin [register_output_pin [get_full_name $net]]
-    if {$pin ne ""} {
-      lappend registers [get_cells -of_objects $pin]
-    }
+    lappend registers [get_cells -of_objects [register_output_pin [get_full_name $net]]]
   }
   if {[llength $registers] == 0} {
-    puts "Warning: no FIFO entry matches $pattern, skipped"
-    return
+    error "no FIFO entry matches $pattern"
   }
   lappend entry_bounds $registers $clock_family($read_clock)
   bound_crossings
@@ -144,13 +148,11 @@ proc create_word_clock {name net_name master_port edge} {
 
   set net [get_nets -quiet [sta_net_pattern $net_name]]
   if {[llength $net] != 1} {
-    puts "Warning: net $net_name is not in the netlist, word clock $name not created"
-    return
+    error "net $net_name is not in the netlist, word clock $name not created"
   }
   set root [get_pins -quiet -of_objects $net -filter "direction == output"]
   if {[llength $root] != 1} {
-    puts "Warning: net $net_name has no single driver, word clock $name not created"
-    return
+    error "net $net_name has no single driver, word clock $name not created"
   }
   set gate    [get_cells -of_objects $root]
   set library [get_lib_cells -of_objects $gate]
@@ -159,8 +161,7 @@ proc create_word_clock {name net_name master_port edge} {
   if {![get_property $library is_inverter] || [llength $divider] != 1 ||
       [llength [get_pins -quiet -of_objects [get_cells -of_objects $divider] \
                     -filter "is_register_clock == 1"]] == 0} {
-    puts "Warning: net $net_name is not a register through one inverter, word clock $name not created"
-    return
+    error "net $net_name is not a register through one inverter, word clock $name not created"
   }
   set master [port_clock $master_port]
 
@@ -192,27 +193,45 @@ for {set slice 0} {$slice < 8} {incr slice} {
 
 # A transmit word register is read from four transmit periods after its load
 # on, and last read the period before its next load.
-set lane_words [get_clocks -quiet {lane_word*}]
-if {[llength $lane_words] > 0} {
-  set_multicycle_path 4 -setup -end -from $lane_words -to [get_clocks tx_clk]
-  set_multicycle_path 3 -hold  -end -from $lane_words -to [get_clocks tx_clk]
+set lane_words [get_clocks lane_word*]
+if {[llength $lane_words] != 8} {
+  error "[llength $lane_words] transmit word clocks, 8 expected"
 }
+set_multicycle_path 4 -setup -end -from $lane_words -to [get_clocks tx_clk]
+set_multicycle_path 3 -hold  -end -from $lane_words -to [get_clocks tx_clk]
 
 # The word clocks stand still while their resets change: a receive counter is
 # held at phase 0 until run, long after the strobe reset is released, and a
 # transmit lane's until go, two words after the run reset is released.
-set word_clocks [get_clocks -quiet {even_word* odd_word* lane_word*}]
-if {[llength $word_clocks] > 0} {
-  set word_resets {}
-  foreach pin [get_pins -of_objects [all_registers -clock $word_clocks] -filter "direction == input"] {
-    if {[get_property $pin lib_pin_name] in {RESET_B SET_B}} {
-      lappend word_resets $pin
-    }
-  }
-  if {[llength $word_resets] > 0} {
-    set_false_path -to $word_resets
+set word_clocks [get_clocks {even_word* odd_word* lane_word*}]
+if {[llength $word_clocks] != 24} {
+  error "[llength $word_clocks] word clocks, 24 expected"
+}
+set word_resets {}
+foreach pin [get_pins -of_objects [all_registers -clock $word_clocks] -filter "direction == input"] {
+  if {[get_property $pin lib_pin_name] in {RESET_B SET_B}} {
+    lappend word_resets $pin
   }
 }
+if {[llength $word_resets] == 0} {
+  error "no reset pin on the word clocks' registers"
+}
+set_false_path -to $word_resets
+
+# The transmit output flops and the odd outputs' latches release their run
+# reset while what feeds them is 0: the word registers carry the same reset,
+# and the counters hold at phase 0 until go, two words after the release, so
+# the serializers pass zeros.  A release one period later changes nothing, so
+# recovery and removal into them are checked one period later.  (The latches
+# also show 0 whether their reset is released before or after they open.)
+set output_resets [get_pins -of_objects [get_cells -hierarchical {*.even_bit_reg *.odd_bit_reg
+                                                                  *odd_retime.latch}] \
+                       -filter "lib_pin_name == RESET_B"]
+if {[llength $output_resets] != 24} {
+  error "[llength $output_resets] transmit output resets, 24 expected"
+}
+set_multicycle_path 2 -setup -to $output_resets
+set_multicycle_path 1 -hold  -to $output_resets
 
 # ---------------------------------------------------------------- order probe
 
@@ -221,39 +240,27 @@ if {[llength $word_clocks] > 0} {
 # taken on the rising edge, half of that.
 set half_speed_period [expr {2 * $strobe_period}]
 
+# the register behind the first of names that is a net of the netlist
 proc register_of {names} {
   foreach name $names {
-    set net [get_nets -quiet [sta_net_pattern $name]]
-    if {[llength $net] == 1} {
-      set pin [register_output_pin $name]
-      if {$pin ne ""} {
-        return [get_cells -of_objects $pin]
-      }
+    if {[llength [get_nets -quiet [sta_net_pattern $name]]] == 1} {
+      return [get_cells -of_objects [register_output_pin $name]]
     }
   }
-  puts "Warning: none of $names is a register, skipped"
-  return ""
+  error "none of $names is a net of the netlist"
 }
 
 for {set slice 0} {$slice < 8} {incr slice} {
   set probe {}
   foreach flop {alone alone_delayed running_delayed rise even_first} {
-    set cell [register_of [list slices\[$slice\].receive.$flop]]
-    if {$cell ne ""} {
-      lappend probe $cell
-    }
-  }
-  if {[llength $probe] == 0} {
-    continue
+    lappend probe [register_of [list slices\[$slice\].receive.$flop]]
   }
   set_multicycle_path 2 -setup -to $probe
   set_multicycle_path 1 -hold  -to $probe
   set running [register_of [list slices\[$slice\].receive.odd_running \
                                  slices\[$slice\].receive.odd_half.running]]
   set alone   [register_of [list slices\[$slice\].receive.alone]]
-  if {$running ne "" && $alone ne ""} {
-    set_max_delay [expr {$half_speed_period / 2}] -from $running -to $alone
-  }
+  set_max_delay [expr {$half_speed_period / 2}] -from $running -to $alone
 }
 
 # ---------------------------------------------------------------- derating
@@ -264,7 +271,7 @@ set_timing_derate -early 0.95
 # ---------------------------------------------------------------- ports
 
 # core ports, every input and output not named here
-set other_ports {clk tx_clk sclk rst_n rx_even rx_odd tx_even tx_odd}
+set other_ports {clk tx_clk tx_clk_out sclk rst_n rx_even rx_odd tx_even tx_odd}
 
 proc core_ports {ports} {
   global other_ports
@@ -288,7 +295,20 @@ for {set slice 0} {$slice < 8} {incr slice} {
   set_input_delay $slicer_delay -clock sclk\[$slice\] -clock_fall [get_ports rx_odd\[$slice\]]
 }
 
-set_output_delay $serial_delay -clock tx_clk [get_ports {tx_even[*] tx_odd[*]}]
+# ser2 takes its clock from the port tx_clk_out, which a clock gate in the
+# logic drives from a leaf of the transmit clock's tree (design review,
+# finding V7): the clock there is a clock of its own, and the outputs are
+# timed against it, so that the tree's delay counts on both sides.  ser2's
+# even latch closes on its clock's rising edge and its odd latch on the
+# falling edge; the odd output leaves its latch half a period after the even
+# one, so each has a whole period around the edge that takes it.
+create_generated_clock -name tx_clk_out -source [get_ports tx_clk] -divide_by 1 [get_ports tx_clk_out]
+set_propagated_clock [get_clocks tx_clk_out]
+set clock_family(tx_clk_out) tx_clk
+set_output_delay -max $serial_setup -clock tx_clk_out             [get_ports {tx_even[*]}]
+set_output_delay -min -$serial_hold -clock tx_clk_out             [get_ports {tx_even[*]}]
+set_output_delay -max $serial_setup -clock tx_clk_out -clock_fall [get_ports {tx_odd[*]}]
+set_output_delay -min -$serial_hold -clock tx_clk_out -clock_fall [get_ports {tx_odd[*]}]
 
 # The reset is synchronized in every domain before use.
 set_false_path -from [get_ports rst_n]

@@ -37,7 +37,9 @@ repair_design -pre_placement
 
 check_setup -verbose > $build/checks_$check.rpt
 
-# one section for each clock, its worst path in every path group
+# one section for each clock, its twenty worst endpoints in every path group,
+# so that the odd outputs' latches, whose set-up paths end with no slack when
+# they borrow time, hide no path behind them
 set report $build/$check.rpt
 set channel [open $report w]
 puts $channel "corner $corner"
@@ -47,7 +49,8 @@ foreach clock [all_clocks] {
   set channel [open $report a]
   puts $channel "#### clock [get_name $clock]"
   close $channel
-  report_checks -path_delay $delay -to $clock -digits 3 >> $report
+  report_checks -path_delay $delay -to $clock -group_path_count 20 -endpoint_path_count 1 \
+      -digits 3 >> $report
 }
 
 report_checks -path_delay $delay -format full_clock_expanded -digits 3 > $build/worst_$check.rpt

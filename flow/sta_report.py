@@ -33,6 +33,7 @@ GROUP = re.compile(r"^Path Group: (.+?)\s*$")
 WARNING = re.compile(r"^Warning: There (?:is|are) ([0-9]+) (.+)\.$")
 STAT_TOTAL = re.compile(r"^\s*([0-9]+)\s+\S+\s+cells$")
 STAT_CELL = re.compile(r"^\s*([0-9]+)\s+\S+\s+(sky130_\S+)$")
+BORROW = re.compile(r"^(max|actual) time borrow\s+(-?[0-9]+\.[0-9]+)\s*$")
 CPU = re.compile(r"^([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)$")
 
 
@@ -72,6 +73,8 @@ def parse_paths(text, corner):
             continue
         current = sections[clock]
         if line.startswith("Startpoint:"):
+            if current.get("borrow"):
+                raise ReportError(f"line {number}: latch path without its borrow in {clock}")
             if current["open"]:
                 raise ReportError(f"line {number}: path without a slack in {clock}")
             current["open"] = True
@@ -81,6 +84,10 @@ def parse_paths(text, corner):
             if not current["open"] or not match:
                 raise ReportError(f"line {number}: unparsed {line!r}")
             group = match.group(1)
+        elif "time borrowed from endpoint" in line:
+            if not current["open"]:
+                raise ReportError(f"line {number}: borrowed time outside a path")
+            current["borrowed"] = True
         elif "slack (" in line:
             match = SLACK.match(line)
             if not match or not current["open"] or group is None:
@@ -88,13 +95,33 @@ def parse_paths(text, corner):
             value = float(match.group(1))
             if (match.group(2) == "MET") != (value >= 0.0) and value != 0.0:
                 raise ReportError(f"line {number}: slack sign disagrees with its state")
+            current["open"] = False
+            if current.pop("borrowed", False):
+                # A latch that borrows ends its set-up path with no slack; its
+                # margin is the borrow it has left, given below the path.
+                current["borrow"] = {"group": group, "slack": value}
+                continue
             groups = current["groups"]
             groups[group] = min(value, groups.get(group, value))
-            current["open"] = False
+        elif BORROW.match(line):
+            borrow = current.get("borrow")
+            if borrow is None:
+                raise ReportError(f"line {number}: time borrow outside a latch path")
+            kind, value = BORROW.match(line).groups()
+            borrow[kind] = float(value)
+            if "max" in borrow and "actual" in borrow:
+                margin = borrow["max"] - borrow["actual"]
+                if borrow["slack"] < 0.0:
+                    margin = min(margin, borrow["slack"])
+                groups = current["groups"]
+                groups[borrow["group"]] = min(margin, groups.get(borrow["group"], margin))
+                del current["borrow"]
         elif line.strip() == "No paths found.":
             current["no_paths"] = True
 
     for clock, current in sections.items():
+        if current.get("borrow"):
+            raise ReportError(f"latch path without its borrow in {clock}")
         if current["open"]:
             raise ReportError(f"path without a slack in {clock}")
         if not current["groups"] and not current["no_paths"]:

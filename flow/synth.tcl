@@ -7,8 +7,9 @@
 
 set build   [expr {[info exists ::env(STA_BUILD)] ? $::env(STA_BUILD) : "build/sta"}]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-# the clock gates are the kit's clock cells here
-set sources [lsort [lsearch -all -inline -not [glob logic/*.sv] logic/clock_inverter.sv]]
+# the clock gates, the odd outputs' latches and the hold delays are kit cells here
+set behavioural {logic/clock_inverter.sv logic/clock_forward.sv logic/output_latch.sv logic/hold_delay.sv}
+set sources [lsort [lmap file [glob logic/*.sv] {expr {$file in $behavioural ? [continue] : $file}}]]
 lappend sources flow/clock_cells.v
 
 # power, isolation and probe cells are no logic

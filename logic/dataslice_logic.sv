@@ -16,6 +16,7 @@ module dataslice_logic (
   output logic          rx_valid,
   input  logic [7:0]    sclk,
   input  logic          tx_clk,
+  output logic          tx_clk_out,
   input  logic [7:0]    rx_even,
   input  logic [7:0]    rx_odd,
   input  logic [7:0]    mon,
@@ -481,6 +482,12 @@ module dataslice_logic (
   end
 
   // ---------------------------------------------------------------- core data
+
+  // ser2's clock, a leaf of the transmit clock's tree beside the output flops
+  clock_forward ser2_clock (
+    .a (tx_clk),
+    .y (tx_clk_out)
+  );
 
   tx_gearbox #(.LANES(8)) transmit (
     .clk      (clk),

@@ -34,18 +34,32 @@ module deserializer #(
   logic       arming;
   logic [3:0] johnson;
   logic       clock_bit;
-  logic [7:0] shift;
+  logic [7:1] shift;
+  logic [7:0] word;
+  logic [7:0] held;
   logic       word_clock;
 
   // ---------------------------------------------------------------- data edge
 
-  // newest bit in at the top, so bit 0 is the first in time
+  // Newest bit in at the top, so bit 0 is the first in time.  The FIFO
+  // entries take a copy of the shift register, shifted from the same bits,
+  // so that each flop of the shift register drives only the next and its
+  // copy; the shift register itself needs no bit 0.  With the four entries on it too, the placed shift register drove
+  // long wires, and the flow's repair put buffers into the shift path, which
+  // then missed its period by up to 0.22 ns at ss_100C_1v60 (design notes,
+  // 12).  The copy is kept from being merged with it.
   if (FALLING) begin : falling_data
-    always_ff @(negedge sclk)
-      shift <= {data, shift[7:1]};
+    (* keep *)
+    always_ff @(negedge sclk) begin
+      shift <= {data, shift[7:2]};
+      word  <= {data, shift[7:1]};
+    end
   end else begin : rising_data
-    always_ff @(posedge sclk)
-      shift <= {data, shift[7:1]};
+    (* keep *)
+    always_ff @(posedge sclk) begin
+      shift <= {data, shift[7:2]};
+      word  <= {data, shift[7:1]};
+    end
   end
 
   // ---------------------------------------------------------------- control edge
@@ -90,10 +104,22 @@ module deserializer #(
       pointer <= {pointer[2:0], !pointer[3]};
   end
 
+  // The copy of the half whose bits come on the rising edge is held a little
+  // longer for its entries' hold check; the other half's entries held with
+  // 0.25 ns to spare, and a delay there took their set-up below zero at
+  // ss_100C_1v60 (design notes, 12).
+  if (FALLING) begin : no_holds
+    assign held = word;
+  end else begin : holds
+    for (genvar i = 0; i < 8; i++) begin : bits
+      hold_delay delay (.a(word[i]), .y(held[i]));
+    end
+  end
+
   for (genvar i = 0; i < 4; i++) begin : slots
     always_ff @(posedge word_clock)
       if (slot(pointer) == 2'(i))
-        entries[8 * i +: 8] <= shift;
+        entries[8 * i +: 8] <= held;
   end
 
 endmodule

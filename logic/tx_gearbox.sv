@@ -19,6 +19,9 @@
 // stages of flops with one two-input gate each: a NAND of each bit and its
 // registered one-hot phase, then NAND, NOR and NAND trees of pairs.  Only the
 // read pointer, the word registers and the output flops carry the run reset.
+// The odd output then passes a latch open while the transmit clock is low, so
+// that it changes half a period after the even one, when ser2's odd latch
+// is closed.
 
 module tx_gearbox #(
   parameter int LANES = 8
@@ -98,6 +101,7 @@ module tx_gearbox #(
   endfunction
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    logic        go_lane;
     logic        started;
     logic [3:0]  johnson;
     logic [3:0]  johnson_b;
@@ -122,12 +126,16 @@ module tx_gearbox #(
     logic        even_bit;
     logic        odd_bit;
 
-    // A start flop of its own in every lane, and a copy of the counter's last
-    // bit for the clock, all kept from being merged: one flop cannot drive
-    // eight lanes' counters at 800 MHz, nor a clock and a counter's feedback.
+    // Two start flops of its own in every lane, and a copy of the counter's
+    // last bit for the clock, all kept from being merged: one flop cannot
+    // drive eight lanes' counters at 800 MHz, nor a clock and a counter's
+    // feedback.  Placed, the lanes lie too far apart for the flag to reach
+    // every lane's start flop in one period from the synchronizer (design
+    // notes, 12), so it takes two, one flop on the way in each lane.
     (* keep *)
     always_ff @(posedge tx_clk) begin
-      started   <= go_sync;
+      go_lane   <= go_sync;
+      started   <= go_lane;
       johnson   <= {johnson[2:0], !johnson[3] && started};
       johnson_b <= {johnson_b[2:0], !(johnson_b[3] && started)};
       clock_bit <= johnson[2];
@@ -207,8 +215,14 @@ module tx_gearbox #(
       end
     end
 
+    // the odd bit half a period after the even one, for ser2's odd latch
     assign tx_even[lane] = even_bit;
-    assign tx_odd[lane]  = odd_bit;
+    output_latch odd_retime (
+      .clk   (tx_clk),
+      .rst_n (run_rst_n),
+      .d     (odd_bit),
+      .q     (tx_odd[lane])
+    );
   end
 
 endmodule

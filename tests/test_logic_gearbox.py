@@ -19,10 +19,11 @@ sys.path.insert(0, CASES)
 import gate_check  # noqa: E402
 
 SOURCES = {
-    "rx_harness": ["rx_gearbox.sv", "deserializer.sv", "clock_inverter.sv", "synchronizer.sv",
+    "rx_harness": ["rx_gearbox.sv", "deserializer.sv", "clock_inverter.sv", "hold_delay.sv", "synchronizer.sv",
                    "reset_sync.sv", "dqs_train.sv"],
-    "tx_harness": ["tx_gearbox.sv", "clock_inverter.sv", "synchronizer.sv", "reset_sync.sv"],
-    "dqs_harness": ["rx_gearbox.sv", "deserializer.sv", "clock_inverter.sv", "synchronizer.sv",
+    "tx_harness": ["tx_gearbox.sv", "clock_inverter.sv", "output_latch.sv", "synchronizer.sv",
+                   "reset_sync.sv"],
+    "dqs_harness": ["rx_gearbox.sv", "deserializer.sv", "clock_inverter.sv", "hold_delay.sv", "synchronizer.sv",
                     "reset_sync.sv", "dqs_train.sv", "prbs_check.sv", "error_counter.sv"],
     "dqs_train": ["dqs_train.sv"],
 }
@@ -90,19 +91,22 @@ def test_sweep_patterns():
 
 # The order probe is the one half-period path, used at half speed only.  The
 # flops of the 800 MHz clocks, counted so that a design change shows: on each
-# strobe, 16 shift, 4 run synchronizer, 8 Johnson, 2 clock copy and 5 order
+# strobe, 14 shift and 16 copy, 4 run synchronizer, 8 Johnson, 2 clock copy and 5 order
 # probe flops; on the transmit clock, 2 reset synchronizer and 2 start
-# synchronizer flops, and in each of 8 lanes a start, 4 Johnson, 4
+# synchronizer flops, and in each of 8 lanes two start, 4 Johnson, 4
 # complement, 1 clock copy and 8 phase flops and two serializers of
-# 8 + 4 + 2 + 1 stage flops.  The word clocks' flops are timed by the
+# 8 + 4 + 2 + 1 stage flops, and the odd output's latch, counted on the
+# rising edge that closes it.  The word clocks' flops are timed by the
 # pre-placement timing run, not here.
 @pytest.mark.parametrize("top, clock, files, ports, half_periods, flops", [
-    ("rx_gearbox", "sclk", ["rx_gearbox.sv", "deserializer.sv", "clock_inverter.sv", "synchronizer.sv"],
+    ("rx_gearbox", "sclk", ["rx_gearbox.sv", "deserializer.sv", "clock_inverter.sv", "hold_delay.sv",
+                            "synchronizer.sv"],
      {"rx_even", "rx_odd"}, 1,
-     16 + 4 + 8 + 2 + 5),
-    ("tx_gearbox", "tx_clk", ["tx_gearbox.sv", "clock_inverter.sv", "reset_sync.sv", "synchronizer.sv"],
+     30 + 4 + 8 + 2 + 5),
+    ("tx_gearbox", "tx_clk", ["tx_gearbox.sv", "clock_inverter.sv", "output_latch.sv", "reset_sync.sv",
+                            "synchronizer.sv"],
      set(), 0,
-     2 + 2 + 8 * (1 + 4 + 4 + 1 + 8 + 2 * (8 + 4 + 2 + 1))),
+     2 + 2 + 8 * (2 + 4 + 4 + 1 + 8 + 2 * (8 + 4 + 2 + 1) + 1)),
 ])
 def test_one_gate_between_flops(top, clock, files, ports, half_periods, flops):
     module = gate_check.synthesize(top, [os.path.join(LOGIC, name) for name in files])

@@ -166,3 +166,24 @@ def test_latches_are_not_flops():
 def test_garbled_cpu_fails(text):
     with pytest.raises(sta_report.ReportError):
         sta_report.parse_cpu(text)
+
+
+# ---------------------------------------------------------------- latches
+
+def test_borrowing_latch_counts_its_borrow_left(tmp_path):
+    """A latch that borrows ends its path with no slack; its margin is max less actual borrow."""
+    lines, failures = sta_report.figures(run_folder(tmp_path, {"setup.rpt": "setup_borrow.rpt"}), CLOCKS)
+    assert failures == []
+    # the sclk[0] group's worst stays the flop path's -1.003, below the latch's 0.200
+    assert values(lines)["sta.setup_slack_ns.sclk[0]"] == "-1.003"
+
+
+def test_latch_borrow_alone_gives_its_margin():
+    text = open(os.path.join(CASES, "setup_borrow.rpt")).read()
+    start = text.index("Startpoint: transmit.lanes[0].odd_bit_reg")
+    end = text.index("actual time borrow", start)
+    path = text[start:text.index("\n", end) + 1]
+    report = "corner ss_100C_1v60\n#### clock sclk[0]\n" + path
+    assert sta_report.parse_paths(report, "ss_100C_1v60") == {"sclk[0]": {"sclk[0]": pytest.approx(0.2)}}
+    with pytest.raises(sta_report.ReportError):
+        sta_report.parse_paths(report[:report.index("max time borrow")], "ss_100C_1v60")

@@ -37,6 +37,7 @@ module model_top;
   logic               clk;
   logic [7:0]         sclk;
   logic               tx_clk;
+  logic               tx_clk_out;
   logic [15:0]        reg_rdata;
   logic               tx_ready;
   logic [127:0]       rx_word;
@@ -86,6 +87,7 @@ module model_top;
     .rx_valid      (rx_valid),
     .sclk          (sclk),
     .tx_clk        (tx_clk),
+    .tx_clk_out    (tx_clk_out),
     .rx_even       (rx_even),
     .rx_odd        (rx_odd),
     .mon           (mon),

@@ -41,6 +41,7 @@ module reset_bench;
   logic               clk;
   logic [7:0]         sclk;
   logic               tx_clk;
+  logic               tx_clk_out;
   logic [15:0]        reg_rdata;
   logic               tx_ready;
   logic [127:0]       rx_word;

@@ -487,13 +487,15 @@ module slice_model #(
 
   // ---------------------------------------------------------------- transmit capture
 
-  // ser2 sends the even bit, then the odd one, in each transmit clock period
+  // ser2 sends the even bit, then the odd one, in each transmit clock period.
+  // At a rising edge the even output still holds the bit of the period that
+  // ends, and the odd output's latch has just closed on the odd bit after it.
   initial begin
     tx_history = '0;
     tx_count   = 0;
   end
 
-  always @(negedge tx_clk) begin
+  always @(posedge tx_clk) begin
     for (int i = 0; i < SLICES; i++)
       tx_history[64 * i +: 64] = {tx_odd[i], tx_even[i], tx_history[64 * i + 2 +: 62]};
     tx_count += 2;

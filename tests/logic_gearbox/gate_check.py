@@ -24,6 +24,7 @@ import sys
 import tempfile
 
 FLOP = re.compile(r"^\$_(S?DFF(C?E)?)_([NP])([NP01]*)_$")
+LATCH = re.compile(r"^\$_DLATCH_([NP])([NP01]*)_$")
 DATA_PINS = ("D", "E", "R")
 
 
@@ -41,7 +42,15 @@ def synthesize(top, files):
 
 
 def flop_kind(cell_type):
-    """(clock edge, pins that are data, gates built into the flop) or None."""
+    """(clock edge, pins that are data, gates built into the flop) or None.
+
+    A latch counts as a flop on the edge that closes it: one open while its
+    enable is low takes its data at the rising edge, a full period after a
+    flop on that edge, however early it opens.
+    """
+    latch = LATCH.match(cell_type)
+    if latch:
+        return ("P" if latch.group(1) == "N" else "N"), ["D"], 0
     match = FLOP.match(cell_type)
     if not match:
         return None
@@ -54,6 +63,70 @@ def flop_kind(cell_type):
         pins.append("R")
     del rest
     return edge, pins, len(pins) - 1
+
+
+def clock_pin(cell):
+    """The bit on a flop's clock or a latch's enable."""
+    return cell["connections"]["E" if cell["type"].startswith("$_DLATCH") else "C"][0]
+
+
+GATES = {
+    "$_NOT_": lambda p: 1 - p["A"],
+    "$_BUF_": lambda p: p["A"],
+    "$_AND_": lambda p: p["A"] & p["B"],
+    "$_NAND_": lambda p: 1 - (p["A"] & p["B"]),
+    "$_OR_": lambda p: p["A"] | p["B"],
+    "$_NOR_": lambda p: 1 - (p["A"] | p["B"]),
+    "$_XOR_": lambda p: p["A"] ^ p["B"],
+    "$_XNOR_": lambda p: 1 - (p["A"] ^ p["B"]),
+    "$_ANDNOT_": lambda p: p["A"] & (1 - p["B"]),
+    "$_ORNOT_": lambda p: p["A"] | (1 - p["B"]),
+    "$_MUX_": lambda p: p["B"] if p["S"] else p["A"],
+}
+
+
+def enable_clock(bit, driver, clock_bits):
+    """The clock port in a latch enable's gates, and the enable with that clock at 0 and at 1.
+
+    Every other input of the gates is taken as 1: in this logic they are
+    active-low resets, released while the clock runs.
+    """
+    clocks = set()
+
+    def value(b, clock_value):
+        if isinstance(b, str):
+            return int(b == "1")
+        if b in clock_bits:
+            clocks.add(b)
+            return clock_value
+        cell = driver.get(b)
+        if cell is None or cell["type"] not in GATES:
+            return 1
+        pins = {pin: value(cell["connections"][pin][0], clock_value)
+                for pin, direction in cell["port_directions"].items() if direction == "input"}
+        return GATES[cell["type"]](pins)
+
+    levels = (value(bit, 0), value(bit, 1))
+    return (clocks.pop() if len(clocks) == 1 else None), levels
+
+
+def through_gates(flops, driver, clock_bits):
+    """Each flop with its clock bit; a latch with the clock that its enable follows.
+
+    A latch counts as a flop on the edge that closes it: one open while its
+    clock is low takes its data at the rising edge.
+    """
+    found = []
+    for cell_name, cell, (edge, pins, builtin) in flops:
+        bit = clock_pin(cell)
+        if cell["type"].startswith("$_DLATCH"):
+            clock, (low, high) = enable_clock(bit, driver, clock_bits)
+            open_level = 1 if LATCH.match(cell["type"]).group(1) == "P" else 0
+            if clock is not None and low != high:
+                bit = clock
+                edge = "P" if low == open_level else "N"
+        found.append((cell_name, cell, (edge, pins, builtin), bit))
+    return found
 
 
 def check(module, clocks):
@@ -71,8 +144,6 @@ def check(module, clocks):
         kind = flop_kind(cell["type"])
         if kind:
             flops.append((cell_name, cell, kind))
-            for bit in cell["connections"]["Q"]:
-                flop_of[bit] = (cell_name, cell["connections"]["C"][0], kind[0])
             continue
         if cell["type"].startswith("$_DFF") or cell["type"].startswith("$_DLATCH"):
             raise ValueError(f"{cell_name}: flop type {cell['type']} not understood")
@@ -80,6 +151,11 @@ def check(module, clocks):
             if direction == "output":
                 for bit in cell["connections"][pin]:
                     driver[bit] = cell
+
+    flops = through_gates(flops, driver, clock_bits)
+    for cell_name, cell, kind, clock in flops:
+        for bit in cell["connections"]["Q"]:
+            flop_of[bit] = (cell_name, clock, kind[0])
 
     memo = {}
 
@@ -132,8 +208,7 @@ def check(module, clocks):
     violations = []
     inputs = set()
     half_period = []
-    for cell_name, cell, (edge, pins, builtin) in flops:
-        clock = cell["connections"]["C"][0]
+    for cell_name, cell, (edge, pins, builtin), clock in flops:
         if clock not in clock_bits:
             continue
         domain = f"{clock_bits[clock]} {'rising' if edge == 'P' else 'falling'}"

@@ -16,7 +16,7 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 CORE_PS = 10000
@@ -368,9 +368,12 @@ class Transmit:
 
     async def serial(self):
         while True:
+            # the odd output follows the even one half a period later
             await RisingEdge(self.dut.tx_clk)
             await ReadOnly()
             even = int(self.dut.tx_even.value)
+            await FallingEdge(self.dut.tx_clk)
+            await ReadOnly()
             odd = int(self.dut.tx_odd.value)
             for lane in range(2):
                 self.bits[lane] += [(even >> lane) & 1, (odd >> lane) & 1]

@@ -221,7 +221,12 @@ buffering for the kit's slew, load and fanout limits, and OpenSTA at
 ss_100C_1v60 for setup and ff_n40C_1v95 for hold with a 5 % derate, on the
 constraints that the flow will use (`flow/dataslice_logic.sdc`); it prints the
 worst slack of each clock, the cell and flop counts and its CPU, and is
-recorded in the design notes (section 10), not judged as a row.
+recorded in the design notes (section 10), not judged as a row. `make flow`
+takes that netlist through the stock OpenROAD flow under `$FLOW_HOME` on
+sky130hd (`flow/config.mk` and its hooks), times the routed logic at
+ss_100C_1v60 and ff_n40C_1v95, each with only its own Liberty loaded, and
+prints the flow bench's figures; everything it builds stays in `build/flow`.
+The flow's own `make lvs` fails as installed and is not used.
 
 ## 6. Sign-off
 
@@ -269,5 +274,5 @@ unparsed line or a failed run stops it).
 | `model/` | PRBS, histogram training, the edge model with peak distortion, the sampler's tables, the full Vref sweep and the lane measurements in Python |
 | `tests/` | pytest; inputs the project writes go in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `flow/` | synthesis, constraints and the pre-placement timing run of the logic (`make sta`) |
+| `flow/` | synthesis, constraints and the pre-placement timing run of the logic (`make sta`); the stock flow's configuration, its hooks, the per-corner timing of the routed logic and the flow bench's report reader (`make flow`) |
 | `doc/` | design review, design notes and plots |
