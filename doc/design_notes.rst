@@ -2262,9 +2262,25 @@ transmit pins and the transmit words at the left end of the bottom edge
 (``flow/io_constraints.tcl``), the miss was 0.074 ns (trial g, after the
 tree, 40 % utilisation) and 0.121 ns (trial h, 45 %).  Each lane now takes
 the flag through a start flop of its own on the way (``logic/tx_gearbox.sv``),
-so the flag has two periods to reach every lane and every lane starts on
-the same edge, one transmit period later than before.
+and every lane starts on the same edge, one transmit period later than
+before.  Placed by their lanes, those flops left the miss where it was
+(-0.092 ns, trial i, after the tree): one flop still drove eight lanes
+across the transmit side, through one buffer, in a period.  They are now put
+beside the synchronizer after global placement, so that the flag crosses to
+each lane from one flop to one flop.
 The run reset's release into the transmit output flops and the odd latches
 missed recovery by up to 0.41 ns (trial a, after the tree); what feeds them
 is 0 until go, two words after the release, so the constraints check
 recovery and removal into them one period later.
+
+12.8 ser2's clock between the odd set-up and the even hold
+----------------------------------------------------------
+The odd output leaves its latch later than the even one leaves its flop
+(gate to output 0.87 ns against a reset flop's 0.75 ns at ss_100C_1v60, 0.27
+against 0.23 ns at ff_n40C_1v95, in OpenSTA on the kit's Liberty with 8 fF
+and 0.1 ns edges), so the odd outputs bound ser2's clock from below at slow
+and the even outputs from above at fast.  With the gate on the branch net,
+trial i after the tree gave -0.071 ns of set-up at slow (tx_odd[1]) and
++0.119 ns of hold at fast.  ``flow/post_cts.tcl`` adds one
+``sky130_fd_sc_hd__clkbuf_2`` between the gate and its port buffer; on
+trial i's tree the same outputs then gave +0.074 and +0.060 ns.
