@@ -45,19 +45,12 @@ module output_latch (
 
 endmodule
 
-// The deserializer's hold delay: the kit's smallest delay cell, or with
-// SHORT its smallest buffer.
-module hold_delay #(
-  parameter SHORT = 1'b0
-) (
+// The deserializer's hold delay: the kit's smallest delay cell.
+module hold_delay (
   input  a,
   output y
 );
 
-  if (SHORT) begin : short
-    sky130_fd_sc_hd__buf_1 delay (.A(a), .X(y));
-  end else begin : long
-    sky130_fd_sc_hd__dlygate4sd1_1 delay (.A(a), .X(y));
-  end
+  sky130_fd_sc_hd__dlygate4sd1_1 delay (.A(a), .X(y));
 
 endmodule

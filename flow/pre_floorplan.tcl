@@ -13,36 +13,18 @@
 # the floorplan's unbuffering would otherwise take out.  Finding other than
 # the counts below stops the flow.
 
-# Synthesis names each copy's net after its delay's input, holds[k].delay.a,
-# and the delayed bit holds[k].delay.y.
-set kept_nets [get_nets {slices*.receive.*_half.shift* slices*.receive.*_half.holds*}]
-if {[llength $kept_nets] != 368} {
-  error "[llength $kept_nets] receive shift, copy and hold nets, 368 expected"
+# Synthesis names each delayed copy's net after the delay's input,
+# holds.bits[k].delay.a, and the delayed bit holds.bits[k].delay.y; the
+# copy of the other half is held[k].
+set kept_nets [get_nets {slices*.receive.*_half.shift* slices*.receive.*_half.holds*
+                         slices*.receive.*_half.held*}]
+if {[llength $kept_nets] != 304} {
+  error "[llength $kept_nets] receive shift, copy and hold nets, 304 expected"
 }
-set delays [get_cells -hierarchical *holds*.delay.*.delay]
-if {[llength $delays] != 128} {
-  error "[llength $delays] hold delays, 128 expected"
+set delays [get_cells -hierarchical *holds*.delay.delay]
+if {[llength $delays] != 64} {
+  error "[llength $delays] hold delays, 64 expected"
 }
 set_dont_touch $kept_nets
 set_dont_touch $delays
 puts "pre_floorplan: [llength $kept_nets] receive shift, copy and hold nets and [llength $delays] hold delays kept"
-
-# The transmit lanes' plain flops one size up.  The flow's repair, whose worst
-# misses are on the forwarded clock, where the two corners' latencies mix in
-# one session, left a lane's Johnson and phase flops at the smallest
-# size, and their one-gate paths 0.10 ns short at ss_100C_1v60 (design
-# notes, 12).
-set lane_flops {}
-foreach cell [get_cells -hierarchical transmit.lanes*] {
-  if {[get_name [get_lib_cells -of_objects $cell]] eq "sky130_fd_sc_hd__dfxtp_1"} {
-    lappend lane_flops $cell
-  }
-}
-if {[llength $lane_flops] < 200} {
-  error "[llength $lane_flops] smallest plain flops in the transmit lanes, 200 or more expected"
-}
-set larger [[ord::get_db] findMaster sky130_fd_sc_hd__dfxtp_2]
-foreach cell $lane_flops {
-  [sta::sta_to_db_inst $cell] swapMaster $larger
-}
-puts "pre_floorplan: [llength $lane_flops] transmit lane flops made sky130_fd_sc_hd__dfxtp_2"

@@ -104,12 +104,16 @@ module deserializer #(
       pointer <= {pointer[2:0], !pointer[3]};
   end
 
-  // The copy is held a little longer for its entries' hold check: by a
-  // delay cell in the half whose bits come on the rising edge, and by a
-  // small buffer in the other, where the delay cell took the entries'
-  // set-up below zero at ss_100C_1v60 (design notes, 12).
-  for (genvar i = 0; i < 8; i++) begin : holds
-    hold_delay #(.SHORT(FALLING)) delay (.a(word[i]), .y(held[i]));
+  // The copy of the half whose bits come on the rising edge is held a little
+  // longer for its entries' hold check; the other half's entries held with
+  // 0.25 ns to spare, and a delay there took their set-up below zero at
+  // ss_100C_1v60 (design notes, 12).
+  if (FALLING) begin : no_holds
+    assign held = word;
+  end else begin : holds
+    for (genvar i = 0; i < 8; i++) begin : bits
+      hold_delay delay (.a(word[i]), .y(held[i]));
+    end
   end
 
   for (genvar i = 0; i < 4; i++) begin : slots
