@@ -2147,8 +2147,8 @@ are runs of the stock flow in scratch folders on this machine, each named by
 its letter, with two of them side by side on the 8 cores; their CPU is the
 user and system time of the whole run.  Their timing figures come from
 OpenSTA at one corner on the trial's database, with placement or global
-route parasitics where a note says so.  The flow's last run is given in
-note 12.11.
+route parasitics where a note says so.  The flow of the clean-clone run is
+given in note 12.10.
 
 12.1 Constraints and hooks of the flow
 --------------------------------------
@@ -2226,8 +2226,12 @@ the odd entries then held their data 0.043 ns short at slow with 0.79 ns of
 set-up slack (trial e, after the tree); one kit delay cell after each bit of
 that half's copy holds them (``logic/hold_delay.sv``).  On both halves
 (trial g) the delays took the even half's entries, which held with 0.25 ns
-to spare, to -0.036 ns of set-up at slow, so only the odd half has them.
-The trap is the one that ``signoff help closing`` gives for divided clocks.
+to spare in trial e, to -0.036 ns of set-up at slow, so only the odd half
+has them.  In the flow of the clean-clone run of commit 8a26e2d the even
+entries held 0.025 ns short at slow after global routing (OpenSTA at slow
+alone with the global router's parasitics) and met once routed (note
+12.10).  The trap is the one that ``signoff help closing`` gives for
+divided clocks.
 
 12.5 Routing work
 -----------------
@@ -2284,3 +2288,89 @@ trial i after the tree gave -0.071 ns of set-up at slow (tx_odd[1]) and
 +0.119 ns of hold at fast.  ``flow/post_cts.tcl`` adds one
 ``sky130_fd_sc_hd__clkbuf_2`` between the gate and its port buffer; on
 trial i's tree the same outputs then gave +0.074 and +0.060 ns.
+
+12.9 Estimates after global routing
+-----------------------------------
+In the flow of the clean-clone run of commit 8a26e2d, OpenSTA at slow alone
+with the global router's parasitics gave lane 1's Johnson and phase paths
+-0.104 ns (a ``dfxtp_1`` with three loads took 0.83 ns from its clock) and
+the even entries' hold -0.025 ns; the flow's repair had reported its worst
+misses on the forwarded clock (-0.96 ns at tx_odd[1]), which the two
+corners' latencies mix into one session, and stopped after 8 and 23
+seconds.  The routed design with its extraction met both (note 12.10).  A
+change that made the transmit lanes' smallest plain flops one size larger
+and gave the even copy a buffer of its own was committed (a8de632) and
+taken out again (4bf8d25) once the routed figures were in, unrun: it is no
+part of the design.
+
+12.10 The routed logic
+----------------------
+The flow bench of the clean-clone ``.ci/run`` of commit 8a26e2d (``make
+flow`` inside ``signoff run``, 8 threads, 40 % utilisation, placement
+density 0.60, 90 % of met1 taken from the global router) routed the logic
+with 0 DRC violations and nothing listed by check_setup at either corner
+(no unclocked pin, no unconstrained endpoint but ser2's forwarded clock
+port, which is the source of its own clock).  The design holds 43,828 logic
+cells (clock tree and repair buffers included) and 103,925 fill, tap and
+decap cells; the logic cells cover 493,316 um² of a 1,014,773 um² core
+(48.6 %).  The worst slack of each clock family, in ns, with the flow's
+extraction and only the corner's Liberty loaded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clocks
+     - setup, slow
+     - setup, fast
+     - hold, slow
+     - hold, fast
+   * - core ``clk``
+     - +1.219
+     - +2.122
+     - +0.151
+     - +0.066
+   * - transmit ``tx_clk``
+     - +0.073
+     - +0.518
+     - +0.147
+     - +0.057
+   * - ser2's ``tx_clk_out`` (the transmit outputs)
+     - +0.252
+     - +0.762
+     - +0.216
+     - +0.076
+   * - strobes ``sclk[0..7]``
+     - +0.076
+     - +0.291
+     - +0.044
+     - +0.042
+   * - receive words, even
+     - +0.418
+     - +0.616
+     - +0.358
+     - +0.229
+   * - receive words, odd
+     - +0.068
+     - +0.525
+     - +0.558
+     - +0.237
+   * - transmit words
+     - +2.164
+     - +4.130
+     - +0.944
+     - +0.321
+
+The rows take the worst of all: setup +0.068 ns at slow (an odd word clock's
+entries, which pay for their hold delays) and +0.291 ns at fast, hold
++0.044 ns at slow and +0.042 ns at fast.  Clock tree latency from the port,
+least to greatest over the registers, and the set-up skew of each family's
+worst path, in ns at slow and fast: core 1.229 to 1.522 and 0.484 to 0.600
+(skew 0.238 and 0.098); transmit 0.906 to 1.093 and 0.356 to 0.427 (0.062,
+0.026); strobes 0.438 to 0.546 and 0.175 to 0.214 (0.144, 0.054); receive
+words 2.613 to 3.386 and 0.959 to 1.187 (0.026, 0.011), through their
+divider registers; transmit words 3.495 to 4.196 and 1.302 to 1.502
+(-0.161, -0.029).  The flow took 54.1 minutes on the clock and 176.5
+CPU-minutes, and the two timing runs 1.1 minutes and 0.6 CPU-minutes more;
+during its last 35 minutes a second clean-clone run, of commit a8de632
+(note 12.9), shared the 8 cores until it was stopped, so its time on the
+clock is longer than it would be alone.

@@ -65,12 +65,13 @@ budget or margin is wrong.
      - The voltage budget's cursors did not sum to the DC gain.
      - medium
      - Cursors from the channel bench replace the estimate.
-     - The channel bench gives 5.04 dB at 0.8 GHz, and ``benches/plot_channel.py``
-       measures a main cursor of 0.83 and an ISI sum of 0.16 of the swing in a
-       50 ohm system (typical, schematic).  The lane trains on pulse responses
-       measured at the corner with its own 40 ohm driver and termination.  The
-       model's peak-distortion budget (``model/peak.py``) and the row
-       model_agreement (``lane`` bench) compare it with the transistors.
+     - The channel bench gives 5.04 dB at 0.8 GHz, and
+       ``benches/plot_channel.py`` measures a main cursor of 0.83 and an ISI
+       sum of 0.16 of the swing in a 50 ohm system (typical, schematic).  The
+       lane trains on pulse responses measured at the corner with its own 40
+       ohm driver and termination.  The model's peak-distortion budget
+       (``model/peak.py``) and the row model_agreement (``lane`` bench) compare
+       it with the transistors.
    * - R6
      - The DQS code found on the model ignored the insertion delays of the
        strobe and data paths.
@@ -96,7 +97,8 @@ budget or margin is wrong.
      - Strobe duty error was under-booked.
      - medium
      - dqs_rx duty error at most 2 % of the period, slicer clocks within 15 ps.
-     - Block bench ``benches/blocks/dqs_rx.sp`` and the dqs bench at every corner.
+     - Block bench ``benches/blocks/dqs_rx.sp`` and the dqs bench at every
+       corner.
    * - R10
      - The delay range at the fast corner could cut every window.
      - medium
@@ -497,7 +499,8 @@ requirement or limit was eased.
        unclocked and unconstrained pins as violations.
      - The flow rows: ``flow_violations`` counts the router's DRC and every
        name that check_setup lists at either corner but the reset input and
-       ser2's forwarded clock port (@@V2@@), and
+       ser2's forwarded clock port (clean-clone run of commit 8a26e2d: 0 DRC
+       violations and nothing else listed at slow or fast), and
        ``tests/test_flow_report.py`` plants an unclocked pin and a missing
        section.
    * - V3
@@ -538,7 +541,9 @@ requirement or limit was eased.
      - The word-clock inverters stay untouched through the tree step
        (``flow/pre_cts.tcl``; ser2's clock gate is left free, which the tree
        builder needs).
-     - The flow bench, which fails on a flow that stops (@@V6@@).
+     - The flow bench, which fails on a flow that stops (the flow of the clean-
+       clone run of commit 8a26e2d ran through the tree step with the 24
+       inverters kept).
    * - V7
      - The transmit outputs miss their port budget once the transmit clock
        has a tree.
@@ -548,4 +553,7 @@ requirement or limit was eased.
        ``flow/post_cts.tcl``), the outputs are timed against that port's
        clock, the odd output is retimed to the falling edge by a latch, and
        the slicer inputs are timed against the strobe trees.
-     - The flow's setup and hold rows at both corners (@@V7@@).
+     - The flow's setup and hold rows at both corners (clean-clone run of
+       commit 8a26e2d: setup +0.068 and +0.291 ns, hold +0.044 and +0.042 ns at
+       slow and fast; the transmit outputs against ser2's clock +0.252 and
+       +0.762 ns of setup, +0.216 and +0.076 ns of hold).

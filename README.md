@@ -38,8 +38,10 @@ out alike and the histogram's midpoint sits on the data eye's centre.
 
 ## 2. Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit dc4c8db
-(`signoff run` of the configuration and the bench named in the last column),
+Every figure below is from one `.ci/run` on a clean clone of commit 8a26e2d
+(`signoff run` of the configuration and the bench named in the last column;
+every analog figure came out as in the clean-clone runs of commits dc4c8db
+and 722c621),
 at typical (tt, 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and
 capacitors high) and fast (ff, 1.89 V, -40 C, low). The amplifier and the
 StrongARM are drawn, and every bench simulates their extraction (capacitance
@@ -70,6 +72,9 @@ The rows of `signoff/dataslice.toml` are given in the next table.
 | timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.609 | 0.618 | 0.625 | model |
 | logic_failures, logic_cases, logic_unknown | 0, at least 6, 0 | 0, 21, 0 | | | logic (cocotb and Icarus) |
 | logic_reset_states (project row): mission, idle and mission again reached in the reset test | at least 3 | 3 | | | logic (Icarus) |
+| flow_violations: routing DRC, and every name that check_setup lists at either corner | 0 | 0 | | | flow (stock OpenROAD flow, routed logic) |
+| setup_slack_slow and hold_slack_slow, ss_100C_1v60, 5 % derate | at least 0 ns | | +0.068, +0.044 | | flow, routed logic, flow's extraction |
+| setup_slack_fast and hold_slack_fast, ff_n40C_1v95, 5 % derate | at least 0 ns | | | +0.291, +0.042 | flow, routed logic, flow's extraction |
 | zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq, extracted comparator |
 | zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 39.01 to 41.57 | | | zq, extracted comparator |
 | dqs_monotonic | 1 | 1 | 1 | 1 | dqs, schematic with the extracted slicer loads |
@@ -127,8 +132,14 @@ Two project rows are not met: the isolated one at the far-end pad is still
 taller and wider than the isolated zero, most at 60 and 40 ohm (design note
 1.12, three recorded attempts). At 120 ohm, the termination that training
 picks at every corner, the difference is 0.9 to 1.2 % and -7.3 to 12.1 ps. The
-flow rows are not built yet, and each stands in `signoff/pending` with the
-block budgets still missed. The pad eyes of the typical and slow lanes are
+logic of eight slices is routed by the stock OpenROAD flow with no violation
+(design notes, section 12): 43,828 logic cells, clock trees and repair
+buffers included, on 493,316 um² of a 1,014,773 um² core (48.6 %); the
+worst slack of each clock family at each corner and each tree's latency and
+skew are given in design note 12.10. ser2 takes its clock from the logic's
+own transmit tree (the new output `tx_clk_out`), and the odd half-rate
+output leaves half a period after the even one through a latch, as ser2's
+odd latch needs. The pad eyes of the typical and slow lanes are
 drawn in `doc/lane_eye_typical.png` and `doc/lane_eye_slow.png` by
 `benches/plot_eye.py`, from the lane runs of the clean-clone run of commit
 dc4c8db (extracted front end), the runs of the table; the slow eye of the
@@ -165,34 +176,39 @@ ngspice, Verilator or Icarus run it waited for; the logic bench adds its reset
 test's) and its time on the clock (`wall_seconds`), and `.ci/run` sums the CPU
 by bench, gives the longest run of each on the clock, and gives each
 configuration's whole `signoff run` (DRC, LVS and extraction included). The
-figures below are from the clean-clone `.ci/run` of commit dc4c8db on an
-8-core machine, where `make test` took 47.3 minutes on the clock and 268.4
-CPU-minutes (user and system). That run's closing print of each
-configuration's minutes stopped on an awk error in `.ci/run`, so the last line
-is read from the time files that the run wrote. A second clean-clone
-`.ci/run`, of commit 722c621 with the print mended, ended green with every
-figure of section 2 unchanged; its `make test` took 50.6 minutes on the clock
-and 288.1 CPU-minutes, its analog configurations 0.6 and 4.8 CPU-minutes.
+figures below are from the clean-clone `.ci/run` of commit 8a26e2d on an
+8-core machine, where `make test` took 80.1 minutes on the clock and 369.8
+CPU-minutes (user and system), against 47.3 minutes and 268.4 CPU-minutes
+without the flow in the run of commit dc4c8db. During the last 35 minutes of
+that run a second clean-clone run (of commit a8de632, since taken back)
+shared the machine until it was stopped, so the time on the clock is longer
+than the run alone would take; the flow began about 20 minutes into the run,
+when `signoff run` started its command benches.
 
 | bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
 |---|---|---|---|---|
-| lane | 3 | 79.7 | 31.5 | 60 |
-| model | 3 | 42.8 | 10.3 | 30 |
-| vref | 3 + 5 samples | 43.1 | 3.4 | 32 |
-| dqs | 4 | 51.5 | 21.7 | 40 |
-| logic (cocotb cases and the Icarus reset test) | 1 | 4.6 | 4.3 | 6 |
-| zq, dac, channel, edge, pin, odt, ring | 26 | 15.2 | 2.9 | 11 |
-| faults: zq row, vref row (three corners each) and logic row | 7 | 22.7 | 3.5 | 20 |
-| drawn blocks: `signoff run` of rx_amp and strongarm, the layout fault included | 2 | 6.2 | 0.8 | 10 |
-| total | | 265.8 | | 209 without the flow |
+| flow (stock OpenROAD flow, 8 threads, and the two timing runs) | 1 | 177.1 | 55.3 | 100, inside the benches' 50 minutes on the clock |
+| lane | 3 | 59.5 | 24.0 | 60 |
+| model | 3 | 29.7 | 7.8 | 30 |
+| vref | 3 + 5 samples | 31.2 | 2.3 | 32 |
+| dqs | 4 | 35.1 | 15.2 | 40 |
+| logic (cocotb cases and the Icarus reset test) | 1 | 3.2 | 2.7 | 6 |
+| zq, dac, channel, edge, pin, odt, ring | 26 | 11.5 | 2.2 | 11 |
+| faults: zq row, vref row (three corners each) and logic row | 7 | 16.3 | 3.1 | 20 |
+| drawn blocks: benches of `signoff/rx_amp.toml` and `signoff/strongarm.toml` | 49 | 3.3 | 0.5 | 10 |
+| total of the benches | | 366.8 | | 309 |
 
-A run's time-out is on the clock, so every bench that runs more than a few
-minutes sets `minutes` in `signoff/dataslice.toml` from its longest run, with
-a 2-core machine in mind: lane 150, dqs 90, model 60, vref 40 and logic 20.
-The lane, model, vref, dqs, short and fault benches are over their lines, and
-`budget-cpu` in `signoff/pending` holds them. On a 2-core machine this `make
-test` would take about 135 minutes, past the 120 that CI allows. `make sta`
-(130 CPU-seconds) is not part of `make test`.
+The flow's CPU is over the architecture's line of 100 CPU-minutes and its
+time on the clock over 50 minutes; `budget-cpu` in `signoff/pending` holds
+both. Its detailed routing is most of it (design note 12.5): the global
+router now leaves met1 mostly to pin access, which halved the first routing
+pass's violations and cut trial c's routing to 111.5 CPU-minutes, from the
+architecture's trials of 203 and 249. A run's time-out is on the clock, so
+every bench that runs more than a few minutes sets `minutes` in
+`signoff/dataslice.toml`: flow 120, lane 150, dqs 90, model 60, vref 40 and
+logic 20. On a 2-core machine this `make test` could not finish inside the
+120 minutes that CI allows. `make sta` (about 100 CPU-seconds) is not part
+of `make test`; `make flow` is, through the flow bench.
 
 ## 5. Use
 
@@ -237,7 +253,14 @@ project's own rows (edge skew, the isolated one against the isolated zero in
 height and width, the predriver's overlap, the calibrated pull-up, pin
 capacitance, odt error, ring frequency, the strobe's duty at the slicers, and
 the ZQ pull-down, ring frequency and strobe duty at the slow corner at -40 C,
-the crossing where those blocks once failed). The two drawn blocks are signed
+the crossing where those blocks once failed). The flow bench (`make flow`)
+reads the routed logic's own reports: the detailed router's DRC count, and
+check_setup, setup and hold at each corner from OpenSTA with only that
+corner's Liberty loaded; every name that check_setup lists counts as a
+violation but the reset input and ser2's forwarded clock port, and a missing
+report, an unparsed line or a flow that stops fails the bench
+(`tests/test_flow_report.py` plants an unclocked pin and a missing section).
+The two drawn blocks are signed
 off alone as well: `signoff/rx_amp.toml` and `signoff/strongarm.toml` (kind
 analog) include the locked `rx_amp.limits.toml` and `strongarm.limits.toml`
 and judge DRC in the kit's KLayout deck and Magic's full rules, LVS, and their
