@@ -2193,7 +2193,9 @@ Both serializer outputs left their flops on the rising edge, while ser2's
 odd latch closes on the falling edge, so the odd bit had half a period
 against ser2's clock, and at ss_100C_1v60 a flop's clock to output (0.7 to
 1.0 ns placed) leaves nothing of 0.625 ns.  A flop on the falling edge after
-it misses the same way.  Fix: the odd output passes a kit latch open while
+it would leave the same half period for a flop-to-flop path (a plain flop's
+clock to output and set-up take about 0.9 ns there, from the reports of
+``make sta``).  Fix: the odd output passes a kit latch open while
 the transmit clock is low, with the run reset (``logic/output_latch.sv``), so
 it changes half a period after the even one and each has a whole period
 around ser2's edge.  The flop's output reaches the latch while it is open:
