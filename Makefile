@@ -99,7 +99,7 @@ $(STA_BUILD)/dataslice_logic.v: $(STA_SOURCES) flow/synth.tcl flow/clock_cells.v
 	STA_BUILD=$(STA_BUILD) TMPDIR=/tmp $(STA_CPU) $(STA_BUILD)/synth.cpu \
 	    yosys -q -l $(STA_BUILD)/synth.log -c flow/synth.tcl || { rm -f $@; exit 1; }
 
-$(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt: $(STA_BUILD)/%.rpt: $(STA_BUILD)/dataslice_logic.v flow/sta.tcl flow/dataslice_logic.sdc
+$(STA_BUILD)/setup.rpt $(STA_BUILD)/hold.rpt: $(STA_BUILD)/%.rpt: $(STA_BUILD)/dataslice_logic.v flow/sta.tcl flow/clock_paths.tcl flow/dataslice_logic.sdc
 	rm -f $@ $(STA_BUILD)/checks_$*.rpt $(STA_BUILD)/worst_$*.rpt $(STA_BUILD)/sta_$*.cpu
 	STA_BUILD=$(STA_BUILD) STA_CHECK=$* $(STA_CPU) $(STA_BUILD)/sta_$*.cpu \
 	    openroad -no_init -no_splash -exit flow/sta.tcl > $(STA_BUILD)/sta_$*.log 2>&1 \
@@ -131,7 +131,7 @@ $(FLOW_REPORT): $(STA_BUILD)/dataslice_logic.v $(FLOW_INPUTS)
 	    $(FLOW_MAKE) $(FLOW_REPORT) > flow.log 2>&1 \
 	    || { tail -n 40 flow.log; rm -f flow.time; exit 1; }
 
-$(FLOW_BUILD)/sta/setup_slow.rpt $(FLOW_BUILD)/sta/setup_fast.rpt: $(FLOW_BUILD)/sta/setup_%.rpt: $(FLOW_REPORT) flow/flow_sta.tcl flow/dataslice_logic.sdc
+$(FLOW_BUILD)/sta/setup_slow.rpt $(FLOW_BUILD)/sta/setup_fast.rpt: $(FLOW_BUILD)/sta/setup_%.rpt: $(FLOW_REPORT) flow/flow_sta.tcl flow/clock_paths.tcl flow/dataslice_logic.sdc
 	@mkdir -p $(FLOW_BUILD)/sta
 	rm -f $(FLOW_BUILD)/sta/*_$*.rpt $(FLOW_BUILD)/sta/time_$*.txt
 	FLOW_CORNER=$* FLOW_RESULTS=$(FLOW_RESULTS) FLOW_REPORTS=$(FLOW_BUILD)/sta \

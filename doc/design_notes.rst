@@ -2376,3 +2376,31 @@ CPU-minutes, and the two timing runs 1.1 minutes and 0.6 CPU-minutes more;
 during its last 35 minutes a second clean-clone run, of commit a8de632
 (note 12.9), shared the 8 cores until it was stopped, so its time on the
 clock is longer than it would be alone.
+
+12.11 Slips on the way
+----------------------
+- The first copy of the shift register kept the shift register's bit 0,
+  which then drove nothing; the flow's floorplan removed its nets, and the
+  hook that counts the kept nets stopped trial e (240 found, 256 expected).
+  The shift register now has bits 7 to 1.
+- Synthesis named the copy's flops after the delay cells' inputs
+  (``holds[k].delay.a_reg``), so the hook's first net pattern found only
+  the shift register; it now looks the nets up by those names.
+- The first hook kept ser2's clock gate from the tree builder with
+  dont_touch (ODB-0370, note 12.1), and the first post-tree hook could not
+  move the gate's output onto the new clock buffer while its net was kept
+  (ODB-0372); the hook lifts and restores that mark around the move.
+- Verilator reads a comment whose first word is "verilator" as a directive
+  (BADVLTPRAGMA), which two drafts of the latch's comment did; and in the
+  whole harness it reports no latch in the latch's block (NOLATCH), which
+  is silenced in ``logic/output_latch.sv`` alone.
+- The one-gate check stopped on the latch, a cell type it did not know; it
+  now counts a latch on the edge that closes it, found by evaluating its
+  enable with the clock low and high.
+- ``report_design_area`` writes to the log, not to a redirected report, so
+  the first per-corner design report had no area; ``flow/flow_sta.tcl``
+  computes the cell and core areas itself.  ``report_clock_latency`` gave
+  negative latencies in its crossed blocks (rise to fall) for a strobe
+  clock whose registers hang on both senses; the records take the
+  same-sense blocks and the set-up skew of ``report_clock_skew``.
+

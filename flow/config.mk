@@ -47,6 +47,7 @@ export PRE_CTS_TCL            = $(FLOW_DIR)pre_cts.tcl
 export POST_CTS_TCL           = $(FLOW_DIR)post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 
-# threads of each step, and the detailed router's one seed
-export NUM_CORES ?= 8
+# threads of each step, as many as the machine has, and the detailed
+# router's one seed
+export NUM_CORES ?= $(shell nproc)
 export OR_SEED    = 1

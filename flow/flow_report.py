@@ -27,7 +27,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from sta_report import ReportError, parse_checks, parse_paths, read  # noqa: E402
+from sta_report import ReportError, emit, parse_checks, parse_paths, read  # noqa: E402
 
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 CHECKS = ("setup", "hold")
@@ -251,12 +251,7 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    lines, failures = figures(argv[1])
-    for line in lines:
-        print(line)
-    for failure in failures:
-        print(f"flow: FAIL {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return emit(*figures(argv[1]), "flow")
 
 
 if __name__ == "__main__":

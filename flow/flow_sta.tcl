@@ -33,22 +33,10 @@ extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patt
 
 check_setup -verbose > $reports/checks_$corner.rpt
 
-# The worst paths of each clock, setup and hold, twenty endpoints a group, so
-# that latches that borrow time (their set-up path ends with no slack) do not
-# hide the worst path behind them.
-foreach {check delay} {setup max hold min} {
-  set report $reports/${check}_$corner.rpt
-  set channel [open $report w]
-  puts $channel "corner $library"
-  close $channel
-  foreach clock [all_clocks] {
-    set channel [open $report a]
-    puts $channel "#### clock [get_name $clock]"
-    close $channel
-    report_checks -path_delay $delay -to $clock -group_path_count 20 -endpoint_path_count 1 \
-        -digits 3 >> $report
-  }
-}
+# the worst paths of each clock, setup and hold
+source flow/clock_paths.tcl
+report_clock_paths $reports/setup_$corner.rpt $library max
+report_clock_paths $reports/hold_$corner.rpt  $library min
 
 # ---------------------------------------------------------------- design
 

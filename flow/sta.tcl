@@ -37,20 +37,7 @@ repair_design -pre_placement
 
 check_setup -verbose > $build/checks_$check.rpt
 
-# one section for each clock, its twenty worst endpoints in every path group,
-# so that the odd outputs' latches, whose set-up paths end with no slack when
-# they borrow time, hide no path behind them
-set report $build/$check.rpt
-set channel [open $report w]
-puts $channel "corner $corner"
-close $channel
-
-foreach clock [all_clocks] {
-  set channel [open $report a]
-  puts $channel "#### clock [get_name $clock]"
-  close $channel
-  report_checks -path_delay $delay -to $clock -group_path_count 20 -endpoint_path_count 1 \
-      -digits 3 >> $report
-}
+source flow/clock_paths.tcl
+report_clock_paths $build/$check.rpt $corner $delay
 
 report_checks -path_delay $delay -format full_clock_expanded -digits 3 > $build/worst_$check.rpt

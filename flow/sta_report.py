@@ -277,16 +277,20 @@ def figures(build, clocks=CLOCKS, absent=ABSENT):
     return lines, failures
 
 
+def emit(lines, failures, name):
+    """Print the figures, then each failure; the exit status of a reader."""
+    for line in lines:
+        print(line)
+    for failure in failures:
+        print(f"{name}: FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def main(argv, clocks=CLOCKS, absent=ABSENT):
     if len(argv) != 2:
         print("usage: sta_report.py BUILD_FOLDER", file=sys.stderr)
         return 2
-    lines, failures = figures(argv[1], clocks, absent)
-    for line in lines:
-        print(line)
-    for failure in failures:
-        print(f"sta: FAIL {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return emit(*figures(argv[1], clocks, absent), "sta")
 
 
 if __name__ == "__main__":

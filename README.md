@@ -187,7 +187,7 @@ when `signoff run` started its command benches.
 
 | bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
 |---|---|---|---|---|
-| flow (stock OpenROAD flow, 8 threads, and the two timing runs) | 1 | 177.1 | 55.3 | 100, inside the benches' 50 minutes on the clock |
+| flow (stock OpenROAD flow, as many threads as the machine has, 8 here, and the two timing runs) | 1 | 177.1 | 55.3 | 100, inside the benches' 50 minutes on the clock |
 | lane | 3 | 59.5 | 24.0 | 60 |
 | model | 3 | 29.7 | 7.8 | 30 |
 | vref | 3 + 5 samples | 31.2 | 2.3 | 32 |
@@ -205,7 +205,7 @@ router now leaves met1 mostly to pin access, which halved the first routing
 pass's violations and cut trial c's routing to 111.5 CPU-minutes, from the
 architecture's trials of 203 and 249. A run's time-out is on the clock, so
 every bench that runs more than a few minutes sets `minutes` in
-`signoff/dataslice.toml`: flow 120, lane 150, dqs 90, model 60, vref 40 and
+`signoff/dataslice.toml`: flow 240, lane 150, dqs 90, model 60, vref 40 and
 logic 20. On a 2-core machine this `make test` could not finish inside the
 120 minutes that CI allows. `make sta` (about 100 CPU-seconds) is not part
 of `make test`; `make flow` is, through the flow bench.
