@@ -122,7 +122,8 @@ flow: $(FLOW_BUILD)/sta/setup_slow.rpt $(FLOW_BUILD)/sta/setup_fast.rpt
 	$(PYTHON) flow/flow_report.py $(FLOW_BUILD)
 
 FLOW_INPUTS  = flow/config.mk flow/dataslice_logic.sdc flow/io_constraints.tcl flow/fastroute.tcl \
-               flow/pre_floorplan.tcl flow/post_global_place.tcl flow/pre_cts.tcl flow/post_cts.tcl
+               flow/pre_floorplan.tcl flow/post_global_place.tcl flow/pre_cts.tcl flow/post_cts.tcl \
+               flow/post_detail_route.tcl
 
 $(FLOW_REPORT): $(STA_BUILD)/dataslice_logic.v $(FLOW_INPUTS)
 	rm -rf $(FLOW_BUILD)

@@ -47,6 +47,19 @@ export PRE_CTS_TCL            = $(FLOW_DIR)pre_cts.tcl
 export POST_CTS_TCL           = $(FLOW_DIR)post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 
+# Placement stops spreading cells for routes once the worst congestion
+# estimate is under 1.10.  The placer's own target of 1.01 was never reached
+# in 20 reverting iterations (27 CPU-minutes), and the logic routes clean
+# from 1.10.
+export GLOBAL_PLACEMENT_ARGS = -routability_target_rc_metric 1.10
+
+# The detailed router takes the global route step's access points, and the
+# antenna repair after it is flow/post_detail_route.tcl's.
+export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+                                      -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)post_detail_route.tcl
+
 # threads of each step, as many as the machine has, and the detailed
 # router's one seed
 export NUM_CORES ?= $(shell nproc)

@@ -4,8 +4,9 @@
 # ---------------------------------------------------------------------------
 """Prints the flow bench's figures from the routed design's reports.
 
-The violations are the detailed router's DRC count and, at each corner, every
-pin or port that the timer's check_setup lists (unclocked register and latch
+The violations are the detailed router's DRC count, the nets still over the
+antenna ratio after the repair of flow/post_detail_route.tcl, and, at each
+corner, every pin or port that the timer's check_setup lists (unclocked register and latch
 pins, unconstrained endpoints, ports without a delay), so that a lost clock
 can never read as clean (design review, finding V2).  Two names are listed on
 purpose and are not counted: the reset input, which has a false path and is
@@ -47,6 +48,7 @@ CLOCKS = (("clk", "tx_clk", "tx_clk_out") + tuple(f"sclk[{slice}]" for slice in 
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.IGNORECASE)
 COUNT = re.compile(r"^(logic_cells|physical_cells|cell_area_um2|core_area_um2) ([0-9]+)$")
 TIME = re.compile(r"^([0-9.]+) ([0-9.]+) ([0-9.]+)$")
+ANTENNA = re.compile(r"^(antenna_nets|repair_passes) ([0-9]+)$")
 
 
 def drc_count(text):
@@ -56,6 +58,22 @@ def drc_count(text):
         if DRC_ENTRY.match(line):
             count += 1
     return count
+
+
+def parse_antennas(text):
+    """Nets over the antenna ratio and the repair passes, from the hook's summary."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = ANTENNA.match(line.strip())
+        if not match:
+            raise ReportError(f"antenna summary line unparsed: {line.strip()!r}")
+        found[match.group(1)] = int(match.group(2))
+    missing = [key for key in ("antenna_nets", "repair_passes") if key not in found]
+    if missing:
+        raise ReportError(f"antenna summary without {' '.join(missing)}")
+    return found
 
 
 def listed_violations(warnings):
@@ -191,6 +209,15 @@ def figures(build):
         failures.append(f"routing: {error}")
         drc = None
 
+    try:
+        antennas = parse_antennas(read(os.path.join(flow_reports, "antenna_nets.txt")))
+        lines.append(f"antenna_nets = {antennas['antenna_nets']}")
+        lines.append(f"antenna_repair_passes = {antennas['repair_passes']}")
+        antenna_nets = antennas["antenna_nets"]
+    except ReportError as error:
+        failures.append(f"antennas: {error}")
+        antenna_nets = None
+
     listed = {}
     for corner, library in CORNERS.items():
         try:
@@ -227,8 +254,8 @@ def figures(build):
         except ReportError as error:
             failures.append(f"design at {corner}: {error}")
 
-    if drc is not None and len(listed) == len(CORNERS):
-        lines.insert(0, f"violations = {drc + max(len(found) for found in listed.values())}")
+    if drc is not None and antenna_nets is not None and len(listed) == len(CORNERS):
+        lines.insert(0, f"violations = {drc + antenna_nets + max(len(found) for found in listed.values())}")
 
     # the flow, then the two corners' timing runs, one after the other
     try:

@@ -35,7 +35,7 @@ def paths(library, slack, clocks=flow_report.CLOCKS):
     return "\n".join(sections) + "\n"
 
 
-def build(folder, checks="checks.rpt", clocks=flow_report.CLOCKS):
+def build(folder, checks="checks.rpt", clocks=flow_report.CLOCKS, antennas="antenna_nets.txt"):
     """A flow build folder whose every report is there and clean."""
     for corner, library in flow_report.CORNERS.items():
         write(os.path.join(folder, "sta", f"checks_{corner}.rpt"), case(checks))
@@ -48,6 +48,8 @@ def build(folder, checks="checks.rpt", clocks=flow_report.CLOCKS):
               "".join(case("skew.rpt").format(clock=clock) for clock in flow_report.CLOCKS))
     write(os.path.join(folder, "reports", "sky130hd", "dataslice", "base", "5_route_drc.rpt"),
           case("drc.rpt"))
+    write(os.path.join(folder, "reports", "sky130hd", "dataslice", "base", "antenna_nets.txt"),
+          case(antennas))
     shutil.copy(os.path.join(CASES, "flow.time"), os.path.join(folder, "flow.time"))
     for corner in flow_report.CORNERS:
         shutil.copy(os.path.join(CASES, "sta.time"), os.path.join(folder, "sta", f"time_{corner}.txt"))
@@ -71,6 +73,8 @@ def test_clean_build_reads_clean(tmp_path):
     assert figure(lines, "tree_latency_max_slow_ns.strobe") == "0.471"
     assert figure(lines, "tree_skew_fast_ns.core") == "0.036"
     assert figure(lines, "cpu_seconds") == "9121.3"
+    assert figure(lines, "antenna_nets") == "0"
+    assert figure(lines, "antenna_repair_passes") == "1"
 
 
 def test_unclocked_pin_is_a_violation(tmp_path):
@@ -91,4 +95,26 @@ def test_missing_report_fails(tmp_path):
     os.remove(os.path.join(folder, "reports", "sky130hd", "dataslice", "base", "5_route_drc.rpt"))
     lines, failures = flow_report.figures(folder)
     assert any("5_route_drc.rpt" in failure for failure in failures)
+    assert not any(line.startswith("violations") for line in lines)
+
+
+def test_antenna_net_left_is_a_violation(tmp_path):
+    lines, failures = flow_report.figures(build(tmp_path, antennas="antenna_left.txt"))
+    assert failures == []
+    assert figure(lines, "antenna_nets") == "2"
+    assert figure(lines, "violations") == "2"
+
+
+def test_missing_antenna_summary_fails(tmp_path):
+    folder = build(tmp_path)
+    os.remove(os.path.join(folder, "reports", "sky130hd", "dataslice", "base", "antenna_nets.txt"))
+    lines, failures = flow_report.figures(folder)
+    assert any("antenna_nets.txt" in failure for failure in failures)
+    assert not any(line.startswith("violations") for line in lines)
+    assert flow_report.main(["flow_report.py", str(tmp_path)]) == 1
+
+
+def test_antenna_summary_without_count_fails(tmp_path):
+    lines, failures = flow_report.figures(build(tmp_path, antennas="antenna_cut.txt"))
+    assert any("antenna_nets" in failure for failure in failures)
     assert not any(line.startswith("violations") for line in lines)
