@@ -2404,3 +2404,61 @@ clock is longer than it would be alone.
   clock whose registers hang on both senses; the records take the
   same-sense blocks and the set-up skew of ``report_clock_skew``.
 
+
+12.12 The flow's cost after the first CI time-out
+-------------------------------------------------
+The project's CI run of commit 3d226fc did not finish inside its 120
+minutes: it was still in ``signoff run`` when it was stopped.  That commit
+took the flow's threads from ``nproc``, and nproc honours
+``OMP_NUM_THREADS``, which ``signoff`` sets to 1 for every bench, so the
+flow ran on one thread.  The first clean-clone run of commit d3d9764 showed
+it (OpenROAD printed "Using 1 thread(s)", and its global routing was still
+running after 13 minutes on one core, where trial o below took 3.8 minutes
+in all) and was stopped; ``flow/config.mk`` now asks nproc without that
+variable.  The run of commit 8a26e2d, whose threads were a fixed 8, had
+used 8.
+
+The flow's CPU was cut as well, toward the architecture's line of 100
+CPU-minutes.  The run of commit 8a26e2d spent it as follows: global
+placement 27.0 CPU-minutes, global routing 19.1 (13.0 of it the router's
+pin access), detailed routing 119.5, of which the first route took 52.4
+and its pin access 13.0, and the antenna repair after it two passes of
+14.0 and 15.4 CPU-minutes of pin access and 11.4 and 8.3 of routing (47
+nets, then 2, then none), and the final report 2.4.  The trials below ran
+in scratch folders on this machine.
+
+- Trial l: global placement stops at a routing congestion estimate of
+  1.10 (``-routability_target_rc_metric``), where the placer's target of
+  1.01 had never been reached in 20 reverting iterations (best 1.066), and
+  the global route step's antenna repair with a 30 % margin on the ratio.
+  Placement ended after 9 routability iterations, and the first detailed
+  pass left 13,500 violations (13,789 before).  33 nets still failed the
+  antenna ratio after detailed routing, and two repair passes followed.
+  The flow took 149.0 CPU-minutes and 30.8 minutes on the clock, with
+  43,992 logic cells and setup +0.069 and +0.287 ns, hold +0.042 and
+  +0.041 ns at slow and fast.
+- Trial m: the detailed routing of the run's global route with
+  ``-no_pin_access`` gave 13,789 violations after its first pass, as with
+  its own pin access, so the access points that the global route step
+  stores are complete.  The flow's antenna loop, which passes the same
+  arguments to its next route, then stopped with signal 6: the new diodes
+  have no access points.  Trial n put ``global_route -start_incremental``
+  and ``-end_incremental`` around the repair and stopped the same way.
+- Trial o (commit 60039f8, trial l's placement): the first detailed route
+  without pin access took 47.6 CPU-minutes and left 43 nets over the
+  antenna ratio.  ``flow/post_detail_route.tcl`` repaired them with a 30 %
+  margin, which found 220 nets, inserted 563 diodes and left 10, then 1;
+  the trial was stopped in its third pass.
+- Trial p: on trial o's tree-step database, a 100 % margin in the global
+  route step still left 43 nets after detailed routing, so the nets that
+  fail come from the detailed router's own wiring, which the global router
+  cannot see.  The repair without margin took them to 2 and then 0 in two
+  passes; global and detailed routing took 117.3 CPU-minutes and 18.5
+  minutes on the clock.
+
+The flow now keeps trial l's placement target, routes the first time with
+the global route step's access points, and repairs antennas without margin
+in its own hook, with pin access on each pass.  The hook writes the nets
+left over the ratio and its passes, and the flow bench counts those nets as
+violations (``tests/test_flow_report.py`` plants two nets left and a summary
+missing).

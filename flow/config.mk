@@ -60,7 +60,8 @@ export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -droute_end_iter 64 -v
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)post_detail_route.tcl
 
-# threads of each step, as many as the machine has, and the detailed
-# router's one seed
-export NUM_CORES ?= $(shell nproc)
+# Threads of each step, as many as the machine has, and the detailed
+# router's one seed.  nproc honours OMP_NUM_THREADS, which signoff sets to 1
+# for every bench, so it is asked without it.
+export NUM_CORES ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export OR_SEED    = 1
