@@ -2307,16 +2307,18 @@ part of the design.
 
 12.10 The routed logic
 ----------------------
-The flow bench of the clean-clone ``.ci/run`` of commit 8a26e2d (``make
+The flow bench of the clean-clone ``.ci/run`` of commit da623ef (``make
 flow`` inside ``signoff run``, 8 threads, 40 % utilisation, placement
-density 0.60, 90 % of met1 taken from the global router) routed the logic
-with 0 DRC violations and nothing listed by check_setup at either corner
-(no unclocked pin, no unconstrained endpoint but ser2's forwarded clock
-port, which is the source of its own clock).  The design holds 43,828 logic
-cells (clock tree and repair buffers included) and 103,925 fill, tap and
-decap cells; the logic cells cover 493,316 um² of a 1,014,773 um² core
-(48.6 %).  The worst slack of each clock family, in ns, with the flow's
-extraction and only the corner's Liberty loaded:
+density 0.60 with the congestion target of note 12.12, 90 % of met1 taken
+from the global router) routed the logic with 0 DRC violations, no net left
+over the antenna ratio after two repair passes, and nothing listed by
+check_setup at either corner (no unclocked pin, no unconstrained endpoint
+but ser2's forwarded clock port, which is the source of its own clock).
+The design holds 43,992 logic cells (clock tree, repair buffers and antenna
+diodes included) and 103,461 fill, tap and decap cells; the logic cells
+cover 494,367 um² of a 1,014,773 um² core (48.7 %).  The worst slack of
+each clock family, in ns, with the flow's extraction and only the corner's
+Liberty loaded:
 
 .. list-table::
    :header-rows: 1
@@ -2327,55 +2329,57 @@ extraction and only the corner's Liberty loaded:
      - hold, slow
      - hold, fast
    * - core ``clk``
-     - +1.219
-     - +2.122
-     - +0.151
-     - +0.066
+     - +1.258
+     - +2.128
+     - +0.223
+     - +0.095
    * - transmit ``tx_clk``
-     - +0.073
-     - +0.518
-     - +0.147
-     - +0.057
+     - +0.074
+     - +0.523
+     - +0.176
+     - +0.068
    * - ser2's ``tx_clk_out`` (the transmit outputs)
-     - +0.252
-     - +0.762
-     - +0.216
-     - +0.076
+     - +0.264
+     - +0.759
+     - +0.218
+     - +0.077
    * - strobes ``sclk[0..7]``
-     - +0.076
-     - +0.291
-     - +0.044
+     - +0.069
+     - +0.288
      - +0.042
+     - +0.041
    * - receive words, even
-     - +0.418
+     - +0.413
      - +0.616
-     - +0.358
+     - +0.357
      - +0.229
    * - receive words, odd
-     - +0.068
-     - +0.525
-     - +0.558
-     - +0.237
+     - +0.070
+     - +0.526
+     - +0.556
+     - +0.229
    * - transmit words
-     - +2.164
-     - +4.130
-     - +0.944
-     - +0.321
+     - +1.985
+     - +4.060
+     - +0.924
+     - +0.311
 
-The rows take the worst of all: setup +0.068 ns at slow (an odd word clock's
-entries, which pay for their hold delays) and +0.291 ns at fast, hold
-+0.044 ns at slow and +0.042 ns at fast.  Clock tree latency from the port,
-least to greatest over the registers, and the set-up skew of each family's
-worst path, in ns at slow and fast: core 1.229 to 1.522 and 0.484 to 0.600
-(skew 0.238 and 0.098); transmit 0.906 to 1.093 and 0.356 to 0.427 (0.062,
-0.026); strobes 0.438 to 0.546 and 0.175 to 0.214 (0.144, 0.054); receive
-words 2.613 to 3.386 and 0.959 to 1.187 (0.026, 0.011), through their
-divider registers; transmit words 3.495 to 4.196 and 1.302 to 1.502
-(-0.161, -0.029).  The flow took 54.1 minutes on the clock and 176.5
-CPU-minutes, and the two timing runs 1.1 minutes and 0.6 CPU-minutes more;
-during its last 35 minutes a second clean-clone run, of commit a8de632
-(note 12.9), shared the 8 cores until it was stopped, so its time on the
-clock is longer than it would be alone.
+The rows take the worst of all: setup +0.069 ns at slow (strobe 7's
+paths, with an odd word clock's entries, which pay for their
+hold delays, at +0.070) and +0.288 ns at fast, hold +0.042 ns at slow and
++0.041 ns at fast.  Clock tree latency from the port, least to greatest
+over the registers, and the set-up skew of each family's worst path, in ns
+at slow and fast: core 1.227 to 1.502 and 0.484 to 0.592 (skew 0.199 and
+0.081); transmit 0.909 to 1.098 and 0.358 to 0.429 (0.064, 0.026); strobes
+0.438 to 0.547 and 0.175 to 0.214 (0.139, 0.054); receive words 2.612 to
+3.399 and 0.959 to 1.193 (0.025, 0.010), through their divider registers;
+transmit words 3.502 to 4.210 and 1.304 to 1.509 (-0.161, -0.029).  The
+flow took 33.0 minutes on the clock and 145.4 CPU-minutes, beside the
+benches of the same run, and the two timing runs 0.5 minutes and 0.5
+CPU-minutes more.  The run of commit 8a26e2d, with the placer's own
+congestion target and the flow's antenna loop, had given setup +0.068 and
++0.291 ns and hold +0.044 and +0.042 ns on 43,828 logic cells, in 54.1
+minutes on the clock and 176.5 CPU-minutes.
 
 12.11 Slips on the way
 ----------------------
@@ -2461,4 +2465,9 @@ the global route step's access points, and repairs antennas without margin
 in its own hook, with pin access on each pass.  The hook writes the nets
 left over the ratio and its passes, and the flow bench counts those nets as
 violations (``tests/test_flow_report.py`` plants two nets left and a summary
-missing).
+missing).  In the clean-clone run of commit da623ef the first route took
+49.2 CPU-minutes and left 43 nets over the ratio, the two passes 23.3 and
+20.3 (13.3 of each the pin access) and left 2 and then none, and the whole
+flow 145.4 CPU-minutes and 33.0 minutes on the clock beside the benches
+(global placement 17.2 of them, against 6.0 in trial o alone), with the
+slacks of note 12.10.  It stays over the architecture's 100 CPU-minutes.

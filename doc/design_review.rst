@@ -497,10 +497,11 @@ requirement or limit was eased.
      - The flow reads the clock-cell netlist, every look-up in the
        constraints stops the flow when it finds nothing, and the flow prints
        unclocked and unconstrained pins as violations.
-     - The flow rows: ``flow_violations`` counts the router's DRC and every
-       name that check_setup lists at either corner but the reset input and
-       ser2's forwarded clock port (clean-clone run of commit 8a26e2d: 0 DRC
-       violations and nothing else listed at slow or fast), and
+     - The flow rows: ``flow_violations`` counts the router's DRC, the nets
+       left over the antenna ratio and every name that check_setup lists at
+       either corner but the reset input and ser2's forwarded clock port
+       (clean-clone run of commit da623ef: 0 DRC violations, 0 antenna nets
+       and nothing else listed at slow or fast), and
        ``tests/test_flow_report.py`` plants an unclocked pin and a missing
        section.
    * - V3
@@ -542,7 +543,7 @@ requirement or limit was eased.
        (``flow/pre_cts.tcl``; ser2's clock gate is left free, which the tree
        builder needs).
      - The flow bench, which fails on a flow that stops (the flow of the clean-
-       clone run of commit 8a26e2d ran through the tree step with the 24
+       clone run of commit da623ef ran through the tree step with the 24
        inverters kept).
    * - V7
      - The transmit outputs miss their port budget once the transmit clock
@@ -554,6 +555,6 @@ requirement or limit was eased.
        clock, the odd output is retimed to the falling edge by a latch, and
        the slicer inputs are timed against the strobe trees.
      - The flow's setup and hold rows at both corners (clean-clone run of
-       commit 8a26e2d: setup +0.068 and +0.291 ns, hold +0.044 and +0.042 ns at
-       slow and fast; the transmit outputs against ser2's clock +0.252 and
-       +0.762 ns of setup, +0.216 and +0.076 ns of hold).
+       commit da623ef: setup +0.069 and +0.288 ns, hold +0.042 and +0.041 ns at
+       slow and fast; the transmit outputs against ser2's clock +0.264 and
+       +0.759 ns of setup, +0.218 and +0.077 ns of hold).

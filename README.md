@@ -38,10 +38,10 @@ out alike and the histogram's midpoint sits on the data eye's centre.
 
 ## 2. Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 8a26e2d
+Every figure below is from one `.ci/run` on a clean clone of commit da623ef
 (`signoff run` of the configuration and the bench named in the last column;
-every analog figure came out as in the clean-clone runs of commits dc4c8db
-and 722c621),
+every analog figure came out as in the clean-clone runs of commits 8a26e2d,
+dc4c8db and 722c621),
 at typical (tt, 1.80 V, 25 C), slow (ss, 1.71 V, 105 C, resistors and
 capacitors high) and fast (ff, 1.89 V, -40 C, low). The amplifier and the
 StrongARM are drawn, and every bench simulates their extraction (capacitance
@@ -72,9 +72,9 @@ The rows of `signoff/dataslice.toml` are given in the next table.
 | timing_margin at 1e-12 (stretch) | at least 0.25 UI | 0.609 | 0.618 | 0.625 | model |
 | logic_failures, logic_cases, logic_unknown | 0, at least 6, 0 | 0, 21, 0 | | | logic (cocotb and Icarus) |
 | logic_reset_states (project row): mission, idle and mission again reached in the reset test | at least 3 | 3 | | | logic (Icarus) |
-| flow_violations: routing DRC, and every name that check_setup lists at either corner | 0 | 0 | | | flow (stock OpenROAD flow, routed logic) |
-| setup_slack_slow and hold_slack_slow, ss_100C_1v60, 5 % derate | at least 0 ns | | +0.068, +0.044 | | flow, routed logic, flow's extraction |
-| setup_slack_fast and hold_slack_fast, ff_n40C_1v95, 5 % derate | at least 0 ns | | | +0.291, +0.042 | flow, routed logic, flow's extraction |
+| flow_violations: routing DRC, nets left over the antenna ratio, and every name that check_setup lists at either corner | 0 | 0 | | | flow (stock OpenROAD flow, routed logic) |
+| setup_slack_slow and hold_slack_slow, ss_100C_1v60, 5 % derate | at least 0 ns | | +0.069, +0.042 | | flow, routed logic, flow's extraction |
+| setup_slack_fast and hold_slack_fast, ff_n40C_1v95, 5 % derate | at least 0 ns | | | +0.288, +0.041 | flow, routed logic, flow's extraction |
 | zq_pulldown at the worst output low level | 36 to 44 ohm | 39.07 | 39.29 | 40.92 | zq, extracted comparator |
 | zq_pulldown_mismatch, five samples at typical | 36 to 44 ohm | 39.01 to 41.57 | | | zq, extracted comparator |
 | dqs_monotonic | 1 | 1 | 1 | 1 | dqs, schematic with the extracted slicer loads |
@@ -133,8 +133,8 @@ taller and wider than the isolated zero, most at 60 and 40 ohm (design note
 1.12, three recorded attempts). At 120 ohm, the termination that training
 picks at every corner, the difference is 0.9 to 1.2 % and -7.3 to 12.1 ps. The
 logic of eight slices is routed by the stock OpenROAD flow with no violation
-(design notes, section 12): 43,828 logic cells, clock trees and repair
-buffers included, on 493,316 um² of a 1,014,773 um² core (48.6 %); the
+(design notes, section 12): 43,992 logic cells, clock trees, repair
+buffers and antenna diodes included, on 494,367 um² of a 1,014,773 um² core (48.7 %); the
 worst slack of each clock family at each corner and each tree's latency and
 skew are given in design note 12.10. ser2 takes its clock from the logic's
 own transmit tree (the new output `tx_clk_out`), and the odd half-rate
@@ -176,39 +176,39 @@ ngspice, Verilator or Icarus run it waited for; the logic bench adds its reset
 test's) and its time on the clock (`wall_seconds`), and `.ci/run` sums the CPU
 by bench, gives the longest run of each on the clock, and gives each
 configuration's whole `signoff run` (DRC, LVS and extraction included). The
-figures below are from the clean-clone `.ci/run` of commit 8a26e2d on an
-8-core machine, where `make test` took 80.1 minutes on the clock and 369.8
-CPU-minutes (user and system), against 47.3 minutes and 268.4 CPU-minutes
-without the flow in the run of commit dc4c8db. During the last 35 minutes of
-that run a second clean-clone run (of commit a8de632, since taken back)
-shared the machine until it was stopped, so the time on the clock is longer
-than the run alone would take; the flow began about 20 minutes into the run,
-when `signoff run` started its command benches.
+figures below are from the clean-clone `.ci/run` of commit da623ef on an
+8-core machine, where `make test` took 55.5 minutes on the clock and 325.5
+CPU-minutes (user and system). The flow began 16 minutes into `signoff run`,
+when the benches before it in the run's order had freed a core, and ended
+at 49 minutes.
 
 | bench | runs in `make test` | CPU-minutes | longest run, minutes on the clock | architecture's line |
 |---|---|---|---|---|
-| flow (stock OpenROAD flow, as many threads as the machine has, 8 here, and the two timing runs) | 1 | 177.1 | 55.3 | 100, inside the benches' 50 minutes on the clock |
-| lane | 3 | 59.5 | 24.0 | 60 |
-| model | 3 | 29.7 | 7.8 | 30 |
-| vref | 3 + 5 samples | 31.2 | 2.3 | 32 |
-| dqs | 4 | 35.1 | 15.2 | 40 |
-| logic (cocotb cases and the Icarus reset test) | 1 | 3.2 | 2.7 | 6 |
-| zq, dac, channel, edge, pin, odt, ring | 26 | 11.5 | 2.2 | 11 |
-| faults: zq row, vref row (three corners each) and logic row | 7 | 16.3 | 3.1 | 20 |
-| drawn blocks: benches of `signoff/rx_amp.toml` and `signoff/strongarm.toml` | 49 | 3.3 | 0.5 | 10 |
-| total of the benches | | 366.8 | | 309 |
+| flow (stock OpenROAD flow, as many threads as the machine has, 8 here, and the two timing runs) | 1 | 145.9 | 33.5 | 100, inside the benches' 50 minutes on the clock |
+| lane | 3 | 55.9 | 23.0 | 60 |
+| model | 3 | 28.8 | 7.0 | 30 |
+| vref | 3 + 5 samples | 29.3 | 2.2 | 32 |
+| dqs | 4 | 33.6 | 14.5 | 40 |
+| logic (cocotb cases and the Icarus reset test) | 1 | 3.2 | 2.6 | 6 |
+| zq, dac, channel, edge, pin, odt, ring | 26 | 10.3 | 1.8 | 11 |
+| faults: zq row, vref row (three corners each) and logic row | 7 | 12.8 | 2.2 | 20 |
+| drawn blocks: benches of `signoff/rx_amp.toml` and `signoff/strongarm.toml` | 49 | 3.0 | 0.4 | 10 |
+| total of the benches | | 322.7 | | 309 |
 
-The flow's CPU is over the architecture's line of 100 CPU-minutes and its
-time on the clock over 50 minutes; `budget-cpu` in `signoff/pending` holds
-both. Its detailed routing is most of it (design note 12.5): the global
-router now leaves met1 mostly to pin access, which halved the first routing
-pass's violations and cut trial c's routing to 111.5 CPU-minutes, from the
-architecture's trials of 203 and 249. A run's time-out is on the clock, so
-every bench that runs more than a few minutes sets `minutes` in
-`signoff/dataslice.toml`: flow 240, lane 150, dqs 90, model 60, vref 40 and
-logic 20. On a 2-core machine this `make test` could not finish inside the
-120 minutes that CI allows. `make sta` (about 100 CPU-seconds) is not part
-of `make test`; `make flow` is, through the flow bench.
+The flow's CPU is over the architecture's line of 100 CPU-minutes, and
+`budget-cpu` in `signoff/pending` holds it; its time on the clock is inside
+the benches' 50 minutes. Its detailed routing is most of it (design notes
+12.5 and 12.12): the first route took 49.2 CPU-minutes, and each of the two
+antenna repair passes after it 20 to 23, 13.3 of them the router's pin
+access, which new diodes need. The flow takes its threads from `nproc`
+asked without `OMP_NUM_THREADS`, which `signoff` sets to 1 for every bench
+(with it, the flow of commit 3d226fc ran on one thread and CI stopped at its
+120 minutes). A run's time-out is on the clock, so every bench that runs
+more than a few minutes sets `minutes` in `signoff/dataslice.toml`: flow 240,
+lane 150, dqs 90, model 60, vref 40 and logic 20. On a 2-core machine this
+`make test` would need about 165 minutes, more than the 120 that CI allows.
+`make sta` (about 100 CPU-seconds) is not part of `make test`; `make flow`
+is, through the flow bench.
 
 ## 5. Use
 
