@@ -306,7 +306,10 @@ over its 32 codes, straight or swapped, sets zq_timeout, and training stops.
 
 pd_code and pu_code go to the predriver of every slice, and odt_trim to the
 terminations.  Idle and rate changes keep all three codes, as they keep the
-Vref and strobe codes.
+Vref and strobe codes.  The codes hold the driver within the specification at
+the temperature and supply at which they were found.  Nothing tracks them
+afterwards, so the training sequence (CTRL start) is run again after the
+temperature or the supply has moved.
 
 6. Idle and rate change
 =======================

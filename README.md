@@ -30,6 +30,10 @@ from the slice's own write path.
  pu_cal: four zq_pu_legs against one zq_leg at the ZQ code near 0.8 VDDQ, for the pull-up code
 ```
 
+In the ZQ step (zq_clk_en high) zq_g[5:1] carry pd_code and zq_g[0] turns on
+the base leg. Outside it zq_g is held low, so the replica leg draws no
+current, and the energy figures assume this.
+
 The predriver switches the pull-up and the pull-down from the same data edge,
 sized so that both are on for 0 to 20 ps at either edge and the line is never
 left undriven. The pull-up has its own 5-bit code, calibrated where it
@@ -130,9 +134,9 @@ at typical totals 15.2 mV by a histogram term of 3.2 mV sigma and measured
 
 Two project rows are not met: the isolated one at the far-end pad is still
 taller and wider than the isolated zero, most at 60 and 40 ohm (design note
-1.12, three recorded attempts). At 120 ohm, the termination that training
-picks at every corner, the difference is 0.9 to 1.2 % and -7.3 to 12.1 ps. The
-logic of eight slices is routed by the stock OpenROAD flow with no violation
+1.12, three recorded attempts). At 120 ohm, the termination that the logic
+picked in the runs named (section 3), the difference is 0.9 to 1.2 % and
+-7.3 to 12.1 ps. The logic of eight slices is routed by the stock OpenROAD flow with no violation
 (design notes, section 12): 43,992 logic cells, clock trees, repair
 buffers and antenna diodes included, on 494,367 um² of a 1,014,773 um² core (48.7 %); the
 worst slack of each clock family at each corner and each tree's latency and
@@ -162,6 +166,10 @@ below are from the same run.
 | termination, logic (model) | 120 ohm (120) | 120 ohm (60) | 120 ohm (60) | hist_train, coarse step: largest FoM of 120, 60 and 40 ohm at 4,096 samples a code |
 | Vref, logic (model) | 63 (63) | 66 (77) | 66 (76) | hist_train, fine step at 65,535 samples a code |
 | DQS delay, logic (model) | 32 (33) | 15 (15) | 54 (54) | dqs_train on the model's error probability per code; the model's own code is the centre of its eye |
+
+The coarse step can pick any of 120, 60 and 40 ohm, because their figures of
+merit lie within the sampling noise of 4,096 samples a code, and the rows are
+given at the termination that the logic picked in the run named.
 
 Both histogram levels of every termination sit at least 12.8 codes inside the
 DAC at every corner, from the driver and odt as measured there. At the slow
