@@ -184,11 +184,11 @@ the timing nor the pull-up's strength at one point removes the part that
 depends on the termination, which points to the pull-up leg's resistance
 over the launch at the higher low levels (its linearity), not to the
 predriver.  The rows ``edge_isolated_amplitude`` and ``edge_isolated_width``
-stay pending with these figures.  The logic picked 120 ohm at typical, slow
-and fast in the clean-clone runs of commits dc4c8db and da623ef, where the
-vref bench's asymmetry term is 1.3 to 3.2 mV of Vref; its coarse step can
-also pick 60 or 40 ohm.  Runs: ``edge`` at the three corners and scratch
-decks at typical (schematic).
+stay pending with these figures.  At 120 ohm the vref bench's asymmetry
+term is 1.3 to 3.2 mV of Vref.  The logic on the model picked 120 ohm at
+typical, slow and fast in the clean-clone runs of commits dc4c8db and
+da623ef; its coarse step can also pick 60 or 40 ohm.  Runs: ``edge`` at the
+three corners and scratch decks at typical (schematic).
 
 1.13 Switched capacitance of the predriver
 ------------------------------------------

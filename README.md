@@ -134,9 +134,10 @@ at typical totals 15.2 mV by a histogram term of 3.2 mV sigma and measured
 
 Two project rows are not met: the isolated one at the far-end pad is still
 taller and wider than the isolated zero, most at 60 and 40 ohm (design note
-1.12, three recorded attempts). At 120 ohm, the termination that the logic
-picked in the runs named (section 3), the difference is 0.9 to 1.2 % and
--7.3 to 12.1 ps. The logic of eight slices is routed by the stock OpenROAD flow with no violation
+1.12, three recorded attempts). At 120 ohm, which the logic picked at each
+corner in the run of section 3, the difference is 0.9 to 1.2 % and -7.3 to
+12.1 ps. The
+logic of eight slices is routed by the stock OpenROAD flow with no violation
 (design notes, section 12): 43,992 logic cells, clock trees, repair
 buffers and antenna diodes included, on 494,367 um² of a 1,014,773 um² core (48.7 %); the
 worst slack of each clock family at each corner and each tree's latency and
