@@ -2313,8 +2313,10 @@ flow`` inside ``signoff run``, 8 threads, 40 % utilisation, placement
 density 0.60 with the congestion target of note 12.12, 90 % of met1 taken
 from the global router) routed the logic with 0 DRC violations, no net left
 over the antenna ratio after two repair passes, and nothing listed by
-check_setup at either corner (no unclocked pin, no unconstrained endpoint
-but ser2's forwarded clock port, which is the source of its own clock).
+check_setup at either corner but the two ports of note 12.1 (no unclocked
+pin; the reset input without an input delay, and ser2's forwarded clock
+port, the source of its own clock, without an output delay and as the one
+unconstrained endpoint).
 The design holds 43,992 logic cells (clock tree, repair buffers and antenna
 diodes included) and 103,461 fill, tap and decap cells; the logic cells
 cover 494,367 um² of a 1,014,773 um² core (48.7 %).  The worst slack of
